@@ -1,0 +1,31 @@
+# Numira
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt_025C_1v80
+
+.PHONY: all loop vco test signoff check plots clean
+
+all: loop
+
+loop:
+	signoff sim signoff/numira.toml loop --corner $(CORNER)
+
+vco:
+	signoff sim signoff/numira.toml vco --corner $(CORNER)
+
+test:
+	python3 -m pytest -v tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+plots:
+	python3 doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+* Numira loop top
+.subckt numira_pll vdd vss enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout
+xbias vdd vss enable nbias_cp nbias_ring vmid numira_bias
+xpfd vdd vss cp_enable ref fb up upb dn dnb numira_pfd
+xcp vdd vss cp_enable up upb dn dnb nbias_cp preset vmid vctrl numira_cp
+xfilter vctrl vss numira_filter
+xvco vdd vss run vctrl nbias_ring band0 band1 band2 band3 clkvco numira_vco
+xdiv2 vdd vss clkvco clkdiv clkdivb numira_div2
+xdivn vdd vss clkdiv rstb m0 m1 m2 m3 fb numira_divn
+xoutbuf vdd vss clkdiv clkout numira_outbuf
+.ends numira_pll

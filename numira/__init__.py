@@ -1,0 +1,1 @@
+# Numira measurement package
