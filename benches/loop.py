@@ -17,7 +17,6 @@ M = 12
 N = 2 * M
 F_TARGET = N * F_REF
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.80, 1.025, 1.25
-PHASE_STEP = 2e-9
 LOOP_STOP = 3e-6
 STEP_MAX = 1 / F_TARGET / 50
 LOCK_CYCLES = 16
@@ -159,8 +158,10 @@ def choose_band(env):
     return code, vlock, curve
 
 
+# The divider's first edge comes M clock edges after release, so a release 3 ns after a
+# reference edge puts the first feedback edge 1.6 to 3.3 ns behind the next one.
 REF_FIRST = T_REF
-RELEASE = REF_FIRST + PHASE_STEP
+RELEASE = REF_FIRST + 3e-9
 ENABLE_PUMP = REF_FIRST + T_REF / 2
 
 

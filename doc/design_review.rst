@@ -89,8 +89,9 @@ Second review
      - The band's reach must cover half the largest band step plus the measured fixed-band
        drift. The model gets cases that search at one temperature and supply extreme and hold
        lock at the other.
-     - Not built yet (``review-band-drift``). See the design notes for the fixed-band drift
-       measured on the ring.
+     - Still open (``review-band-drift``). Ring runs at a fixed band confirm the case: a fast
+       part searched at 125 °C and 1.71 V needs about 1.265 V at −40 °C (design notes). The
+       model cases wait for the model.
    * - 8
      - A write of a new N after the first lock leaves the old band in place. Nothing starts a
        search, so the ring cannot reach the new frequency, vctrl rails and the loop never

@@ -1,0 +1,141 @@
+* Numira charge pump
+.subckt numira_cp vdd vss enable up upb dn dnb nbias_cp preset vmid out
+
+* control inverters
+* 1/0.15 and 0.5/0.15: static levels, minimum size
+xenable_inv_p enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenable_inv_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpreset_inv_p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpreset_inv_n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* up source
+* The enable switch sits on the supply side, so it costs only 30 mV of the
+* 0.46 V left above out = 1.25 V at 1.71 V. Its length of 0.35 keeps its
+* off leakage at 125 C below a picoampere.
+* 16/0.35: 30 mV at 60 uA, low leakage
+xup_enable up_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 6 x 8/1: 60 uA at 0.15 V overdrive, fits the 0.3 V left at the slow corner
+xup_source0 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xup_source1 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xup_source2 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xup_source3 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xup_source4 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xup_source5 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* down sink
+* 6 x 4/1: six bias units, 60 uA
+xdown_sink0 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_sink1 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_sink2 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_sink3 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_sink4 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_sink5 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.35: 0.1 V at 60 uA where the sink has 0.6 V to spare, low leakage
+xdown_enable down_common enable down_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* steering switches
+* Each switch runs in triode on the side short of headroom and as a cascode
+* on the other (up near out = 0.8 V, down near 1.25 V), so a single device
+* type covers the whole control range. Up and down to the dump node are
+* exact copies of the switches to out.
+* 4/0.35 lvt: on with out at 0.8 V at the slow and cold crossing (lvt pfet minimum length)
+xup_out out upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup_dump dump up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15 lvt: small injection, 0.9 V of gate drive as a cascode at out = 1.25 V
+xdown_out out dn down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdown_dump dump dnb down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica up source
+* same sizes as the up source
+xreplica_up_enable replica_up_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xreplica_up_source0 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_up_source1 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_up_source2 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_up_source3 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_up_source4 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_up_source5 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* replica down sink
+* same sizes as the down sink
+xreplica_down_sink0 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_sink1 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_sink2 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_sink3 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_sink4 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_sink5 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_enable replica_down_common enable replica_down_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica switches
+* copies of the switches to out, held on while enabled
+xreplica_up_switch replica enable_b replica_up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_down_switch replica enable replica_down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica amplifier input pair
+* The amplifier raises pgate when the replica node is above out, which lowers
+* both up currents until the replica node equals out.
+* 4/1: one bias unit, 10 uA tail
+xamp_tail0 amp_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15: a few millivolts at 10 uA
+xamp_tail_enable amp_tail enable amp_tail_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/1 lvt: leaves 0.16 V for the tail at 0.8 V input at the slow and cold crossing
+xamp_in_replica amp_left replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_in_out amp_right out amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica amplifier mirrors
+* The output is folded through two mirrors because pgate sits near 0.4 to
+* 0.6 V, below the source of the input pair at out = 1.25 V.
+* 8/1 lvt: 5 uA, drains stay 0.35 V above the pair sources at 1.25 V input
+xamp_load_left amp_left amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xamp_load_right amp_right amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xamp_source pgate amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xamp_fold_p amp_fold amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2/1: 5 uA, saturated with pgate down to 0.2 V
+xamp_fold_diode amp_fold amp_fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_sink pgate amp_fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica amplifier compensation
+* The replica source is a second gain stage, so a Miller capacitor from pgate
+* to the replica node splits the poles.
+* 30 x 33: 2 pF, 5 to 9 MHz crossover with 74 degrees of margin
+xamp_comp pgate replica sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+
+* dump buffer
+* A unity-gain follower holds the dump node at out. At rest the up and down
+* currents both flow through the dump node and cancel there, so the follower
+* only supplies the difference and the capacitor takes single pulses.
+* 2 x 4/1: two bias units, 20 uA, sinks or sources 20 uA
+xbuffer_tail0 buffer_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_tail1 buffer_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15: a few millivolts at 20 uA
+xbuffer_tail_enable buffer_tail enable buffer_tail_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/1 lvt: same input range as the amplifier
+xbuffer_in_out buffer_left out buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_in_dump dump dump buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/1 lvt: 10 uA with 0.46 V across at dump = 1.25 V and 1.71 V
+xbuffer_load_left buffer_left buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbuffer_load_dump dump buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 30 x 33: 2 pF, a 60 fC pulse moves the dump node by 30 mV
+xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+
+* preset gate
+* 1/0.5 lvt: a few kilohms next to the 100 kohm vmid source, off gates are
+* reverse biased at mid-rail so leakage stays low
+xpreset_n out preset vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpreset_p out preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+* 50 um of met2 to the switches, amplifier, buffer and preset gate, 0.1 fF/um
+cwout out vss 5f
+* 60 um of met1 along twelve source gates, 0.1 fF/um
+cwpgate pgate vss 6f
+* 80 um of met1 along fifteen sink and tail gates, 0.1 fF/um
+cwnbias nbias_cp vss 8f
+* 20 um of met1 to the replica switches and amplifier, 0.1 fF/um
+cwreplica replica vss 2f
+* 30 um of met1 to the dump switches and buffer, 0.1 fF/um
+cwdump dump vss 3f
+* 15 um of met1 each side of the steering switches, 0.1 fF/um
+cwup_common up_common vss 1.5f
+cwdown_common down_common vss 1.5f
+
+.ends numira_cp

@@ -1,0 +1,79 @@
+* Numira phase-frequency detector
+.subckt numira_pfd vdd vss enable ref fb up upb dn dnb
+
+* up flop, armed node
+xup_arm_reset_p up_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge has half a period, small to keep ref light
+xup_arm_clk_p up_arm ref up_arm_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its series partner
+xup_arm_reset_n up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast disarm, one step of the reset loop
+
+* Hold the armed node with a weak latch. Without it the node floats low while ref stays high and leaks up by about 0.35 V/us at ss 125 C.
+xup_sense_p up_arm_bar up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the armed node
+xup_sense_n up_arm_bar up_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xup_keep_p up_arm up_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the disarm device
+xup_keep_n up_arm up_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the precharge stack
+
+* up flop, trigger node
+xup_trig_p up_trig up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores the node after reset, slowest step of the loop
+xup_trig_clk_n up_trig ref up_trig_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ short ref to up delay, area for low delay mismatch
+xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as its series partner
+
+* up reset tap and complement output
+xup_tap_p up_int up_trig vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives upb inverter and reset gate, sets upb to up skew
+xup_tap_n up_int up_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 with its pfet
+xup_comp_p upb up_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump switch gate plus wire, 46 ps rise
+xup_comp_n upb up_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 33 ps fall
+
+* up true output through pass gate
+xup_drive_p up_drive up_trig vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rising edge passes two pfets in series
+xup_drive_n up_drive up_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge
+xup_pass_p up vss up_drive vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches an inverter delay, up within 12 ps of upb
+xup_pass_n up vdd up_drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the falling edge
+
+* dn flop, armed node
+xdn_arm_reset_p dn_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+xdn_arm_clk_p dn_arm fb dn_arm_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+xdn_arm_reset_n dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+
+* dn armed node hold
+xdn_sense_p dn_arm_bar dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
+xdn_sense_n dn_arm_bar dn_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
+xdn_keep_p dn_arm dn_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
+xdn_keep_n dn_arm dn_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
+
+* dn flop, trigger node
+xdn_trig_p dn_trig dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
+xdn_trig_clk_n dn_trig fb dn_trig_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of up half
+xdn_trig_arm_n dn_trig_n dn_arm vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of up half
+
+* dn reset tap and complement output
+xdn_tap_p dn_int dn_trig vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
+xdn_tap_n dn_int dn_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+xdn_comp_p dnb dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
+xdn_comp_n dnb dn_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of up half
+
+* dn true output through pass gate
+xdn_drive_p dn_drive dn_trig vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of up half
+xdn_drive_n dn_drive dn_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+xdn_pass_p dn vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of up half
+xdn_pass_n dn vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+
+* Detect both set. The pull-down is split into two stacks of opposite order so up_int and dn_int see the same load and delay.
+xboth_p1 both_bar up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rising edge ends reset, not timing critical
+xboth_p2 both_bar dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xboth_n1a both_bar up_int both_a vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two stacks in parallel, falling edge starts reset
+xboth_n2a both_a dn_int vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same
+xboth_n1b both_bar dn_int both_b vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same
+xboth_n2b both_b up_int vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same
+
+* reset driver, forced by enable low
+xreset_p1 reset both_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four flop gates and the net
+xreset_p2 reset enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its parallel partner
+xreset_n1 reset both_bar reset_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, ends reset
+xreset_n2 reset_n enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its series partner
+
+* wire estimates
+cwreset reset vss 2f $ 20 um of met1 across both halves at 0.1 fF/um
+cwup_int up_int vss 1f $ 10 um of met1 to the reset gate
+cwdn_int dn_int vss 1f $ 10 um of met1 to the reset gate
+
+.ends

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# Numira datasheet plots
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from numira import measure  # noqa: E402
+
+RUN = ROOT / "build/signoff/numira.sim.loop/spec/loop/tt_025C_1v80"
+IMAGES = ROOT / "doc/img"
+
+
+def tuning_curves():
+    rows = []
+    for line in (RUN / "tuning_bands.sp").read_text().splitlines():
+        if line.startswith("alter vctrl"):
+            rows.append(float(line.split("=")[1]))
+    freqs = []
+    for line in (RUN / "tuning_bands.log").read_text().splitlines():
+        match = re.match(r"tuning (\d+) (\S+)", line)
+        if match:
+            freqs.append(float(match.group(2)))
+    if len(freqs) != len(rows) or not freqs:
+        raise SystemExit("plots: tuning run is incomplete")
+    vctrl = np.array(rows).reshape(16, -1)
+    freq = np.array(freqs).reshape(16, -1) / 1e6
+
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for code in range(16):
+        axes.plot(vctrl[code], freq[code], marker=".", linewidth=1, label=f"{code}" if code % 3 == 0 else None)
+    axes.axhspan(600, 1200, color="0.92", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title("Ring tuning by band, tt_025C_1v80, schematic", fontsize=9)
+    axes.legend(title="band", fontsize=7, title_fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "tuning_tt.png")
+
+
+def lock_transient():
+    names = ["v(vctrl)"]
+    time, data = measure.read_wrdata(RUN / "loop.dat", names)
+    table = np.loadtxt(RUN / "phase_error.csv", delimiter=",", skiprows=1)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
+    step = max(1, len(time) // 4000)
+    top.plot(time[::step] * 1e6, data["v(vctrl)"][::step], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_title("Transistor loop, N = 24, tt_025C_1v80, schematic", fontsize=9)
+    bottom.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, marker=".", markersize=3, linewidth=0.8)
+    bottom.axhline(100, color="0.6", linewidth=0.6)
+    bottom.axhline(-100, color="0.6", linewidth=0.6)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("phase error at PFD (ps)")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "lock_tt.png")
+
+
+def main():
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    print(f"reading {RUN}")
+    tuning_curves()
+    lock_transient()
+    print(f"wrote {IMAGES / 'tuning_tt.png'} and {IMAGES / 'lock_tt.png'}")
+
+
+if __name__ == "__main__":
+    main()
