@@ -95,10 +95,10 @@ def tuning_deck(env, points):
         for bit, level in enumerate(band_levels(code, vdd)):
             lines.append(f"alter vb{bit} dc = {level}")
         lines.append(f"alter vctrl dc = {vctrl}")
-        lines.append("tran 5p 65n 0 10p")
-        lines.append(f"meas tran tstart when v(clkvco)={vdd / 2} rise=5")
-        lines.append(f"meas tran tstop when v(clkvco)={vdd / 2} rise=25")
-        lines.append("let freq = 20 / (tstop - tstart)")
+        lines.append("tran 5p 60n 0 10p")
+        lines.append(f"meas tran tstart when v(clkvco)={vdd / 2} rise=4")
+        lines.append(f"meas tran tstop when v(clkvco)={vdd / 2} rise=14")
+        lines.append("let freq = 10 / (tstop - tstart)")
         lines.append(f'echo "tuning {index} $&freq"')
         lines.append("destroy all")
     lines += [".endc", ".end", ""]

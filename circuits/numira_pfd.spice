@@ -24,10 +24,13 @@ xup_comp_p upb up_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 xup_comp_n upb up_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 33 ps fall
 
 * up true output through pass gate
-xup_drive_p up_drive up_trig vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rising edge passes two pfets in series
-xup_drive_n up_drive up_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge
-xup_pass_p up vss up_drive vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches an inverter delay, up within 12 ps of upb
-xup_pass_n up vdd up_drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the falling edge
+* The pass gate stands in for the tap inverter, so up and upb come from equal inverters with
+* equal loads and their edges mirror each other. Any skew between them cuts the down pulse
+* into out and shifts the locked phase by about twice the skew.
+xup_pass_p up_pass vss up_trig vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of the loaded tap inverter, sets up to upb skew
+xup_pass_n up_pass vdd up_trig vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half its partner, same delay ratio as the tap
+xup_true_p up up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the upb inverter
+xup_true_n up up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the upb inverter
 
 * dn flop, armed node
 xdn_arm_reset_p dn_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
@@ -52,10 +55,10 @@ xdn_comp_p dnb dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 xdn_comp_n dnb dn_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of up half
 
 * dn true output through pass gate
-xdn_drive_p dn_drive dn_trig vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of up half
-xdn_drive_n dn_drive dn_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
-xdn_pass_p dn vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of up half
-xdn_pass_n dn vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+xdn_pass_p dn_pass vss dn_trig vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+xdn_pass_n dn_pass vdd dn_trig vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of up half
+xdn_true_p dn dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
+xdn_true_n dn dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of up half
 
 * Detect both set. The pull-down is split into two stacks of opposite order so up_int and dn_int see the same load and delay.
 xboth_p1 both_bar up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rising edge ends reset, not timing critical
@@ -75,5 +78,7 @@ xreset_n2 reset_n enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 cwreset reset vss 2f $ 20 um of met1 across both halves at 0.1 fF/um
 cwup_int up_int vss 1f $ 10 um of met1 to the reset gate
 cwdn_int dn_int vss 1f $ 10 um of met1 to the reset gate
+cwup_pass up_pass vss 0.5f $ 5 um of met1 to the true inverter at 0.1 fF/um
+cwdn_pass dn_pass vss 0.5f $ 5 um of met1 to the true inverter at 0.1 fF/um
 
 .ends
