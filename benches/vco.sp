@@ -1,9 +1,9 @@
 Numira ring VCO tuning bands
 
 * feed the supply and the ring bias
+* The ring takes its current from the bias block, so the bands move with res_high_po as in the loop.
 vsup vdd 0 {vdd}
-ibias vdd nbias_ring 10u
-xbias nbias_ring nbias_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias
 
 * drive run, vctrl and the band bits
 vrun run 0 pwl(0 0 0.2n {vdd})

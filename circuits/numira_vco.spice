@@ -88,69 +88,69 @@ xr3_3 nrun3 vdd ringbot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 xpu3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the stage high while stopped
 
 * band capacitors
-* Each stage node carries the same binary bank of 1.94 x 1.94 um units (about 8.6 fF).
+* Each stage node carries the same binary bank of 1.98 x 1.98 um units (about 8.9 fF).
 * Switch widths scale with the bit so that every bit has the same RC.
 * bank of stage 1
-xc1_0_1 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc1_0_1 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw1_0 bank1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 um per unit, RC near 12 ps
-xc1_1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_1_2 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc1_1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_1_2 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw1_1 bank1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xc1_2_1 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_2_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_2_3 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_2_4 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc1_2_1 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_2_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_2_3 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_2_4 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw1_2 bank1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xc1_3_1 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_2 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_3 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_4 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_5 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_6 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_7 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc1_3_8 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc1_3_1 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_2 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_3 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_4 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_5 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_6 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_7 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc1_3_8 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw1_3_1 bank1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.9 um per unit, RC near 12 ps
 xsw1_3_2 bank1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * bank of stage 2
-xc2_0_1 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc2_0_1 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw2_0 bank2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 um per unit, RC near 12 ps
-xc2_1_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_1_2 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc2_1_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_1_2 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw2_1 bank2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xc2_2_1 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_2_3 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_2_4 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc2_2_1 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_2_3 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_2_4 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw2_2 bank2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xc2_3_1 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_2 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_3 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_4 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_5 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_6 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_7 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc2_3_8 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc2_3_1 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_2 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_3 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_4 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_5 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_6 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_7 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc2_3_8 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw2_3_1 bank2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.9 um per unit, RC near 12 ps
 xsw2_3_2 bank2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * bank of stage 3
-xc3_0_1 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc3_0_1 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw3_0 bank3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 um per unit, RC near 12 ps
-xc3_1_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_1_2 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc3_1_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_1_2 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw3_1 bank3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xc3_2_1 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_2_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_2_3 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_2_4 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc3_2_1 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_2_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_2_3 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_2_4 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw3_2 bank3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xc3_3_1 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_2 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_3 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_4 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_5 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_6 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_7 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xc3_3_8 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
+xc3_3_1 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_2 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_3 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_4 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_5 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_6 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_7 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
+xc3_3_8 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 xsw3_3_1 bank3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.9 um per unit, RC near 12 ps
 xsw3_3_2 bank3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 

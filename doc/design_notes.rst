@@ -142,3 +142,26 @@ Band reach after temperature and supply drift
    The fix needs more reach a band, finer steps, a ring with less temperature drift at fixed
    vctrl, or a new search when temperature or supply moves. The case stands in the pending
    list until the model can run it.
+
+Static phase offset from the PFD's output edges
+   The first closed transistor loop at typical settled with the feedback edge about 50 ps
+   ahead of the reference (loop bench at tt_025C_1v80), while the same loop with a
+   behavioural pump settled at +2 ps. A bench of the bias, PFD, pump and filter, with the
+   feedback delay swept for zero net charge, showed +2.9 fC a cycle of extra up charge at zero
+   error. up and dn were driven through a pass gate, so their edges were slow, and their reset
+   edge came 35 to 40 ps before that of upb and dnb. The pump's NMOS switch to out turned off
+   before its dump switch turned on, the switch node sagged, and the dump node refilled it,
+   which cut the down charge by about 3 fC a cycle. The pass gate now sits ahead of a final
+   inverter that copies the complement inverter, so each output pair leaves equal inverters
+   with equal loads. The offset on that bench is now +0.7 to +3.4 ps at typical over 0.80 to
+   1.25 V, +5.5 ps at ss_125C_1v71 and −2.1 ps at ff_n40C_1v89. It moves by about twice any
+   skew between up and upb, so the layout must match those wires.
+
+Fast-corner floor too close to 600 MHz with the real bias
+   The ring was first sized with an ideal 10 uA reference in its bench. The bias block
+   tracks 1/R of res_high_po and gives 19 % more current at ff_n40C_1v89, which lifted the
+   lowest band there from 520 to 571.7 MHz, 4.7 % under 600 MHz against the 5 % aimed at
+   (vco bench with the bias block). The vco bench now takes the ring's current from the bias
+   block, as the loop does, and the bank unit grew from 1.94 to 1.98 um a side. The lowest
+   band at the fast corner is now 555.9 MHz and the highest at the slow corner 1275.4 MHz,
+   with the least overlap 28.7 % at the slow corner.

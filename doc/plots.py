@@ -15,17 +15,27 @@ sys.path.insert(0, str(ROOT))
 
 from numira import measure  # noqa: E402
 
-RUN = ROOT / "build/signoff/numira.sim.loop/spec/loop/tt_025C_1v80"
+RUNS = [
+    ROOT / "build/signoff/numira.sim.loop/spec/loop/tt_025C_1v80",
+    ROOT / "build/signoff/numira/spec/loop/tt_025C_1v80",
+]
 IMAGES = ROOT / "doc/img"
 
 
-def tuning_curves():
+def latest_run():
+    done = [run for run in RUNS if (run / "phase_error.csv").exists()]
+    if not done:
+        raise SystemExit("plots: no finished loop run at tt_025C_1v80; run make first")
+    return max(done, key=lambda run: (run / "phase_error.csv").stat().st_mtime)
+
+
+def tuning_curves(run):
     rows = []
-    for line in (RUN / "tuning_bands.sp").read_text().splitlines():
+    for line in (run / "tuning_bands.sp").read_text().splitlines():
         if line.startswith("alter vctrl"):
             rows.append(float(line.split("=")[1]))
     freqs = []
-    for line in (RUN / "tuning_bands.log").read_text().splitlines():
+    for line in (run / "tuning_bands.log").read_text().splitlines():
         match = re.match(r"tuning (\d+) (\S+)", line)
         if match:
             freqs.append(float(match.group(2)))
@@ -35,21 +45,23 @@ def tuning_curves():
     freq = np.array(freqs).reshape(16, -1) / 1e6
 
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, 16))
     for code in range(16):
-        axes.plot(vctrl[code], freq[code], marker=".", linewidth=1, label=f"{code}" if code % 3 == 0 else None)
+        label = f"band {code}" if code in (0, 15) else None
+        axes.plot(vctrl[code], freq[code], marker=".", linewidth=1, color=colours[code], label=label)
     axes.axhspan(600, 1200, color="0.92", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Ring tuning by band, tt_025C_1v80, schematic", fontsize=9)
-    axes.legend(title="band", fontsize=7, title_fontsize=7, ncol=2)
+    axes.set_title("Ring tuning by band, loop bench, tt_025C_1v80, schematic", fontsize=9)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / "tuning_tt.png")
 
 
-def lock_transient():
+def lock_transient(run):
     names = ["v(vctrl)"]
-    time, data = measure.read_wrdata(RUN / "loop.dat", names)
-    table = np.loadtxt(RUN / "phase_error.csv", delimiter=",", skiprows=1)
+    time, data = measure.read_wrdata(run / "loop.dat", names)
+    table = np.loadtxt(run / "phase_error.csv", delimiter=",", skiprows=1)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
     step = max(1, len(time) // 4000)
@@ -66,10 +78,11 @@ def lock_transient():
 
 
 def main():
+    run = latest_run()
     IMAGES.mkdir(parents=True, exist_ok=True)
-    print(f"reading {RUN}")
-    tuning_curves()
-    lock_transient()
+    print(f"reading {run}")
+    tuning_curves(run)
+    lock_transient(run)
     print(f"wrote {IMAGES / 'tuning_tt.png'} and {IMAGES / 'lock_tt.png'}")
 
 

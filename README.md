@@ -24,7 +24,26 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/numira.toml` of 2026-12-21 (loop bench) and from
+`signoff sim signoff/numira.toml vco` at each corner on the same day, after the ring bench was
+moved onto the bias block. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89
+(ff).
+
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| Lowest ring frequency (osc_low) | ≤ 600 MHz | 402.1 | 303.0 | 571.7 | vco | schematic |
+| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1544.7 | 1275.8 | 1958.0 | vco | schematic |
+| Least band overlap (osc_overlap) | ≥ 10 % | 46.1 | 31.4 | 56.2 | vco | schematic |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 6.0 | 25.1 | 4.7 | loop | schematic |
+| Reference spur (ref_spur) | ≤ −32 dBc | −73.4 | −68.2 | −92.7 | loop | schematic |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.12 | | | loop | schematic |
+
+The lock error is the largest phase error at the PFD over the last 16 reference cycles of a
+3 µs run at N = 24, started from the preset band and lock voltage with a first phase error of
+2.3 to 2.6 ns. The slow corner was still settling at the end of the run (−24 ps at 3 µs). Static
+phase error over mismatch, duty cycle, loop bandwidth and phase margin, jitter, relock and
+cold lock, standby exit, model agreement and the logic and flow rows are not built yet; they
+stand in `signoff/pending`.
 
 Every figure above comes from a schematic simulation (transistors with junction areas and
 estimated wire loads), by the bench and at the corner named. No figure comes from a model or
@@ -93,11 +112,56 @@ the loop top that the loop bench includes.
 | R1, C1, C2 | 11 kΩ, 24 pF, 2 pF |
 | Control range | 0.80 to 1.25 V |
 
-LOOP_DATASHEET
+The transistor loop run at typical (loop bench, `signoff run` of 2026-12-21) took 897 s of
+CPU for 181,988 time points, 3 µs at a 16.7 ps maximum step, with the three corners running
+side by side on 8 cores. The slow and fast corners took 880 s and 975 s. The whole sign-off
+run took 21 minutes of wall time.
+
+| Corner | Band | Lock voltage (preset) | vctrl over the last 16 cycles | Power |
+|---|---|---|---|---|
+| tt | 1 | 0.980 V | 0.964 to 0.966 V | 4.12 mW |
+| ss | 0 | 1.103 V | 1.072 to 1.074 V | 3.68 mW |
+| ff | 4 | 1.006 V | 0.999 to 1.000 V | 4.72 mW |
+
+The loop bench first measures the ring's 16 tuning curves at its corner with the bias block
+and the divide-by-2 as load, picks the band whose 1200 MHz point lies nearest vctrl =
+1.025 V, and presets the filter to that voltage. The reference enters through a two-inverter
+driver on its own supply, so the power is that of the PLL alone, output spine included.
 
 ### Ring and band plan
 
-RING_DATASHEET
+The ring's current is a fixed 70 µA mirrored from the bias plus the current of a
+degenerated nfet_01v8_lvt whose gate is vctrl (Gm about 74 µS). Each stage node carries the
+same binary bank of cap_mim_m3_1 units (8.6 fF a unit; 1, 2, 4 and 8 units), switched by
+nfet_01v8 devices. The bank was sized from the ring's slow and fast factors, measured on its
+first schematic as the frequency at the corner over that at typical, same band and vctrl:
+
+| Factor | Code 0 | Code 15 |
+|---|---|---|
+| Slow (ss_125C_1v71), first schematic, vctrl 1.025 V | 0.87 | 0.78 |
+| Fast (ff_n40C_1v89), first schematic, vctrl 1.025 V | 1.20 | 1.36 |
+| Slow, final schematic, ideal 10 µA reference, code 0 at 1.25 V and code 15 at 0.80 V | 0.88 | 0.84 |
+| Fast, final schematic, ideal 10 µA reference, same points | 1.18 | 1.29 |
+| Slow, final schematic with the bias block, same points | 0.83 | 0.75 |
+| Fast, final schematic with the bias block, same points | 1.27 | 1.42 |
+
+The factors with an ideal reference sit well inside the ±30 % that the plan allowed, and the
+bank spans about 3.8:1 at typical, 405 to 1552 MHz. The bias block tracks 1/R of res_high_po,
+which widens the spread, so the lowest band at the fast corner (571.7 MHz) keeps 4.7 % of
+margin below 600 MHz, just short of the 5 % aimed at, and the highest band at the slow corner
+keeps 6.3 % above 1200 MHz. Kvco/f is about 0.49 /V at typical, the same within 4 % in every
+band, 0.38 to 0.40 /V at the slow corner and 0.57 to 0.59 /V at the fast one (ideal
+reference). At typical, 1200 MHz lies in band 1 near
+vctrl = 0.97 V.
+
+| Corner | Lowest frequency (band 15, 0.80 V) | Highest frequency (band 0, 1.25 V) | Least overlap of adjacent bands |
+|---|---|---|---|
+| tt | 402.1 MHz | 1544.7 MHz | 46.1 % |
+| ss | 303.0 MHz | 1275.8 MHz | 31.4 % |
+| ff | 571.7 MHz | 1958.0 MHz | 56.2 % |
+
+These figures come from the `vco` bench (schematic, with the bias block) named under Results. The corner crossings ss at −40 °C and ff at 125 °C, both at 1.71 V,
+miss at 1198.8 MHz and 614.3 MHz (plain ngspice runs outside CI), and stand in the pending list.
 
 ## Plots
 
