@@ -24,26 +24,25 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from `signoff run signoff/numira.toml` of 2026-12-21 (loop bench) and from
-`signoff sim signoff/numira.toml vco` at each corner on the same day, after the ring bench was
-moved onto the bias block. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89
-(ff).
+The figures come from one `signoff run signoff/numira.toml` on 2026-12-21, the last before
+this release was committed (verdict SIGNOFF OPEN: every unmet row is pending). Corners are
+tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff).
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (osc_low) | ≤ 600 MHz | 402.1 | 303.0 | 571.7 | vco | schematic |
-| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1544.7 | 1275.8 | 1958.0 | vco | schematic |
-| Least band overlap (osc_overlap) | ≥ 10 % | 46.1 | 31.4 | 56.2 | vco | schematic |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 6.0 | 25.1 | 4.7 | loop | schematic |
-| Reference spur (ref_spur) | ≤ −32 dBc | −73.4 | −68.2 | −92.7 | loop | schematic |
+| Lowest ring frequency (osc_low) | ≤ 600 MHz | 390.9 | 294.6 | 555.9 | vco | schematic |
+| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1544.0 | 1275.4 | 1957.1 | vco | schematic |
+| Least band overlap (osc_overlap) | ≥ 10 % | 43.9 | 28.7 | 54.3 | vco | schematic |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 6.1 | 25.2 | 5.7 | loop | schematic |
+| Reference spur (ref_spur) | ≤ −32 dBc | −73.5 | −68.1 | −74.1 | loop | schematic |
 | Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.12 | | | loop | schematic |
 
 The lock error is the largest phase error at the PFD over the last 16 reference cycles of a
 3 µs run at N = 24, started from the preset band and lock voltage with a first phase error of
-2.3 to 2.6 ns. The slow corner was still settling at the end of the run (−24 ps at 3 µs). Static
-phase error over mismatch, duty cycle, loop bandwidth and phase margin, jitter, relock and
-cold lock, standby exit, model agreement and the logic and flow rows are not built yet; they
-stand in `signoff/pending`.
+2.3 to 2.6 ns. The slow corner was still settling at the end of the run (about −25 ps at
+3 µs). Static phase error over mismatch, duty cycle, loop bandwidth and phase margin, jitter,
+relock and cold lock, standby exit, model agreement and the logic and flow rows are not built
+yet. They stand in `signoff/pending`.
 
 Every figure above comes from a schematic simulation (transistors with junction areas and
 estimated wire loads), by the bench and at the corner named. No figure comes from a model or
@@ -112,16 +111,16 @@ the loop top that the loop bench includes.
 | R1, C1, C2 | 11 kΩ, 24 pF, 2 pF |
 | Control range | 0.80 to 1.25 V |
 
-The transistor loop run at typical (loop bench, `signoff run` of 2026-12-21) took 897 s of
-CPU for 181,988 time points, 3 µs at a 16.7 ps maximum step, with the three corners running
-side by side on 8 cores. The slow and fast corners took 880 s and 975 s. The whole sign-off
-run took 21 minutes of wall time.
+The transistor loop run at typical (loop bench, the sign-off run named under Results) took
+832 s of CPU for 181,993 time points, 3 µs at a 16.7 ps maximum step, with the three corners
+running side by side on 8 cores. The slow and fast corners took 822 s and 888 s. The whole
+sign-off run took 20 minutes of wall time.
 
 | Corner | Band | Lock voltage (preset) | vctrl over the last 16 cycles | Power |
 |---|---|---|---|---|
-| tt | 1 | 0.980 V | 0.964 to 0.966 V | 4.12 mW |
-| ss | 0 | 1.103 V | 1.072 to 1.074 V | 3.68 mW |
-| ff | 4 | 1.006 V | 0.999 to 1.000 V | 4.72 mW |
+| tt | 1 | 0.991 V | 0.975 to 0.976 V | 4.12 mW |
+| ss | 0 | 1.103 V | 1.073 to 1.075 V | 3.68 mW |
+| ff | 4 | 1.034 V | 1.026 to 1.027 V | 4.74 mW |
 
 The loop bench first measures the ring's 16 tuning curves at its corner with the bias block
 and the divide-by-2 as load, picks the band whose 1200 MHz point lies nearest vctrl =
@@ -132,7 +131,7 @@ driver on its own supply, so the power is that of the PLL alone, output spine in
 
 The ring's current is a fixed 70 µA mirrored from the bias plus the current of a
 degenerated nfet_01v8_lvt whose gate is vctrl (Gm about 74 µS). Each stage node carries the
-same binary bank of cap_mim_m3_1 units (8.6 fF a unit; 1, 2, 4 and 8 units), switched by
+same binary bank of cap_mim_m3_1 units (8.9 fF a unit; 1, 2, 4 and 8 units), switched by
 nfet_01v8 devices. The bank was sized from the ring's slow and fast factors, measured on its
 first schematic as the frequency at the corner over that at typical, same band and vctrl:
 
@@ -140,28 +139,26 @@ first schematic as the frequency at the corner over that at typical, same band a
 |---|---|---|
 | Slow (ss_125C_1v71), first schematic, vctrl 1.025 V | 0.87 | 0.78 |
 | Fast (ff_n40C_1v89), first schematic, vctrl 1.025 V | 1.20 | 1.36 |
-| Slow, final schematic, ideal 10 µA reference, code 0 at 1.25 V and code 15 at 0.80 V | 0.88 | 0.84 |
-| Fast, final schematic, ideal 10 µA reference, same points | 1.18 | 1.29 |
-| Slow, final schematic with the bias block, same points | 0.83 | 0.75 |
+| Slow, final schematic with the bias block, code 0 at 1.25 V and code 15 at 0.80 V | 0.83 | 0.75 |
 | Fast, final schematic with the bias block, same points | 1.27 | 1.42 |
 
-The factors with an ideal reference sit well inside the ±30 % that the plan allowed, and the
-bank spans about 3.8:1 at typical, 405 to 1552 MHz. The bias block tracks 1/R of res_high_po,
-which widens the spread, so the lowest band at the fast corner (571.7 MHz) keeps 4.7 % of
-margin below 600 MHz, just short of the 5 % aimed at, and the highest band at the slow corner
-keeps 6.3 % above 1200 MHz. Kvco/f is about 0.49 /V at typical, the same within 4 % in every
-band, 0.38 to 0.40 /V at the slow corner and 0.57 to 0.59 /V at the fast one (ideal
-reference). At typical, 1200 MHz lies in band 1 near
-vctrl = 0.97 V.
+The ring is fed from the bias block, which tracks 1/R of res_high_po and so widens the spread
+beyond the ring's own. The bank spans about 4:1 at typical, 391 to 1544 MHz, which keeps 7.3 %
+of margin below 600 MHz at the fast corner and 6.3 % above 1200 MHz at the slow one. Kvco/f
+is about 0.49 /V at typical, the same within 4 % in every band, 0.38 to 0.40 /V at the slow
+corner and 0.57 to 0.59 /V at the fast one (ring bench with an ideal reference, before the
+last bank change). At typical, 1200 MHz lies in band 1 near vctrl = 0.98 V.
 
 | Corner | Lowest frequency (band 15, 0.80 V) | Highest frequency (band 0, 1.25 V) | Least overlap of adjacent bands |
 |---|---|---|---|
-| tt | 402.1 MHz | 1544.7 MHz | 46.1 % |
-| ss | 303.0 MHz | 1275.8 MHz | 31.4 % |
-| ff | 571.7 MHz | 1958.0 MHz | 56.2 % |
+| tt | 390.9 MHz | 1544.0 MHz | 43.9 % |
+| ss | 294.6 MHz | 1275.4 MHz | 28.7 % |
+| ff | 555.9 MHz | 1957.1 MHz | 54.3 % |
 
-These figures come from the `vco` bench (schematic, with the bias block) named under Results. The corner crossings ss at −40 °C and ff at 125 °C, both at 1.71 V,
-miss at 1198.8 MHz and 614.3 MHz (plain ngspice runs outside CI), and stand in the pending list.
+These figures come from the `vco` bench (schematic, with the bias block) in the sign-off run
+named under Results. The corner crossings ss at −40 °C and ff at 125 °C, both at 1.71 V,
+missed at 1198.8 MHz and 614.3 MHz in plain ngspice runs outside CI, before the bank change
+and with an ideal reference. They were not run again and stand in the pending list.
 
 ## Plots
 
