@@ -53,12 +53,9 @@ def run_ngspice(deck, log):
     return text
 
 
-def band_levels(code, vdd):
-    return [vdd if code >> bit & 1 else 0.0 for bit in range(4)]
-
-
-def divider_levels(ratio, vdd):
-    return [vdd if ratio >> bit & 1 else 0.0 for bit in range(4)]
+def bit_levels(value, vdd):
+    """Logic levels of a 4-bit control word, LSB first."""
+    return [vdd if value >> bit & 1 else 0.0 for bit in range(4)]
 
 
 REF_DRIVER = """\
@@ -92,7 +89,7 @@ def tuning_deck(env, points):
         "set num_threads=1",
     ]
     for index, (code, vctrl) in enumerate(points):
-        for bit, level in enumerate(band_levels(code, vdd)):
+        for bit, level in enumerate(bit_levels(code, vdd)):
             lines.append(f"alter vb{bit} dc = {level}")
         lines.append(f"alter vctrl dc = {vctrl}")
         lines.append("tran 5p 60n 0 10p")
@@ -167,8 +164,8 @@ ENABLE_PUMP = REF_FIRST + T_REF / 2
 
 def loop_deck(env, code, vlock):
     vdd = env["vdd"]
-    bands = band_levels(code, vdd)
-    ratio = divider_levels(M, vdd)
+    bands = bit_levels(code, vdd)
+    ratio = bit_levels(M, vdd)
     return "\n".join([
         "* Numira loop on transistors",
         f".include {env['header']}",
