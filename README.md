@@ -114,7 +114,8 @@ the loop top that the loop bench includes.
 The transistor loop run at typical (loop bench, the sign-off run named under Results) took
 832 s of CPU for 181,993 time points, 3 µs at a 16.7 ps maximum step, with the three corners
 running side by side on 8 cores. The slow and fast corners took 822 s and 888 s. The whole
-sign-off run took 20 minutes of wall time.
+sign-off run took 20 minutes of wall time, and the whole `.ci/run` 22 minutes, on a clean
+clone with an empty HOME.
 
 | Corner | Band | Lock voltage (preset) | vctrl over the last 16 cycles | Power |
 |---|---|---|---|---|
