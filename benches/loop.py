@@ -81,7 +81,7 @@ def tuning_deck(env, points):
         "vctrl vctrl 0 1.0",
         "vb0 band0 0 0", "vb1 band1 0 0", "vb2 band2 0 0", "vb3 band3 0 0",
         "xbias vdd 0 enable nbias_cp nbias_ring vmid numira_bias",
-        "xvco vdd 0 run vctrl nbias_ring band0 band1 band2 band3 clkvco numira_vco",
+        "xvco vdd 0 run vctrl nbias_ring vmid band0 band1 band2 band3 clkvco numira_vco",
         "xdiv2 vdd 0 clkvco clkdiv clkdivb numira_div2",
         "cdivn clkdiv 0 10f",
         ".option method=trap",

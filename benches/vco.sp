@@ -14,7 +14,7 @@ vband2 band2 0 0
 vband3 band3 0 0
 
 * load the ring with the divider clock input
-xvco vdd 0 run vctrl nbias_ring band0 band1 band2 band3 out numira_vco
+xvco vdd 0 run vctrl nbias_ring vmid band0 band1 band2 band3 out numira_vco
 cload out 0 10f
 
 .csparam vsupply={vdd}
@@ -35,13 +35,15 @@ while code lt 16
   alter vband2 dc = vsupply*(floor(code/4) % 2)
   alter vband3 dc = vsupply*(floor(code/8) % 2)
   let stop = 14n + code*1n
+  * Step at about 60 points a cycle of the fastest corner, so the slow bands run no finer than needed.
+  let step = 10p*(1 + 0.15*code)
   foreach vc 0.80 1.25
     alter vctrl dc = $vc
     * Preset both crossings, because a failed meas leaves its vector as it was.
     setplot const
     let tfirst = -1
     let tlast = -1
-    tran 4p $&stop 0 4p
+    tran 4p $&stop 0 $&step
     meas tran tfirst when v(out)=$&half rise=1 td=4n > /dev/null
     meas tran tlast when v(out)=$&half rise=6 td=4n > /dev/null
     if tfirst lt 0 or tlast le tfirst

@@ -4,7 +4,7 @@ xbias vdd vss enable nbias_cp nbias_ring vmid numira_bias
 xpfd vdd vss cp_enable ref fb up upb dn dnb numira_pfd
 xcp vdd vss cp_enable up upb dn dnb nbias_cp preset vmid vctrl numira_cp
 xfilter vctrl vss numira_filter
-xvco vdd vss run vctrl nbias_ring band0 band1 band2 band3 clkvco numira_vco
+xvco vdd vss run vctrl nbias_ring vmid band0 band1 band2 band3 clkvco numira_vco
 xdiv2 vdd vss clkvco clkdiv clkdivb numira_div2
 xdivn vdd vss clkdiv rstb m0 m1 m2 m3 fb numira_divn
 xoutbuf vdd vss clkdiv clkout numira_outbuf
