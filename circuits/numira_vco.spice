@@ -30,7 +30,7 @@ xgmb1 vdd vmid srcb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=1
 xgmb2 vdd vmid srcb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xgmb3 vdd vmid srcb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xgmb4 vdd vmid srcb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=19 $ about 9.5 kohm
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about 8 kohm, Kvco/f near 0.58 /V
 
 * current sum
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror
