@@ -36,7 +36,7 @@ xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=16 $ about 8 kohm, Kvco/f
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror
 * devices at the same drain voltage, so the ring current no longer follows the supply or the
 * ring swing through the mirror's output resistance.
-xsum1 sumcas1 psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt, 0.2 V from the rail at 1.71 V
+xsum1 sumcas1 psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt, low Vsg keeps the pair saturated at 1.25 V and 1.71 V
 xsumcas1 psum pcas sumcas1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, same width
 xsum2 sumcas2 psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsumcas2 psum pcas sumcas2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
