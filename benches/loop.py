@@ -183,7 +183,11 @@ def loop_deck(env, code, vlock):
         "vpreset preset 0 0",
         *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(bands)],
         *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(ratio)],
-        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout numira_pll",
+        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout "
+        "up_sense dn_sense numira_pll",
+        "* three lock detector pins (6 fF) and 100 um of route (10 fF) on each sense line",
+        "cwup_sense up_sense 0 16f",
+        "cwdn_sense dn_sense 0 16f",
         "* 1 pF of cluster spine",
         "cspine clkout 0 1p",
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",

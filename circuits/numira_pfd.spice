@@ -1,5 +1,5 @@
 * Numira phase-frequency detector
-.subckt numira_pfd vdd vss enable ref fb up upb dn dnb
+.subckt numira_pfd vdd vss enable ref fb up upb dn dnb up_sense dn_sense
 
 * up flop, armed node
 xup_arm_reset_p up_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge has half a period, small to keep ref light
@@ -32,6 +32,20 @@ xup_pass_n up_pass vdd up_trig vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 xup_true_p up up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the upb inverter
 xup_true_n up up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the upb inverter
 
+* up sense buffer
+* The lock detector's pins and route hang on a buffer of its own, and upb carries an
+* equal dummy, so the pump switch lines keep equal loads and up still mirrors upb.
+xup_monitor_in_p up_monitor up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 fF on the switch line
+xup_monitor_in_n up_monitor up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2:1 with its pfet
+xup_monitor_out_p up_sense up_monitor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic pins and 100 um of route, about 20 fF
+xup_monitor_out_n up_sense up_monitor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 with its pfet
+
+* upb dummy load
+xupb_dummy_in_p upb_dummy upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the up sense input
+xupb_dummy_in_n upb_dummy upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the up sense input
+xupb_dummy_out_p upb_dummy_out upb_dummy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on the dummy input as on the sense input
+xupb_dummy_out_n upb_dummy_out upb_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+
 * dn flop, armed node
 xdn_arm_reset_p dn_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
 xdn_arm_clk_p dn_arm fb dn_arm_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
@@ -60,6 +74,18 @@ xdn_pass_n dn_pass vdd dn_trig vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 xdn_true_p dn dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
 xdn_true_n dn dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of up half
 
+* dn sense buffer
+xdn_monitor_in_p dn_monitor dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+xdn_monitor_in_n dn_monitor dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of up half
+xdn_monitor_out_p dn_sense dn_monitor vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+xdn_monitor_out_n dn_sense dn_monitor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+
+* dnb dummy load
+xdnb_dummy_in_p dnb_dummy dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+xdnb_dummy_in_n dnb_dummy dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of up half
+xdnb_dummy_out_p dnb_dummy_out dnb_dummy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+xdnb_dummy_out_n dnb_dummy_out dnb_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
+
 * Detect both set. The pull-down is split into two stacks of opposite order so up_int and dn_int see the same load and delay.
 xboth_p1 both_bar up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rising edge ends reset, not timing critical
 xboth_p2 both_bar dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
@@ -80,5 +106,9 @@ cwup_int up_int vss 1f $ 10 um of met1 to the reset gate
 cwdn_int dn_int vss 1f $ 10 um of met1 to the reset gate
 cwup_pass up_pass vss 0.5f $ 5 um of met1 to the true inverter at 0.1 fF/um
 cwdn_pass dn_pass vss 0.5f $ 5 um of met1 to the true inverter at 0.1 fF/um
+cwup_monitor up_monitor vss 0.3f $ 3 um of met1 between the sense inverters
+cwdn_monitor dn_monitor vss 0.3f $ 3 um of met1 between the sense inverters
+cwupb_dummy upb_dummy vss 0.3f $ matches the sense buffer's inner wire
+cwdnb_dummy dnb_dummy vss 0.3f $ matches the sense buffer's inner wire
 
 .ends

@@ -1,7 +1,7 @@
 * Numira loop top
-.subckt numira_pll vdd vss enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout
+.subckt numira_pll vdd vss enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout up_sense dn_sense
 xbias vdd vss enable nbias_cp nbias_ring vmid numira_bias
-xpfd vdd vss cp_enable ref fb up upb dn dnb numira_pfd
+xpfd vdd vss cp_enable ref fb up upb dn dnb up_sense dn_sense numira_pfd
 xcp vdd vss cp_enable up upb dn dnb nbias_cp preset vmid vctrl numira_cp
 xfilter vctrl vss numira_filter
 xvco vdd vss run vctrl nbias_ring band0 band1 band2 band3 clkvco numira_vco

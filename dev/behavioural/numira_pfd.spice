@@ -1,5 +1,5 @@
 * Numira PFD, behavioural
-.subckt numira_pfd vdd vss enable ref fb up upb dn dnb
+.subckt numira_pfd vdd vss enable ref fb up upb dn dnb up_sense dn_sense
 aref [ref fb enable] [refd fbd end] pfd_adc
 ahigh high pfd_high
 aupff high refd nset rst upq upqb pfd_ff
@@ -8,7 +8,7 @@ anset nset pfd_low
 aboth [upq dnq] both pfd_and
 aoff end endb pfd_inv
 arst [both endb] rst pfd_or
-aout [upq upqb dnq dnqb] [up upb dn dnb] pfd_dac
+aout [upq upqb dnq dnqb upq dnq] [up upb dn dnb up_sense dn_sense] pfd_dac
 .model pfd_adc adc_bridge(in_low=0.9 in_high=0.9)
 .model pfd_high d_pullup
 .model pfd_low d_pulldown
