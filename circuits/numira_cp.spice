@@ -117,19 +117,59 @@ xbuffer_load_dump dump buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 a
 * 30 x 33: 2 pF, a 60 fC pulse moves the dump node by 30 mV
 xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
-* preset gate
-* 1/0.5 lvt: a few kilohms next to the 100 kohm vmid source, off gates are
-* reverse biased at mid-rail so leakage stays low
-xpreset_n out preset vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpreset_p out preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preset follower input pair
+* The follower copies vmid onto out without drawing from it, because vmid is a 105 kohm
+* node that the ring references and the filter would pull it down at cold start.
+* 2 x 4/1: two bias units, 20 uA tail
+xfollower_tail0 follower_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollower_tail1 follower_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15: a few millivolts at 20 uA, cuts the tail while preset is low
+xfollower_tail_enable follower_tail preset follower_tail_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/1 lvt: same pair as the replica amplifier
+xfollower_in_mid follower_gate vmid follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollower_in_out follower_mirror out follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preset follower mirror
+* 8/1 lvt: 10 uA, the amplifier's load device
+xfollower_load_mirror follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower_load_gate follower_gate follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* preset follower output stage
+* 4 x 8/1 lvt: 40 uA at the mirror's gate voltage, several hundred microamps with the gate pulled down
+xfollower_source0 follower_drive follower_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower_source1 follower_drive follower_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower_source2 follower_drive follower_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower_source3 follower_drive follower_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4 x 4/1: 40 uA, balances the sources for low offset
+xfollower_sink0 follower_sink_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollower_sink1 follower_sink_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollower_sink2 follower_sink_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollower_sink3 follower_sink_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: a few millivolts at 40 uA
+xfollower_sink_enable follower_drive preset follower_sink_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 22 x 22: 1 pF, 15 to 25 MHz crossover against the 2 pF of C2 behind the switch
+xfollower_comp follower_gate follower_drive sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* preset follower switch
+* Feedback is taken from out, past the switch, so its resistance drops out.
+* 16/0.35 lvt: about 600 ohm, a pole near 130 MHz with C2 (lvt pfet minimum length)
+xfollower_switch out preset_b follower_drive vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* preset follower off state
+* With preset low the drive node is pulled to ground, not left to float up through the
+* output sources, so the switch sees its gate 0.5 V or more above out and stays off.
+* minimum sizes: they hold static nodes
+xfollower_gate_off follower_gate preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollower_mirror_off follower_mirror preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollower_drive_off follower_drive preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
-* 50 um of met2 to the switches, amplifier, buffer and preset gate, 0.1 fF/um
+* 50 um of met2 to the switches, amplifier, buffer and preset follower, 0.1 fF/um
 cwout out vss 5f
 * 60 um of met1 along twelve source gates, 0.1 fF/um
 cwpgate pgate vss 6f
-* 80 um of met1 along fifteen sink and tail gates, 0.1 fF/um
-cwnbias nbias_cp vss 8f
+* 120 um of met1 along twenty-one sink and tail gates, 0.1 fF/um
+cwnbias nbias_cp vss 12f
 * 20 um of met1 to the replica switches and amplifier, 0.1 fF/um
 cwreplica replica vss 2f
 * 30 um of met1 to the dump switches and buffer, 0.1 fF/um
@@ -137,5 +177,9 @@ cwdump dump vss 3f
 * 15 um of met1 each side of the steering switches, 0.1 fF/um
 cwup_common up_common vss 1.5f
 cwdown_common down_common vss 1.5f
+* 30 um of met1 from the follower to its switch, 0.1 fF/um
+cwfollower_drive follower_drive vss 3f
+* 20 um of met1 along four output source gates, 0.1 fF/um
+cwfollower_gate follower_gate vss 2f
 
 .ends numira_cp
