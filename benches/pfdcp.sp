@@ -73,6 +73,8 @@ let dt = 0
 let estimate = 0
 let leak = 0
 let edge = 0
+let settled = 0
+let finish = 0
 let charge = 0
 let upcurrent = 0
 let downcurrent = 0
@@ -121,25 +123,13 @@ while side lt 2
   end
   echo "side $&side: up $&upcurrent A, down $&downcurrent A"
 
-  * measure the charge with both edges together, 500 ns after enable
-  * This run starts with the pump off and lets its replica loop settle, because the operating
-  * point alone would also accept an unstable balance of that loop. The pump still draws a
-  * slow settling current then, so the current of the last nanosecond before the edges is
-  * taken off and the leakage of the operating point put in its place.
+  * measure the charge with both edges together
   option trtol=1 chgtol=1e-17
-  let edge = first + settle
-  let rise = 1n
-  let risen = 1.1n
-  alter @venablesrc[pwl] = [ 0 0 $&rise 0 $&risen $&vsupply ]
-  alter @vrefsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
-  alter @vfbsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
-  let stop = settle + 4n
-  tran 10p $&stop 0 1n
-  let from = settle
-  let to = edge - 0.1n
-  meas tran idle integ i(vsense) from=$&from to=$&to
-  meas tran cycle integ i(vsense) from=$&from to=$&stop
-  let charge = cycle - idle*4n/(to - from) + leak*period
+  let delay = first
+  alter @vfbsrc[pulse] = [ 0 $&vsupply $&delay 100p 100p 9.9n $&period ]
+  tran 10p $&stop 0 50p
+  meas tran cycle integ i(vsense) from=0 to=$&stop
+  let charge = cycle + leak*(period - stop)
   echo "side $&side: charge $&charge C at zero delay, $&leak A between pulses"
 
   * read edge skew and reset width from that run
@@ -169,9 +159,6 @@ while side lt 2
   end
   let resets[side] = (firstfall - lastrise)*1e12
   let skew = tfb - tref
-  alter @venablesrc[pwl] = [ 0 $&vsupply 1 $&vsupply ]
-  alter @vrefsrc[pulse] = [ 0 $&vsupply $&first 100p 100p 9.9n $&period ]
-  let stop = 4n
 
   * estimate the zero-charge delay by one linear step
   if charge gt 0
@@ -203,6 +190,38 @@ while side lt 2
   end
   let chargelate = chargelate + upcurrent*(dt - estimate)
   let chargeearly = chargeearly + downcurrent*(dt - estimate)
+
+  * check that the pump reaches the operating point from enable
+  * The operating point also accepts an unstable balance of the replica loop, so one run
+  * starts with the pump off, settles for 500 ns and repeats the zero-delay edges. The
+  * current of the last nanosecond before the edges is taken off, because the pump is still
+  * settling slowly then. Where this charge disagrees with the operating point's by more
+  * than 100 ps of pump current, the zero is taken from this run instead.
+  option trtol=7 chgtol=1e-14
+  let edge = first + settle
+  let rise = 1n
+  let risen = 1.1n
+  alter @venablesrc[pwl] = [ 0 0 $&rise 0 $&risen $&vsupply ]
+  alter @vrefsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
+  alter @vfbsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
+  let finish = settle + stop
+  tran 10p $&finish 0 1n
+  let from = settle
+  let to = edge - 0.1n
+  meas tran idle integ i(vsense) from=$&from to=$&to
+  meas tran cycle integ i(vsense) from=$&from to=$&finish
+  let settled = cycle - idle*stop/(to - from) + leak*period
+  echo "side $&side: charge $&settled C at zero delay after enable"
+  if abs(settled - charge) gt 100p*(upcurrent + downcurrent)/2
+    echo "side $&side: the operating point is not the state reached from enable"
+    if settled gt 0
+      let dt = -settled/upcurrent
+    else
+      let dt = -settled/downcurrent
+    end
+  end
+  alter @venablesrc[pwl] = [ 0 $&vsupply 1 $&vsupply ]
+  alter @vrefsrc[pulse] = [ 0 $&vsupply $&first 100p 100p 9.9n $&period ]
   let offsets[side] = -(dt + skew)*1e12
   let errorlate = abs(chargelate/(upcurrent*10p) - 1)
   let errorearly = abs(-chargeearly/(downcurrent*10p) - 1)
