@@ -197,7 +197,6 @@ while side lt 2
   * current of the last nanosecond before the edges is taken off, because the pump is still
   * settling slowly then. Where this charge disagrees with the operating point's by more
   * than 100 ps of pump current, the zero is taken from this run instead.
-  option trtol=7 chgtol=1e-14
   let edge = first + settle
   let rise = 1n
   let risen = 1.1n
