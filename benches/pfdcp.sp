@@ -85,6 +85,7 @@ let offsets = vector(2)
 let resets = vector(2)
 let zones = vector(2)
 let failed = 0
+let stuck = 0
 
 let side = 0
 while side lt 2
@@ -115,9 +116,17 @@ while side lt 2
   let to = first - 0.1n
   meas tran current avg i(vsense) from=$&from to=$&to
   let downcurrent = -current
-  if upcurrent le 0 or downcurrent le 0
-    echo "error: pump current not measured at side $&side"
-    let failed = 1
+  * A pump that gives no current on one side has no zero-charge delay within the period.
+  let stuck = 0
+  if upcurrent le 0
+    echo "side $&side: no up current, offset set to half a period"
+    let stuck = -1
+  end
+  if downcurrent le 0
+    echo "side $&side: no down current, offset set to half a period"
+    let stuck = 1
+  end
+  if stuck ne 0
     let upcurrent = 1
     let downcurrent = 1
   end
@@ -228,13 +237,17 @@ while side lt 2
   if errorearly gt errorlate
     let zones[side] = 100*errorearly
   end
+  if stuck ne 0
+    let offsets[side] = stuck*period/2*1e12
+    let zones[side] = 100
+  end
   echo "side $&side: zero at $&dt s, charge $&chargelate C at +10 ps, $&chargeearly C at -10 ps"
 
   let side = side + 1
 end
 
 if failed gt 0
-  echo "error: a pump current or PFD edge could not be measured"
+  echo "error: a PFD edge could not be measured"
   quit 1
 end
 
