@@ -46,7 +46,7 @@ cwdn_route dn_sense 0 10f
 
 * Start the PFD's trigger nodes high, as the last reset left them. They float between off
 * devices at rest, and their leakage balance (1.1 V at ff and -40 C) is never reached
-* between edges, yet it shifts the offset by 12 ps.
+* between edges, yet it moved the offset by about 10 ps there.
 .ic v(xpfd.up_trig)={vdd} v(xpfd.dn_trig)={vdd} v(xpfd.up_pass)={vdd} v(xpfd.dn_pass)={vdd}
 
 * Start the replica and dump nodes at out. Without this hint gmin stepping costs about a
