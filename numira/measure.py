@@ -251,6 +251,71 @@ def average_power_mw(t, i, vdd, t_start, t_stop, sign=-1.0):
     return float(power)
 
 
+def duty_cycle_pct(rising, falling, t_start, t_stop):
+    """Mean duty cycle in percent over the whole periods that lie in [t_start, t_stop].
+
+    A period runs from one rising edge to the next, and its duty is the time to
+    the falling edge between them over the period. Each period must hold exactly
+    one falling edge. At least two whole periods are needed.
+    """
+    rising = _as_edges(rising, "rising")
+    falling = _as_edges(falling, "falling")
+    if not (math.isfinite(t_start) and math.isfinite(t_stop) and t_start < t_stop):
+        raise MeasurementError(f"window {t_start}..{t_stop} s is empty or not finite")
+
+    # Take the whole periods in the window
+    starts = rising[(rising >= t_start) & (rising <= t_stop)]
+    if starts.size < 3:
+        raise MeasurementError(f"{max(starts.size - 1, 0)} whole periods in the window, at least 2 are needed")
+    ends = starts[1:]
+    starts = starts[:-1]
+
+    # Find the one falling edge in each period
+    first = np.searchsorted(falling, starts, side="right")
+    after = np.searchsorted(falling, ends, side="left")
+    inside = after - first
+    wrong = np.flatnonzero(inside != 1)
+    if wrong.size:
+        index = wrong[0]
+        raise MeasurementError(
+            f"{inside[index]} falling edges in the period from {starts[index]:.6e} s "
+            f"to {ends[index]:.6e} s, exactly 1 is needed")
+
+    high = falling[first] - starts
+    return float(100 * np.mean(high / (ends - starts)))
+
+
+def period_counts(clock_edges, out_edges):
+    """Number of clock edges in each output period, from one output edge (left out) to the next.
+
+    Every output edge must lie after the first clock edge and before the last,
+    so that no count is cut short by the record.
+    """
+    clock_edges = _as_edges(clock_edges, "clock_edges")
+    out_edges = _as_edges(out_edges, "out_edges")
+    if out_edges.size < 2:
+        raise MeasurementError(f"{out_edges.size} output edges, at least 2 are needed")
+    if clock_edges.size < 2 or out_edges[0] <= clock_edges[0] or out_edges[-1] >= clock_edges[-1]:
+        raise MeasurementError("the output edges are not inside the span of the clock edges")
+    return np.diff(np.searchsorted(clock_edges, out_edges, side="right"))
+
+
+def count_period_errors(clock_edges, out_edges, m, periods):
+    """Number of output periods that are not exactly m clock periods long.
+
+    The output must show at least `periods` whole periods, or MeasurementError
+    is raised, so that a stopped divider cannot pass with no errors.
+    """
+    if int(m) != m or m < 1:
+        raise MeasurementError(f"m must be a positive integer, not {m}")
+    if int(periods) != periods or periods < 1:
+        raise MeasurementError(f"periods must be a positive integer, not {periods}")
+    counts = period_counts(clock_edges, out_edges)
+    if counts.size < periods:
+        raise MeasurementError(f"{counts.size} output periods, at least {int(periods)} are needed")
+    return int(np.count_nonzero(counts != int(m)))
+
+
 def _is_number(token):
     try:
         float(token)

@@ -10,8 +10,11 @@ from numira.measure import (
     SPUR_FLOOR_DBC,
     MeasurementError,
     average_power_mw,
+    count_period_errors,
     crossings,
+    duty_cycle_pct,
     lock_error,
+    period_counts,
     phase_errors,
     read_wrdata,
     reference_spur_dbc,
@@ -250,6 +253,139 @@ def test_power_window_outside_record_raises():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasurementError, match="window"):
         average_power_mw(t, np.full(t.size, -1e-3), 1.8, 0.5e-6, 2e-6)
+
+
+# duty_cycle_pct
+
+def clock_edges(duty, count=40, period=T_OUT, start=0.3e-9):
+    rising = start + np.arange(count) * period
+    return rising, rising + duty * period
+
+
+def trapezoid(t, period, high, edge):
+    """A clock of 0 to 1.8 V whose half-swing crossings are `high` apart."""
+    phase = np.mod(t, period)
+    up = np.clip(phase / edge + 0.5, 0, 1)
+    down = np.clip((phase - high) / edge + 0.5, 0, 1)
+    return 1.8 * (up - down) + 1.8 * np.clip((phase - period) / edge + 0.5, 0, 1)
+
+
+def test_duty_of_ideal_edges():
+    rising, falling = clock_edges(0.48)
+    assert duty_cycle_pct(rising, falling, 0, 1e-6) == pytest.approx(48.0, abs=1e-9)
+
+
+def test_duty_with_swapped_edges_is_complement():
+    rising, falling = clock_edges(0.48)
+    assert duty_cycle_pct(falling, rising, 0, 1e-6) == pytest.approx(52.0, abs=1e-9)
+
+
+def test_duty_of_sampled_trapezoid():
+    period, edge = T_OUT, 160 * PS
+    t = uneven_grid(30 * period, 60000, seed=4)
+    v = trapezoid(t, period, 0.47 * period, edge)
+    rising = crossings(t, v, 0.9, rising=True)
+    falling = crossings(t, v, 0.9, rising=False)
+    assert rising.size == 30
+    assert duty_cycle_pct(rising, falling, 2 * period, 28 * period) == pytest.approx(47.0, abs=0.02)
+
+
+@pytest.mark.parametrize("first", [0.45, 0.55], ids=["short_first", "long_first"])
+def test_duty_averages_unequal_periods_in_either_order(first):
+    period = T_OUT
+    rising = np.arange(21) * period
+    shares = np.where(np.arange(21) % 2 == 0, first, 1 - first)
+    falling = rising + shares * period
+    assert duty_cycle_pct(rising, falling, -1e-12, rising[-1] + 1e-12) == pytest.approx(50.0, abs=1e-9)
+
+
+def test_duty_uses_whole_periods_in_the_window():
+    rising, falling = clock_edges(0.50, count=20)
+    falling[:5] = rising[:5] + 0.30 * T_OUT
+    falling[15:] = rising[15:] + 0.70 * T_OUT
+    assert duty_cycle_pct(rising, falling, rising[5], rising[15]) == pytest.approx(50.0, abs=1e-9)
+    assert duty_cycle_pct(rising, falling, rising[0], rising[10]) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_duty_missing_falling_edge_raises():
+    rising, falling = clock_edges(0.5)
+    with pytest.raises(MeasurementError, match="0 falling edges"):
+        duty_cycle_pct(rising, np.delete(falling, 10), 0, 1e-6)
+
+
+def test_duty_extra_falling_edge_raises():
+    rising, falling = clock_edges(0.5)
+    glitch = np.sort(np.append(falling, rising[10] + 0.1 * T_OUT))
+    with pytest.raises(MeasurementError, match="2 falling edges"):
+        duty_cycle_pct(rising, glitch, 0, 1e-6)
+
+
+@pytest.mark.parametrize("rising, falling, window, message", [
+    ([1e-9, 2e-9], [1.5e-9], (0, 1e-6), "whole periods"),
+    ([], [], (0, 1e-6), "whole periods"),
+    ([1e-9, 2e-9, 3e-9, 4e-9], [1.5e-9, 2.5e-9, 3.5e-9], (5e-9, 1e-6), "whole periods"),
+    ([1e-9, 2e-9, 3e-9], [1.5e-9, 2.5e-9], (1e-6, 0), "window"),
+    ([1e-9, 3e-9, 2e-9], [1.5e-9, 2.5e-9], (0, 1e-6), "increase"),
+    ([1e-9, math.nan, 3e-9], [1.5e-9, 2.5e-9], (0, 1e-6), "NaN"),
+], ids=["one_period", "empty", "outside_window", "reversed_window", "unsorted", "nan"])
+def test_duty_bad_input_raises(rising, falling, window, message):
+    with pytest.raises(MeasurementError, match=message):
+        duty_cycle_pct(rising, falling, *window)
+
+
+# period_counts and count_period_errors
+
+def divided_edges(m, periods, delay, clock_period=1e-9):
+    clock = np.arange(m * (periods + 3)) * clock_period
+    out = clock[m:m * (periods + 2) + 1:m] + delay
+    return clock, out
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 1.4e-9], ids=["within_a_period", "beyond_a_period"])
+def test_divider_of_exact_ratio_has_no_errors(delay):
+    clock, out = divided_edges(6, 10, delay)
+    np.testing.assert_array_equal(period_counts(clock, out), np.full(out.size - 1, 6))
+    assert count_period_errors(clock, out, 6, periods=10) == 0
+
+
+def test_divider_judged_at_half_the_ratio_fails_every_period():
+    clock, out = divided_edges(12, 10, 0.3e-9)
+    assert count_period_errors(clock, out, 6, periods=10) == out.size - 1
+    clock, out = divided_edges(6, 10, 0.3e-9)
+    assert count_period_errors(clock, out, 12, periods=10) == out.size - 1
+
+
+@pytest.mark.parametrize("shift", [1e-9, -1e-9], ids=["long_then_short", "short_then_long"])
+def test_divider_slip_counts_two_periods_either_order(shift):
+    clock, out = divided_edges(8, 10, 0.3e-9)
+    out[5] += shift
+    counts = period_counts(clock, out)
+    assert sorted(counts[4:6]) == [7, 9]
+    assert count_period_errors(clock, out, 8, periods=10) == 2
+
+
+def test_divider_missing_and_extra_edges_count_as_errors():
+    clock, out = divided_edges(6, 12, 0.3e-9)
+    assert count_period_errors(clock, np.delete(out, 6), 6, periods=10) == 1
+    glitch = np.sort(np.append(out, out[6] + 2.5e-9))
+    assert count_period_errors(clock, glitch, 6, periods=10) == 2
+
+
+@pytest.mark.parametrize("clock, out, m, periods, message", [
+    (np.arange(100) * 1e-9, np.array([5.3e-9]), 6, 1, "at least 2"),
+    (np.arange(100) * 1e-9, np.array([]), 6, 1, "at least 2"),
+    (np.arange(100) * 1e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 6, 10, "at least 10"),
+    (np.arange(30) * 1e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 6, 5, "span"),
+    (np.arange(100) * 1e-9 + 10e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 6, 5, "span"),
+    (np.arange(100) * 1e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 0, 5, "positive integer"),
+    (np.arange(100) * 1e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 6.5, 5, "positive integer"),
+    (np.arange(100)[::-1] * 1e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 6, 5, "increase"),
+    (np.append(np.arange(99), math.nan) * 1e-9, np.arange(1, 10) * 6e-9 + 0.3e-9, 6, 5, "NaN"),
+], ids=["one_edge", "no_edges", "too_few_periods", "clock_stops_early", "clock_starts_late", "zero_ratio",
+        "fractional_ratio", "unsorted", "nan"])
+def test_divider_bad_input_raises(clock, out, m, periods, message):
+    with pytest.raises(MeasurementError, match=message):
+        count_period_errors(clock, out, m, periods)
 
 
 # read_wrdata
