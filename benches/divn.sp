@@ -68,8 +68,8 @@ setplot const
 let tfirst = -1
 let tlast = -1
 tran 10p 16n 0 10p
-meas tran tfirst when v(clkvco)=$&half rise=1 td=5n
-meas tran tlast when v(clkvco)=$&half rise=11 td=5n
+meas tran tfirst when v(clkvco)=$&half rise=1 td=5n > /dev/null
+meas tran tlast when v(clkvco)=$&half rise=11 td=5n > /dev/null
 if tfirst lt 0 or tlast le tfirst
   echo "error: the ring does not run"
   quit 1
@@ -89,7 +89,7 @@ foreach ratio 6 7 8 9 10 11 12
   alter vm2src dc = vsupply*(floor(code/4) % 2)
   alter vm3src dc = vsupply*(floor(code/8) % 2)
   let stop = 6.1n + (9*code + 3)*$period
-  echo "M = $ratio for $&stop s"
+  echo "ratio $ratio, running to $&stop s"
   tran 10p $&stop 0 10p
   wrdata divn_{$ratio}.dat v(clkvco) v(clkdiv) v(fb) v(rstb) v(m0) v(m1) v(m2) v(m3)
   setplot const

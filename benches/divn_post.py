@@ -33,14 +33,14 @@ def main():
         # Measure the ring that clocks the divider
         ring = measure.crossings(time, data["v(clkvco)"], level, rising=True)
         if ring.size < RING_CYCLES + 1:
-            raise measure.MeasurementError(f"M = {expected}: the ring gave {ring.size} rising edges")
+            raise measure.MeasurementError(f"ratio {expected}: the ring gave {ring.size} rising edges")
         ring_hz = RING_CYCLES / (ring[-1] - ring[-1 - RING_CYCLES])
         slowest = ring_hz if slowest is None else min(slowest, ring_hz)
 
         # Check the ratio and find the release
         releases = measure.crossings(time, data["v(rstb)"], level, rising=True)
         if releases.size != 1:
-            raise measure.MeasurementError(f"M = {expected}: {releases.size} reset releases, 1 is needed")
+            raise measure.MeasurementError(f"ratio {expected}: {releases.size} reset releases, 1 is needed")
         index = np.searchsorted(time, releases[0])
         ratio = sum(1 << bit for bit in range(4) if data[f"v(m{bit})"][index] > level)
         if ratio != expected:
@@ -52,7 +52,7 @@ def main():
         out = out[out > releases[0]]
         wrong = measure.count_period_errors(clock, out, ratio, PERIODS)
         counts = measure.period_counts(clock, out)
-        print(f"M = {ratio:2d}: ring {ring_hz / 1e6:.1f} MHz, {counts.size} periods, {wrong} wrong, "
+        print(f"ratio {ratio:2d}: ring {ring_hz / 1e6:.1f} MHz, {counts.size} periods, {wrong} wrong, "
               f"counts {' '.join(map(str, counts))}")
         errors += wrong
 
