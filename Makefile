@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 
-.PHONY: all loop vco test signoff check plots clean
+.PHONY: all loop vco logic synth test signoff check plots clean
 
 all: loop
 
@@ -12,6 +12,13 @@ loop:
 
 vco:
 	signoff sim signoff/numira.toml vco --corner $(CORNER)
+
+logic:
+	signoff sim signoff/numira.toml logic --corner tt_025C_1v80 --out build/work/logic-tt
+
+synth:
+	mkdir -p build/synth
+	yosys -c rtl/synth.tcl -l build/synth/numira_ctrl.log
 
 test:
 	python3 -m pytest -v tests

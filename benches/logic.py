@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+# Numira logic bench
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+CASE_TIMEOUT_S = 900
+
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
+CELL_MODELS = [str(ROOT / "tb" / "sky130_delay_cells.sv")]
+
+# Each case with the model plusargs that it needs. The no-band case runs the ring at 0.6 of
+# its fitted speed, so the fastest band falls well short of 1200 MHz at N = 24.
+CASES = [
+    ("cold_n12", []),
+    ("cold_n24", []),
+    ("standby_relock", []),
+    ("loss_of_lock", []),
+    ("no_band", ["+ring_scale=0.6"]),
+    ("reset_mid_search", []),
+    ("registers", []),
+    ("n_change_running", []),
+    ("n_change_standby", []),
+    ("standby_mid_search", []),
+    ("feedback_late", ["+pfd_offset_ps=-100"]),
+    ("feedback_early", ["+pfd_offset_ps=100"]),
+    ("feedback_alternate", ["+fb_alternate_ps=5"]),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(command, log, timeout=None):
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{Path(command[0]).name} timed out, see {log}")
+    text = Path(log).read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{Path(command[0]).name} failed (exit {result.returncode}), see {log}")
+    return text
+
+
+def fit_model(work):
+    params = work / "numira_params.txt"
+    print("fitting the model to block simulations", flush=True)
+    run([sys.executable, "model/fit.py", "--out", str(work)], work / "fit.log")
+    if not params.is_file() or not params.read_text().strip():
+        raise BenchError(f"the fit wrote no parameters in {params}")
+    return params
+
+
+def compile_bench(work, top, sources, name):
+    image = work / f"{name}.vvp"
+    print(f"compiling {top}", flush=True)
+    run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + sources, work / f"{name}_build.log")
+    return image
+
+
+def run_reset_test(work):
+    image = compile_bench(work, "numira_reset_tb", RTL + CELL_MODELS + ["tb/numira_reset_tb.sv"],
+                          "reset_tb")
+    print("running the reset test", flush=True)
+    text = run(["vvp", "-n", str(image)], work / "reset_tb.log", CASE_TIMEOUT_S)
+    found = re.search(r"^reset_unknown_bits = (\d+)$", text, re.M)
+    if not found:
+        raise BenchError("the reset test printed no count of unknown bits")
+    return int(found.group(1))
+
+
+def run_case(image, params, work, name, plusargs):
+    """Return the failures of one case, or None when it did not run to its end."""
+    log = work / f"case_{name}.log"
+    command = ["vvp", "-n", str(image), f"+case={name}", f"+numira_params={params}"] + plusargs
+    try:
+        text = run(command, log, CASE_TIMEOUT_S)
+    except BenchError as error:
+        print(f"  {name}: did not run ({error})", flush=True)
+        return None
+    summary = re.search(rf"^case {name} checks = (\d+) failures = (\d+)$", text, re.M)
+    if not summary:
+        print(f"  {name}: no summary line, see {log}", flush=True)
+        return None
+    checks, failed = int(summary.group(1)), int(summary.group(2))
+    assertions = len(re.findall(r"ASSERTION FAILED", text))
+    for line in text.splitlines():
+        if "FAIL" in line or "cold lock at" in line or "relock after" in line:
+            print(f"  {name}: {line.strip()}", flush=True)
+    verdict = "pass" if failed + assertions == 0 else "FAIL"
+    print(f"  {name}: {verdict}, {checks} checks, {failed} failed, {assertions} assertions",
+          flush=True)
+    return failed + assertions
+
+
+def main():
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        params = fit_model(work)
+        fit_cpu = cpu_seconds()
+        print(f"fit took {fit_cpu:.1f} s of CPU", flush=True)
+        unknown = run_reset_test(work)
+        model_sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
+        image = compile_bench(work, "numira_logic_tb",
+                              RTL + CELL_MODELS + model_sources + ["tb/numira_logic_tb.sv"],
+                              "logic_tb")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Run every case, counting a case that does not finish as a failure
+    failures = 0
+    completed = 0
+    broken = []
+    for name, plusargs in CASES:
+        print(f"case {name} {' '.join(plusargs)}".rstrip(), flush=True)
+        result = run_case(image, params, work, name, plusargs)
+        if result is None:
+            failures += 1
+            broken.append(name)
+        else:
+            failures += result
+            completed += 1
+
+    print(f"bench took {cpu_seconds() - fit_cpu:.1f} s of CPU after the fit", flush=True)
+    print(f"failures = {failures}")
+    print(f"cases = {completed}")
+    print(f"reset_unknown_bits = {unknown}")
+    if broken:
+        print(f"error: cases that did not run: {', '.join(broken)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
