@@ -1,0 +1,310 @@
+Control logic
+=============
+
+The control logic (``numira_ctrl``) starts the PLL, chooses its band, watches lock and parks
+the loop in standby. It is synthesisable SystemVerilog for sky130_fd_sc_hd in ``rtl/``, and
+every register in it is clocked by the 50 MHz reference except the feedback counter, which
+is clocked by the divided clock. All analog controls leave the logic from flip-flops on the
+rising reference edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Module
+     - Function
+   * - numira_ctrl
+     - top level, reset and standby synchronisers, output registers
+   * - numira_sequencer
+     - start-up steps, loop close, return to a search after a new N
+   * - numira_band_search
+     - four-bit successive approximation on feedback counts, then the choice between the
+       result and the next slower band
+   * - numira_lock_detect
+     - Gray-coded feedback counter, 64-cycle count window, pulse-width check, lock and loss
+       of lock
+   * - numira_standby
+     - parks the loop and restarts it
+   * - numira_regs
+     - register block
+   * - numira_delay_window
+     - the pulse window, two kept library delay cells
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - 50 MHz reference, clocks the logic
+   * - fb_clk
+     - in
+     - divided feedback clock from numira_divn
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released through a two-stage synchroniser
+   * - up_sense, dn_sense
+     - in
+     - copies of the PFD's up and down pulses for the lock detector
+   * - standby
+     - in
+     - standby request, synchronised, ORed with the standby register bit
+   * - addr[3:0], wdata[7:0], we
+     - in
+     - register bus, sampled on the rising reference edge
+   * - rdata[7:0]
+     - out
+     - read data, valid one reference cycle after addr
+   * - band[3:0]
+     - out
+     - band code, a higher code is slower
+   * - m[3:0]
+     - out
+     - divide ratio of numira_divn, N/2
+   * - enable
+     - out
+     - bias enable
+   * - run
+     - out
+     - ring enable
+   * - cp_enable
+     - out
+     - PFD and pump enable, low tristates the pump
+   * - preset
+     - out
+     - drives vctrl to vmid through the pump's preset buffer
+   * - divider_rstb
+     - out
+     - releases numira_divn
+   * - lock, lol, cal_fail
+     - out
+     - lock, sticky loss of lock, band search failure
+
+Start-up
+--------
+
+After reset the logic steps through the states below by itself, because the enable bit
+resets to 1. The durations are parameters of ``numira_ctrl`` counted in reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 64
+
+   * - State
+     - Code
+     - Length
+     - Outputs and action
+   * - OFF
+     - 0
+     - while enable is 0
+     - everything off, divider held
+   * - BIAS
+     - 1
+     - 100 cycles (2 µs)
+     - bias on, ring stopped
+   * - PRESET
+     - 2
+     - 50 cycles (1 µs)
+     - ring running, preset on, divider running. The length covers the preset buffer's
+       settle from vctrl = 0 V at the slow corner.
+   * - SEARCH
+     - 3
+     - five counts
+     - band search with preset on and the pump tristated
+   * - ALIGN
+     - 4
+     - 2 cycles
+     - divider held, so that it restarts on a reference edge
+   * - RUN
+     - 5
+     - until a change
+     - preset off, pump and divider enabled on the same reference edge, lock detector
+       active
+   * - FAIL
+     - 6
+     - until a change
+     - the search failed: ring running at the preset, pump tristated, cal_fail high
+
+A write that changes N sends every state from PRESET onwards back to PRESET, so lock clears
+at once and a new search follows the preset step. Clearing the enable bit returns the logic
+to OFF and sets the search-pending bit.
+
+Band search
+-----------
+
+Each trial sets the band, waits 8 cycles for the ring to settle and counts rising feedback
+edges over 64 reference cycles with vctrl held at vmid. The target count is 64. The search
+runs over four bits from the most significant one, with trial = code | bit, and keeps the bit
+when the count is above 64, because a higher code adds capacitance and lowers the frequency.
+The result c can still be a band whose floor lies above the target, so the search then
+compares c with c + 1 (when c is below 15) and keeps the code whose count is nearer 64. A tie
+keeps c. One of the two counts is always the last trial's, so the search takes five counts
+(about 7.4 µs). cal_fail is asserted when the kept count lies outside 58 to 71, which is the
+reach of a band, and the sequencer then stops in FAIL.
+
+With the override bit set, the search step loads the override code instead and counts as a
+finished search.
+
+Lock detection
+--------------
+
+A 10-bit counter clocked by fb_clk keeps a Gray-coded copy, which is sampled on the falling
+reference edge. At lock the feedback edge lies near the rising reference edge, so the sample
+is taken 10 ns away from it and can be off by at most one count while the loop is unlocked.
+The same 64-cycle window as the search runs back to back once the pump is closed.
+
+A pulse on up_sense or dn_sense is wide when it still overlaps its own copy delayed by
+numira_delay_window. The overlap sets a flag that is sampled and cleared on every falling
+reference edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Event
+     - Condition
+   * - lock rises
+     - 32 consecutive cycles without a wide pulse, and the last complete window counted
+       64 ± 1 (at least one window must complete after the loop closed)
+   * - lock falls, lol set
+     - while locked, a window count off 64 by 2 or more, or four wide pulses in a row
+
+The window must lie between the longest PFD pulse in lock (reset width plus static phase
+error) and 2 ns at the slow and fast corners. The chain is one dlygate4sd3_1 and one
+dlygate4sd2_1, about 0.69 ns at typical, 1.36 ns at the slow corner (ss, 100 °C, 1.60 V) and
+0.47 ns at the fast corner (ff, −40 °C, 1.95 V) from the library tables for a small input
+slew. Both cells carry keep and dont_touch attributes. The routed window is not measured yet,
+so the testbench models each cell with its typical delay, which ``+delay_scale`` can scale.
+
+Standby
+-------
+
+Standby is requested by the standby pin or by the standby bit. The loop is parked at once:
+the pump is tristated, the ring stopped, the divider held and lock cleared, while band and
+vctrl are kept. On exit the ring restarts first and runs for 10 cycles (0.2 µs). The divider
+is then released and the pump closed on the same reference edge, and the lock detector
+starts again.
+
+If a search is pending when standby ends, because a search was cut short or N was written
+during standby, the sequencer goes back to PRESET and runs the whole search again.
+
+Registers
+---------
+
+Reads return the addressed register one cycle after addr is presented. Writes take effect on
+the rising reference edge with we high. Unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 10 58
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x0
+     - CONTROL
+     - read/write
+     - 0x01
+     - 0 enable, 1 standby, 2 band override
+   * - 0x1
+     - DIVIDE
+     - read/write
+     - 24
+     - 4:0 N. Only even values from 12 to 24 are accepted, other writes are ignored.
+   * - 0x2
+     - OVERRIDE
+     - read/write
+     - 0x00
+     - 3:0 band code used while the override bit is set
+   * - 0x3
+     - STATUS
+     - read, write 1 to clear bit 1
+     - 0x08
+     - 0 lock, 1 lol, 2 cal_fail, 3 search pending, 4 parked
+   * - 0x4
+     - BAND
+     - read
+     - 0x00
+     - 3:0 band code in use
+   * - 0x5
+     - COUNT
+     - read
+     - 0x00
+     - last window count, saturated at 255
+   * - 0x6
+     - STATE
+     - read
+     - 0x00
+     - 2:0 sequencer state
+
+The search-pending bit is set by reset, by a write that changes N and while enable is 0. It
+is cleared only when a search finishes. lol is sticky and is cleared by writing 1 to it or by
+a write that changes N. Note that the band override takes effect at once, so setting it while
+locked will normally cause a loss of lock.
+
+Verification
+------------
+
+You can run the logic bench with ``make logic``. It fits the loop model to block simulations
+at the typical corner, runs the reset test and then every case of the testbench
+(``tb/numira_logic_tb.sv``) around ``numira_pll_model``. It prints ``failures``, ``cases``
+and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=NAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Case
+     - Model plusargs
+     - What is checked
+   * - cold_n12, cold_n24
+     -
+     - lock within 25 µs of reset release, no cal_fail or lol, lock held for 5 µs, count
+       64 ± 1
+   * - standby_relock
+     -
+     - 20 µs of standby by the pin, then relock within 4 µs with the band kept and no
+       search, then the same through the standby bit
+   * - loss_of_lock
+     -
+     - lol within 200 cycles of a band override four codes away, relock on the searched
+       band, lol sticky until cleared
+   * - no_band
+     - ring_scale=0.6
+     - cal_fail and the FAIL state at N = 24, lock low
+   * - reset_mid_search
+     -
+     - flags and status low during reset, search pending after it, then lock
+   * - registers
+     -
+     - reset values, read back, invalid N ignored, unused address, disable
+   * - n_change_running
+     -
+     - lock clears at once on a new N, a search starts, lock at N = 14, a rewrite of the
+       same N keeps lock
+   * - n_change_standby
+     -
+     - N written in standby starts no search until exit, then lock at N = 22
+   * - standby_mid_search
+     -
+     - standby during the search that follows a new N, the search reruns on exit and locks
+   * - feedback_late, feedback_early
+     - pfd_offset_ps=−100, +100
+     - lock held for 10 µs with the feedback edge 100 ps from the reference at the logic
+   * - feedback_alternate
+     - fb_alternate_ps=5
+     - lock held for 10 µs with the feedback edge moving by ±5 ps on alternate cycles
+
+The reset test (``tb/numira_reset_tb.sv``) holds rst_n low with every input driven and
+counts the output bits that are still x or z, during reset and five cycles after release.
+
+``make synth`` maps the logic to sky130_fd_sc_hd with Yosys and fails on a latch or on a
+missing delay cell.
