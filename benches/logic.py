@@ -13,8 +13,9 @@ CASE_TIMEOUT_S = 900
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
 CELL_MODELS = [str(ROOT / "tb" / "sky130_delay_cells.sv")]
 
-# Each case with the model plusargs that it needs. The no-band case runs the ring at 0.6 of
-# its fitted speed, so the fastest band falls well short of 1200 MHz at N = 24.
+# Each case with the plusargs that it needs. The no-band case runs the ring at 0.6 of its
+# fitted speed, so the fastest band falls well short of 1200 MHz at N = 24. The window cases
+# scale the typical delay cells to their slow and fast library lengths (1.36 and 0.47 ns).
 CASES = [
     ("cold_n12", []),
     ("cold_n24", []),
@@ -29,6 +30,8 @@ CASES = [
     ("feedback_late", ["+pfd_offset_ps=-100"]),
     ("feedback_early", ["+pfd_offset_ps=100"]),
     ("feedback_alternate", ["+fb_alternate_ps=5"]),
+    ("window_slow", ["+delay_scale=1.97"]),
+    ("window_fast", ["+delay_scale=0.68"]),
 ]
 
 

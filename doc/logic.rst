@@ -263,7 +263,7 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
    :widths: 24 22 54
 
    * - Case
-     - Model plusargs
+     - Plusargs
      - What is checked
    * - cold_n12, cold_n24
      -
@@ -302,6 +302,9 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
    * - feedback_alternate
      - fb_alternate_ps=5
      - lock held for 10 µs with the feedback edge moving by ±5 ps on alternate cycles
+   * - window_slow, window_fast
+     - delay_scale=1.97, 0.68
+     - lock held for 10 µs with the pulse window at 1.36 ns and 0.47 ns
 
 The reset test (``tb/numira_reset_tb.sv``) holds rst_n low with every input driven and
 counts the output bits that are still x or z, during reset and five cycles after release.

@@ -461,6 +461,10 @@ module numira_logic_tb;
       case_edge("the feedback edge 100 ps before the reference");
     else if (case_name == "feedback_alternate")
       case_edge("the feedback edge alternating by +/-5 ps");
+    else if (case_name == "window_slow")
+      case_edge("the pulse window at its slow-corner length");
+    else if (case_name == "window_fast")
+      case_edge("the pulse window at its fast-corner length");
     else
       check(1'b0, $sformatf("known case name '%s'", case_name));
     $display("case %s checks = %0d failures = %0d", case_name, checks, failures);
