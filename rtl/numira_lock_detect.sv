@@ -46,9 +46,18 @@ module numira_lock_detect #(
       gray_sample <= fb_gray;
   end
 
-  // Convert Gray to binary
+  // Convert Gray to binary on the next rising edge, leaving the half cycle to the sample alone
+  logic [WIDTH-1:0] count_binary;
+
   for (genvar i = 0; i < WIDTH; i++) begin : gray_to_binary
-    assign count_now[i] = ^(gray_sample >> i);
+    assign count_binary[i] = ^(gray_sample >> i);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      count_now <= '0;
+    else
+      count_now <= count_binary;
   end
 
   // Count window of 64 reference cycles
