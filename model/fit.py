@@ -23,7 +23,7 @@ RING_LEVELS = (0.80, 0.9125, 1.025, 1.1375, 1.25)
 PUMP_LEVELS = tuple(round(0.60 + 0.05 * step, 2) for step in range(17))
 FILTER_FREQUENCIES = (1e3, 1e5, 1e6, 1e7, 1e9)
 PRESET_TOLERANCE = 5e-3
-PRESET_STEP = 1e-9
+PRESET_STEP = 10e-9
 SETTLE_SHARE = 0.01
 
 # Ring staircase timing, per band
@@ -477,40 +477,48 @@ def settle_time(time, wave, start, tolerance):
     return max(time[last + 1] - start, 0.0), final
 
 
-def preset_settle(r1, c1, c2, conductance, target, tolerance, stop):
-    """Time for the preset conductance to pull the filter from 0 V to within tolerance of target.
+def preset_update(v_zero, v_ctrl, conductance, target, step, r1, c1, c2):
+    """Exact step of C2 at vctrl, R1 in series with C1, and a conductance to target.
 
-    Uses the same backward-Euler update and step as the filter model in preset,
-    so the fitted conductance reproduces the measured settle there.
+    The same two-mode solution as the filter model in preset.
     """
+    a = -(conductance + 1 / r1) / c2
+    b = 1 / (r1 * c2)
+    c = 1 / (r1 * c1)
+    d = -1 / (r1 * c1)
+    trace = a + d
+    det = a * d - b * c
+    fast = trace / 2 - math.sqrt(trace * trace / 4 - det)
+    slow = det / fast
+    e_fast, e_slow = math.exp(fast * step), math.exp(slow * step)
+    x_ctrl, x_zero = v_ctrl - target, v_zero - target
+    new_ctrl = target + ((e_slow * (a - fast) - e_fast * (a - slow)) * x_ctrl
+                         + b * (e_slow - e_fast) * x_zero) / (slow - fast)
+    new_zero = target + (c * (e_slow - e_fast) * x_ctrl
+                         + (e_slow * (d - fast) - e_fast * (d - slow)) * x_zero) / (slow - fast)
+    return new_zero, new_ctrl
+
+
+def preset_settle(r1, c1, c2, conductance, target, horizon):
+    """Last time on a 10 ns grid at which vctrl lies outside the preset tolerance, from 0 V."""
     v_zero, v_ctrl = 0.0, 0.0
-    for index in range(int(stop / PRESET_STEP) + 1):
-        v_zero, v_ctrl = preset_step(v_zero, v_ctrl, conductance, target, PRESET_STEP, r1, c1, c2)
-        if abs(v_ctrl - target) < tolerance:
-            return (index + 1) * PRESET_STEP
-    return math.inf
-
-
-def preset_step(v_zero, v_ctrl, conductance, target, step, r1, c1, c2):
-    """One backward-Euler step of C2 at vctrl, R1 and C1 in series, and a conductance to target."""
-    a11 = c2 / step + conductance + 1 / r1
-    a22 = c1 / step + 1 / r1
-    coupling = -1 / r1
-    b1 = c2 * v_ctrl / step + conductance * target
-    b2 = c1 * v_zero / step
-    det = a11 * a22 - coupling * coupling
-    return (a11 * b2 - coupling * b1) / det, (b1 * a22 - coupling * b2) / det
+    last_outside = 0.0
+    for index in range(1, int(horizon / PRESET_STEP) + 1):
+        v_zero, v_ctrl = preset_update(v_zero, v_ctrl, conductance, target, PRESET_STEP, r1, c1, c2)
+        if abs(v_ctrl - target) > PRESET_TOLERANCE:
+            last_outside = index * PRESET_STEP
+    return last_outside + PRESET_STEP
 
 
 def fit_preset_conductance(r1, c1, c2, target, settle):
     """Conductance whose settle from 0 V matches the measured one, by bisection on a log scale."""
     low, high = math.log(1e-7), math.log(1e-1)
-    limit = 2 * settle + 1e-6
-    if preset_settle(r1, c1, c2, math.exp(high), target, PRESET_TOLERANCE, limit) > settle:
+    horizon = 3 * settle + 1e-6
+    if preset_settle(r1, c1, c2, math.exp(high), target, horizon) > settle:
         return math.exp(high)
     for _ in range(30):
         middle = (low + high) / 2
-        if preset_settle(r1, c1, c2, math.exp(middle), target, PRESET_TOLERANCE, limit) > settle:
+        if preset_settle(r1, c1, c2, math.exp(middle), target, horizon) > settle:
             low = middle
         else:
             high = middle
