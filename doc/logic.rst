@@ -146,7 +146,9 @@ The result c can still be a band whose floor lies above the target, so the searc
 compares c with c + 1 (when c is below 15) and keeps the code whose count is nearer 64. A tie
 keeps c. One of the two counts is always the last trial's, so the search takes five counts
 (about 7.4 µs). cal_fail is asserted when the kept count lies outside 58 to 71, which is the
-reach of a band, and the sequencer then stops in FAIL.
+reach of a band, and the sequencer then stops in FAIL. That reach must cover half the
+largest band step plus the ring's drift at fixed band and vctrl over temperature and supply,
+because standby keeps the band while both can move.
 
 With the override bit set, the search step loads the override code instead and counts as a
 finished search.
@@ -298,10 +300,12 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
      - standby during the search that follows a new N, the search reruns on exit and locks
    * - feedback_late, feedback_early
      - pfd_offset_ps=−100, +100
-     - lock held for 10 µs with the feedback edge 100 ps from the reference at the logic
+     - lock held for 10 µs, with the feedback edge at the logic's pins measured within 50 to
+       150 ps after or before the reference
    * - feedback_alternate
      - fb_alternate_ps=5
-     - lock held for 10 µs with the feedback edge moving by ±5 ps on alternate cycles
+     - lock held for 10 µs, with the feedback edge moving by ±5 ps on alternate cycles and
+       measured within ±20 ps of the reference
    * - window_slow, window_fast
      - delay_scale=1.97, 0.68
      - lock held for 10 µs with the pulse window at 1.36 ns and 0.47 ns

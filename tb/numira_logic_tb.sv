@@ -422,12 +422,42 @@ module numira_logic_tb;
     check(value >= 8'd63 && value <= 8'd65, $sformatf("window count %0d at N = 16", value));
   endtask
 
-  task automatic case_edge(input string label);
+  // Feedback edge against the reference at the logic's pins
+  real last_reference;
+  real edge_earliest;
+  real edge_latest;
+  bit  edge_watch = 1'b0;
+
+  always @(posedge ref_clk)
+    last_reference = $realtime;
+
+  always @(posedge dut.fb_clk) begin : edge_offset
+    real offset;
+    offset = $realtime - last_reference;
+    if (offset > REF_PERIOD_NS / 2.0)
+      offset = offset - REF_PERIOD_NS;
+    if (edge_watch) begin
+      if (offset < edge_earliest)
+        edge_earliest = offset;
+      if (offset > edge_latest)
+        edge_latest = offset;
+    end
+  end
+
+  task automatic case_edge(input string label, input real low_ps, input real high_ps);
     bit locked;
     bit held;
     cold_start(24, "cold start at N = 24", locked);
+    edge_earliest = 1e9;
+    edge_latest = -1e9;
+    edge_watch = 1'b1;
     hold_lock(10.0, held);
+    edge_watch = 1'b0;
     check(held, $sformatf("lock holds for 10 us with %s", label));
+    $display("  feedback edge %0.1f to %0.1f ps from the reference", edge_earliest * 1000.0,
+             edge_latest * 1000.0);
+    check(edge_earliest * 1000.0 >= low_ps && edge_latest * 1000.0 <= high_ps,
+          $sformatf("feedback edge stays within %0.0f to %0.0f ps", low_ps, high_ps));
   endtask
 
   // Run the case named on the command line
@@ -456,15 +486,15 @@ module numira_logic_tb;
     else if (case_name == "standby_mid_search")
       case_standby_mid_search();
     else if (case_name == "feedback_late")
-      case_edge("the feedback edge 100 ps after the reference");
+      case_edge("the feedback edge 100 ps after the reference", 50.0, 150.0);
     else if (case_name == "feedback_early")
-      case_edge("the feedback edge 100 ps before the reference");
+      case_edge("the feedback edge 100 ps before the reference", -150.0, -50.0);
     else if (case_name == "feedback_alternate")
-      case_edge("the feedback edge alternating by +/-5 ps");
+      case_edge("the feedback edge alternating by +/-5 ps", -20.0, 20.0);
     else if (case_name == "window_slow")
-      case_edge("the pulse window at its slow-corner length");
+      case_edge("the pulse window at its slow-corner length", -20.0, 20.0);
     else if (case_name == "window_fast")
-      case_edge("the pulse window at its fast-corner length");
+      case_edge("the pulse window at its fast-corner length", -20.0, 20.0);
     else
       check(1'b0, $sformatf("known case name '%s'", case_name));
     $display("case %s checks = %0d failures = %0d", case_name, checks, failures);
