@@ -117,7 +117,6 @@ module numira_ctrl #(
   logic preset_next;
   logic cp_next;
   logic divider_next;
-  logic closed;
 
   numira_sequencer #(
     .BIAS_CYCLES  (BIAS_CYCLES),
@@ -139,7 +138,6 @@ module numira_ctrl #(
     .preset        (preset_next),
     .cp_enable     (cp_next),
     .divider_rstb  (divider_next),
-    .closed        (closed),
     .state         (state)
   );
 
@@ -175,7 +173,7 @@ module numira_ctrl #(
     .fb_clk        (fb_clk),
     .up_sense      (up_sense),
     .dn_sense      (dn_sense),
-    .active        (cp_enable && closed && !hold),
+    .active        (cp_enable && cp_next && !hold),
     .window_restart(window_restart),
     .window_done   (window_done),
     .window_count  (window_count),

@@ -20,7 +20,6 @@ module numira_sequencer #(
   output logic       preset,
   output logic       cp_enable,
   output logic       divider_rstb,
-  output logic       closed,
   output logic [2:0] state
 );
 
@@ -49,7 +48,6 @@ module numira_sequencer #(
     preset       = (state == PRESET) || (state == SEARCH) || (state == ALIGN) || (state == FAIL);
     cp_enable    = state == RUN;
     divider_rstb = (state == PRESET) || (state == SEARCH) || (state == RUN) || (state == FAIL);
-    closed       = state == RUN;
   end
 
   assign search_enable = (state == SEARCH) && !hold;
