@@ -100,7 +100,7 @@ def run_case(image, params, work, name, plusargs):
     checks, failed = int(summary.group(1)), int(summary.group(2))
     assertions = len(re.findall(r"ASSERTION FAILED", text))
     for line in text.splitlines():
-        if line.startswith("  ") and not line.startswith("  pass:"):
+        if "ASSERTION FAILED" in line or line.startswith("  ") and not line.startswith("  pass:"):
             print(f"  {name}: {line.strip()}", flush=True)
     verdict = "pass" if failed + assertions == 0 else "FAIL"
     print(f"  {name}: {verdict}, {checks} checks, {failed} failed, {assertions} assertions",
