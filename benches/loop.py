@@ -1,194 +1,294 @@
 #!/usr/bin/env python3
-# Numira loop bench
-import os
+# Numira loop and model benches
+import argparse
+import math
+import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from model import budget, fit  # noqa: E402
 from numira import measure  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
+T_REF_NS = T_REF * 1e9
+N_VALUES = range(12, 25, 2)
+VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
+
+# Transistor loop
 M = 12
 N = 2 * M
 F_TARGET = N * F_REF
-VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.80, 1.025, 1.25
-LOOP_STOP = 3e-6
 STEP_MAX = 1 / F_TARGET / 50
 LOCK_CYCLES = 16
+AFTER_STEP = 2.7e-6
+SETTLE_MIN = 300e-9
+RUN_AT = 2e-9
+
+# Model runs
+COLD_TIMEOUT_US = 40.0
+RELOCK_TIMEOUT_US = 10.0
+STANDBY_US = 20.0
+HOLD_US = 5.0
+DRIFT_START_US = 30.0
+DRIFT_US = 20.0
+SEARCH_MARGIN = 0.005
+STEP_MATCH_PS = 1.0
+MODEL_SOURCES = ["model/numira_analog.sv", "model/numira_pfd_model.sv", "model/numira_pump_model.sv",
+                 "model/numira_filter_model.sv", "model/numira_ring_model.sv",
+                 "model/numira_divider_model.sv", "model/numira_pll_model.sv"]
 
 
 class BenchError(Exception):
     pass
 
 
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(deck, log):
+def run_tool(command, log):
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+        result = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+    text = Path(log).read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
+        raise BenchError(f"{Path(command[0]).name} failed (exit {result.returncode}), see {log}")
     return text
 
 
-def bit_levels(value, vdd):
-    """Logic levels of a 4-bit control word, LSB first."""
-    return [vdd if value >> bit & 1 else 0.0 for bit in range(4)]
+def fitted(env):
+    """Fit the block models at the bench's corner."""
+    start = child_cpu()
+    params = fit.fit(env, env["dir"] / "fit")
+    print(fit.describe(params), flush=True)
+    print(f"fit: {child_cpu() - start:.0f} s of CPU", flush=True)
+    return params
 
 
-REF_DRIVER = """\
-.subckt numira_refdriver vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends numira_refdriver
-"""
+# Band choice as the search makes it
+
+def count(params, band, n, scale=1.0):
+    """Exact feedback count over 64 reference cycles with vctrl at vmid."""
+    vctrl, freq = budget.tuning_curve(params, band)
+    return 64 * scale * float(np.interp(params["vmid"], vctrl, freq)) / (n * F_REF)
 
 
-def tuning_deck(env, points):
-    """Ring with its bias and the divide-by-2 as load, one transient per (band, vctrl)."""
-    vdd = env["vdd"]
-    lines = [
-        "* Numira ring tuning at the loop's corner",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f"vsupply vdd 0 {vdd}",
-        f"ven enable 0 {vdd}",
-        f"vrun run 0 PWL(0 0 1n 0 1.1n {vdd})",
-        "vctrl vctrl 0 1.0",
-        "vb0 band0 0 0", "vb1 band1 0 0", "vb2 band2 0 0", "vb3 band3 0 0",
-        "xbias vdd 0 enable nbias_cp nbias_ring vmid numira_bias",
-        "xvco vdd 0 run vctrl nbias_ring band0 band1 band2 band3 clkvco numira_vco",
-        "xdiv2 vdd 0 clkvco clkdiv clkdivb numira_div2",
-        "cdivn clkdiv 0 10f",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-    ]
-    for index, (code, vctrl) in enumerate(points):
-        for bit, level in enumerate(bit_levels(code, vdd)):
-            lines.append(f"alter vb{bit} dc = {level}")
-        lines.append(f"alter vctrl dc = {vctrl}")
-        lines.append("tran 5p 60n 0 10p")
-        lines.append(f"meas tran tstart when v(clkvco)={vdd / 2} rise=4")
-        lines.append(f"meas tran tstop when v(clkvco)={vdd / 2} rise=14")
-        lines.append("let freq = 10 / (tstop - tstart)")
-        lines.append(f'echo "tuning {index} $&freq"')
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def needed_vctrl(params, band, target):
+    """vctrl at which band runs at target on its piecewise-linear curve, extended at the ends."""
+    vctrl, freq = budget.tuning_curve(params, band)
+    if target <= freq[0]:
+        return vctrl[0] - (freq[0] - target) * (vctrl[1] - vctrl[0]) / (freq[1] - freq[0])
+    if target >= freq[-1]:
+        return vctrl[-1] + (target - freq[-1]) * (vctrl[-1] - vctrl[-2]) / (freq[-1] - freq[-2])
+    return float(np.interp(target, freq, vctrl))
 
 
-def measure_tuning(env, points, name):
-    deck = env["dir"] / f"{name}.sp"
-    deck.write_text(tuning_deck(env, points))
-    text = run_ngspice(deck, env["dir"] / f"{name}.log")
-    found = {}
+# Model runs in Icarus
+
+def compile_model(env, top):
+    if top == "numira_step_tb":
+        sources = MODEL_SOURCES[:-1] + ["benches/numira_step_tb.sv"]
+    else:
+        rtl = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
+        if not rtl:
+            raise BenchError("no control logic in rtl/")
+        sources = rtl + ["tb/sky130_delay_cells.sv"] + MODEL_SOURCES + ["benches/numira_model_tb.sv"]
+    image = env["dir"] / f"{top}.vvp"
+    run_tool(["iverilog", "-g2012", "-o", str(image), "-s", top] + sources, env["dir"] / f"{top}_build.log")
+    return image
+
+
+def run_model(env, image, name, plusargs):
+    """Run one case and return its printed figures, assertion count and failures."""
+    log = env["dir"] / f"model_{name}.log"
+    text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"] + plusargs, log)
+    figures = {}
     for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "tuning":
-            found[int(words[1])] = float(words[2])
-    missing = [index for index in range(len(points)) if index not in found]
+        found = re.match(r"^(\w+) = (-?[0-9.eE+-]+)$", line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    failures = [line.strip() for line in text.splitlines()
+                if "ASSERTION FAILED" in line or line.strip().startswith("FAIL")]
+    if "case_end" not in figures:
+        raise BenchError(f"model case {name} did not finish, see {log}")
+    return figures, failures
+
+
+def report(name, figures, failures):
+    shown = ", ".join(f"{key} {value:g}" for key, value in figures.items() if key != "case_end")
+    verdict = "pass" if not failures else f"{len(failures)} failures"
+    print(f"model {name}: {shown}: {verdict}", flush=True)
+    for line in failures:
+        print(f"  {line}", flush=True)
+
+
+def drift_extreme(env):
+    """The opposite extreme of temperature and supply from the corner's own."""
+    temp = -40.0 if env["temp"] > 40 else 125.0
+    vdd = 1.71 if env["vdd"] >= 1.8 else 1.89
+    return temp, vdd
+
+
+def drifted_params(env, params):
+    """Tuning curves at the opposite extreme, scaled from four bands measured at vmid there."""
+    temp, vdd = drift_extreme(env)
+    bands = (0, 5, 10, 15)
+    ratios = fit.ring_drift(env, params, bands, temp, vdd, env["dir"] / "drift")
+    scale = np.interp(range(fit.BAND_COUNT), bands, ratios)
+    drifted = dict(params)
+    for band in range(fit.BAND_COUNT):
+        for level in range(len(fit.RING_LEVELS)):
+            drifted[f"ring_freq_{band}_{level}"] = params[f"ring_freq_{band}_{level}"] * scale[band]
+    path = env["dir"] / "numira_params_drift.txt"
+    fit.write_params(path, drifted)
+    print(f"drift to {temp:.0f} C and {vdd:.2f} V: ring speed x{min(ratios):.4f} to x{max(ratios):.4f} "
+          f"over bands {bands}", flush=True)
+    return drifted, path
+
+
+def search_cases(env, image, params, cold_results):
+    """Band search cases at this corner, returning the number that failed."""
+    failed = 0
+
+    # Target just below a band's mid-range frequency at N = 20
+    n = 20
+    target = n * F_REF
+    band = min(range(fit.BAND_COUNT), key=lambda code: abs(count(params, code, n) - 64))
+    mid = count(params, band, n) * n * F_REF / 64
+    scale = target * (1 + SEARCH_MARGIN) / mid
+    figures, failures = run_model(env, image, "search_mid", [
+        "+case=cold", f"+n={n}", f"+ring_scale={scale:.6f}"])
+    report(f"search at N = {n}, band {band} scaled x{scale:.4f} to sit {SEARCH_MARGIN * 100:.1f} % above "
+           f"the target at vmid", figures, failures)
+    failed += bool(failures)
+
+    # Search at the corner, then drift to the opposite extreme
+    # The cold runs already searched at the corner, so the N whose kept band is left with the
+    # least reach after the drift is the one run.
+    drifted, drift_file = drifted_params(env, params)
+    margins = []
+    for n, (figures, failures) in cold_results.items():
+        if "band" in figures:
+            code = int(figures["band"])
+            need = needed_vctrl(drifted, code, n * F_REF)
+            margins.append((min(need - VCTRL_LOW, VCTRL_HIGH - need), n, code, need))
+    if not margins:
+        raise BenchError("no cold run locked, so no band to hold through the drift")
+    margin, n, code, need = min(margins)
+    print(f"drift case: N = {n} kept band {code}, which needs {need:.4f} V after the drift "
+          f"({margin * 1e3:+.0f} mV inside the control range)", flush=True)
+    figures, failures = run_model(env, image, "search_drift", [
+        "+case=drift", f"+n={n}", f"+numira_drift={drift_file}", f"+drift_start_us={DRIFT_START_US}",
+        f"+drift_us={DRIFT_US}"])
+    report(f"search at N = {n} held through the drift", figures, failures)
+    failed += bool(failures)
+
+    # Cold start from 0 V at N = 14 is the cold-lock run at that N
+    cold_failures = cold_results[14][1] or "cold_lock_us" not in cold_results[14][0]
+    print(f"model cold start from 0 V at N = 14: {'pass' if not cold_failures else 'fail'}", flush=True)
+    failed += bool(cold_failures)
+    return failed
+
+
+def jitter(env, params, rows):
+    """Jitter estimate from the noise budget, or None when it cannot run."""
+    try:
+        from model import noise
+    except ImportError as error:
+        print(f"jitter: the noise budget cannot run ({error})", file=sys.stderr, flush=True)
+        return None
+    loop = dict(noise.ring_point(rows))
+    loop["reset_width_s"] = params["pfd_reset"]
+    result = noise.jitter_estimate(env, loop, env["dir"] / "noise", sweep=rows)
+    return result["jitter_ps"]
+
+
+def model_mode(env):
+    params = fitted(env)
+    env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
+
+    # Loop dynamics
+    rows = budget.sweep(params)
+    print(" N band  vlock V   Kvco MHz/V  Icp uA   bw MHz  PM deg", flush=True)
+    for row in rows:
+        print(f"{row['n']:2d} {row['band']:4d}  {row['vlock']:7.4f}  {row['kvco_hz_per_v'] / 1e6:10.1f}"
+              f"  {row['icp_a'] * 1e6:6.2f}  {row['bw_hz'] / 1e6:7.3f}  {row['pm_deg']:6.1f}", flush=True)
+    figures = {name: value for name, value in budget.summary(rows).items()}
+
+    # Cold lock at every N, then relock
+    start = child_cpu()
+    image = compile_model(env, "numira_model_tb")
+    cold = {}
+    for n in N_VALUES:
+        found, failures = run_model(env, image, f"cold_{n}", ["+case=cold", f"+n={n}"])
+        report(f"cold start at N = {n}", found, failures)
+        cold[n] = (found, failures)
+    broken = [n for n, (found, failures) in cold.items() if "cold_lock_us" not in found or failures]
+    if not broken:
+        figures["cold_lock_us"] = max(found["cold_lock_us"] for found, _ in cold.values())
+    relock = []
+    for n in (min(N_VALUES), max(N_VALUES)):
+        found, failures = run_model(env, image, f"relock_{n}", ["+case=relock", f"+n={n}",
+                                                                f"+standby_us={STANDBY_US}"])
+        report(f"standby and relock at N = {n}", found, failures)
+        relock.append(found.get("relock_us") if not failures else None)
+    if None not in relock:
+        figures["relock_us"] = max(relock)
+
+    figures["search_failures"] = search_cases(env, image, params, cold)
+    print(f"model runs: {child_cpu() - start:.0f} s of CPU", flush=True)
+
+    # Jitter estimate
+    start = child_cpu()
+    value = jitter(env, params, rows)
+    if value is not None:
+        figures["jitter_ps"] = value
+        print(f"jitter: {child_cpu() - start:.0f} s of CPU, an estimate", flush=True)
+
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.3f}" if isinstance(figure, float) else f"{name} = {figure}")
+    missing = [name for name in ("cold_lock_us", "relock_us", "jitter_ps") if name not in figures]
     if missing:
-        raise BenchError(f"ring frequency not measured for {[points[i] for i in missing]}, see {name}.log")
-    return [found[index] for index in range(len(points))]
+        raise BenchError(f"no figure for {', '.join(missing)}")
 
 
-def interpolate_vctrl(curve, target):
-    """vctrl for target on a tuning curve given as [(vctrl, f)] rising with vctrl."""
-    curve = sorted(curve)
-    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
-        if f0 <= target <= f1 and f1 > f0:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    return None
+# Transistor loop
 
-
-def choose_band(env):
-    coarse = [(code, v) for code in range(16) for v in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)]
-    freqs = measure_tuning(env, coarse, "tuning_bands")
-    curves = {}
-    for (code, vctrl), freq in zip(coarse, freqs):
-        curves.setdefault(code, []).append((vctrl, freq))
-    for code in range(16):
-        low, mid, high = (f for _, f in sorted(curves[code]))
-        print(f"band {code:2d}: {low / 1e6:7.1f} {mid / 1e6:7.1f} {high / 1e6:7.1f} MHz "
-              f"at {VCTRL_LOW:.3f} {VCTRL_MID:.3f} {VCTRL_HIGH:.3f} V")
-    choices = []
-    for code, curve in curves.items():
-        vctrl = interpolate_vctrl(curve, F_TARGET)
-        if vctrl is not None:
-            choices.append((abs(vctrl - VCTRL_MID), code, vctrl))
-    if not choices:
-        raise BenchError(f"no band reaches {F_TARGET / 1e6:.0f} MHz within {VCTRL_LOW} to {VCTRL_HIGH} V")
-    _, code, estimate = min(choices)
-
-    # Refine the lock voltage on the chosen band
-    fine = [(code, round(estimate + offset, 4)) for offset in (-0.04, -0.015, 0.015, 0.04)]
-    fine_freqs = measure_tuning(env, fine, "tuning_fine")
-    curve = sorted(curves[code] + [(v, f) for (_, v), f in zip(fine, fine_freqs)])
-    vlock = interpolate_vctrl(curve, F_TARGET)
-    if vlock is None:
-        raise BenchError(f"band {code} refinement lost {F_TARGET / 1e6:.0f} MHz")
-    return code, vlock, curve
-
-
-# The divider's first edge comes M clock edges after release, so a release 3 ns after a
-# reference edge puts the first feedback edge 1.6 to 3.3 ns behind the next one.
-REF_FIRST = T_REF
-RELEASE = REF_FIRST + 3e-9
-ENABLE_PUMP = REF_FIRST + T_REF / 2
-
-
-def loop_deck(env, code, vlock):
+def loop_deck(env, code, vlock, timing):
     vdd = env["vdd"]
-    bands = bit_levels(code, vdd)
-    ratio = bit_levels(M, vdd)
+    first, release, enable, stop = timing
     return "\n".join([
         "* Numira loop on transistors",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'circuits' / 'numira_pll.spice'}",
-        REF_DRIVER,
+        fit.REF_DRIVER,
         f"vsupply vdd 0 {vdd}",
         f"vdriver vdriver 0 {vdd}",
-        f"vrefsrc refsrc 0 PULSE(0 {vdd} {REF_FIRST} 100p 100p {T_REF / 2 - 100e-12} {T_REF})",
+        f"vrefsrc refsrc 0 PULSE(0 {vdd} {first:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
         "xrefdrv vdriver 0 refsrc ref numira_refdriver",
         f"venable enable 0 {vdd}",
-        f"vrun run 0 PWL(0 0 2n 0 2.1n {vdd})",
-        f"vrstb rstb 0 PWL(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})",
-        f"vcpen cp_enable 0 PWL(0 0 {ENABLE_PUMP} 0 {ENABLE_PUMP + 100e-12} {vdd})",
+        f"vrun run 0 PWL(0 0 {RUN_AT:.4e} 0 {RUN_AT + 100e-12:.4e} {vdd})",
+        f"vrstb rstb 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})",
+        f"vcpen cp_enable 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})",
         "vpreset preset 0 0",
-        *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(bands)],
-        *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(ratio)],
-        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout numira_pll",
+        *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(code, vdd))],
+        *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(M, vdd))],
+        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout "
+        "numira_pll",
         "* 1 pF of cluster spine",
         "cspine clkout 0 1p",
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",
         ".option method=trap",
-        f".tran 20p {LOOP_STOP} 0 {STEP_MAX:.4g}",
+        f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",
         ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply)",
         ".control",
         "set num_threads=1",
@@ -203,41 +303,95 @@ def loop_deck(env, code, vlock):
     ])
 
 
-def main():
-    env = environment()
-    env["dir"].mkdir(parents=True, exist_ok=True)
+def loop_timing(params):
+    """Reference start, divider release, pump enable and stop of the transistor run.
+
+    The pump closes only after the bias has settled twice over and the ring has run at the
+    preset vctrl, so the phase step starts from a quiet loop. The divider's first edge comes
+    M divided edges after release, so a release 3 ns after a reference edge puts the first
+    feedback edge 1.6 to 3.3 ns behind the next one.
+    """
+    settle = max(SETTLE_MIN, 2 * params["bias_settle"])
+    cycles = math.ceil(settle / T_REF)
+    first = T_REF
+    release = first + (cycles - 1) * T_REF + 3e-9
+    enable = first + (cycles - 1) * T_REF + T_REF / 2
+    return first, release, enable, enable + AFTER_STEP
+
+
+def step_plusargs(code, vctrl, timing, ref_edge, run_at):
+    first, release, enable, stop = timing
+    return ["+case=step", f"+band={code}", f"+m={M}", f"+vctrl_start={vctrl:.6f}",
+            f"+ref_first_ns={ref_edge * 1e9:.6f}", f"+run_ns={run_at * 1e9:.6f}",
+            f"+release_ns={(release + 50e-12) * 1e9:.6f}", f"+enable_ns={(enable + 50e-12) * 1e9:.6f}",
+            f"+stop_ns={stop * 1e9:.6f}"]
+
+
+def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
+    """Model phase errors from the transistor run's start, matched on the first error."""
+    record = (timing[2], timing[3])
+    run_at = RUN_AT
+    ring_period = 1 / float(np.interp(vctrl, *budget.tuning_curve(env["params"], code)))
+    for attempt in range(6):
+        log = env["dir"] / f"step_{attempt}.log"
+        text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"]
+                        + step_plusargs(code, vctrl, timing, ref_edge, run_at), log)
+        refs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("ref ")])
+        fbs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("fb ")])
+        times, errors = measure.phase_errors(refs, fbs, T_REF, record=record)
+        if times.size == 0:
+            raise BenchError(f"the model step run gave no phase errors, see {log}")
+        miss = errors[0] - transistor[0]
+        print(f"model step {attempt}: first error {errors[0] * 1e12:.0f} ps against "
+              f"{transistor[0] * 1e12:.0f} ps", flush=True)
+        if abs(miss) < STEP_MATCH_PS * 1e-12:
+            return times, errors
+        run_at = RUN_AT + (run_at - RUN_AT - miss) % (2 * ring_period)
+    raise BenchError("the model's first phase error could not be matched to the transistors'")
+
+
+def loop_mode(env):
     vdd = env["vdd"]
-    print(f"loop bench at {env['corner']}: N = {N}, target {F_TARGET / 1e6:.0f} MHz")
+    params = fitted(env)
+    env["params"] = params
+    env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
 
-    print("measuring the ring's tuning curves")
-    code, vlock, curve = choose_band(env)
-    print(f"band {code} chosen, lock voltage {vlock:.4f} V")
+    # Band nearest mid-range at N = 24
+    choices = []
+    for code in range(fit.BAND_COUNT):
+        point = budget.lock_point(params, code, F_TARGET)
+        if point is not None:
+            choices.append((abs(point[0] - params["vmid"]), code, point[0]))
+    if not choices:
+        raise BenchError(f"no band reaches {F_TARGET / 1e6:.0f} MHz within {VCTRL_LOW} to {VCTRL_HIGH} V")
+    _, code, vlock = min(choices)
+    timing = loop_timing(params)
+    print(f"loop: N = {N}, band {code}, preset vctrl {vlock:.4f} V, pump closes at {timing[2] * 1e9:.0f} ns",
+          flush=True)
 
-    print(f"running the transistor loop for {LOOP_STOP * 1e6:.1f} us")
+    # Transistor run
+    print(f"running the transistor loop to {timing[3] * 1e6:.2f} us", flush=True)
     deck = env["dir"] / "loop.sp"
-    deck.write_text(loop_deck(env, code, vlock))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_ngspice(deck, env["dir"] / "loop.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
+    deck.write_text(loop_deck(env, code, vlock, timing))
+    start = child_cpu()
+    fit.run_ngspice(deck, env["dir"] / "loop.log")
     names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)"]
     time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
-    print(f"loop run: {cpu:.0f} s of CPU, {len(time)} time points")
+    print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
 
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2, rising=True)
     out_edges = measure.crossings(time, data["v(clkout)"], vdd / 2, rising=True)
-    # Judge reference edges from the pump's enable on
-    record = (ENABLE_PUMP, time[-1])
+    record = (timing[2], time[-1])
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges, T_REF, record=record)
     with open(env["dir"] / "phase_error.csv", "w") as table:
         table.write("time_s,phase_error_s\n")
         for when, error in zip(ref_times, errors):
             table.write(f"{when:.6e},{error:.6e}\n")
-    print(f"initial phase error {errors[0] * 1e12:.0f} ps at {ref_times[0] * 1e9:.1f} ns")
+    print(f"initial phase error {errors[0] * 1e12:.0f} ps at {ref_times[0] * 1e9:.1f} ns", flush=True)
     if abs(errors[0]) < 1e-9:
         raise BenchError(f"initial phase error {errors[0] * 1e12:.0f} ps is under 1 ns")
+    vctrl_step = float(np.interp(timing[2], time, data["v(vctrl)"]))
 
     lock = measure.lock_error(ref_edges, fb_edges, T_REF, cycles=LOCK_CYCLES, record=record)
     window_start = ref_times[-LOCK_CYCLES - 1]
@@ -245,16 +399,49 @@ def main():
     spur = measure.reference_spur_dbc(out_edges, F_REF, window_start, window_stop)
     power = measure.average_power_mw(time, data["i(vsupply)"], vdd, window_start, window_stop, sign=-1)
     settled = [v for t, v in zip(time, data["v(vctrl)"]) if window_start <= t <= window_stop]
-    print(f"vctrl over the last {LOCK_CYCLES} cycles: {min(settled):.4f} to {max(settled):.4f} V")
+    print(f"vctrl {vctrl_step:.4f} V at the step, {min(settled):.4f} to {max(settled):.4f} V over the last "
+          f"{LOCK_CYCLES} cycles", flush=True)
+
+    # Model from the same start
+    image = compile_model(env, "numira_step_tb")
+    model_times, model_errors = model_step(env, image, code, vctrl_step, timing, ref_edges[0] % T_REF, errors)
+    matched = []
+    for when, error in zip(ref_times, errors):
+        nearest = int(np.argmin(np.abs(model_times - when)))
+        if abs(model_times[nearest] - when) < 1e-9:
+            matched.append((when, error, model_errors[nearest]))
+    if len(matched) < 0.9 * len(ref_times):
+        raise BenchError(f"only {len(matched)} of {len(ref_times)} reference edges found in the model run")
+    with open(env["dir"] / "step_compare.csv", "w") as table:
+        table.write("time_s,transistor_s,model_s\n")
+        for when, transistor, model in matched:
+            table.write(f"{when:.6e},{transistor:.6e},{model:.6e}\n")
+    worst = max(abs(transistor - model) for _, transistor, model in matched)
+    mismatch = 100 * worst / abs(errors[0])
 
     print(f"lock_error_ps = {lock * 1e12:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power:.3f}")
+    print(f"step_mismatch_pct = {mismatch:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Numira model and transistor loop benches")
+    parser.add_argument("mode", choices=["model", "loop"])
+    args = parser.parse_args()
+    try:
+        env = fit.environment()
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        print(f"{args.mode} bench at {env['corner']}", flush=True)
+        if args.mode == "model":
+            model_mode(env)
+        else:
+            loop_mode(env)
+    except (BenchError, fit.FitError, budget.BudgetError, measure.MeasurementError, OSError) as error:
+        print(f"{args.mode} bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasurementError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -233,6 +233,55 @@ def ring_frequencies(data_file, vdd):
     return freqs
 
 
+def ring_drift(env, params, bands, temp, vdd, out_dir):
+    """Speed of some bands at another temperature and supply, as a ratio to the fitted curves.
+
+    The ring runs at the middle control level of the fit, where the fitted curve has a
+    measured point, so the ratio needs no interpolation.
+    """
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    cells = Cells(env["netlist"])
+    level = len(RING_LEVELS) // 2
+    span = RING_SWITCH + RING_LEVEL
+    stop = RING_START + span * len(bands)
+    edge = 100e-12
+    lines = deck_head({**env, "vdd": vdd}, "Numira ring drift for the model's search cases")
+    lines += [f".temp {temp}", f"vctrl vctrl 0 {RING_LEVELS[level]}", f"ven enable 0 {vdd}",
+              f"vrun run 0 PWL(0 0 1n 0 1.1n {vdd})"]
+    for bit in range(4):
+        points = [(0.0, 0.0)]
+        for index, band in enumerate(bands):
+            switch = RING_START + index * span
+            points += [(switch, points[-1][1]), (switch + edge, vdd if band >> bit & 1 else 0.0)]
+        lines.append(f"vb{bit} band{bit} 0 PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")")
+    lines += [
+        cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
+                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
+        cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "vctrl": "vctrl",
+                       "nbias_ring": "nbias_ring", "vmid": "vmid", "band0": "band0", "band1": "band1",
+                       "band2": "band2", "band3": "band3", "out": "clkvco"}),
+        cells.instance("xdiv2", "numira_div2", {"vdd": "vdd", "vss": "0", "clk": "clkvco", "out": "clkdiv",
+                       "outb": "clkdivb"}),
+        "* divn clock input and 100 um of route",
+        "cwdiv clkdiv 0 12f",
+    ]
+    lines += transient_control(stop, RING_STEP, "drift.dat", ["v(clkvco)"])
+    deck = write_deck(out_dir / "drift.sp", lines)
+    run_ngspice(deck, out_dir / "drift.log")
+    time, data = measure.read_wrdata(out_dir / "drift.dat", ["v(clkvco)"])
+    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2, rising=True)
+    ratios = []
+    for index, band in enumerate(bands):
+        start = RING_START + index * span + RING_SWITCH
+        inside = edges[(edges >= start) & (edges <= start + RING_LEVEL)]
+        if inside.size < 2:
+            raise FitError(f"ring drift: band {band} gave {inside.size} edges")
+        speed = (inside.size - 1) / (inside[-1] - inside[0])
+        ratios.append(speed / params[f"ring_freq_{band}_{level}"])
+    return ratios
+
+
 # Bias, pump and filter at DC and AC
 
 PUMP_STATES = {

@@ -8,12 +8,16 @@ package numira_model_pkg;
   // Look up one fitted parameter by name
   function automatic real param(input string key);
     string path;
+    if (!$value$plusargs("numira_params=%s", path))
+      $fatal(1, "no +numira_params=PATH given");
+    return param_in(path, key);
+  endfunction
+
+  function automatic real param_in(input string path, input string key);
     string name;
     real value;
     integer fd;
     integer code;
-    if (!$value$plusargs("numira_params=%s", path))
-      $fatal(1, "no +numira_params=PATH given");
     fd = $fopen(path, "r");
     if (fd == 0)
       $fatal(1, "cannot open %s", path);

@@ -14,7 +14,11 @@ module numira_ring_model (
 
   real control [0:LEVELS-1];
   real curve [0:16*LEVELS-1];
+  real drifted [0:16*LEVELS-1];
   real scale;
+  real drift_start_ns;
+  real drift_ns;
+  string drift_path;
   real next_edge;
   integer level;
   integer code;
@@ -29,21 +33,54 @@ module numira_ring_model (
         curve[code*LEVELS + level] = param($sformatf("ring_freq_%0d_%0d", code, level));
   end
 
+  // Load a second set of curves to drift toward, when given
+  // The ring moves linearly from its own curves to these over drift_us from drift_start_us,
+  // which stands for a slow change of temperature and supply.
+  initial begin
+    drift_start_ns = option("drift_start_us", 0.0) * 1e3;
+    drift_ns = option("drift_us", 1.0) * 1e3;
+    if (!$value$plusargs("numira_drift=%s", drift_path))
+      drift_path = "";
+    for (code = 0; code < 16; code = code + 1)
+      for (level = 0; level < LEVELS; level = level + 1)
+        drifted[code*LEVELS + level] = drift_path == "" ? curve[code*LEVELS + level]
+          : param_in(drift_path, $sformatf("ring_freq_%0d_%0d", code, level));
+  end
+
+  // Share of the drift reached by now
+  function automatic real drift_share;
+    if (drift_path == "" || $realtime <= drift_start_ns)
+      return 0.0;
+    if ($realtime >= drift_start_ns + drift_ns)
+      return 1.0;
+    return ($realtime - drift_start_ns) / drift_ns;
+  endfunction
+
+  // Curve point of a band, drifted by the given share
+  function automatic real point(input integer index, input real share);
+    return curve[index] + share * (drifted[index] - curve[index]);
+  endfunction
+
   // Frequency in Hz from the band's curve
   // Outside the fitted range the end segments are extended, but never below half or above
   // one and a half times the end points, because the ring was not measured there.
   function automatic real frequency(input real v, input integer b);
     integer k;
+    real share;
+    real low;
+    real high;
     real f;
+    share = drift_share();
     k = 0;
     while (k < LEVELS - 2 && v > control[k+1])
       k = k + 1;
-    f = curve[b*LEVELS + k] + (v - control[k]) * (curve[b*LEVELS + k + 1] - curve[b*LEVELS + k])
-        / (control[k+1] - control[k]);
-    if (f < 0.5 * curve[b*LEVELS])
-      f = 0.5 * curve[b*LEVELS];
-    if (f > 1.5 * curve[b*LEVELS + LEVELS - 1])
-      f = 1.5 * curve[b*LEVELS + LEVELS - 1];
+    low = point(b*LEVELS + k, share);
+    high = point(b*LEVELS + k + 1, share);
+    f = low + (v - control[k]) * (high - low) / (control[k+1] - control[k]);
+    if (f < 0.5 * point(b*LEVELS, share))
+      f = 0.5 * point(b*LEVELS, share);
+    if (f > 1.5 * point(b*LEVELS + LEVELS - 1, share))
+      f = 1.5 * point(b*LEVELS + LEVELS - 1, share);
     return f * scale * bias_level;
   endfunction
 
