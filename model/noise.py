@@ -47,6 +47,7 @@ RING_BOTTOM = "ringbot"
 
 ESTIMATE_NOTE = ("estimate from simulated sensitivities and device noise: ring impulse sensitivity from "
                  "charge kicks, device noise from .noise at bias points, reference taken as noiseless")
+LEFT_OUT = "reference, PFD, dividers, output buffer, supply and substrate noise"
 
 
 class NoiseError(Exception):
@@ -194,8 +195,11 @@ def ring_transient(env, band, vctrl, period, out_dir):
 
 
 def sensitivities(env, run, period):
-    """Phase step per kicked charge in rad/C against the kick's phase after a rising n1 edge,
-    the free-running period, and the slow sensitivities of ringtop and ringbot in rad/s per A."""
+    """Kick sensitivities, free-running period and slow sensitivities of the ring.
+
+    A kick's sensitivity is its phase step per charge in rad/C, against its phase after a rising n1
+    edge. The slow sensitivities of ringtop and ringbot are in rad/s per A.
+    """
     half = env["vdd"] / 2
     t, waves, schedule, steps = run["t"], run["waves"], run["schedule"], run["steps"]
     stage = crossings(t, waves[f"v(xvco.{RING_NODES[0]})"], half)
@@ -605,7 +609,8 @@ def write_report(result, out_dir):
 
     lines = [f"Integrated jitter, {OFFSET_LOW / 1e3:.0f} kHz to {OFFSET_HIGH / 1e6:.0f} MHz, output clock at "
              f"{result['f_out_hz'] / 1e6:.0f} MHz (N = {result['n']}, band {result['band']}): "
-             f"{result['jitter_ps']:.2f} ps rms", f"This is an {result['note']}."]
+             f"{result['jitter_ps']:.2f} ps rms", f"This is an {result['note']}.",
+             f"Left out: {LEFT_OUT}."]
     lines += [f"  {name}: {value:.2f} ps" for name, value in result["by_source_ps"].items()]
     lines += [f"Reset width {result['reset_width_s'] * 1e12:.0f} ps, ring at {result['ring_f0_hz'] / 1e6:.1f} MHz "
               f"in the simulation, CPU {result['cpu_s']:.1f} s"]
