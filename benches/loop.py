@@ -207,7 +207,11 @@ def jitter(env, params, rows):
         return None
     loop = dict(noise.ring_point(rows))
     loop["reset_width_s"] = params["pfd_reset"]
-    result = noise.jitter_estimate(env, loop, env["dir"] / "noise", sweep=rows)
+    try:
+        result = noise.jitter_estimate(env, loop, env["dir"] / "noise", sweep=rows)
+    except (noise.NoiseError, measure.MeasurementError) as error:
+        print(f"jitter: the noise budget failed ({error})", file=sys.stderr, flush=True)
+        return None
     return result["jitter_ps"]
 
 
@@ -282,8 +286,7 @@ def loop_deck(env, code, vlock, timing):
         "vpreset preset 0 0",
         *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(code, vdd))],
         *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(M, vdd))],
-        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout "
-        "numira_pll",
+        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout numira_pll",
         "* 1 pF of cluster spine",
         "cspine clkout 0 1p",
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",

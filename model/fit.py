@@ -19,18 +19,18 @@ from numira import measure  # noqa: E402
 F_REF = 50e6
 T_REF = 1 / F_REF
 BAND_COUNT = 16
-RING_LEVELS = (0.80, 0.9125, 1.025, 1.1375, 1.25)
+RING_LEVELS = (0.80, 1.025, 1.25)
 PUMP_LEVELS = tuple(round(0.60 + 0.05 * step, 2) for step in range(17))
 FILTER_FREQUENCIES = (1e3, 1e5, 1e6, 1e7, 1e9)
 PRESET_TOLERANCE = 5e-3
 PRESET_STEP = 10e-9
 SETTLE_SHARE = 0.01
 
-# Ring staircase timing, per band
+# Ring band sweep timing
 RING_START = 10e-9
 RING_SWITCH = 3e-9
-RING_LEVEL = 7e-9
-RING_SETTLE = 1.5e-9
+RING_WINDOW_FAST = 4e-9
+RING_WINDOW_SLOW = 6e-9
 RING_STEP = 20e-12
 
 # Pulse bench timing
@@ -158,33 +158,33 @@ def tagged_lines(text, tag):
 
 # Ring tuning
 
-def ring_schedule():
-    """Start and measure windows of each (band, level) in the staircase."""
+def ring_windows(bands):
+    """Measure window of each band in a sweep at constant vctrl, and the sweep's end.
+
+    The ring's current settles over tens of nanoseconds after a step of vctrl, but within
+    a few nanoseconds after a band switch, so each deck holds vctrl and steps the band.
+    The slow half of the bank gets a longer window to hold two edges at the slow corner.
+    """
     windows = []
     start = RING_START
-    for band in range(BAND_COUNT):
+    for band in bands:
         start += RING_SWITCH
-        for level in range(len(RING_LEVELS)):
-            stop = start + RING_LEVEL
-            windows.append((band, level, start, stop))
-            start = stop
+        length = RING_WINDOW_FAST if band < BAND_COUNT // 2 else RING_WINDOW_SLOW
+        windows.append((band, start, start + length))
+        start += length
     return windows, start
 
 
-def ring_deck(env, cells, path):
+def ring_deck(env, cells, path, vctrl, bands, temp=None):
+    """Ring with its bias and the divide-by-2 as load, stepping through bands at one vctrl."""
     vdd = env["vdd"]
-    windows, stop = ring_schedule()
+    windows, stop = ring_windows(bands)
     edge = 100e-12
-
-    # Band and control staircases
-    band_points = [[(0.0, bit_levels(0, vdd)[bit])] for bit in range(4)]
-    control_points = [(0.0, RING_LEVELS[0])]
-    for band, level, start, _ in windows:
-        if level == 0:
-            switch = start - RING_SWITCH
-            for bit, value in enumerate(bit_levels(band, vdd)):
-                band_points[bit] += [(switch, band_points[bit][-1][1]), (switch + edge, value)]
-        control_points += [(start - edge, control_points[-1][1]), (start, RING_LEVELS[level])]
+    band_points = [[(0.0, level)] for level in bit_levels(bands[0], vdd)]
+    for band, start, _ in windows[1:]:
+        switch = start - RING_SWITCH
+        for bit, value in enumerate(bit_levels(band, vdd)):
+            band_points[bit] += [(switch, band_points[bit][-1][1]), (switch + edge, value)]
 
     def pwl(points):
         pairs = [f"{time:.6e} {value:.6g}" for time, value in points]
@@ -192,10 +192,12 @@ def ring_deck(env, cells, path):
         return "PWL(" + "\n+ ".join(rows) + ")"
 
     lines = deck_head(env, "Numira ring tuning for the model fit")
+    if temp is not None:
+        lines.append(f".temp {temp}")
     lines += [
         f"ven enable 0 {vdd}",
         f"vrun run 0 PWL(0 0 1n 0 1.1n {vdd})",
-        f"vctrl vctrl 0 {pwl(control_points)}",
+        f"vctrl vctrl 0 {vctrl}",
         *[f"vb{bit} band{bit} 0 {pwl(points)}" for bit, points in enumerate(band_points)],
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
                        "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
@@ -206,31 +208,24 @@ def ring_deck(env, cells, path):
                        "out": "clkdiv", "outb": "clkdivb"}),
         "* divn clock input and 100 um of route",
         "cwdiv clkdiv 0 12f",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        f"tran 5p {stop:.6e} 0 {RING_STEP:.3e}",
-        "wrdata ring.dat v(clkvco)",
-        ".endc",
     ]
+    lines += transient_control(stop, RING_STEP, f"{path.stem}.dat", ["v(clkvco)"])
     return write_deck(path, lines)
 
 
-def ring_frequencies(data_file, vdd):
+def ring_speeds(data_file, vdd, bands):
+    """Frequency of each band in a sweep, from the rising edges inside its window."""
     time, data = measure.read_wrdata(data_file, ["v(clkvco)"])
     edges = measure.crossings(time, data["v(clkvco)"], vdd / 2, rising=True)
-    windows, _ = ring_schedule()
-    freqs = np.zeros((BAND_COUNT, len(RING_LEVELS)))
-    for band, level, start, stop in windows:
-        inside = edges[(edges >= start + RING_SETTLE) & (edges <= stop)]
+    windows, _ = ring_windows(bands)
+    speeds = []
+    for band, start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 2:
-            raise FitError(f"ring band {band} at {RING_LEVELS[level]} V gave {inside.size} edges "
-                           f"in {(stop - start - RING_SETTLE) * 1e9:.1f} ns")
-        freqs[band, level] = (inside.size - 1) / (inside[-1] - inside[0])
-    return freqs
+            raise FitError(f"ring band {band} gave {inside.size} edges in {(stop - start) * 1e9:.1f} ns "
+                           f"of {Path(data_file).name}")
+        speeds.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return speeds
 
 
 def ring_drift(env, params, bands, temp, vdd, out_dir):
@@ -241,45 +236,12 @@ def ring_drift(env, params, bands, temp, vdd, out_dir):
     """
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
-    cells = Cells(env["netlist"])
     level = len(RING_LEVELS) // 2
-    span = RING_SWITCH + RING_LEVEL
-    stop = RING_START + span * len(bands)
-    edge = 100e-12
-    lines = deck_head({**env, "vdd": vdd}, "Numira ring drift for the model's search cases")
-    lines += [f".temp {temp}", f"vctrl vctrl 0 {RING_LEVELS[level]}", f"ven enable 0 {vdd}",
-              f"vrun run 0 PWL(0 0 1n 0 1.1n {vdd})"]
-    for bit in range(4):
-        points = [(0.0, 0.0)]
-        for index, band in enumerate(bands):
-            switch = RING_START + index * span
-            points += [(switch, points[-1][1]), (switch + edge, vdd if band >> bit & 1 else 0.0)]
-        lines.append(f"vb{bit} band{bit} 0 PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")")
-    lines += [
-        cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
-                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
-        cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "vctrl": "vctrl",
-                       "nbias_ring": "nbias_ring", "vmid": "vmid", "band0": "band0", "band1": "band1",
-                       "band2": "band2", "band3": "band3", "out": "clkvco"}),
-        cells.instance("xdiv2", "numira_div2", {"vdd": "vdd", "vss": "0", "clk": "clkvco", "out": "clkdiv",
-                       "outb": "clkdivb"}),
-        "* divn clock input and 100 um of route",
-        "cwdiv clkdiv 0 12f",
-    ]
-    lines += transient_control(stop, RING_STEP, "drift.dat", ["v(clkvco)"])
-    deck = write_deck(out_dir / "drift.sp", lines)
+    deck = ring_deck({**env, "vdd": vdd}, Cells(env["netlist"]), out_dir / "drift.sp", RING_LEVELS[level],
+                     bands, temp=temp)
     run_ngspice(deck, out_dir / "drift.log")
-    time, data = measure.read_wrdata(out_dir / "drift.dat", ["v(clkvco)"])
-    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2, rising=True)
-    ratios = []
-    for index, band in enumerate(bands):
-        start = RING_START + index * span + RING_SWITCH
-        inside = edges[(edges >= start) & (edges <= start + RING_LEVEL)]
-        if inside.size < 2:
-            raise FitError(f"ring drift: band {band} gave {inside.size} edges")
-        speed = (inside.size - 1) / (inside[-1] - inside[0])
-        ratios.append(speed / params[f"ring_freq_{band}_{level}"])
-    return ratios
+    speeds = ring_speeds(out_dir / "drift.dat", vdd, bands)
+    return [speed / params[f"ring_freq_{band}_{level}"] for band, speed in zip(bands, speeds)]
 
 
 # Bias, pump and filter at DC and AC
@@ -346,6 +308,8 @@ def fit_filter(points):
     r1 = 1 / admittance[high].real
 
     # Refine each value against the end it dominates
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise FitError(f"filter admittance gives no series RC (R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g})")
     for _ in range(50):
         series = 1 / (admittance[high] - 1j * omega[high] * c2)
         r1 = series.real
@@ -520,8 +484,9 @@ def settle_time(time, wave, start, tolerance):
     outside = np.flatnonzero(np.abs(wave - final) > tolerance)
     if outside.size == 0:
         return 0.0, final
+    # The wave must stay inside for the last tenth of the record at least
     last = outside[-1]
-    if last >= time.size - 2:
+    if last >= time.size - 2 or time[-1] - time[last + 1] < 0.1 * (time[-1] - start):
         raise FitError(f"not settled within {time[-1] * 1e6:.1f} us")
     return max(time[last + 1] - start, 0.0), final
 
@@ -584,24 +549,25 @@ def fit(env, out_dir):
     vdd = env["vdd"]
     print(f"fit at {env.get('corner', 'unknown')}: writing decks to {out_dir}", flush=True)
 
-    decks = {
-        "ring": ring_deck(env, cells, out_dir / "fit_ring.sp"),
+    bands = list(range(BAND_COUNT))
+    decks = {f"ring{level}": ring_deck(env, cells, out_dir / f"fit_ring{level}.sp", vctrl, bands)
+             for level, vctrl in enumerate(RING_LEVELS)}
+    decks.update({
         "static": static_deck(env, cells, out_dir / "fit_static.sp"),
+        "startup": startup_deck(env, cells, out_dir / "fit_startup.sp"),
         "pfd": pfd_deck(env, cells, out_dir / "fit_pfd.sp"),
         "divider": divider_deck(env, cells, out_dir / "fit_divider.sp"),
-        "startup": startup_deck(env, cells, out_dir / "fit_startup.sp"),
-    }
+    })
 
-    # Run the long ring staircase beside the three short benches
+    # Run the decks two at a time, longest first
     def run(name):
         text = run_ngspice(decks[name], out_dir / f"fit_{name}.log")
         print(f"fit: {name} bench done", flush=True)
         return text
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_job = pool.submit(run, "ring")
-        texts = {name: run(name) for name in ("static", "startup", "pfd", "divider")}
-        texts["ring"] = ring_job.result()
+        jobs = {name: pool.submit(run, name) for name in decks}
+        texts = {name: job.result() for name, job in jobs.items()}
 
     params = {"vdd": vdd}
 
@@ -659,12 +625,11 @@ def fit(env, out_dir):
         params["filter_r1"], params["filter_c1"], params["filter_c2"], final, settled)
 
     # Ring tuning
-    freqs = ring_frequencies(out_dir / "ring.dat", vdd)
+    params["ring_levels"] = len(RING_LEVELS)
     for level, vctrl in enumerate(RING_LEVELS):
         params[f"ring_vctrl_{level}"] = vctrl
-    for band in range(BAND_COUNT):
-        for level in range(len(RING_LEVELS)):
-            params[f"ring_freq_{band}_{level}"] = freqs[band, level]
+        for band, speed in zip(bands, ring_speeds(out_dir / f"fit_ring{level}.dat", vdd, bands)):
+            params[f"ring_freq_{band}_{level}"] = speed
 
     write_params(out_dir / "numira_params.txt", params)
     return params

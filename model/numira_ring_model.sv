@@ -10,11 +10,12 @@ module numira_ring_model (
 );
   import numira_model_pkg::*;
 
-  localparam integer LEVELS = 5;
+  localparam integer MOST_LEVELS = 8;
 
-  real control [0:LEVELS-1];
-  real curve [0:16*LEVELS-1];
-  real drifted [0:16*LEVELS-1];
+  integer levels;
+  real control [0:MOST_LEVELS-1];
+  real curve [0:16*MOST_LEVELS-1];
+  real drifted [0:16*MOST_LEVELS-1];
   real scale;
   real drift_start_ns;
   real drift_ns;
@@ -26,11 +27,14 @@ module numira_ring_model (
   // Load every band's tuning curve
   initial begin
     scale = option("ring_scale", 1.0);
-    for (level = 0; level < LEVELS; level = level + 1)
+    levels = $rtoi(param("ring_levels"));
+    if (levels < 2 || levels > MOST_LEVELS)
+      $fatal(1, "the ring model takes 2 to %0d control levels, not %0d", MOST_LEVELS, levels);
+    for (level = 0; level < levels; level = level + 1)
       control[level] = param($sformatf("ring_vctrl_%0d", level));
     for (code = 0; code < 16; code = code + 1)
-      for (level = 0; level < LEVELS; level = level + 1)
-        curve[code*LEVELS + level] = param($sformatf("ring_freq_%0d_%0d", code, level));
+      for (level = 0; level < levels; level = level + 1)
+        curve[code*levels + level] = param($sformatf("ring_freq_%0d_%0d", code, level));
   end
 
   // Load a second set of curves to drift toward, when given
@@ -42,8 +46,8 @@ module numira_ring_model (
     if (!$value$plusargs("numira_drift=%s", drift_path))
       drift_path = "";
     for (code = 0; code < 16; code = code + 1)
-      for (level = 0; level < LEVELS; level = level + 1)
-        drifted[code*LEVELS + level] = drift_path == "" ? curve[code*LEVELS + level]
+      for (level = 0; level < levels; level = level + 1)
+        drifted[code*levels + level] = drift_path == "" ? curve[code*levels + level]
           : param_in(drift_path, $sformatf("ring_freq_%0d_%0d", code, level));
   end
 
@@ -72,15 +76,15 @@ module numira_ring_model (
     real f;
     share = drift_share();
     k = 0;
-    while (k < LEVELS - 2 && v > control[k+1])
+    while (k < levels - 2 && v > control[k+1])
       k = k + 1;
-    low = point(b*LEVELS + k, share);
-    high = point(b*LEVELS + k + 1, share);
+    low = point(b*levels + k, share);
+    high = point(b*levels + k + 1, share);
     f = low + (v - control[k]) * (high - low) / (control[k+1] - control[k]);
-    if (f < 0.5 * point(b*LEVELS, share))
-      f = 0.5 * point(b*LEVELS, share);
-    if (f > 1.5 * point(b*LEVELS + LEVELS - 1, share))
-      f = 1.5 * point(b*LEVELS + LEVELS - 1, share);
+    if (f < 0.5 * point(b*levels, share))
+      f = 0.5 * point(b*levels, share);
+    if (f > 1.5 * point(b*levels + levels - 1, share))
+      f = 1.5 * point(b*levels + levels - 1, share);
     return f * scale * bias_level;
   endfunction
 
