@@ -358,7 +358,8 @@ def pfd_deck(env, cells, path):
                        "up_sense": "up_sense", "dn_sense": "dn_sense"}),
     ]
     if cells.has_port("numira_pfd", "up_sense"):
-        lines += ["* lock detector pins and route", "cwup_sense up_sense 0 15f", "cwdn_sense dn_sense 0 15f"]
+        lines += ["* three lock detector pins (6 fF) and 100 um of route (10 fF) on each sense line",
+                  "cwup_sense up_sense 0 16f", "cwdn_sense dn_sense 0 16f"]
     lines += [
         cells.instance("xcp", "numira_cp", {"vdd": "vdd", "vss": "0", "enable": "enable", "up": "up",
                        "upb": "upb", "dn": "dn", "dnb": "dnb", "nbias_cp": "nbias_cp", "preset": "0",
