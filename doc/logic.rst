@@ -310,6 +310,38 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
      - delay_scale=1.97, 0.68
      - lock held for 10 µs with the pulse window at 1.36 ns and 0.47 ns
 
+The table gives the lock times that the bench printed around the model, fitted to the
+schematic blocks at each corner (``signoff sim signoff/numira.toml logic --corner C``). The
+slow corner did not run, because the model's fit stops on the ring's slowest band there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 22 12 12
+
+   * - Corner
+     - Cold lock, N = 12
+     - Cold lock, N = 24
+     - Relock after 20 µs of standby
+     - Failures
+     - Cases
+   * - tt_025C_1v80
+     - 11.93 µs
+     - 11.93 µs
+     - 1.63 µs
+     - 0
+     - 15
+   * - ff_n40C_1v89
+     - 10.45 µs
+     - 11.93 µs
+     - 1.63 µs
+     - 0
+     - 15
+
+Cold lock is counted from reset release. About 9.6 µs of it is the fixed sequence (bias,
+preset and five counts of 1.48 µs), and lock detection needs at least one full count window
+after the loop closes. At N = 12 on the fast corner the search ends on band 15, so it needs
+only four counts.
+
 The reset test (``tb/numira_reset_tb.sv``) holds rst_n low with every input driven and
 counts the output bits that are still x or z, during reset and five cycles after release.
 
