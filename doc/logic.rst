@@ -337,9 +337,10 @@ slow corner did not run, because the model's fit stops on the ring's slowest ban
      - 0
      - 15
 
-Cold lock is counted from reset release. About 9.6 µs of it is the fixed sequence (bias,
-preset and five counts of 1.48 µs), and lock detection needs at least one full count window
-after the loop closes. At N = 12 on the fast corner the search ends on band 15, so it needs
+Cold lock is counted from reset release. The loop closes 10.55 µs after release, after the
+bias step (2 µs), the preset step (1 µs) and five counts of 1.48 µs each. Lock then follows
+1.4 µs later, because lock detection needs at least one full count window after the loop
+closes. At N = 12 on the fast corner the search ends on band 15, so it needs
 only four counts.
 
 The reset test (``tb/numira_reset_tb.sv``) holds rst_n low with every input driven and
