@@ -200,7 +200,8 @@ Registers
 ---------
 
 Reads return the addressed register one cycle after addr is presented. Writes take effect on
-the rising reference edge with we high. Unused addresses read 0.
+the rising reference edge with we high. Unused addresses read 0. The bus is held in reset for
+two reference cycles after rst_n rises, so a write in those cycles is lost.
 
 .. list-table::
    :header-rows: 1
