@@ -32,7 +32,10 @@ CASES = [
     ("feedback_alternate", ["+fb_alternate_ps=5"]),
     ("window_slow", ["+delay_scale=1.97"]),
     ("window_fast", ["+delay_scale=0.68"]),
+    ("search_next_band", None),
 ]
+NEXT_BAND_N = 20
+NEXT_BAND_MARGIN = 0.01
 
 
 class BenchError(Exception):
@@ -82,6 +85,40 @@ def run_reset_test(work):
     if not found:
         raise BenchError("the reset test printed no count of unknown bits")
     return int(found.group(1))
+
+
+def read_params(path):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"unreadable parameter line '{line}' in {path}")
+        params[fields[0]] = float(fields[1])
+    return params
+
+
+def next_band_plusargs(params):
+    """Scale the ring so that one band's vmid frequency lies 1 % below the N = 20 target.
+
+    The band above it is then about one band step fast, so the successive approximation ends
+    there and only the comparison of c with c + 1 finds the right band.
+    """
+    try:
+        levels = int(params["ring_levels"])
+        vmid = params["vmid"]
+        level = min(range(levels), key=lambda index: abs(params[f"ring_vctrl_{index}"] - vmid))
+        speeds = [params[f"ring_freq_{code}_{level}"] for code in range(16)]
+    except KeyError as missing:
+        raise BenchError(f"the fit gave no parameter {missing}")
+    target = NEXT_BAND_N * 50e6
+    below = [code for code in range(1, 16) if speeds[code] <= target]
+    if not below:
+        raise BenchError("no band below the N = 20 target at vmid")
+    code = below[0]
+    scale = target * (1 - NEXT_BAND_MARGIN) / speeds[code]
+    print(f"  search_next_band: band {code} runs {speeds[code] / 1e6:.1f} MHz at vmid, "
+          f"scaled by {scale:.4f}", flush=True)
+    return [f"+ring_scale={scale:.6f}", f"+expect_band={code}"]
 
 
 def run_case(image, params, work, name, plusargs):
@@ -134,7 +171,17 @@ def main():
     completed = 0
     broken = []
     for name, plusargs in CASES:
-        print(f"case {name} {' '.join(plusargs)}".rstrip(), flush=True)
+        print(f"case {name}", flush=True)
+        try:
+            if plusargs is None:
+                plusargs = next_band_plusargs(read_params(params))
+        except BenchError as error:
+            print(f"  {name}: did not run ({error})", flush=True)
+            failures += 1
+            broken.append(name)
+            continue
+        if plusargs:
+            print(f"  {name}: {' '.join(plusargs)}", flush=True)
         result = run_case(image, params, work, name, plusargs)
         if result is None:
             failures += 1

@@ -307,6 +307,11 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
      - fb_alternate_ps=5
      - lock held for 10 µs, with the feedback edge moving by ±5 ps on alternate cycles and
        measured within ±20 ps of the reference
+   * - search_next_band
+     - ring_scale from the fit
+     - at N = 20, with the ring scaled so that the fastest band below 1000 MHz at vmid runs
+       1 % below the target, the search keeps that band through the comparison of c with
+       c + 1, and the loop locks
    * - window_slow, window_fast
      - delay_scale=1.97, 0.68
      - lock held for 10 µs with the pulse window at 1.36 ns and 0.47 ns
@@ -330,13 +335,13 @@ slow corner did not run, because the model's fit stops on the ring's slowest ban
      - 11.93 µs
      - 1.63 µs
      - 0
-     - 15
+     - 16
    * - ff_n40C_1v89
      - 10.45 µs
      - 11.93 µs
      - 1.63 µs
      - 0
-     - 15
+     - 16
 
 Cold lock is counted from reset release. The loop closes 10.55 µs after release, after the
 bias step (2 µs), the preset step (1 µs) and five counts of 1.48 µs each. Lock then follows

@@ -422,6 +422,21 @@ module numira_logic_tb;
     check(value >= 8'd63 && value <= 8'd65, $sformatf("window count %0d at N = 16", value));
   endtask
 
+  task automatic case_next_band;
+    bit         locked;
+    integer     expected;
+    logic [3:0] band;
+    logic [7:0] value;
+    if (!$value$plusargs("expect_band=%d", expected))
+      expected = -1;
+    cold_start(20, "cold start at N = 20", locked);
+    read_band(band);
+    check(band == expected, $sformatf("search keeps band %0d, the next slower code (band %0d)",
+                                      expected, band));
+    read_register(ADDR_COUNT, value);
+    check(value >= 8'd63 && value <= 8'd65, $sformatf("window count %0d at N = 20", value));
+  endtask
+
   // Feedback edge against the reference at the logic's pins
   real last_reference;
   real edge_earliest;
@@ -493,6 +508,8 @@ module numira_logic_tb;
       case_edge("the feedback edge alternating by +/-5 ps", -20.0, 20.0);
     else if (case_name == "window_slow")
       case_edge("the pulse window at its slow-corner length", -20.0, 20.0);
+    else if (case_name == "search_next_band")
+      case_next_band();
     else if (case_name == "window_fast")
       case_edge("the pulse window at its fast-corner length", -20.0, 20.0);
     else
