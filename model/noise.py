@@ -27,14 +27,14 @@ KICK_CHARGE = 2e-15
 KICK_HALF_WIDTH = 5e-12
 KICKS = {"stage": 18, "top": 9, "bottom": 5}
 KICK_SPACING = 3
-SETTLE_CYCLES = 8
-STEPS_PER_CYCLE = 150
+SETTLE_CYCLES = 6
+STEPS_PER_CYCLE = 100
 KICK_SEED = 20
 
 # Current steps into ringtop and then ringbot after the kicks give the sensitivity to slow noise directly
 STEP_CURRENT = 5e-6
 STEP_SETTLE_CYCLES = 4
-STEP_CYCLES = 10
+STEP_CYCLES = 8
 
 BIAS_POINTS = 12
 HOLD_OHMS = 1.0
@@ -628,7 +628,10 @@ def main():
     args = parser.parse_args()
     try:
         env = environment()
-        rows = budget.sweep(budget.read_params(args.params))
+        params = budget.read_params(args.params)
+        rows = budget.sweep(params)
+        if "pfd_reset" in params:
+            rows = [{**row, "reset_width_s": params["pfd_reset"]} for row in rows]
         if args.n is not None:
             chosen = [row for row in rows if row["n"] == args.n and (args.band is None or row["band"] == args.band)]
             if not chosen:
