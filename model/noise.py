@@ -421,8 +421,8 @@ def ring_terms(ring, offsets):
     """Frequency noise of the free-running ring by source, in rad^2/s^2 a hertz, at each offset.
 
     The source and sink currents are nearly stationary. Their slow noise converts through the
-    sensitivities that the current steps measured, and their white noise near the harmonics through the spread of the kick sensitivities.
-    The stage noise is split into the pull-up and pull-down halves of the cycle, each taken as one
+    sensitivities that the current steps measured, and their white noise near the harmonics
+    through the spread of the kick sensitivities. The stage noise is split into the pull-up and pull-down halves of the cycle, each taken as one
     source, because a device conducts in one half only. The three stages add alike.
     """
     frequency = ring["frequency"]
