@@ -236,7 +236,8 @@ def sensitivities(env, run, period):
 
     # Compare the period after each current step with the one before it
     def settled_period(start):
-        edges = out[(out > start + STEP_SETTLE_CYCLES * period) & (out < start + (STEP_SETTLE_CYCLES + STEP_CYCLES + 1) * period)]
+        first = start + STEP_SETTLE_CYCLES * period
+        edges = out[(out > first) & (out < first + (STEP_CYCLES + 1) * period)]
         if edges.size < STEP_CYCLES:
             raise NoiseError(f"too few ring edges after the current step at {start * 1e9:.1f} ns")
         return (edges[-1] - edges[0]) / (edges.size - 1)
@@ -422,8 +423,9 @@ def ring_terms(ring, offsets):
 
     The source and sink currents are nearly stationary. Their slow noise converts through the
     sensitivities that the current steps measured, and their white noise near the harmonics
-    through the spread of the kick sensitivities. The stage noise is split into the pull-up and pull-down halves of the cycle, each taken as one
-    source, because a device conducts in one half only. The three stages add alike.
+    through the spread of the kick sensitivities. The stage noise is split into the pull-up and
+    pull-down halves of the cycle, each taken as one source, because a device conducts in one
+    half only. The three stages add alike.
     """
     frequency = ring["frequency"]
     f0 = ring["f0"]
@@ -635,7 +637,8 @@ def main():
         if args.n is not None:
             chosen = [row for row in rows if row["n"] == args.n and (args.band is None or row["band"] == args.band)]
             if not chosen:
-                raise NoiseError(f"no band reaches N = {args.n}" + (f" in band {args.band}" if args.band is not None else ""))
+                where = f" in band {args.band}" if args.band is not None else ""
+                raise NoiseError(f"no band reaches N = {args.n}{where}")
             loop = chosen[0]
         else:
             loop = ring_point(rows)
