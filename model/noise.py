@@ -578,6 +578,7 @@ def jitter_estimate(env, loop, out_dir, sweep=None):
         "n": int(worst["n"]),
         "band": int(worst["band"]),
         "simulated_jitter_ps": simulated * 1e12,
+        "simulated_at": (int(loop["n"]), band, vctrl),
         "offsets_hz": offsets,
         "phase_noise": phase_noise,
         "f_out_hz": worst["n"] * worst["fref_hz"] / 2,
@@ -614,6 +615,10 @@ def write_report(result, out_dir):
              f"{result['jitter_ps']:.2f} ps rms", f"This is an {result['note']}.",
              f"Left out: {LEFT_OUT}."]
     lines += [f"  {name}: {value:.2f} ps" for name, value in result["by_source_ps"].items()]
+    n, band, vctrl = result["simulated_at"]
+    lines += [f"Ring simulated at N = {n}, band {band}, vctrl {vctrl:.4f} V, where the estimate is "
+              f"{result['simulated_jitter_ps']:.2f} ps. Other points scale its frequency noise by the square "
+              f"of the ring frequency."]
     lines += [f"Reset width {result['reset_width_s'] * 1e12:.0f} ps, ring at {result['ring_f0_hz'] / 1e6:.1f} MHz "
               f"in the simulation, CPU {result['cpu_s']:.1f} s"]
     (out_dir / "noise_report.txt").write_text("\n".join(lines) + "\n")
