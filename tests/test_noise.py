@@ -218,3 +218,21 @@ def test_loop_without_control_voltage_fails():
     with pytest.raises(noise.NoiseError):
         noise.control_voltage({"n": 12})
     assert noise.control_voltage({"vlock": 0.9}) == 0.9
+
+
+def test_report_gives_output_clock_noise_and_note(tmp_path):
+    offsets = np.array([1e4, 1e6])
+    result = {
+        "jitter_ps": 5.0, "by_source_ps": {"ring stages": 3.0, "R1": 4.0}, "n": 24, "band": 2,
+        "simulated_jitter_ps": 5.0, "simulated_at": (24, 2, 1.0), "offsets_hz": offsets,
+        "phase_noise": {"ring stages": np.array([8e-10, 8e-12]), "R1": np.array([0.0, 8e-12])},
+        "f_out_hz": 600e6, "reset_width_s": 2e-10, "ring_f0_hz": 1.2e9, "cpu_s": 1.0, "note": noise.ESTIMATE_NOTE,
+    }
+    noise.write_report(result, tmp_path)
+    table = np.loadtxt(tmp_path / "phase_noise.txt", skiprows=1)
+    # The output clock is the ring divided by 2, and L(f) is half the one-sided phase spectrum
+    assert np.allclose(table[:, 1], [-100.0, -116.9897], atol=1e-3)
+    assert np.allclose(table[:, 2], [-100.0, -120.0], atol=1e-3)
+    text = (tmp_path / "noise_report.txt").read_text()
+    assert "estimate from simulated sensitivities and device noise" in text
+    assert "5.00 ps rms" in text
