@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -560,15 +559,11 @@ def fit(env, out_dir):
         "divider": divider_deck(env, cells, out_dir / "fit_divider.sp"),
     })
 
-    # Run the decks two at a time, longest first
-    def run(name):
-        text = run_ngspice(decks[name], out_dir / f"fit_{name}.log")
+    # Run the decks one after another, so the fit holds one core
+    texts = {}
+    for name, deck in decks.items():
+        texts[name] = run_ngspice(deck, out_dir / f"fit_{name}.log")
         print(f"fit: {name} bench done", flush=True)
-        return text
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run, name) for name in decks}
-        texts = {name: job.result() for name, job in jobs.items()}
 
     params = {"vdd": vdd}
 
