@@ -27,14 +27,14 @@ KICK_CHARGE = 2e-15
 KICK_HALF_WIDTH = 5e-12
 KICKS = {"stage": 18, "top": 9, "bottom": 5}
 KICK_SPACING = 3
-SETTLE_CYCLES = 8
-STEPS_PER_CYCLE = 150
+SETTLE_CYCLES = 6
+STEPS_PER_CYCLE = 100
 KICK_SEED = 20
 
 # Current steps into ringtop and then ringbot after the kicks give the sensitivity to slow noise directly
 STEP_CURRENT = 5e-6
 STEP_SETTLE_CYCLES = 4
-STEP_CYCLES = 10
+STEP_CYCLES = 8
 
 BIAS_POINTS = 12
 HOLD_OHMS = 1.0
@@ -236,7 +236,8 @@ def sensitivities(env, run, period):
 
     # Compare the period after each current step with the one before it
     def settled_period(start):
-        edges = out[(out > start + STEP_SETTLE_CYCLES * period) & (out < start + (STEP_SETTLE_CYCLES + STEP_CYCLES + 1) * period)]
+        first = start + STEP_SETTLE_CYCLES * period
+        edges = out[(out > first) & (out < first + (STEP_CYCLES + 1) * period)]
         if edges.size < STEP_CYCLES:
             raise NoiseError(f"too few ring edges after the current step at {start * 1e9:.1f} ns")
         return (edges[-1] - edges[0]) / (edges.size - 1)
@@ -421,9 +422,10 @@ def ring_terms(ring, offsets):
     """Frequency noise of the free-running ring by source, in rad^2/s^2 a hertz, at each offset.
 
     The source and sink currents are nearly stationary. Their slow noise converts through the
-    sensitivities that the current steps measured, and their white noise near the harmonics through the spread of the kick sensitivities.
-    The stage noise is split into the pull-up and pull-down halves of the cycle, each taken as one
-    source, because a device conducts in one half only. The three stages add alike.
+    sensitivities that the current steps measured, and their white noise near the harmonics
+    through the spread of the kick sensitivities. The stage noise is split into the pull-up and
+    pull-down halves of the cycle, each taken as one source, because a device conducts in one
+    half only. The three stages add alike.
     """
     frequency = ring["frequency"]
     f0 = ring["f0"]
@@ -576,6 +578,7 @@ def jitter_estimate(env, loop, out_dir, sweep=None):
         "n": int(worst["n"]),
         "band": int(worst["band"]),
         "simulated_jitter_ps": simulated * 1e12,
+        "simulated_at": (int(loop["n"]), band, vctrl),
         "offsets_hz": offsets,
         "phase_noise": phase_noise,
         "f_out_hz": worst["n"] * worst["fref_hz"] / 2,
@@ -612,6 +615,10 @@ def write_report(result, out_dir):
              f"{result['jitter_ps']:.2f} ps rms", f"This is an {result['note']}.",
              f"Left out: {LEFT_OUT}."]
     lines += [f"  {name}: {value:.2f} ps" for name, value in result["by_source_ps"].items()]
+    n, band, vctrl = result["simulated_at"]
+    lines += [f"Ring simulated at N = {n}, band {band}, vctrl {vctrl:.4f} V, where the estimate is "
+              f"{result['simulated_jitter_ps']:.2f} ps. Other points scale its frequency noise by the square "
+              f"of the ring frequency."]
     lines += [f"Reset width {result['reset_width_s'] * 1e12:.0f} ps, ring at {result['ring_f0_hz'] / 1e6:.1f} MHz "
               f"in the simulation, CPU {result['cpu_s']:.1f} s"]
     (out_dir / "noise_report.txt").write_text("\n".join(lines) + "\n")
@@ -628,11 +635,15 @@ def main():
     args = parser.parse_args()
     try:
         env = environment()
-        rows = budget.sweep(budget.read_params(args.params))
+        params = budget.read_params(args.params)
+        rows = budget.sweep(params)
+        if "pfd_reset" in params:
+            rows = [{**row, "reset_width_s": params["pfd_reset"]} for row in rows]
         if args.n is not None:
             chosen = [row for row in rows if row["n"] == args.n and (args.band is None or row["band"] == args.band)]
             if not chosen:
-                raise NoiseError(f"no band reaches N = {args.n}" + (f" in band {args.band}" if args.band is not None else ""))
+                where = f" in band {args.band}" if args.band is not None else ""
+                raise NoiseError(f"no band reaches N = {args.n}{where}")
             loop = chosen[0]
         else:
             loop = ring_point(rows)
