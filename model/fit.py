@@ -28,8 +28,8 @@ SETTLE_SHARE = 0.01
 # Ring band sweep timing
 RING_START = 10e-9
 RING_SWITCH = 3e-9
-RING_WINDOW_FAST = 4e-9
-RING_WINDOW_SLOW = 6e-9
+RING_WINDOW = 4e-9
+RING_WINDOW_PER_BAND = 0.27e-9
 RING_STEP = 20e-12
 
 # Pulse bench timing
@@ -162,13 +162,14 @@ def ring_windows(bands):
 
     The ring's current settles over tens of nanoseconds after a step of vctrl, but within
     a few nanoseconds after a band switch, so each deck holds vctrl and steps the band.
-    The slow half of the bank gets a longer window to hold two edges at the slow corner.
+    The window grows with the band code so that it holds two periods of the slowest band
+    at 0.80 V and the slow corner (about 290 MHz).
     """
     windows = []
     start = RING_START
     for band in bands:
         start += RING_SWITCH
-        length = RING_WINDOW_FAST if band < BAND_COUNT // 2 else RING_WINDOW_SLOW
+        length = RING_WINDOW + RING_WINDOW_PER_BAND * band
         windows.append((band, start, start + length))
         start += length
     return windows, start
