@@ -140,7 +140,7 @@ def drift_extreme(env):
 def drifted_params(env, params):
     """Tuning curves at the opposite extreme, scaled from four bands measured at vmid there."""
     temp, vdd = drift_extreme(env)
-    bands = (0, 5, 10, 15)
+    bands = (0, 4, 12, 14)
     ratios = fit.ring_drift(env, params, bands, temp, vdd, env["dir"] / "drift")
     scale = np.interp(range(fit.BAND_COUNT), bands, ratios)
     drifted = dict(params)

@@ -550,7 +550,9 @@ def fit(env, out_dir):
     vdd = env["vdd"]
     print(f"fit at {env.get('corner', 'unknown')}: writing decks to {out_dir}", flush=True)
 
-    bands = list(range(BAND_COUNT))
+    # Step the bands in Gray order, one bit at a time
+    # A switch of all four bits at once stopped ngspice at ss with "timestep too small".
+    bands = [code ^ (code >> 1) for code in range(BAND_COUNT)]
     decks = {f"ring{level}": ring_deck(env, cells, out_dir / f"fit_ring{level}.sp", vctrl, bands)
              for level, vctrl in enumerate(RING_LEVELS)}
     decks.update({
