@@ -27,10 +27,14 @@ SETTLE_SHARE = 0.01
 
 # Ring band sweep timing
 RING_START = 10e-9
-RING_SWITCH = 3e-9
+RING_SWITCH = 4e-9
 RING_WINDOW = 4e-9
 RING_WINDOW_PER_BAND = 0.27e-9
 RING_STEP = 20e-12
+
+# Band bits ramp over 1 ns, because 100 ps steps stopped ngspice with "timestep too small"
+# on the bank switches at ss and ff.
+BAND_EDGE = 1e-9
 
 # Pulse bench timing
 PFD_STOP = 32e-9
@@ -179,7 +183,7 @@ def ring_deck(env, cells, path, vctrl, bands, temp=None):
     """Ring with its bias and the divide-by-2 as load, stepping through bands at one vctrl."""
     vdd = env["vdd"]
     windows, stop = ring_windows(bands)
-    edge = 100e-12
+    edge = BAND_EDGE
     band_points = [[(0.0, level)] for level in bit_levels(bands[0], vdd)]
     for band, start, _ in windows[1:]:
         switch = start - RING_SWITCH
@@ -550,8 +554,7 @@ def fit(env, out_dir):
     vdd = env["vdd"]
     print(f"fit at {env.get('corner', 'unknown')}: writing decks to {out_dir}", flush=True)
 
-    # Step the bands in Gray order, one bit at a time
-    # A switch of all four bits at once stopped ngspice at ss with "timestep too small".
+    # Step the bands in Gray order, one bank bit at a time
     bands = [code ^ (code >> 1) for code in range(BAND_COUNT)]
     decks = {f"ring{level}": ring_deck(env, cells, out_dir / f"fit_ring{level}.sp", vctrl, bands)
              for level, vctrl in enumerate(RING_LEVELS)}
