@@ -32,8 +32,6 @@ RING_WINDOW = 4e-9
 RING_WINDOW_PER_BAND = 0.27e-9
 RING_STEP = 20e-12
 
-# Band bits ramp over 1 ns, because 100 ps steps stopped ngspice with "timestep too small"
-# on the bank switches at ss and ff.
 BAND_EDGE = 1e-9
 
 # Pulse bench timing
@@ -213,7 +211,9 @@ def ring_deck(env, cells, path, vctrl, bands, temp=None):
         "* divn clock input and 100 um of route",
         "cwdiv clkdiv 0 12f",
     ]
-    lines += transient_control(stop, RING_STEP, f"{path.stem}.dat", ["v(clkvco)"])
+    # Integrate with gear, because trap stopped with "timestep too small" at band switches
+    # at every corner. Gear reads the fastest band about 0.3 % slower than trap at this step.
+    lines += transient_control(stop, RING_STEP, f"{path.stem}.dat", ["v(clkvco)"], method="gear")
     return write_deck(path, lines)
 
 
@@ -333,9 +333,9 @@ def fit_filter(points):
 
 # PFD reset width and divider delay
 
-def transient_control(stop, step, data_file, vectors):
+def transient_control(stop, step, data_file, vectors, method="trap"):
     return [
-        ".option method=trap",
+        f".option method={method}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
