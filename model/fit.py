@@ -25,14 +25,11 @@ PRESET_TOLERANCE = 5e-3
 PRESET_STEP = 10e-9
 SETTLE_SHARE = 0.01
 
-# Ring band sweep timing
-RING_START = 10e-9
-RING_SWITCH = 4e-9
+# Ring timing, per band
+RING_START = 12e-9
 RING_WINDOW = 4e-9
 RING_WINDOW_PER_BAND = 0.27e-9
 RING_STEP = 20e-12
-
-BAND_EDGE = 1e-9
 
 # Pulse bench timing
 PFD_STOP = 32e-9
@@ -159,40 +156,23 @@ def tagged_lines(text, tag):
 
 # Ring tuning
 
-def ring_windows(bands):
-    """Measure window of each band in a sweep at constant vctrl, and the sweep's end.
+def ring_window(band):
+    """Start and stop of the measure window of a band, from the start of its transient.
 
-    The ring's current settles over tens of nanoseconds after a step of vctrl, but within
-    a few nanoseconds after a band switch, so each deck holds vctrl and steps the band.
     The window grows with the band code so that it holds two periods of the slowest band
     at 0.80 V and the slow corner (about 290 MHz).
     """
-    windows = []
-    start = RING_START
-    for band in bands:
-        start += RING_SWITCH
-        length = RING_WINDOW + RING_WINDOW_PER_BAND * band
-        windows.append((band, start, start + length))
-        start += length
-    return windows, start
+    return RING_START, RING_START + RING_WINDOW + RING_WINDOW_PER_BAND * band
 
 
 def ring_deck(env, cells, path, vctrl, bands, temp=None):
-    """Ring with its bias and the divide-by-2 as load, stepping through bands at one vctrl."""
+    """Ring with its bias and the divide-by-2 as load, one transient a band at one vctrl.
+
+    The ring's current settles over tens of nanoseconds after a step of vctrl, so vctrl is
+    held. The bands are not switched inside a transient either, because a band switch
+    stopped ngspice with "timestep too small" at ss and ff, with trap and with gear.
+    """
     vdd = env["vdd"]
-    windows, stop = ring_windows(bands)
-    edge = BAND_EDGE
-    band_points = [[(0.0, level)] for level in bit_levels(bands[0], vdd)]
-    for band, start, _ in windows[1:]:
-        switch = start - RING_SWITCH
-        for bit, value in enumerate(bit_levels(band, vdd)):
-            band_points[bit] += [(switch, band_points[bit][-1][1]), (switch + edge, value)]
-
-    def pwl(points):
-        pairs = [f"{time:.6e} {value:.6g}" for time, value in points]
-        rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-        return "PWL(" + "\n+ ".join(rows) + ")"
-
     lines = deck_head(env, "Numira ring tuning for the model fit")
     if temp is not None:
         lines.append(f".temp {temp}")
@@ -200,7 +180,7 @@ def ring_deck(env, cells, path, vctrl, bands, temp=None):
         f"ven enable 0 {vdd}",
         f"vrun run 0 PWL(0 0 1n 0 1.1n {vdd})",
         f"vctrl vctrl 0 {vctrl}",
-        *[f"vb{bit} band{bit} 0 {pwl(points)}" for bit, points in enumerate(band_points)],
+        *[f"vb{bit} band{bit} 0 0" for bit in range(4)],
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
                        "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
         cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "vctrl": "vctrl",
@@ -210,24 +190,36 @@ def ring_deck(env, cells, path, vctrl, bands, temp=None):
                        "out": "clkdiv", "outb": "clkdivb"}),
         "* divn clock input and 100 um of route",
         "cwdiv clkdiv 0 12f",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
     ]
-    # Integrate with gear, because trap stopped with "timestep too small" at band switches
-    # at every corner. Gear reads the fastest band about 0.3 % slower than trap at this step.
-    lines += transient_control(stop, RING_STEP, f"{path.stem}.dat", ["v(clkvco)"], method="gear")
+    for band in bands:
+        lines += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, vdd))]
+        lines += [
+            f"tran 5p {ring_window(band)[1]:.4e} 0 {RING_STEP:.3e}",
+            f"wrdata {path.stem}_{band}.dat v(clkvco)",
+            "destroy all",
+        ]
+    lines.append(".endc")
     return write_deck(path, lines)
 
 
-def ring_speeds(data_file, vdd, bands):
-    """Frequency of each band in a sweep, from the rising edges inside its window."""
-    time, data = measure.read_wrdata(data_file, ["v(clkvco)"])
-    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2, rising=True)
-    windows, _ = ring_windows(bands)
+def ring_speeds(path, vdd, bands):
+    """Frequency of each band from the rising edges inside its window."""
     speeds = []
-    for band, start, stop in windows:
+    for band in bands:
+        data_file = path.parent / f"{path.stem}_{band}.dat"
+        time, data = measure.read_wrdata(data_file, ["v(clkvco)"])
+        edges = measure.crossings(time, data["v(clkvco)"], vdd / 2, rising=True)
+        start, stop = ring_window(band)
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 2:
             raise FitError(f"ring band {band} gave {inside.size} edges in {(stop - start) * 1e9:.1f} ns "
-                           f"of {Path(data_file).name}")
+                           f"of {data_file.name}")
         speeds.append((inside.size - 1) / (inside[-1] - inside[0]))
     return speeds
 
@@ -244,7 +236,7 @@ def ring_drift(env, params, bands, temp, vdd, out_dir):
     deck = ring_deck({**env, "vdd": vdd}, Cells(env["netlist"]), out_dir / "drift.sp", RING_LEVELS[level],
                      bands, temp=temp)
     run_ngspice(deck, out_dir / "drift.log")
-    speeds = ring_speeds(out_dir / "drift.dat", vdd, bands)
+    speeds = ring_speeds(out_dir / "drift.sp", vdd, bands)
     return [speed / params[f"ring_freq_{band}_{level}"] for band, speed in zip(bands, speeds)]
 
 
@@ -554,8 +546,7 @@ def fit(env, out_dir):
     vdd = env["vdd"]
     print(f"fit at {env.get('corner', 'unknown')}: writing decks to {out_dir}", flush=True)
 
-    # Step the bands in Gray order, one bank bit at a time
-    bands = [code ^ (code >> 1) for code in range(BAND_COUNT)]
+    bands = list(range(BAND_COUNT))
     decks = {f"ring{level}": ring_deck(env, cells, out_dir / f"fit_ring{level}.sp", vctrl, bands)
              for level, vctrl in enumerate(RING_LEVELS)}
     decks.update({
@@ -630,7 +621,7 @@ def fit(env, out_dir):
     params["ring_levels"] = len(RING_LEVELS)
     for level, vctrl in enumerate(RING_LEVELS):
         params[f"ring_vctrl_{level}"] = vctrl
-        for band, speed in zip(bands, ring_speeds(out_dir / f"fit_ring{level}.dat", vdd, bands)):
+        for band, speed in zip(bands, ring_speeds(out_dir / f"fit_ring{level}.sp", vdd, bands)):
             params[f"ring_freq_{band}_{level}"] = speed
 
     write_params(out_dir / "numira_params.txt", params)
