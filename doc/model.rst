@@ -63,10 +63,10 @@ units. ``fit(env, out_dir)`` does the same from Python and returns the values.
    * - Parameters
      - Bench
    * - ``ring_vctrl_*``, ``ring_freq_*``
-     - Ring with its bias and the divide-by-2 as load. One transient for each of 0.80, 1.025
-       and 1.25 V steps through the 16 bands with vctrl held, because the ring's current
-       settles over tens of nanoseconds after a step of vctrl but within a few nanoseconds
-       after a band switch.
+     - Ring with its bias and the divide-by-2 as load, one transient for each band at each
+       of 0.80, 1.025 and 1.25 V. Neither vctrl nor the band moves inside a transient,
+       because the ring's current settles over tens of nanoseconds after a step of vctrl,
+       and a band switch stopped ngspice with "timestep too small" at ss and ff.
    * - ``vmid``, ``pump_*``
      - Operating points of the pump with up on, down on, both off and disabled, vctrl from
        0.60 to 1.40 V.
@@ -126,8 +126,8 @@ The search cases are these:
 - The cold run whose kept band is left with the least reach, searched at the corner and
   then held while the ring drifts over 20 µs to its speed at the opposite extreme of
   temperature and supply (−40 °C and 1.89 V from ss, 125 °C and 1.71 V from ff and tt).
-  The drift is measured on four bands at 1.025 V and applied as a speed ratio to every
-  band's curve. Note that tt is searched at 25 °C, which is not an extreme.
+  The drift is measured on bands 0, 4, 12 and 14 at 1.025 V and applied as a speed ratio
+  to every band's curve. Note that tt is searched at 25 °C, which is not an extreme.
 - The cold start from vctrl = 0 V at N = 14, which is the cold-lock run at that N.
 
 The transistor loop closes the pump only after the bias has settled twice over (at least
