@@ -335,14 +335,18 @@ def step_plusargs(code, vctrl, timing, ref_edge, run_at):
 
 
 def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
-    """Model phase errors from the transistor run's start, matched on the first error."""
+    """Model phase errors from the transistor run's start, matched on the first error.
+
+    The model's ring does not start in the transistors' phase, so its first error differs.
+    Each further run moves the reference edges by the difference, and leaves the pump closing
+    between the same two reference edges. The first pulse speeds the ring up while it lasts,
+    so the error follows the move to about 97 % and a few runs are needed.
+    """
     record = (timing[2], timing[3])
-    run_at = RUN_AT
-    ring_period = 1 / float(np.interp(vctrl, *budget.tuning_curve(env["params"], code)))
-    for attempt in range(6):
+    for attempt in range(5):
         log = env["dir"] / f"step_{attempt}.log"
         text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"]
-                        + step_plusargs(code, vctrl, timing, ref_edge, run_at), log)
+                        + step_plusargs(code, vctrl, timing, ref_edge, RUN_AT), log)
         refs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("ref ")])
         fbs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("fb ")])
         times, errors = measure.phase_errors(refs, fbs, T_REF, record=record)
@@ -352,8 +356,8 @@ def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
         print(f"model step {attempt}: first error {errors[0] * 1e12:.0f} ps against "
               f"{transistor[0] * 1e12:.0f} ps", flush=True)
         if abs(miss) < STEP_MATCH_PS * 1e-12:
-            return times, errors
-        run_at = RUN_AT + (run_at - RUN_AT - miss) % (2 * ring_period)
+            return errors
+        ref_edge += miss
     raise BenchError("the model's first phase error could not be matched to the transistors'")
 
 
@@ -411,14 +415,11 @@ def loop_mode(env):
 
     # Model from the same start
     image = compile_model(env, "numira_step_tb")
-    model_times, model_errors = model_step(env, image, code, vctrl_step, timing, ref_edges[0] % T_REF, errors)
-    matched = []
-    for when, error in zip(ref_times, errors):
-        nearest = int(np.argmin(np.abs(model_times - when)))
-        if abs(model_times[nearest] - when) < 1e-9:
-            matched.append((when, error, model_errors[nearest]))
-    if len(matched) < 0.9 * len(ref_times):
-        raise BenchError(f"only {len(matched)} of {len(ref_times)} reference edges found in the model run")
+    model_errors = model_step(env, image, code, vctrl_step, timing, ref_edges[0] % T_REF, errors)
+    count = min(len(errors), len(model_errors))
+    if count < 0.9 * len(errors):
+        raise BenchError(f"the model run judged {len(model_errors)} reference edges, the transistors {len(errors)}")
+    matched = list(zip(ref_times[:count], errors[:count], model_errors[:count]))
     with open(env["dir"] / "step_compare.csv", "w") as table:
         table.write("time_s,transistor_s,model_s\n")
         for when, transistor, model in matched:
