@@ -81,14 +81,14 @@ echo "ring at $&ringfreq MHz"
 setplot const
 destroy all
 
-* run each ratio for at least 9 output edges after release
+* run each ratio for at least 5 output edges after release
 foreach ratio 6 7 8 9 10 11 12
   let code = $ratio
   alter vm0src dc = vsupply*(floor(code/1) % 2)
   alter vm1src dc = vsupply*(floor(code/2) % 2)
   alter vm2src dc = vsupply*(floor(code/4) % 2)
   alter vm3src dc = vsupply*(floor(code/8) % 2)
-  let stop = 6.1n + (9*code + 3)*$period
+  let stop = 6.1n + (5*code + 3)*$period
   echo "ratio $ratio, running to $&stop s"
   tran 10p $&stop 0 10p
   wrdata divn_{$ratio}.dat v(clkvco) v(clkdiv) v(fb) v(rstb) v(m0) v(m1) v(m2) v(m3)

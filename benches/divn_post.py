@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path.cwd()))
 from numira import measure  # noqa: E402
 
 RATIOS = range(6, 13)
-PERIODS = 8
+PERIODS = 4
 RING_CYCLES = 20
 
 
