@@ -40,7 +40,7 @@ DIVIDER_CLOCK_HZ = 1.2e9
 DIVIDER_M = 6
 
 # Start-up bench timing
-STARTUP_STOP = 40e-6
+STARTUP_STOP = 4e-6
 BIAS_ENABLE = 10e-9
 PRESET_ON = 10e-9
 
