@@ -2,19 +2,18 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
+BENCHES := loop model vco drift pfdcp preset duty divn
+CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 
-.PHONY: all loop vco logic synth test signoff check plots clean
+.PHONY: all $(BENCHES) logic synth test signoff check crossings plots clean
 
 all: loop
 
-loop:
-	signoff sim signoff/numira.toml loop --corner $(CORNER)
-
-vco:
-	signoff sim signoff/numira.toml vco --corner $(CORNER)
+$(BENCHES):
+	signoff sim signoff/numira.toml $@ --corner $(CORNER) --samples 0 --out build/sim/$@-$(CORNER)
 
 logic:
-	signoff sim signoff/numira.toml logic --corner tt_025C_1v80 --out build/work/logic-tt
+	signoff sim signoff/numira.toml logic --corner tt_025C_1v80 --out build/sim/logic-tt_025C_1v80
 
 synth:
 	mkdir -p build/synth
@@ -31,8 +30,14 @@ signoff:
 
 check: test signoff
 
+crossings:
+	@for bench in vco pfdcp preset duty divn; do \
+	  signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
+	done
+
 plots:
 	python3 doc/plots.py
+	python3 doc/plot_noise.py
 
 clean:
 	rm -rf build

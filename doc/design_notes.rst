@@ -165,3 +165,170 @@ Fast-corner floor too close to 600 MHz with the real bias
    block, as the loop does, and the bank unit grew from 1.94 to 1.98 um a side. The lowest
    band at the fast corner is now 555.9 MHz and the highest at the slow corner 1275.4 MHz,
    with the least overlap 28.7 % at the slow corner.
+
+Ring oscillator, second release
+-------------------------------
+
+Bank plates pumping up while off
+   An off bottom plate floated and pumped up over microseconds, which moved the ring by 1 % at
+   fixed vctrl (ss_125C_1v71). While a bit is off, a minimum nfet gated by the bit's
+   complement now ties the plate to its own ring node, so the plate carries no DC voltage and
+   the device adds only its junction. The 2.1 us run of ``dev/plate_settling.sh`` at ss,
+   125 C, 1.71 V, band 0, vctrl held at 1.1034 V, reads 1202.41 MHz over cycles 10 to 60 and
+   1201.85 to 1201.87 MHz from cycle 100 to 2350, within 0.002 % after 100 ns.
+
+Transconductor referenced to ground
+   The first ring drove a degenerated lvt device from vctrl against ground, so the lvt
+   threshold moved the ring current by about 15 % between the crossings. A split-tail
+   degenerated pair now compares vctrl with vmid, and the current at vctrl = vmid comes from
+   the bias alone. Each side has its own tail, so the degeneration carries no current at
+   balance and costs no headroom at 0.80 V.
+
+Ring source out of saturation at 1.71 V
+   The running ring needs 1.27 to 1.33 V at -40 C, which left the l = 0.5 lvt source 0.38 to
+   0.44 V. Fed from an ideal reference, the ring then moved +6 % from 1.71 to 1.89 V and +17 %
+   from -40 to 125 C, against +5 % and 0 % with an ideal current. A wide-swing cascode mirror
+   (20/1 devices with 20/0.5 cascodes) brought the figures to about +1.2 % and +9 %.
+
+Slow cascode bias after a ring start
+   A start pulls ringtop down by about 0.35 V, and with it pcas through the cascodes'
+   gate-drain capacitance. With a 10 uA diode, pcas recovered with a time constant near 10 ns
+   and the frequency crept by 1 % over 30 cycles. The cascode bias now draws six bias units.
+
+Short ring runs read the start-up
+   The first drift bench measured two cycles right after each start from rest and read band 2
+   at 125 C and 1.89 V as 1295 MHz, against 1083 MHz in a long run (tt). The bench now starts
+   each transient from the stalled ring's operating point with a 0.1 ns stop pulse and steps
+   through the bands, and it agrees with long runs within 0.1 to 0.3 %. Its windows hold one
+   cycle more than they measure, because the first edge after a band change can come a cycle
+   late.
+
+Thin band reach at the slow corner
+   With Kvco/f at 0.52 /V the slow corner kept only +0.30 % of reach (N = 22, band 1,
+   searched at -40 C and 1.89 V, run at 1.71 V). The supply step costs about 2.5 % there.
+   Lowering the degeneration from 9.5 to 8 kohm raised Kvco/f to about 0.58 /V at tt and the
+   slow corner's reach to +1.39 %.
+
+Bank margin with the real bias
+   With the 1.98 um bank unit, ff at 125 C and 1.71 V reached 593.6 MHz on the lowest band,
+   1.1 % under 600 MHz. The unit is now 2.04 um a side, which gives 567.8 MHz there.
+
+Bias temperature coefficient left as it was
+   The bias current falls about 9 % from -40 to 125 C with the resistor's coefficient, which
+   already offsets the ring's own rise at constant current: band 0 drifts -0.1 % and band 15
+   +3.4 % (tt, 1.71 V). The ring's coefficient depends on the band, so no single bias
+   coefficient cancels both ends. Cascoding the bias's ring branch cut the supply term from
+   3.1 to 2.2 % but lowered the ring current by 10 %, and it was taken out again.
+
+Band switches stop ngspice
+   With the cascoded ring, a band switch inside one transient stopped ngspice with "timestep
+   too small" at ss, ff and tt, with 100 ps and 1 ns edges, in Gray order and with gear. The
+   model fit now runs each band in a transient of its own and holds vctrl fixed, because the
+   ring's current also settles over tens of nanoseconds after a vctrl step.
+
+The cascoded ring simulates slower
+   The cascoded ring has 193 devices against 135, and a 100 ns ring run takes 28 s against
+   17 s for the same 6002 time points (tt). The 3 us transistor loop at tt had not finished
+   after 49 minutes of CPU. The loop bench now runs 1.8 us after the phase step, which still
+   leaves 16 reference cycles after the step has settled.
+
+Charge pump and PFD, second release
+-----------------------------------
+
+Preset follower slow to start
+   The first preset follower (10 uA tail, 2 pF Miller capacitor, 20 uA output) took 875 ns at
+   tt, with the gate slewing for 200 ns. A 20 uA tail, 1 pF, a 40 uA output and a 16 um
+   switch bring vctrl from 0 V to within 5 mV of vmid in 152, 179 and 116 ns at tt, ss and ff
+   (preset bench). An 80 uA source against a 40 uA sink had left 1.4 mV of offset, so the two
+   are now balanced.
+
+Pump charge moved with the time step
+   The first offset bench integrated the current into the filter with default tolerances. At
+   tt and 0.80 V the net charge a cycle read -0.27, -0.21 and -0.30 fC with 10 ps, 5 ps and
+   tolerance-controlled steps, which is up to about 5 ps of offset. Trapezoidal steps with
+   trtol = 1, chgtol = 1e-17 and a 50 ps maximum agree with fixed 1 ps steps within 0.003 fC.
+
+PFD trigger nodes at their leakage balance
+   At rest the trigger nodes float between off devices, and the operating point put them at
+   1.08 V at ff, -40 C, which gave an offset of +10.9 ps. In operation every reset leaves them
+   high, so the bench sets them to vdd. The ff offset is then 0.0 to +1.4 ps, within 0.04 fC of
+   a run started from enable.
+
+Replica fault hidden by the operating point
+   With the replica amplifier's inputs swapped, the operating point still finds the balanced,
+   unstable state, and short runs from it read -2.5 ps. From enable the replica loop latches
+   within 20 ns (pgate at 0 V, 71 fC a cycle). The offset bench therefore repeats its zero
+   from a run started with the pump disabled and takes that result when the two disagree.
+
+Dead zone over its limit at the slow corner
+   Near zero, the net charge 10 ps either side exceeds the pump current times 10 ps by 5 to
+   10 %, worst on the up side at 1.25 V at ss. When the feedback edge moves 10 ps later, the up
+   pulse grows by 7.4 ps and the down pulse shrinks by 3.1 ps, because the reset follows the
+   later input by 105 ps at zero separation and by 97 ps at 30 ps. Weaker reset pull-ups gave
+   4.9 % (reset 305 ps) and weaker reset drivers 6.3 % (reset 288 ps), but a longer reset
+   widens the offset spread, which is already 57.8 of 60 ps at ss. Neither was kept, and the
+   row stands in the pending list.
+
+Sense outputs and edge skew
+   The sense buffers on up and dn, with equal dummies on upb and dnb, moved the up/upb and
+   dn/dnb skews by +1.1 to +2.0 ps at tt. Shrinking the sense inputs to minimum size cut that
+   by 0.2 ps only, so the shift comes from equal load on complementary edges.
+
+Control logic
+-------------
+
+Pulse window that a short pulse never clocks
+   The first wide-pulse detector clocked a flop with the delayed pulse. A pulse shorter than
+   the chain can vanish inside it and never clock the flop, so an earlier wide verdict could
+   stay for ever and lock would never rise. Each pulse is now ANDed with its delayed copy, and
+   the overlap sets a flag that is sampled and cleared on every falling reference edge.
+
+Half-cycle path from the Gray sample
+   The Gray sample taken on the falling edge went through the Gray-to-binary chain and the
+   window subtraction before the next rising edge, which leaves 10 ns at the slow library
+   corner. The binary count is now registered first.
+
+Search on an unsettled preset
+   With the first pump's pass-gate preset, the fit gave a 16 us preset settle at tt, and the
+   search counted while vctrl was still rising (0.34 V at the first trial, 0.93 V at the
+   last). The follower preset settles in 0.13 to 0.20 us, so the 1 us preset step has about
+   five times margin.
+
+Model and noise estimate
+------------------------
+
+Ring curves from a staircase
+   A 0.1 V step of vctrl at band 8 (tt) reaches 90 % of its frequency change in 6 ns, but
+   2.4 % is still left 15 ns later. A staircase fit read band 1 at 1.025 V as 1269 MHz rising
+   and 1231 MHz falling. The fit now holds vctrl fixed in each transient, and its windows
+   grow with the band code, because band 15 runs near 290 MHz at ss.
+
+Matching the first phase error
+   Shifting the model ring's start time did not converge on the transistor run's first phase
+   error, because the count of ring edges before release jumps. Shifting the model's
+   reference edges converges within 1 ps in three runs.
+
+Ringtop sensitivity from too few kicks
+   Six kicks into ringtop averaged 1.79 MHz/uA, against 1.65 MHz/uA from a DC injection. The
+   sensitivity varies by about 25 % three times a cycle, so six kicks sample it poorly. Current
+   steps into ringtop and ringbot now give the slow sensitivities (1.67 MHz/uA).
+
+Source noise counted twice
+   With only the stage nets held, the ring source's noise reached the stage holds as well as
+   ringtop. The stage runs now also hold ringtop and ringbot, and the source and sink are
+   measured once, with the ring stopped.
+
+Divider and duty benches
+------------------------
+
+Divider bench cost
+   The divider bench simulates the ring, the divide-by-2, the divider and the buffer for every
+   M, at about 90 time points a nanosecond. With eight periods a ratio it took 12 to 22
+   minutes of CPU a corner on a loaded machine. Driving the divide-by-2 from an inverter at
+   the measured frequency instead of the ring saved only 8 %, because the divider's own 250
+   devices set the cost. The bench now judges four periods a ratio.
+
+Duty at the slow, cold crossing
+   At ss, -40 C and 1.71 V the buffer lowers the duty from 49.80 % at the divide-by-2 to
+   48.94 % on the spine. With 30 samples the mean less three sigma is 47.45 %, inside the
+   limit by 0.45 points.

@@ -26,8 +26,9 @@ First review
      - After the search, count the chosen code and the next higher one and keep the count
        nearer 64. Raise cal_fail when the kept count lies outside 58 to 71. The model asserts
        that vctrl at lock lies in the control range.
-     - Not built yet: the band search logic, its bench and the model's cold_lock row are pending
-       (``numira_band_search``, ``numira:spec:cold_lock``).
+     - Logic bench case search_next_band (N = 20, the target 1 % below a band's mid-range
+       frequency) at tt. Model bench row search_cases (N = 20 case) and cold_lock at every
+       corner.
    * - 2
      - The first band plan had no corner margin. With a ±30 % ring, a plan of 460 to 1600 MHz at
        typical gives 1120 MHz at the slow corner, so osc_high and lock at N = 24 fail.
@@ -41,24 +42,25 @@ First review
      - serious
      - Control range 0.80 to 1.25 V with Kvco/f of 0.45 /V, so each band spans about ±10 %.
        The pump's replica amplifier has an NMOS input pair for the same range.
-     - vco bench at every corner (both ends of the range on every band). The pump's range at
-       both ends belongs to the pfdcp bench, which is pending (``numira:spec:static_phase``).
+     - vco bench at every corner (both ends of the range on every band). pfdcp bench rows
+       static_phase and dead_zone at both ends of 0.80 to 1.25 V at every corner.
    * - 4
      - At lock the feedback edge coincides with the reference edge, so a Gray count sampled on
        that edge reads 63, 64 or 65, withholding lock or flagging loss of lock while locked.
      - serious
      - Sample the count on the falling reference edge, lock on 64 ± 1, and flag loss of lock
        at an error of 2 or more.
-     - Not built yet: lock detector cases in the logic bench (``numira_lock_detect``,
-       ``numira:spec:logic_bench``).
+     - Logic bench cases feedback_late and feedback_early (feedback edge 88 to 101 ps after and
+       99 to 110 ps before the reference at the logic's pins) and feedback_alternate (±5 ps),
+       at tt.
    * - 5
      - A TSPC toggle's output falls one stage after the clock and rises two stages after, so
        its duty cycle is 50 % − d/T, about 46 to 47 % at the slow corner before any mismatch.
      - serious
      - The divide-by-2 merges its true and complementary outputs with a cross-coupled inverter
        pair, so both output edges pass the same stages.
-     - Not built yet: the duty bench with 30 mismatch samples (``numira:spec:duty``). The
-       block's own duty at each corner was simulated during design (see the design notes).
+     - duty bench, row duty with 30 samples and own row duty_nominal without mismatch, at
+       every corner.
    * - 6
      - The asymptotic unity-gain formula ignores C2 and the zero and overstates the crossover
        by about 7 %. With R1 C1 35 % higher at the slow corner, a gain window of ×0.55 gave
@@ -66,7 +68,7 @@ First review
      - minor
      - The budget computes the crossover and phase margin from the exact filter, the sampled
        loop and each corner's R1 and C1, with a gain window of ×0.7 to ×1.5.
-     - Not built yet: model rows loop_bw_low, loop_bw_high and loop_pm (pending).
+     - Model bench rows loop_bw_low, loop_bw_high and loop_pm at every corner.
 
 Second review
 -------------
@@ -89,9 +91,9 @@ Second review
      - The band's reach must cover half the largest band step plus the measured fixed-band
        drift. The model gets cases that search at one temperature and supply extreme and hold
        lock at the other.
-     - Still open (``review-band-drift``). Ring runs at a fixed band confirm the case: a fast
-       part searched at 125 °C and 1.71 V needs about 1.265 V at −40 °C (design notes). The
-       model cases wait for the model.
+     - drift bench, own row band_drift at every corner, over every N and every ordered pair of
+       the four extremes of temperature and supply. Model bench row search_cases, whose drift
+       case searches at one extreme and holds lock through a drift to another.
    * - 8
      - A write of a new N after the first lock leaves the old band in place. Nothing starts a
        search, so the ring cannot reach the new frequency, vctrl rails and the loop never
@@ -99,7 +101,7 @@ Second review
      - serious
      - A changed N clears lock and starts a band search, at once when running, or on standby
        exit.
-     - Not built yet (``review-n-change``): two cases in the logic bench.
+     - Logic bench cases n_change_running and n_change_standby.
    * - 9
      - The lock detector tells pulses shorter than about 1 ns from longer ones, which needs a
        physical delay. Synthesis drops an RTL delay and can remove a buffer chain, so a routed
@@ -109,4 +111,132 @@ Second review
      - Build the window from instantiated library cells that the flow preserves, measure the
        routed window at slow and fast corners, require it between the longest reset pulse and
        2 ns, and use the measured values in the model.
-     - Not built yet (``review-lock-window``).
+     - Logic bench cases window_slow and window_fast, at the library's slow and fast lengths
+       of the two kept delay cells (1.36 and 0.47 ns). The window on the routed logic waits for
+       the flow (``review-lock-window``).
+
+Third review
+------------
+
+The third review came after the first release. Its first two findings were seen in simulation
+of the first release's netlists, and the others were found by reading the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - An off bank plate floats and pumps up over microseconds. At ss_125C_1v71, band 0 and
+       vctrl held at 1.1034 V, the ring ran at 1201.6 MHz early and 1214.4 MHz after 1.4 us,
+       so 60 ns tuning runs read the ring 1 % slow.
+     - serious
+     - While a bit is off, a minimum nfet ties its plate to its own ring node.
+     - ``dev/plate_settling.sh`` at ss_125C_1v71: 1201.85 to 1201.87 MHz from cycle 100 to
+       2350, within 0.002 % after 100 ns. Every ring run of the fit and the drift bench.
+   * - 11
+     - The loop bench enabled the pump 30 ns after power-up, while the bias was still
+       starting, so the lock run was not a clean phase step. A linear model left the
+       transistor trajectory by 8 % (tt), 25 % (ff) and 61 % (ss) of the step.
+     - serious
+     - The fit measures the ring only after the bias and the ring have settled, and the loop
+       bench closes the pump after twice the fitted bias settle (at least 300 ns) with the
+       ring running at the preset vctrl.
+     - Loop bench row model_agreement at every corner.
+   * - 12
+     - The preset hung the 26 pF filter on vmid, a 105 kohm node, so vmid fell near 0 V at
+       cold start and the first search trial ran about 25 % slow (ff, N = 14).
+     - serious
+     - A follower of vmid inside numira_cp drives out while preset is high. The sequencer's
+       preset step is 1 us.
+     - preset bench, own row preset_settle (152, 179 and 116 ns from 0 V at tt, ss and ff).
+       Model bench row search_cases (cold start from vctrl = 0 V at N = 14) at every corner.
+   * - 13
+     - A dead-zone test at ±10 ps around zero delay reads the static offset as dead zone.
+     - serious
+     - Measure around each sample's own zero-charge delay, against its own currents.
+     - pfdcp bench, own row dead_zone with 30 samples at every corner. It misses at ss (3 of 30
+       samples over 10 %) and stands in the pending list.
+   * - 14
+     - A drift bench that chooses bands from exact frequencies keeps a band that the logic's
+       whole counts do not.
+     - serious
+     - Choose with whole counts and the logic's tie rule, and evaluate both bands wherever a
+       count can read two values.
+     - drift bench, own row band_drift at every corner.
+   * - 15
+     - A search started by a write of N is lost when standby arrives before it ends.
+     - serious
+     - A search-pending bit, set by reset and by a write of N and cleared only when a search
+       finishes, reruns the search on exit from standby.
+     - Logic bench case standby_mid_search.
+   * - 16
+     - Tapping up and dn for the lock detector adds about 13 fF to one side of each switch
+       pair, about 30 ps of static phase error.
+     - serious
+     - up_sense and dn_sense leave the PFD from buffers of their own, with equal dummies on
+       upb and dnb.
+     - pfdcp bench with 16 fF of pins and route on each sense line, row static_phase at every
+       corner.
+   * - 17
+     - Parameter sets committed for the logic bench go stale when a block changes.
+     - minor
+     - Every bench that runs the model fits it from block simulations that it runs at its own
+       corner.
+     - model, loop and logic benches.
+
+Review of the second release's changes
+--------------------------------------
+
+The changes of this release were reviewed against the specification before the ring's noise
+work was built: the ring's gain of about 0.58 /V with the pump and filter unchanged, the
+bank's plate ties, a proposed filter on the ring's bias, the logic's tie rule, sequence and
+lock window, and the pump's preset follower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A 1 Mohm, 10 pF filter on nbias_ring settles in about 60 us from enable. At ss the
+       ring's mirrored units carry 1.1 nA when the first count starts (3.16 us) and 0.2 uA
+       when the last ends, so every cold start ends in cal_fail. Operating-point starts hide it.
+     - serious
+     - Any filter on the ring's bias must settle inside the 2 us bias step from enable low, or
+       needs a bypass with a pin of its own.
+     - Not built: the ring has no filter on its bias in this release.
+   * - 19
+     - The proposed filters alone leave the jitter estimate near 15 ps at tt. The split tails
+       carry about 3.3 units of noise beside the seven fixed units, and a filter resistor's
+       noise above its corner scales as 1/(sqrt(R) C).
+     - serious
+     - Treat the tails together with the fixed units, and size the filter for its own noise.
+     - Model bench row jitter, which stands in the pending list.
+   * - 20
+     - A longer fixed unit alone moves the mirror ratio by 10 to 12 % from −40 to 125 °C,
+       which adds drift at fixed band and vctrl.
+     - serious
+     - Change every unit mirrored from nbias_ring alike, so the ratio stays 1:1.
+     - drift bench, row band_drift.
+   * - 21
+     - vmid is 0.956 V at ff, 125 °C, 1.71 V, where Kvco/f is 0.51 /V. At a 16 % top step a tie
+       at counts 68.7 and 59.3 keeps the faster band, which needs 0.822 V. The 58 to 71 window
+       accepts counts of 70 and 71, which would need 0.788 and 0.763 V, without cal_fail.
+     - serious (cal_fail window minor)
+     - The drift bench includes that extreme. The cal_fail window follows the plan and is
+       listed for the next release.
+     - drift bench (+3.91 % of reach at ff). ``review-calfail-window`` in the pending list.
+
+The same review worked the bandwidth and phase margin at Kvco/f of 0.51 to 0.65 /V with each
+corner's R1 and C1 (2.4 to 3.2 MHz, at least 53.7°), standby exit (about 2.3 us), the tie
+rule, the five counts, the lock window against the longest pulse in lock (0.47 ns against
+320 ps) and the cold-lock budget (about 17 us), and found them within their limits.
