@@ -213,9 +213,7 @@ while side lt 2
   alter @vrefsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
   alter @vfbsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
   let finish = settle + stop
-  * This charge is only compared against 100 ps of pump current, so the default tolerances serve.
-  option trtol=7 chgtol=1e-14
-  tran 10p $&finish 0 2n
+  tran 10p $&finish 0 1n
   let from = settle
   let to = edge - 0.1n
   meas tran idle integ i(vsense) from=$&from to=$&to
