@@ -117,3 +117,22 @@ without mismatch unless a row says otherwise.
      - 49.98
      - 49.80
      - 47 to 53
+
+Findings
+--------
+
+The ring, the preset follower and the output clock hold their rows at every crossing. Two
+findings remain open:
+
+* At ss_n40C_1v71 the offset bench with 30 mismatch samples (own row static_phase_cold in
+  ``dev/crossings.toml``) found the pump's replica loop latched from enable in 11 of 28
+  samples, with offsets near ±2.5 ns, and two runs stopped because the PFD's edges were lost.
+  The pump is not mended in this release, and the case stands in the pending list
+  (``crossing-pfdcp-cold``).
+* At ff_125C_1v71 the idle pump leaks 26 nA into vctrl, against 1.4 nA at ss_125C_1v71. Over
+  20 us of standby that droops the 26 pF filter by about 20 mV, or 1.2 % of frequency at
+  0.58 /V. The model bench's relock row runs at 125 °C at every corner with the leakage that
+  its fit measures there.
+
+The duty bench was also run with 30 mismatch samples at ss_n40C_1v71: the mean less three
+sigma is 47.45 %, inside 47 % by 0.45 points. The divider bench was not run at the crossings.

@@ -226,11 +226,14 @@ Band switches stop ngspice
    model fit now runs each band in a transient of its own and holds vctrl fixed, because the
    ring's current also settles over tens of nanoseconds after a vctrl step.
 
-The cascoded ring simulates slower
-   The cascoded ring has 193 devices against 135, and a 100 ns ring run takes 28 s against
-   17 s for the same 6002 time points (tt). The 3 us transistor loop at tt had not finished
-   after 49 minutes of CPU. The loop bench now runs 1.8 us after the phase step, which still
-   leaves 16 reference cycles after the step has settled.
+Loop run too long for CI
+   The transistor loop of 0.3 us of settling and 1.8 us after the step did not finish within
+   the bench's 50 minutes at any corner while the three corners ran beside other work. A 60 ns
+   piece of the loop deck took 42 to 50 s of CPU for 3648 time points with this release's
+   blocks, and 37 s with the first release's, so the new blocks add about 15 % and the rest is
+   the load of the machine. The model, fitted at each corner, puts the largest error over the
+   16 cycles before 1.2 us after the step at 12 ps (tt), 24 ps (ss) and 2 ps (ff) for first
+   errors of 1.5 to 2.6 ns, so the run now stops 1.2 us after the step.
 
 Charge pump and PFD, second release
 -----------------------------------
@@ -268,6 +271,14 @@ Dead zone over its limit at the slow corner
    4.9 % (reset 305 ps) and weaker reset drivers 6.3 % (reset 288 ps), but a longer reset
    widens the offset spread, which is already 57.8 of 60 ps at ss. Neither was kept, and the
    row stands in the pending list.
+
+Replica loop latching at the slow, cold crossing
+   At ss, -40 C and 1.71 V (crossing run with 30 mismatch samples, outside CI), the replica
+   loop latched from enable in 11 of 28 samples, with about 148 fC of net charge a cycle and an
+   offset near 2.5 ns, and two more runs lost the PFD's edges. Without mismatch the offset
+   there is -22.9 ps, and the operating point is the balanced state. The replica amplifier's
+   input pair and tail have the least headroom at that crossing. It is not mended in this
+   release and stands in the pending list.
 
 Sense outputs and edge skew
    The sense buffers on up and dn, with equal dummies on upb and dnb, moved the up/upb and

@@ -318,7 +318,8 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
 
 The table gives the lock times that the bench printed around the model, fitted to the
 schematic blocks at each corner (``signoff sim signoff/numira.toml logic --corner C``). The
-slow corner did not run, because the model's fit stops on the ring's slowest band there.
+slow corner was not run with the logic bench. Its rows are judged at tt, and the model bench
+runs the cold start, relock and search cases at every corner.
 
 .. list-table::
    :header-rows: 1

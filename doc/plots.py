@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Numira datasheet plots
-import re
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from numira import measure  # noqa: E402
 
 RUNS = [
-    ROOT / "build/signoff/numira.sim.loop/spec/loop/tt_025C_1v80",
+    ROOT / "build/sim/loop-tt_025C_1v80/spec/loop/tt_025C_1v80",
     ROOT / "build/signoff/numira/spec/loop/tt_025C_1v80",
 ]
 IMAGES = ROOT / "doc/img"
@@ -30,19 +29,20 @@ def latest_run():
 
 
 def tuning_curves(run):
-    rows = []
-    for line in (run / "tuning_bands.sp").read_text().splitlines():
-        if line.startswith("alter vctrl"):
-            rows.append(float(line.split("=")[1]))
-    freqs = []
-    for line in (run / "tuning_bands.log").read_text().splitlines():
-        match = re.match(r"tuning (\d+) (\S+)", line)
-        if match:
-            freqs.append(float(match.group(2)))
-    if len(freqs) != len(rows) or not freqs:
-        raise SystemExit("plots: tuning run is incomplete")
-    vctrl = np.array(rows).reshape(16, -1)
-    freq = np.array(freqs).reshape(16, -1) / 1e6
+    params = {}
+    for line in (run / "fit" / "numira_params.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2:
+            params[words[0]] = float(words[1])
+    levels = int(params.get("ring_levels", 0))
+    if levels < 2:
+        raise SystemExit("plots: the fit holds no ring tuning levels")
+    try:
+        vctrl = np.array([[params[f"ring_vctrl_{level}"] for level in range(levels)] for _ in range(16)])
+        freq = np.array([[params[f"ring_freq_{code}_{level}"] for level in range(levels)]
+                         for code in range(16)]) / 1e6
+    except KeyError as missing:
+        raise SystemExit(f"plots: the fit has no {missing}")
 
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     colours = plt.cm.viridis(np.linspace(0, 0.9, 16))
@@ -52,7 +52,7 @@ def tuning_curves(run):
     axes.axhspan(600, 1200, color="0.92", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Ring tuning by band, loop bench, tt_025C_1v80, schematic", fontsize=9)
+    axes.set_title("Ring tuning by band, loop bench fit, tt_025C_1v80, schematic", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / "tuning_tt.png")

@@ -3,8 +3,8 @@ Jitter estimate
 
 The jitter row asks for at most 12 ps rms, 10 kHz to 25 MHz, at the worst corner, as an
 estimate from simulated sensitivities and device noise with the reference taken as noiseless
-(model bench, ``model/noise.py``). The ring in this release gives 47.0 ps at tt, 48.9 ps at
-ss and 47.8 ps at ff. Over 0.3 to 2 MHz, 82 % of the ring source's noise current at tt comes
+(model bench, ``model/noise.py``). The ring in this release gives 45.8 ps at tt, 54.1 ps at
+ss and 40.6 ps at ff (clean-clone CI run). Over 0.3 to 2 MHz, 82 % of the ring source's noise current at tt comes
 from the bias block's nbias_ring diode (one 4/1 nfet at 10 uA, 59 % flicker and 23 % thermal),
 mirrored seven times into the fixed units and four times into each tail, then 2.75 times by
 the ring's source.

@@ -6,66 +6,92 @@ reference, at 1.8 V ±5 % from −40 to 125 °C. A three-stage current-starved r
 1200 MHz in 16 bands, a TSPC divide-by-2 makes the output clock, and a programmable divide-by-M
 (M = 6 to 12) closes the loop, so N = 2M runs from 12 to 24. The phase detector drives a
 current-steering charge pump whose up and down currents are matched by a replica branch held at
-the output voltage by a small amplifier, which keeps the static phase offset low.
+the output voltage by a small amplifier, which keeps the static phase offset low. Control logic
+at the reference rate starts the loop, searches the band, detects lock and parks the loop in
+standby with its band and control voltage kept.
 
-This is release v0.1: every analog block is a first-cut transistor circuit, and the whole loop
-locks on transistors at the typical corner in an ngspice run started near lock. The control
-logic, the loop model and the layout come in later releases.
+This is release v0.2 without the logic's OpenROAD flow. Every analog block is a transistor
+circuit, the control logic and its real-number loop model are in place, and every corner is
+run. The rows that are not met yet, and the parts still to come, are listed with their reasons
+in `signoff/pending`, which CI prints.
 
 ```
 ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
        │ PFD ├──────►│ pump and ├───┬───►│ ring VCO ├────────────►│ TSPC ├──────┬─────►│ buffer ├──► spine, 1 pF
   ┌───►│     │       │ replica  │   │    │ 4-bit    │             │  /2  │      │      └────────┘
   │ fb └─────┘       └──────────┘ R1,C1,C2 bank    │             └──────┘      │
-  │                                      └──────────┘                          │
-  └────────────────────────── divide by M = 6 to 12 ◄──────────────────────────┘
+  │      │ up_sense, dn_sense            └──────────┘                          │
+  └──────┼───────────────────── divide by M = 6 to 12 ◄──────────────────────────┘
+         ▼
+  logic at 50 MHz: sequencer, band search, lock detect, standby, registers
 bias: pump current, ring current, vmid
 ```
 
 ## Results
 
-The figures come from one `signoff run signoff/numira.toml` on 2026-12-21, the last before
-this release was committed (verdict SIGNOFF OPEN: every unmet row is pending). Corners are
-tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff).
+The figures come from the clean-clone run of `.ci/run` on 2026-12-22 (`signoff run
+signoff/numira.toml`), except the pfdcp rows, which come from
+`signoff sim signoff/numira.toml pfdcp` at the three corners with 30 samples on the bench as
+committed (see the design notes on the offset bench's enable check). Corners are tt_025C_1v80
+(tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). Every figure is from the schematic (transistors
+with junction areas and estimated wire loads) or from the model fitted to the schematic at the
+corner, as the Source column says. No figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (osc_low) | ≤ 600 MHz | 390.9 | 294.6 | 555.9 | vco | schematic |
-| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1544.0 | 1275.4 | 1957.1 | vco | schematic |
-| Least band overlap (osc_overlap) | ≥ 10 % | 43.9 | 28.7 | 54.3 | vco | schematic |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 6.1 | 25.2 | 5.7 | loop | schematic |
-| Reference spur (ref_spur) | ≤ −32 dBc | −73.5 | −68.1 | −74.1 | loop | schematic |
-| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.12 | | | loop | schematic |
+| Lowest ring frequency (osc_low) | ≤ 600 MHz | 386.2 | 288.2 | 545.2 | vco | schematic |
+| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1564.8 | 1285.2 | 1966.3 | vco | schematic |
+| Least band overlap (osc_overlap) | ≥ 10 % | 55.8 | 44.0 | 64.9 | vco | schematic |
+| Highest frequency at ss, −40 °C (osc_high_cold, own) | ≥ 1200 MHz | | 1292.8 | | vco | schematic |
+| Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz | | | 567.8 | vco | schematic |
+| Band reach after drift (band_drift, own) | ≥ 0 % | 5.35 | 1.39 | 3.91 | drift | schematic |
+| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.418 | 2.131 | 2.618 | model | model |
+| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.105 | 2.752 | 3.421 | model | model |
+| Phase margin, least (loop_pm) | ≥ 50° | 55.6 | 54.2 | 56.3 | model | model |
+| Static phase error, \|mean\| + 3σ (static_phase) | ≤ 60 ps | 45.5 | 57.9 | 34.0 | pfdcp, 30 samples | schematic |
+| Static phase error before mismatch (static_phase_nominal, own) | ≤ 60 ps | −4.2 | −7.0 | +1.4 | pfdcp | schematic |
+| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 8.1 | **10.9** | 7.1 | pfdcp, 30 samples | schematic |
+| Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
+| Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
+| Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | DIVN_TT | DIVN_SS | DIVN_FF | divn | schematic |
+| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 152 | 179 | 116 | preset | schematic |
+| Reference spur (ref_spur) | ≤ −32 dBc | SPUR_TT | SPUR_SS | SPUR_FF | loop | schematic |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | POWER_TT | | | loop | schematic |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop | schematic |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | AGREE_TT | AGREE_SS | AGREE_FF | loop | model and schematic |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **45.8** | **54.1** | **40.6** | model | model, estimate |
+| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.63 | 1.79 | 1.63 | model | model |
+| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.93 | 12.15 | 11.93 | model | model |
+| Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model |
+| Logic bench failures (logic_bench) | 0 | 0 | | | logic | model and RTL |
+| Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model and RTL |
+| Unknown output bits after reset (logic_reset) | 0 | 0 | | | logic | RTL |
 
-The lock error is the largest phase error at the PFD over the last 16 reference cycles of a
-3 µs run at N = 24, started from the preset band and lock voltage with a first phase error of
-2.3 to 2.6 ns. The slow corner was still settling at the end of the run (about −25 ps at
-3 µs). Static phase error over mismatch, duty cycle, loop bandwidth and phase margin, jitter,
-relock and cold lock, standby exit, model agreement and the logic and flow rows are not built
-yet. They stand in `signoff/pending`.
-
-Every figure above comes from a schematic simulation (transistors with junction areas and
-estimated wire loads), by the bench and at the corner named. No figure comes from a model or
-an extracted layout yet. The rows of the specification that are not met or not built yet are
-listed, each with its reason, in `signoff/pending`, which CI prints.
+Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
+simulated sensitivities and device noise with the reference taken as noiseless, and it is not
+the jitter of a noiseless run. The relock figures are from the model bench run at 125 °C at
+each corner's process and supply. standby_exit and the six flow rows are not built yet, and
+the stretch rows (static phase 30 ps, jitter 9 ps) are missed: static phase reaches 57.9 ps at
+ss and the jitter 54.1 ps.
 
 ## Getting started
 
-You need the tools of this machine's chip image: ngspice 45, the SKY130 kit under `$PDK_ROOT`,
-Python 3 and the project's sign-off command `signoff`. `signoff` judges every bench against
-the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed stands in the pending list.
+You need the tools of this machine's chip image: ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
+Icarus Verilog 13, Yosys (for `make synth`), Python 3 with NumPy and pytest (`make plots` also
+needs matplotlib), and the project's sign-off command `signoff`. `signoff` judges every bench
+against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the transistor loop at the typical corner and prints its figures |
+| `make` | runs the transistor loop and its model comparison at the typical corner |
 | `make check` | runs the tests, then `signoff run` on each configuration in `signoff/` |
-| `make vco` | runs the ring's tuning bench at one corner (`CORNER=ss_125C_1v71` to change it) |
-| `make plots` | redraws the plots in `doc/img/` from the last `make` run |
-| `.ci/run` | installs the Python packages, prints the pending list and runs `make check` |
-
-The Python packages are listed in `requirements.txt` (NumPy and pytest; `make plots` also
-needs matplotlib).
+| `make model`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner) |
+| `make logic` | runs the logic bench and the reset test at the typical corner |
+| `make synth` | maps the control logic to sky130_fd_sc_hd with Yosys |
+| `make crossings` | runs the blocks' shortest benches at the corner crossings (`dev/crossings.toml`) |
+| `make plots` | redraws the plots in `doc/img/` from the last loop and model runs |
+| `.ci/run` | installs what is missing, prints the pending list and runs `make check` |
 
 ## Blocks
 
@@ -74,11 +100,11 @@ the loop top that the loop bench includes.
 
 | Block | Ports | Design |
 |---|---|---|
-| numira_bias | vdd vss enable nbias_cp nbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into each diode-connected 4/1 output device; vmid = 1.02 V |
-| numira_pfd | vdd vss enable ref fb up upb dn dnb | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs |
-| numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 60 µA current-steering pump, dump node held by a follower, replica branch held at out by an NMOS-input amplifier |
+| numira_bias | vdd vss enable nbias_cp nbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into each diode-connected 4/1 output device; vmid = 1.02 V at tt |
+| numira_pfd | vdd vss enable ref fb up upb dn dnb up_sense dn_sense | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs; up_sense and dn_sense from buffers of their own, with equal dummies on upb and dnb |
+| numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 60 µA current-steering pump, dump node held by a follower, replica branch held at out by an NMOS-input amplifier; a follower of vmid drives out while preset is high |
 | numira_filter | vctrl vss | R1 = 11 kΩ res_high_po in series with C1 = 12 × 2 pF, C2 = 2 pF across, cap_mim_m3_1 |
-| numira_vco | vdd vss run vctrl nbias_ring band0 band1 band2 band3 out | three-stage ring fed by one current source, I = I0 + Gm (vctrl − vmid) from a degenerated nfet_01v8_lvt, binary MIM bank on each stage |
+| numira_vco | vdd vss run vctrl nbias_ring vmid band0 band1 band2 band3 out | three-stage ring fed through a wide-swing cascode mirror with I = I0 + Gm (vctrl − vmid) from a split-tail degenerated nfet_01v8_lvt pair; binary MIM bank on each stage, off plates tied to their own node |
 | numira_div2 | vdd vss clk out outb | two complementary TSPC toggles merged by a cross-coupled inverter pair |
 | numira_divn | vdd vss clk rstb m0 m1 m2 m3 out | static 4-bit synchronous down counter with reload of M |
 | numira_outbuf | vdd vss in out | four tapered inverters into 1 pF |
@@ -90,14 +116,31 @@ the loop top that the loop bench includes.
 | ref | in | 50 MHz reference |
 | enable | in | starts the bias (active high) |
 | cp_enable | in | enables the PFD and the pump; low tristates the pump |
-| preset | in | ties vctrl to vmid |
+| preset | in | drives vctrl to vmid through the pump's preset follower |
 | run | in | starts the ring; low stops it in a known state |
 | rstb | in | releases the divider, on a reference edge |
 | band0 to band3 | in | band code; a higher code adds capacitance and lowers the frequency |
 | m0 to m3 | in | M in binary, 6 to 12 |
 | clkout | out | 300 to 600 MHz into the cluster spine |
 | fb | out | divided clock at the PFD's feedback input |
+| up_sense, dn_sense | out | buffered copies of the PFD's up and down pulses for the lock detector |
 | vctrl | analog | control voltage, 0.80 to 1.25 V |
+
+## Control logic and loop model
+
+The control logic (`rtl/`) is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the
+reference. After reset it starts the bias, presets vctrl to vmid, searches the band over four
+bits with feedback counts of 64 reference cycles, closes the loop and flags lock after 32
+cycles of narrow pulses with the count within 64 ± 1. Its pins, states, registers and bench
+cases are in the control logic guide (`doc/logic.rst`).
+
+The loop model (`model/`) is a set of real-number SystemVerilog block models around that
+logic, run in Icarus. `model/fit.py` takes every parameter from block simulations at the
+corner that signoff gives, and `model/budget.py` gives the loop bandwidth and phase margin
+from the exact filter and the sampled loop. `model/noise.py` gives the jitter estimate from
+the ring's impulse sensitivity and `.noise` spectra and the pump's and R1's noise, through the
+loop's transfer functions, with the reference taken as noiseless. The loop model guide
+(`doc/model.rst`) describes each block model.
 
 ## Datasheet
 
@@ -109,79 +152,61 @@ the loop top that the loop bench includes.
 | N | 12 to 24 in steps of 2 |
 | Pump current | 60 µA from the bias |
 | R1, C1, C2 | 11 kΩ, 24 pF, 2 pF |
-| Control range | 0.80 to 1.25 V |
+| Control range | 0.80 to 1.25 V, vmid about 1.02 V |
+| Kvco/f | 0.51 to 0.65 /V over corners and crossings, within ±3 % across the bands at each |
+| Loop bandwidth | 2.0 to 3.1 MHz over every N and band, phase margin at least 55° (model) |
 
-The transistor loop run at typical (loop bench, the sign-off run named under Results) took
-832 s of CPU for 181,993 time points, 3 µs at a 16.7 ps maximum step, with the three corners
-running side by side on 8 cores. The slow and fast corners took 822 s and 888 s. The whole
-sign-off run took 20 minutes of wall time, and the whole `.ci/run` 22 minutes, on a clean
-clone with an empty HOME.
+The ring's gain is about 0.58 /V at typical, above the 0.45 /V first planned, because the
+band reach after temperature and supply drift needed it. The pump current and filter were
+kept, so the bandwidth rose from about 2.2 to 2.8 MHz at typical, inside the 1.2 to 4 MHz
+row at every corner.
 
-| Corner | Band | Lock voltage (preset) | vctrl over the last 16 cycles | Power |
-|---|---|---|---|---|
-| tt | 1 | 0.991 V | 0.975 to 0.976 V | 4.12 mW |
-| ss | 0 | 1.103 V | 1.073 to 1.075 V | 3.68 mW |
-| ff | 4 | 1.034 V | 1.026 to 1.027 V | 4.74 mW |
+The model's fit at each corner gives the block parameters below (model bench, schematic).
 
-The loop bench first measures the ring's 16 tuning curves at its corner with the bias block
-and the divide-by-2 as load, picks the band whose 1200 MHz point lies nearest vctrl =
-1.025 V, and presets the filter to that voltage. The reference enters through a two-inverter
-driver on its own supply, so the power is that of the PLL alone, output spine included.
+| Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, disabled | PFD reset | Bias and preset settle | Band 0 | Band 15 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.023 V | 11.00 kΩ | 24.07 pF | 2.02 pF | 59.5 µA | 7.7 pA | 208 ps | 0.13 and 0.18 µs | 1221 to 1541 MHz | 390 to 497 MHz |
+| ss | 1.005 V | 13.18 kΩ | 27.00 pF | 2.27 pF | 49.1 µA | 1.38 nA | 259 ps | 0.17 and 0.20 µs | 1017 to 1271 MHz | 290 to 366 MHz |
+| ff | 1.029 V | 9.20 kΩ | 21.30 pF | 1.79 pF | 71.2 µA | 0.78 pA | 171 ps | 0.10 and 0.13 µs | 1518 to 1931 MHz | 552 to 706 MHz |
 
-### Ring and band plan
+### Lock run on transistors
 
-The ring's current is a fixed 70 µA mirrored from the bias plus the current of a
-degenerated nfet_01v8_lvt whose gate is vctrl (Gm about 74 µS). Each stage node carries the
-same binary bank of cap_mim_m3_1 units (8.9 fF a unit; 1, 2, 4 and 8 units), switched by
-nfet_01v8 devices. The bank was sized from the ring's slow and fast factors, measured on its
-first schematic as the frequency at the corner over that at typical, same band and vctrl:
+The loop bench fits the model at its corner, picks the band whose N = 24 lock point lies
+nearest vmid, presets the filter there, and starts the ring and the bias. The pump closes only
+after twice the fitted bias settle time (at least 300 ns), so the lock run is a clean phase
+step of about 2.3 ns. It then runs 1.2 µs on transistors and the model runs from the same
+start. The reference enters through a two-inverter driver on its own supply, so the power is
+that of the PLL alone, output spine included.
 
-| Factor | Code 0 | Code 15 |
-|---|---|---|
-| Slow (ss_125C_1v71), first schematic, vctrl 1.025 V | 0.87 | 0.78 |
-| Fast (ff_n40C_1v89), first schematic, vctrl 1.025 V | 1.20 | 1.36 |
-| Slow, final schematic with the bias block, code 0 at 1.25 V and code 15 at 0.80 V | 0.83 | 0.75 |
-| Fast, final schematic with the bias block, same points | 1.27 | 1.42 |
+LOCK_TABLE
 
-The ring is fed from the bias block, which tracks 1/R of res_high_po and so widens the spread
-beyond the ring's own. The bank spans about 4:1 at typical, 391 to 1544 MHz, which keeps 7.3 %
-of margin below 600 MHz at the fast corner and 6.3 % above 1200 MHz at the slow one. Kvco/f
-is about 0.49 /V at typical, the same within 4 % in every band, 0.38 to 0.40 /V at the slow
-corner and 0.57 to 0.59 /V at the fast one (ring bench with an ideal reference, before the
-last bank change). At typical, 1200 MHz lies in band 1 near vctrl = 0.98 V.
+### Sign-off time
 
-| Corner | Lowest frequency (band 15, 0.80 V) | Highest frequency (band 0, 1.25 V) | Least overlap of adjacent bands |
-|---|---|---|---|
-| tt | 390.9 MHz | 1544.0 MHz | 43.9 % |
-| ss | 294.6 MHz | 1275.4 MHz | 28.7 % |
-| ff | 555.9 MHz | 1957.1 MHz | 54.3 % |
-
-These figures come from the `vco` bench (schematic, with the bias block) in the sign-off run
-named under Results. The corner crossings ss at −40 °C and ff at 125 °C, both at 1.71 V,
-missed at 1198.8 MHz and 614.3 MHz in plain ngspice runs outside CI, before the bank change
-and with an ideal reference. They were not run again and stand in the pending list.
+CPU_TABLE
 
 ## Plots
 
-The plots are drawn by `doc/plots.py` from the last `make` run and committed as generated
-files.
+`doc/plots.py` draws the tuning curves and the lock transient from the last loop run at
+typical, and `doc/plot_noise.py` draws the phase noise by source from the last model run.
+They are committed as generated files.
 
 ![Ring tuning by band at typical](doc/img/tuning_tt.png)
 
 ![Transistor loop locking at typical](doc/img/lock_tt.png)
+
+![Phase noise by source at typical, an estimate](doc/img/phase_noise_tt.png)
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | the blocks and the loop top |
-| `benches/` | `vco.sp`, the ring's tuning deck, and `loop.py`, the loop bench |
-| `numira/` | measurement code for phase error, reference spur and power |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `benches/` | the sign-off benches: decks, their post scripts, the loop and model script, the logic bench |
+| `rtl/` | the control logic |
+| `tb/` | the logic testbench, the reset test and the delay cells' simulation models |
+| `model/` | the real-number block models, the fit, the loop budget and the noise estimate |
+| `numira/` | measurement code for phase error, duty cycle, divider periods, reference spur and power |
+| `tests/` | pytest tests of the measurement and model code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `dev/` | the behavioural blocks and the development loop, kept out of sign-off |
-| `doc/` | design review, design notes, plots |
-
-`dev/run_loop.sh` runs the loop bench outside sign-off with any mix of behavioural and
-transistor blocks, which is how the loop was first closed and then moved to transistors one
-block at a time.
+| `dev/` | the behavioural blocks, the development loop, the plate-settling run and the crossing corners, kept out of sign-off |
+| `doc/` | design review, design notes, crossings, attempts at missed rows, the logic and model guides, plots |
