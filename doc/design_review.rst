@@ -146,7 +146,9 @@ of the first release's netlists, and the others were found by reading the change
      - The fit measures the ring only after the bias and the ring have settled, and the loop
        bench closes the pump after twice the fitted bias settle (at least 300 ns) with the
        ring running at the preset vctrl.
-     - Loop bench row model_agreement at every corner.
+     - Loop bench row model_agreement at every corner: 14.7 % (tt) and 8.0 % (ff), but 70.3 %
+       at ss, where the transistor loop corrects the first 150 ns about twice as fast as the
+       model. It stands in the pending list.
    * - 12
      - The preset hung the 26 pF filter on vmid, a 105 kohm node, so vmid fell near 0 V at
        cold start and the first search trial ran about 25 % slow (ff, N = 14).

@@ -53,12 +53,12 @@ corner, as the Source column says. No figure comes from an extracted layout.
 | Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 8.1 | **10.9** | 7.1 | pfdcp, 30 samples | schematic |
 | Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
 | Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
-| Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | DIVN_TT | DIVN_SS | DIVN_FF | divn | schematic |
+| Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 (1566 MHz) | 0 (1285 MHz) | 0 (1965 MHz) | divn | schematic |
 | Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 152 | 179 | 116 | preset | schematic |
-| Reference spur (ref_spur) | ≤ −32 dBc | SPUR_TT | SPUR_SS | SPUR_FF | loop | schematic |
-| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | POWER_TT | | | loop | schematic |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop | schematic |
-| Model against transistors on the phase step (model_agreement) | ≤ 20 % | AGREE_TT | AGREE_SS | AGREE_FF | loop | model and schematic |
+| Reference spur (ref_spur) | ≤ −32 dBc | −74.5 | −75.0 | −80.6 | loop | schematic |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.36 | | | loop | schematic |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 8.3 | 19.6 | 3.8 | loop | schematic |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 14.7 | **70.3** | 8.0 | loop | model and schematic |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **45.8** | **54.1** | **40.6** | model | model, estimate |
 | Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.63 | 1.79 | 1.63 | model | model |
 | Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.93 | 12.15 | 11.93 | model | model |
@@ -178,7 +178,15 @@ step of about 2.3 ns. It then runs 1.2 µs on transistors and the model runs fro
 start. The reference enters through a two-inverter driver on its own supply, so the power is
 that of the PLL alone, output spine included.
 
-LOCK_TABLE
+| Corner | Band | Preset vctrl | First phase error | vctrl over the last 16 cycles | Fit CPU | Transistor run CPU, time points |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.977 V | 1745 ps | 0.978 to 0.979 V | 309 s | 1802 s, 91,579 |
+| ss | 0 | 1.102 V | 1567 ps | 1.101 to 1.103 V | 300 s | 1922 s, 95,150 |
+| ff | 4 | 1.037 V | 1723 ps | 1.037 to 1.038 V | 420 s | 1885 s, 91,960 |
+
+The run is 1.2 µs after the step at a 16.7 ps maximum step (50 points a cycle at 1.2 GHz).
+At ss the transistor loop corrects the first 150 ns about twice as fast as the model, which
+is why model_agreement misses there (see the pending list).
 
 ### Sign-off time
 
