@@ -263,6 +263,13 @@ Replica fault hidden by the operating point
    within 20 ns (pgate at 0 V, 71 fC a cycle). The offset bench therefore repeats its zero
    from a run started with the pump disabled and takes that result when the two disagree.
 
+Coarse tolerances in the enable check
+   To save CPU, the offset bench's run from enable was once given default tolerances and a
+   2 ns maximum step. Without mismatch every figure stayed the same, but with 30 samples the
+   settling error tripped the check in 4 samples at ss and 13 at ff, which read as offsets of
+   100 to 820 ps, and the 1.1 ns idle window held no time point in 56 of 90 runs. The check
+   runs at the fine tolerances again, at about 30 s of CPU a sample under load.
+
 Dead zone over its limit at the slow corner
    Near zero, the net charge 10 ps either side exceeds the pump current times 10 ps by 5 to
    10 %, worst on the up side at 1.25 V at ss. When the feedback edge moves 10 ps later, the up

@@ -190,7 +190,33 @@ is why model_agreement misses there (see the pending list).
 
 ### Sign-off time
 
-CPU_TABLE
+Each bench runs one single-threaded ngspice or Icarus process a corner (or a sample). The
+figures below come from the clean-clone run of `.ci/run` on 8 cores, with the benches running
+side by side, except pfdcp, whose figure comes from the 90-sample run on the committed deck
+beside it. The command benches print their own CPU time. The deck figures are the wall time
+of each single-threaded run under that load, which is close to its CPU time.
+
+| Bench | tt | ss | ff | Runs in one sign-off |
+|---|---|---|---|---|
+| vco | 176 s | 112 s | 156 s | one a corner, and two crossing runs |
+| drift | 197 s | 233 s | 287 s | one a corner |
+| model (fit, model runs, noise) | 318, 73, 76 s | 243, 73, 97 s | 367, 53, 106 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
+| loop (fit, transistor run) | 309, 1802 s | 300, 1922 s | 420, 1885 s | one a corner |
+| logic (fit, bench) | 368, 47 s | | | one, again for the band search fault |
+| pfdcp, 30 samples | 1160 s | 1006 s | 853 s | 90 runs, and 3 for the replica fault |
+| duty, 30 samples | 443 s | 412 s | 505 s | 93 runs |
+| divn | 901 s | 995 s | 917 s | one a corner |
+| preset | 10 s | 9 s | 9 s | one a corner |
+
+The whole `.ci/run` on a clean clone of e3c0c36 with an empty HOME took 59 min 38 s of wall
+time and 307.7 min of CPU (18,352 s user and 109 s system) on 8 cores. That run ended in
+SIGNOFF FAIL, because its offset bench still ran the enable check at coarse tolerances, which
+left the idle measure empty in 56 of 90 runs and made the replica fault's row fail without
+the fault. The committed bench runs the check at fine tolerances again, which costs about
+15 s more a sample, and was run alone at the three corners with 30 samples. The model's
+miss at ss was added to the pending list after that run. Note that the CPU time is above the
+200 minutes that a 2-core machine would need to finish inside CI's two hours. The transistor
+loop, the model's fit, the divider bench and the offset bench's samples take most of it.
 
 ## Plots
 
