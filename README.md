@@ -154,11 +154,11 @@ loop's transfer functions, with the reference taken as noiseless. The loop model
 | R1, C1, C2 | 11 kΩ, 24 pF, 2 pF |
 | Control range | 0.80 to 1.25 V, vmid about 1.02 V |
 | Kvco/f | 0.51 to 0.65 /V over corners and crossings, within ±3 % across the bands at each |
-| Loop bandwidth | 2.0 to 3.1 MHz over every N and band, phase margin at least 55° (model) |
+| Loop bandwidth | 2.1 to 3.4 MHz over every N and band, phase margin at least 54° (model, sign-off run) |
 
 The ring's gain is about 0.58 /V at typical, above the 0.45 /V first planned, because the
 band reach after temperature and supply drift needed it. The pump current and filter were
-kept, so the bandwidth rose from about 2.2 to 2.8 MHz at typical, inside the 1.2 to 4 MHz
+kept, so the bandwidth rose from about 2.2 to 2.4 to 3.1 MHz at typical, inside the 1.2 to 4 MHz
 row at every corner.
 
 The model's fit at each corner gives the block parameters below (model bench, schematic).
