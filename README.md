@@ -158,10 +158,10 @@ loop's transfer functions, with the reference taken as noiseless. The loop model
 
 The ring's gain is about 0.58 /V at typical, above the 0.45 /V first planned, because the
 band reach after temperature and supply drift needed it. The pump current and filter were
-kept, so the bandwidth rose from about 2.2 to 2.4 to 3.1 MHz at typical, inside the 1.2 to 4 MHz
+kept, so the bandwidth at typical rose from about 2.2 MHz to 2.4 to 3.1 MHz, inside the 1.2 to 4 MHz
 row at every corner.
 
-The model's fit at each corner gives the block parameters below (model bench, schematic).
+The model's fit at each corner gives the block parameters below (model bench runs during design, `signoff sim signoff/numira.toml model --corner C`, schematic).
 
 | Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, disabled | PFD reset | Bias and preset settle | Band 0 | Band 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
