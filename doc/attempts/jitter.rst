@@ -53,3 +53,6 @@ and 5.30 % at tt, ss and ff), and a cold start from enable low settled the ring 
 within 0.85 us at ss. It adds 120 devices to numira_bias, so every transistor run of the loop
 grows by about a quarter, and the transistor loop already takes most of CI's time. It is
 therefore not in this release. The row stands in the pending list with the release's figure.
+
+The netlists of attempt 4 are kept in ``dev/low_noise/``, outside sign-off, as the starting
+point for the ring's bias in the next release.
