@@ -321,6 +321,16 @@ Ring curves from a staircase
    and 1231 MHz falling. The fit now holds vctrl fixed in each transient, and its windows
    grow with the band code, because band 15 runs near 290 MHz at ss.
 
+Model slower than the transistors at the slow corner
+   In the sign-off run the model followed the transistor loop within 14.7 % of the step at tt
+   and 8.0 % at ff, but 70.3 % at ss_125C_1v71. There the transistor loop corrected the
+   1.57 ns step about twice as fast over the first 150 ns (-733 ps against +369 ps at 80 ns
+   after the step, -845 against -172 ps at 140 ns), and both settled together within 30 ps
+   from 0.9 us. The model's pump and ring are fitted at small errors and fixed vctrl, so its
+   response to large errors at ss (the ring current's settling after vctrl moves, the pump's
+   current during long pulses) is the likely cause. It is not fixed in this release, and the
+   row stands in the pending list.
+
 Matching the first phase error
    Shifting the model ring's start time did not converge on the transistor run's first phase
    error, because the count of ring edges before release jumps. Shifting the model's
