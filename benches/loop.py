@@ -31,6 +31,7 @@ LOCK_CYCLES = 16
 AFTER_STEP = 1.2e-6
 SETTLE_MIN = 300e-9
 RUN_AT = 2e-9
+REPLICA_LIMIT = 20e-3
 
 # Model runs
 COLD_TIMEOUT_US = 40.0
@@ -41,6 +42,7 @@ DRIFT_START_US = 30.0
 DRIFT_US = 20.0
 SEARCH_MARGIN = 0.005
 STEP_MATCH_PS = 1.0
+STEP_MATCH_RUNS = 10
 MODEL_SOURCES = ["model/numira_analog.sv", "model/numira_pfd_model.sv", "model/numira_pump_model.sv",
                  "model/numira_filter_model.sv", "model/numira_ring_model.sv",
                  "model/numira_divider_model.sv", "model/numira_pll_model.sv"]
@@ -296,14 +298,14 @@ def loop_deck(env, code, vlock, timing):
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",
         ".option method=trap",
         f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",
-        ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply)",
+        ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
         "run",
-        "wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) i(vsupply)",
+        "wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
         ".endc",
         ".end",
         "",
@@ -340,10 +342,10 @@ def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
     The model's ring does not start in the transistors' phase, so its first error differs.
     Each further run moves the reference edges by the difference, and leaves the pump closing
     between the same two reference edges. The first pulse speeds the ring up while it lasts,
-    so the error follows the move to about 97 % and a few runs are needed.
+    so the error follows the move to 75 to 97 % and several runs are needed.
     """
     record = (timing[2], timing[3])
-    for attempt in range(5):
+    for attempt in range(STEP_MATCH_RUNS):
         log = env["dir"] / f"step_{attempt}.log"
         text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"]
                         + step_plusargs(code, vctrl, timing, ref_edge, RUN_AT), log)
@@ -357,7 +359,8 @@ def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
               f"{transistor[0] * 1e12:.0f} ps", flush=True)
         if abs(miss) < STEP_MATCH_PS * 1e-12:
             return errors
-        ref_edge += miss
+        # Keep the first edge at a positive time, on the same grid
+        ref_edge = (ref_edge + miss) % T_REF
     raise BenchError("the model's first phase error could not be matched to the transistors'")
 
 
@@ -386,9 +389,17 @@ def loop_mode(env):
     deck.write_text(loop_deck(env, code, vlock, timing))
     start = child_cpu()
     fit.run_ngspice(deck, env["dir"] / "loop.log")
-    names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)"]
+    names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
     time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
     print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+
+    # Check that the pump's replica loop holds its balance before the loop closes
+    # The run starts from the operating point, which can also be an unstable balance.
+    before = timing[2] - 1e-9
+    offset = float(np.interp(before, time, data["v(xpll.xcp.replica)"]) - np.interp(before, time, data["v(vctrl)"]))
+    print(f"replica {offset * 1e3:+.1f} mV from vctrl before the loop closes", flush=True)
+    if abs(offset) > REPLICA_LIMIT:
+        raise BenchError(f"the pump's replica node is {offset * 1e3:+.1f} mV from vctrl before the loop closes")
 
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2, rising=True)

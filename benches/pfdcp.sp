@@ -17,6 +17,13 @@ xenable_n1 enable_mid enablesrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xenable_p2 enable enable_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenable_n2 enable enable_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* PFD enable source, the loop's cp_enable
+vpfdenablesrc pfdenablesrc 0 pwl(0 {vdd} 1 {vdd})
+xpfdenable_p1 pfdenable_mid pfdenablesrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfdenable_n1 pfdenable_mid pfdenablesrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfdenable_p2 pfd_enable pfdenable_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfdenable_n2 pfd_enable pfdenable_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * drive both clocks through inverter pairs
 xref_p1 ref_mid refsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref_n1 ref_mid refsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,7 +36,7 @@ xfb_n2 fb fb_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * PFD, pump and filter
 vpreset preset 0 0
-xpfd vdd 0 enable ref fb up upb dn dnb up_sense dn_sense numira_pfd
+xpfd vdd 0 pfd_enable ref fb up upb dn dnb up_sense dn_sense numira_pfd
 xcp vdd 0 enable up upb dn dnb nbias_cp preset vmid out numira_cp
 vsense out vctrl 0
 xfilter vctrl 0 numira_filter
@@ -202,14 +209,19 @@ while side lt 2
 
   * check that the pump reaches the operating point from enable
   * The operating point also accepts an unstable balance of the replica loop, so one run
-  * starts with the pump off, settles for 500 ns and repeats the zero-delay edges. The
-  * current of the last nanosecond before the edges is taken off, because the pump is still
-  * settling slowly then. Where this charge disagrees with the operating point's by more
-  * than 100 ps of pump current, the zero is taken from this run instead.
+  * starts with the pump off, settles for 500 ns and repeats the
+  * zero-delay edges. The PFD is enabled halfway, as cp_enable closes the loop only after
+  * the pump has run with the PFD in reset. The current of the last nanosecond before the
+  * edges is taken off, because the pump is still settling slowly then. Where this charge
+  * disagrees with the operating point's by more than 100 ps of pump current, the zero is
+  * taken from this run instead.
   let edge = first + settle
   let rise = 1n
   let risen = 1.1n
+  let close = settle/2
+  let closed = close + 0.1n
   alter @venablesrc[pwl] = [ 0 0 $&rise 0 $&risen $&vsupply ]
+  alter @vpfdenablesrc[pwl] = [ 0 0 $&close 0 $&closed $&vsupply ]
   alter @vrefsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
   alter @vfbsrc[pulse] = [ 0 $&vsupply $&edge 100p 100p 9.9n $&period ]
   let finish = settle + stop
@@ -229,6 +241,7 @@ while side lt 2
     end
   end
   alter @venablesrc[pwl] = [ 0 $&vsupply 1 $&vsupply ]
+  alter @vpfdenablesrc[pwl] = [ 0 $&vsupply 1 $&vsupply ]
   alter @vrefsrc[pulse] = [ 0 $&vsupply $&first 100p 100p 9.9n $&period ]
   let offsets[side] = -(dt + skew)*1e12
   let errorlate = abs(chargelate/(upcurrent*10p) - 1)

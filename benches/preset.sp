@@ -1,12 +1,12 @@
-Numira pump preset settling and off leakage
+Numira pump preset settling and idle leakage
 
 * supply and bias
 vsup vdd 0 {vdd}
 xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias
 cwring nbias_ring 0 20f
 
-* hold the pump off with its switches at rest
-venable enable 0 0
+* run the pump with its switches at rest, as the PFD's reset holds them in preset and standby
+venable enable 0 {vdd}
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
@@ -24,7 +24,7 @@ xcp vdd 0 enable up upb dn dnb nbias_cp preset vmid vctrl numira_cp
 xfilter vctrl 0 numira_filter
 .ic v(vctrl)=0 v(xfilter.nzero)=0
 
-* hold two idle pumps at the ends of the control range for their off leakage
+* hold two idle pumps at the ends of the control range for their leakage
 vpreset_off preset_off 0 0
 vhold_low hold_low 0 0.8
 vhold_high hold_high 0 1.25
@@ -57,7 +57,7 @@ echo "settle_ns = $&settle_ns"
 echo "zero_settle_ns = $&charge_ns"
 echo "preset_error_mv = $&final_mv"
 
-* report the off leakage into out, positive into the pump
+* report the idle leakage into out, positive into the pump
 let leak_low = -i(vhold_low)[0]*1e9
 let leak_high = -i(vhold_high)[0]*1e9
 echo "leak_low_na = $&leak_low"

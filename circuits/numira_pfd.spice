@@ -10,12 +10,12 @@ xup_arm_reset_n up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xup_sense_p up_arm_bar up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the armed node
 xup_sense_n up_arm_bar up_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xup_keep_p up_arm up_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the disarm device
-xup_keep_n up_arm up_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, loses to the precharge stack
+xup_keep_n up_arm up_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to the precharge stack; at l=1 it held the node near 0.7 V at ss, -40 C in half the mismatch samples
 
 * up flop, trigger node
 xup_trig_p up_trig up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores the node after reset, slowest step of the loop
-xup_trig_clk_n up_trig ref up_trig_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ short ref to up delay, area for low delay mismatch
-xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as its series partner
+xup_trig_clk_n up_trig ref up_trig_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the node to within a few mV before reset comes, so the reset-to-output delay hardly depends on how long ago the flop fired (dead zone)
+xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as its series partner
 
 * up reset tap and complement output
 xup_tap_p up_int up_trig vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives upb inverter and reset gate, sets upb to up skew
@@ -55,24 +55,30 @@ xdn_arm_reset_n dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xdn_sense_p dn_arm_bar dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
 xdn_sense_n dn_arm_bar dn_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
 xdn_keep_p dn_arm dn_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
-xdn_keep_n dn_arm dn_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
+xdn_keep_n dn_arm dn_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
 
 * dn flop, trigger node
 xdn_trig_p dn_trig dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
-xdn_trig_clk_n dn_trig fb dn_trig_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of up half
-xdn_trig_arm_n dn_trig_n dn_arm vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of up half
+xdn_trig_clk_n dn_trig fb dn_trig_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
+xdn_trig_arm_n dn_trig_n dn_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
 
 * dn reset tap and complement output
+* The down switches are nfets whose sources sit near 0.88 V, so each needs its gate above about
+* 1.3 V to conduct. Edges that cross at mid-supply leave both switches off for a moment at every
+* change, the sink pulls down_common about 0.15 V low, and the out switch then draws that charge
+* back from out for the rest of the pulse. Slow falling edges on dn and dnb move their crossing
+* up, so one switch is on before the other turns off, as the pfet up switches already do with
+* crossings near mid-supply.
 xdn_tap_p dn_int dn_trig vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
 xdn_tap_n dn_int dn_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
 xdn_comp_p dnb dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
-xdn_comp_n dnb dn_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of up half
+xdn_comp_n dnb dn_int vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the up side's: dnb falls late, so the dump switch is still on while dn turns the out switch on
 
 * dn true output through pass gate
 xdn_pass_p dn_pass vss dn_trig vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
 xdn_pass_n dn_pass vdd dn_trig vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of up half
 xdn_true_p dn dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
-xdn_true_n dn dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of up half
+xdn_true_n dn dn_pass vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the up side's: dn falls late, so the out switch is still on while dnb turns the dump switch on
 
 * dn sense buffer
 xdn_monitor_in_p dn_monitor dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half

@@ -77,37 +77,37 @@ without mismatch unless a row says otherwise.
      - ≥ 10
    * - pfdcp
      - offset, worse end (ps)
-     - −22.9
-     - +4.6
-     - −10.8
-     - +2.9
+     - −18.9
+     - +6.4
+     - −10.5
+     - +5.6
      - ±60 with mismatch
    * - pfdcp
      - reset width (ps)
-     - 277
-     - 193
-     - 252
-     - 164
+     - 301
+     - 211
+     - 276
+     - 179
      -
    * - pfdcp
      - dead zone (%)
-     - 3.0
-     - 7.6
-     - 8.3
-     - 5.0
+     - 2.9
+     - 4.1
+     - 5.8
+     - 5.9
      - ≤ 10
    * - preset
      - settle from 0 V (ns)
-     - 213
-     - 111
-     - 147
-     - 183
+     - 214
+     - 109
+     - 150
+     - 182
      - ≤ 500
    * - preset
      - idle pump leakage at 0.80 V (nA)
      - 0.001
-     - 26.2
-     - 1.40
+     - 0.006
+     - 0.006
      - 0.001
      -
    * - duty
@@ -121,18 +121,20 @@ without mismatch unless a row says otherwise.
 Findings
 --------
 
-The ring, the preset follower and the output clock hold their rows at every crossing. Two
-findings remain open:
+The ring, the preset follower and the output clock hold their rows at every crossing. The
+PFD and pump rows and the preset rows above come from reruns with this release's PFD and
+pump. Two findings, both mended:
 
 * At ss_n40C_1v71 the offset bench with 30 mismatch samples (own row static_phase_cold in
-  ``dev/crossings.toml``) found the pump's replica loop latched from enable in 11 of 28
-  samples, with offsets near ±2.5 ns, and two runs stopped because the PFD's edges were lost.
-  The pump is not mended in this release, and the case stands in the pending list
-  (``crossing-pfdcp-cold``).
-* At ff_125C_1v71 the idle pump leaks 26 nA into vctrl, against 1.4 nA at ss_125C_1v71. Over
-  20 us of standby that droops the 26 pF filter by about 20 mV, or 1.2 % of frequency at
-  0.58 /V. The model bench's relock row runs at 125 °C at every corner with the leakage that
-  its fit measures there.
+  ``dev/crossings.toml``) found the PFD's armed node stuck near 0.7 V after reset in 18 of
+  30 samples, because the keeper that holds it low outran the two-device precharge stack at
+  the slow, cold end. That flop then never fired, which the bench read as offsets near
+  ±2.5 ns in 15 runs and as lost edges in 3. With the keepers at twice the length, every
+  sample arms and the row reads 54.4 ps (|mean| + 3σ, limit 60).
+* The pump now stays on whenever the PLL is enabled, with the PFD's reset holding both
+  currents in the dump branch in preset and standby. In that state it leaks 6 pA into vctrl
+  at ff_125C_1v71, where the pump switched off leaked 26 nA, which would have drooped the
+  filter by about 20 mV over 20 us of standby.
 
 The duty bench was also run with 30 mismatch samples at ss_n40C_1v71: the mean less three
 sigma is 47.45 %, inside 47 % by 0.45 points. The divider bench was not run at the crossings.

@@ -271,21 +271,32 @@ Coarse tolerances in the enable check
    runs at the fine tolerances again, at about 30 s of CPU a sample under load.
 
 Dead zone over its limit at the slow corner
-   Near zero, the net charge 10 ps either side exceeds the pump current times 10 ps by 5 to
-   10 %, worst on the up side at 1.25 V at ss. When the feedback edge moves 10 ps later, the up
-   pulse grows by 7.4 ps and the down pulse shrinks by 3.1 ps, because the reset follows the
-   later input by 105 ps at zero separation and by 97 ps at 30 ps. Weaker reset pull-ups gave
-   4.9 % (reset 305 ps) and weaker reset drivers 6.3 % (reset 288 ps), but a longer reset
-   widens the offset spread, which is already 57.8 of 60 ps at ss. Neither was kept, and the
-   row stands in the pending list.
+   Near zero, the net charge 10 ps either side exceeded the pump current times 10 ps by 5 to
+   10 %, worst on the up side at 1.25 V at ss (3 of 30 samples over 10 %). Three causes: dn
+   and dnb crossed at mid-supply, which leaves both nfet down switches off for a moment, so
+   down_common fell 0.15 V at each pulse and the out switch drew that charge back from out for
+   the rest of the pulse; a flop that fired later had its trigger node less settled at reset
+   and ended its pulse sooner, so 10 ps of input delay moved the pulse widths by 10.5 ps in
+   all; and a longer reset, the first remedy tried, would have widened an offset spread that
+   was already 57.8 of 60 ps, set by the sinks' mismatch against the replica. The fix: slow
+   falling edges on dn and dnb, so one down switch is on before the other turns off; trigger
+   pull-down stacks of 4 um, which settle the node before reset; and sinks of 6 x 5.5/2, the
+   same current with 2.75 times the area. The worst sample is now 7.01 % (ff) and
+   static_phase at ss 43.4 ps (pfdcp bench, 30 samples, doc/attempts/dead_zone.rst).
 
-Replica loop latching at the slow, cold crossing
-   At ss, -40 C and 1.71 V (crossing run with 30 mismatch samples, outside CI), the replica
-   loop latched from enable in 11 of 28 samples, with about 148 fC of net charge a cycle and an
-   offset near 2.5 ns, and two more runs lost the PFD's edges. Without mismatch the offset
-   there is -22.9 ps, and the operating point is the balanced state. The replica amplifier's
-   input pair and tail have the least headroom at that crossing. It is not mended in this
-   release and stands in the pending list.
+Armed node stuck at the slow, cold crossing
+   At ss, -40 C and 1.71 V the offset bench's start-up check read offsets near 2.5 ns in
+   about half of 30 mismatch samples, first taken for a latched replica loop. The PFD's
+   armed node stopped near 0.7 V after reset, because the keeper that holds it low outran
+   the two precharge devices in series, so that flop never fired. The keepers are now twice
+   as long, and every sample arms (static_phase_cold 54.4 ps).
+
+Pump started on closing the loop
+   The pump took cp_enable, so its replica loop started from off when the loop closed. At ss
+   the first pulses then delivered 93 to 127 uA into vctrl where the pump's current is
+   49 uA, the transistor loop corrected the phase step about 2.4 times faster than the model
+   over the first 20 ns, and model_agreement read 65.9 %. The pump now runs from the PLL's
+   enable, and cp_enable holds only the PFD in reset, which tristates the pump's output.
 
 Sense outputs and edge skew
    The sense buffers on up and dn, with equal dummies on upb and dnb, moved the up/upb and
@@ -322,19 +333,16 @@ Ring curves from a staircase
    grow with the band code, because band 15 runs near 290 MHz at ss.
 
 Model slower than the transistors at the slow corner
-   In the sign-off run the model followed the transistor loop within 14.7 % of the step at tt
-   and 8.0 % at ff, but 70.3 % at ss_125C_1v71. There the transistor loop corrected the
-   1.57 ns step about twice as fast over the first 150 ns (-733 ps against +369 ps at 80 ns
-   after the step, -845 against -172 ps at 140 ns), and both settled together within 30 ps
-   from 0.9 us. The model's pump and ring are fitted at small errors and fixed vctrl, so its
-   response to large errors at ss (the ring current's settling after vctrl moves, the pump's
-   current during long pulses) is the likely cause. It is not fixed in this release, and the
-   row stands in the pending list.
+   The model once followed the transistor loop within 14.7 % of the step at tt and 8.0 % at
+   ff but 70.3 % at ss, because the transistor pump was started from off on closing the loop
+   (see the charge pump's note above). The model had it right, and the circuit changed.
 
 Matching the first phase error
    Shifting the model ring's start time did not converge on the transistor run's first phase
    error, because the count of ring edges before release jumps. Shifting the model's
-   reference edges converges within 1 ps in three runs.
+   reference edges converges within 1 ps in three runs. A shift larger than the first edge's
+   time once left the model without a reference clock, so the shift now wraps within one
+   reference period.
 
 Ringtop sensitivity from too few kicks
    Six kicks into ringtop averaged 1.79 MHz/uA, against 1.65 MHz/uA from a DC injection. The

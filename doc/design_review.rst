@@ -161,8 +161,9 @@ of the first release's netlists, and the others were found by reading the change
      - A dead-zone test at ±10 ps around zero delay reads the static offset as dead zone.
      - serious
      - Measure around each sample's own zero-charge delay, against its own currents.
-     - pfdcp bench, own row dead_zone with 30 samples at every corner. It misses at ss (3 of 30
-       samples over 10 %) and stands in the pending list.
+     - pfdcp bench, own row dead_zone with 30 samples at every corner: worst sample 6.14, 6.72
+       and 7.01 % at tt, ss and ff after the mend of the down switches' edges, the trigger
+       stacks and the sinks (``signoff sim signoff/numira.toml pfdcp`` at each corner).
    * - 14
      - A drift bench that chooses bands from exact frequencies keeps a band that the logic's
        whole counts do not.
@@ -242,3 +243,81 @@ The same review worked the bandwidth and phase margin at Kvco/f of 0.51 to 0.65 
 corner's R1 and C1 (2.4 to 3.2 MHz, at least 53.7°), standby exit (about 2.3 us), the tie
 rule, the five counts, the lock window against the longest pulse in lock (0.47 ns against
 320 ps) and the cold-lock budget (about 17 us), and found them within their limits.
+
+Review of the pump enable and the pump and PFD sizes
+----------------------------------------------------
+
+The pump once took cp_enable, so its replica loop started from off each time the loop closed.
+The change gives the pump the PLL's enable and leaves cp_enable to the PFD, whose reset
+steers both currents into the dump branch. It was reviewed against the specification before
+it was committed, together with the dead-zone sizes, a shared fit between benches and a
+divider bench clocked by a driver. The reviewer ran short decks of its own and read the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A divider bench clocked by a 50 % driver hides the ring's duty. The ring's high phase
+       is 162 ps of 508 ps at ff (31.8 %), the driver's 251 ps, and the divide-by-2 fails
+       below about 95 ps, so the bench ran with 90 ps more margin than the loop has.
+     - serious
+     - The driver was dropped, because it saved no CPU on this machine (191 s against 180 s
+       at ff). The divider bench is clocked by the ring again.
+     - divn bench, row divn_errors.
+   * - 23
+     - The pins table and the logic guide still said that cp_enable enables the pump.
+     - minor
+     - Both say that the pump runs from enable and cp_enable tristates it through the PFD.
+     - Reading.
+   * - 24
+     - The offset bench's start-up check enabled the PFD and the pump together on one net,
+       an order that the chip no longer has.
+     - minor
+     - The bench gives the PFD an enable of its own and, in the check, raises it 250 ns
+       after the pump's. Separate nets also removed a coupling of the PFD's reset into the
+       pump's enable devices, which moved static_phase at ss from 50.0 to 43.4 ps.
+     - pfdcp bench at every corner, and static_phase_cold at ss, -40 C, 1.71 V.
+   * - 25
+     - With enable high at DC, the loop bench took the pump's state from the operating point,
+       which can be an unstable balance of the replica loop.
+     - minor
+     - The loop bench reads the replica node against vctrl 1 ns before the loop closes and
+       fails beyond 20 mV. A start from enable at 1 ns was tried first. The first phase
+       errors then grew to 2.4 ns at tt and 3.2 ns at ss, and the model missed the transistor
+       loop by 21.7 % and 17.5 %. That start was not kept, and its cause is not analysed in
+       this release.
+     - loop bench at every corner.
+   * - 26
+     - Sharing one fit between benches broke the rule that benches share no results and write
+       no cache, and its key left out the PDK files that the header includes.
+     - minor
+     - Dropped. Every bench fits at its own corner in its own folder.
+     - model, loop and logic benches.
+   * - 27
+     - The pump in standby draws about 133 uA more than when it was off (0.23 mW at ss).
+     - note
+     - Accepted. No row limits standby power, and the idle pump holds vctrl within 4 uV over
+       20 us at 125 C, against a droop of about 1 mV with the pump off at ss.
+     - Preset bench's idle leakage at every corner and crossing.
+   * - 28
+     - The fit's start-up deck held the pump off, unlike the chip.
+     - note
+     - The pump there now starts with the bias and runs during preset.
+     - model fit at every corner.
+   * - 29
+     - The new PFD and pump sizes were checked at the three corners only.
+     - minor
+     - The offset bench was rerun at the four crossings. At ss, -40 C, 1.71 V it found the
+       armed-node keeper outrunning the precharge, which the keepers at twice the length
+       mend (doc/crossings.rst).
+     - static_phase_cold in ``dev/crossings.toml`` (54.4 ps with 30 samples).
+
+The reviewer found no fault in the sequencer's order, the lock detector's sense lines, the
+planted faults or the model's assertions, and found the slow falls on dn and dnb sound at
+both ends of a pulse.

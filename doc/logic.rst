@@ -69,13 +69,13 @@ Pins
      - divide ratio of numira_divn, N/2
    * - enable
      - out
-     - bias enable
+     - bias and pump enable
    * - run
      - out
      - ring enable
    * - cp_enable
      - out
-     - PFD and pump enable, low tristates the pump
+     - PFD enable, low holds the PFD in reset and so tristates the pump
    * - preset
      - out
      - drives vctrl to vmid through the pump's preset buffer

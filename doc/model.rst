@@ -25,7 +25,9 @@ Block models
      - Tristate PFD. Both outputs clear one fitted reset width after both are set, and an
        edge that arrives during the reset is lost.
    * - numira_pump_model
-     - Up and down currents and the leakage against vctrl from the fitted tables. The preset
+     - Up and down currents and the leakage against vctrl from the fitted tables. It runs
+       from the PLL's enable, so with cp_enable low (the PFD in reset) it leaks the idle
+       table's current, and the off table applies only with the PLL disabled. The preset
        buffer is a conductance to its fitted target.
    * - numira_filter_model
      - R1 in series with C1, C2 across, solved exactly between events, so the charge of each

@@ -123,7 +123,7 @@ module numira_analog (
   );
 
   numira_pump_model pump (
-    .enable(cp_enable), .up(up), .dn(dn), .preset(preset), .vctrl(vctrl), .bias_level(bias_level),
+    .enable(enable), .up(up), .dn(dn), .preset(preset), .vctrl(vctrl), .bias_level(bias_level),
     .current(pump_current), .preset_g(preset_g), .preset_v(preset_v)
   );
 

@@ -29,13 +29,15 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-22 (`signoff run
-signoff/numira.toml`), except the pfdcp rows, which come from
-`signoff sim signoff/numira.toml pfdcp` at the three corners with 30 samples on the bench as
-committed (see the design notes on the offset bench's enable check). Corners are tt_025C_1v80
-(tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). Every figure is from the schematic (transistors
-with junction areas and estimated wire loads) or from the model fitted to the schematic at the
-corner, as the Source column says. No figure comes from an extracted layout.
+The vco, drift, duty and divn figures come from the clean-clone run of `.ci/run` on
+2026-12-22 (`signoff run signoff/numira.toml`), whose blocks have not changed since. The PFD,
+pump and loop top changed after that run, so the pfdcp, preset, model, loop and logic figures
+come from `signoff sim signoff/numira.toml BENCH --corner C` at the three corners on the
+circuits as committed, with the row's 30 samples where it asks for them. Corners are
+tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). Every figure is from the
+schematic (transistors with junction areas and estimated wire loads) or from the model fitted
+to the schematic at the corner, as the Source column says. No figure comes from an extracted
+layout.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -45,23 +47,23 @@ corner, as the Source column says. No figure comes from an extracted layout.
 | Highest frequency at ss, −40 °C (osc_high_cold, own) | ≥ 1200 MHz | | 1292.8 | | vco | schematic |
 | Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz | | | 567.8 | vco | schematic |
 | Band reach after drift (band_drift, own) | ≥ 0 % | 5.35 | 1.39 | 3.91 | drift | schematic |
-| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.418 | 2.131 | 2.618 | model | model |
-| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.105 | 2.752 | 3.421 | model | model |
-| Phase margin, least (loop_pm) | ≥ 50° | 55.6 | 54.2 | 56.3 | model | model |
-| Static phase error, \|mean\| + 3σ (static_phase) | ≤ 60 ps | 45.5 | 57.9 | 34.0 | pfdcp, 30 samples | schematic |
-| Static phase error before mismatch (static_phase_nominal, own) | ≤ 60 ps | −4.2 | −7.0 | +1.4 | pfdcp | schematic |
-| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 8.1 | **10.9** | 7.1 | pfdcp, 30 samples | schematic |
+| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.352 | 2.140 | 2.502 | model | model |
+| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.026 | 2.766 | 3.276 | model | model |
+| Phase margin, least (loop_pm) | ≥ 50° | 55.9 | 54.1 | 56.5 | model | model |
+| Static phase error, \|mean\| + 3σ (static_phase) | ≤ 60 ps | 34.1 | 43.4 | 26.1 | pfdcp, 30 samples | schematic |
+| Static phase error before mismatch (static_phase_nominal, own) | ≤ 60 ps | −3.3 | −6.8 | +3.5 | pfdcp | schematic |
+| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 6.1 | 6.7 | 7.0 | pfdcp, 30 samples | schematic |
 | Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
 | Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
 | Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 (1566 MHz) | 0 (1285 MHz) | 0 (1965 MHz) | divn | schematic |
-| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 152 | 179 | 116 | preset | schematic |
-| Reference spur (ref_spur) | ≤ −32 dBc | −74.5 | −75.0 | −80.6 | loop | schematic |
+| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 152 | 177 | 129 | preset | schematic |
+| Reference spur (ref_spur) | ≤ −32 dBc | −74.3 | −71.2 | −75.6 | loop | schematic |
 | Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.36 | | | loop | schematic |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 8.3 | 19.6 | 3.8 | loop | schematic |
-| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 14.7 | **70.3** | 8.0 | loop | model and schematic |
-| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **45.8** | **54.1** | **40.6** | model | model, estimate |
-| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.63 | 1.79 | 1.63 | model | model |
-| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.93 | 12.15 | 11.93 | model | model |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 8.9 | 25.2 | 6.2 | loop | schematic |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 6.8 | 3.6 | 2.9 | loop | model and schematic |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **46.6** | **54.0** | **41.8** | model | model, estimate |
+| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.81 | 1.63 | model | model |
+| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.95 | 12.19 | 11.93 | model | model |
 | Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model |
 | Logic bench failures (logic_bench) | 0 | 0 | | | logic | model and RTL |
 | Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model and RTL |
@@ -71,8 +73,8 @@ Figures in bold miss their limit and stand in the pending list. The jitter is an
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
 the jitter of a noiseless run. The relock figures are from the model bench run at 125 °C at
 each corner's process and supply. standby_exit and the six flow rows are not built yet, and
-the stretch rows (static phase 30 ps, jitter 9 ps) are missed: static phase reaches 57.9 ps at
-ss and the jitter 54.1 ps.
+the stretch rows (static phase 30 ps, jitter 9 ps) are missed at some corners: static phase
+reaches 43.4 ps at ss and 34.1 ps at tt (26.1 ps at ff meets it), and the jitter 54.0 ps.
 
 ## Getting started
 
@@ -102,7 +104,7 @@ the loop top that the loop bench includes.
 |---|---|---|
 | numira_bias | vdd vss enable nbias_cp nbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into each diode-connected 4/1 output device; vmid = 1.02 V at tt |
 | numira_pfd | vdd vss enable ref fb up upb dn dnb up_sense dn_sense | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs; up_sense and dn_sense from buffers of their own, with equal dummies on upb and dnb |
-| numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 60 µA current-steering pump, dump node held by a follower, replica branch held at out by an NMOS-input amplifier; a follower of vmid drives out while preset is high |
+| numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 58 µA current-steering pump (tt), dump node held by a follower, replica branch held at out by an NMOS-input amplifier; a follower of vmid drives out while preset is high. In the loop it runs from the PLL's enable, and the PFD's reset tristates it |
 | numira_filter | vctrl vss | R1 = 11 kΩ res_high_po in series with C1 = 12 × 2 pF, C2 = 2 pF across, cap_mim_m3_1 |
 | numira_vco | vdd vss run vctrl nbias_ring vmid band0 band1 band2 band3 out | three-stage ring fed through a wide-swing cascode mirror with I = I0 + Gm (vctrl − vmid) from a split-tail degenerated nfet_01v8_lvt pair; binary MIM bank on each stage, off plates tied to their own node |
 | numira_div2 | vdd vss clk out outb | two complementary TSPC toggles merged by a cross-coupled inverter pair |
@@ -114,8 +116,8 @@ the loop top that the loop bench includes.
 | Pin | Direction | Function |
 |---|---|---|
 | ref | in | 50 MHz reference |
-| enable | in | starts the bias (active high) |
-| cp_enable | in | enables the PFD and the pump; low tristates the pump |
+| enable | in | starts the bias and the pump's currents (active high) |
+| cp_enable | in | closes the loop; low holds the PFD in reset, so both pump currents flow to the dump node and the output is tristated |
 | preset | in | drives vctrl to vmid through the pump's preset follower |
 | run | in | starts the ring; low stops it in a known state |
 | rstb | in | releases the divider, on a reference edge |
@@ -150,43 +152,45 @@ loop's transfer functions, with the reference taken as noiseless. The loop model
 |---|---|
 | Reference | 50 MHz |
 | N | 12 to 24 in steps of 2 |
-| Pump current | 60 µA from the bias |
+| Pump current | 58 µA at tt, 49 µA at ss and 68 µA at ff, from the bias |
 | R1, C1, C2 | 11 kΩ, 24 pF, 2 pF |
 | Control range | 0.80 to 1.25 V, vmid about 1.02 V |
 | Kvco/f | 0.51 to 0.65 /V over corners and crossings, within ±3 % across the bands at each |
-| Loop bandwidth | 2.1 to 3.4 MHz over every N and band, phase margin at least 54° (model, sign-off run) |
+| Loop bandwidth | 2.1 to 3.3 MHz over every N and band, phase margin at least 54° (model bench at each corner) |
 
 The ring's gain is about 0.58 /V at typical, above the 0.45 /V first planned, because the
 band reach after temperature and supply drift needed it. The pump current and filter were
-kept, so the bandwidth at typical rose from about 2.2 MHz to 2.4 to 3.1 MHz, inside the 1.2 to 4 MHz
+kept, so the bandwidth at typical rose from about 2.2 MHz to 2.4 to 3.0 MHz, inside the 1.2 to 4 MHz
 row at every corner.
 
 The model's fit at each corner gives the block parameters below (model bench runs during design, `signoff sim signoff/numira.toml model --corner C`, schematic).
 
-| Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, disabled | PFD reset | Bias and preset settle | Band 0 | Band 15 |
+| Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, idle, at 1.0 V | PFD reset | Bias and preset settle | Band 0 | Band 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.023 V | 11.00 kΩ | 24.07 pF | 2.02 pF | 59.5 µA | 7.7 pA | 208 ps | 0.13 and 0.18 µs | 1221 to 1541 MHz | 390 to 497 MHz |
-| ss | 1.005 V | 13.18 kΩ | 27.00 pF | 2.27 pF | 49.1 µA | 1.38 nA | 259 ps | 0.17 and 0.20 µs | 1017 to 1271 MHz | 290 to 366 MHz |
-| ff | 1.029 V | 9.20 kΩ | 21.30 pF | 1.79 pF | 71.2 µA | 0.78 pA | 171 ps | 0.10 and 0.13 µs | 1518 to 1931 MHz | 552 to 706 MHz |
+| tt | 1.023 V | 11.00 kΩ | 24.07 pF | 2.02 pF | 57.7 µA | 0.6 pA | 233 ps | 0.15 and 0.18 µs | 1208 to 1567 MHz | 386 to 505 MHz |
+| ss | 1.005 V | 13.18 kΩ | 27.00 pF | 2.27 pF | 49.3 µA | 5.2 pA | 294 ps | 0.20 and 0.20 µs | 1013 to 1286 MHz | 288 to 370 MHz |
+| ff | 1.029 V | 9.20 kΩ | 21.30 pF | 1.79 pF | 67.7 µA | 0.8 pA | 190 ps | 0.11 and 0.13 µs | 1501 to 1964 MHz | 544 to 717 MHz |
 
 ### Lock run on transistors
 
 The loop bench fits the model at its corner, picks the band whose N = 24 lock point lies
-nearest vmid, presets the filter there, and starts the ring and the bias. The pump closes only
+nearest vmid, presets the filter there, and starts the ring and the bias. The loop closes only
 after twice the fitted bias settle time (at least 300 ns), so the lock run is a clean phase
-step of about 2.3 ns. It then runs 1.2 µs on transistors and the model runs from the same
+step of 1.6 to 1.8 ns. It then runs 1.2 µs on transistors and the model runs from the same
 start. The reference enters through a two-inverter driver on its own supply, so the power is
 that of the PLL alone, output spine included.
 
 | Corner | Band | Preset vctrl | First phase error | vctrl over the last 16 cycles | Fit CPU | Transistor run CPU, time points |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.977 V | 1745 ps | 0.978 to 0.979 V | 309 s | 1802 s, 91,579 |
-| ss | 0 | 1.102 V | 1567 ps | 1.101 to 1.103 V | 300 s | 1922 s, 95,150 |
-| ff | 4 | 1.037 V | 1723 ps | 1.037 to 1.038 V | 420 s | 1885 s, 91,960 |
+| tt | 1 | 0.977 V | 1762 ps | 0.978 to 0.979 V | 86 s | 507 s, 92,782 |
+| ss | 0 | 1.102 V | 1573 ps | 1.101 to 1.103 V | 85 s | 523 s, 97,574 |
+| ff | 4 | 1.037 V | 1703 ps | 1.037 to 1.038 V | 100 s | 560 s, 91,934 |
 
 The run is 1.2 µs after the step at a 16.7 ps maximum step (50 points a cycle at 1.2 GHz).
-At ss the transistor loop corrects the first 150 ns about twice as fast as the model, which
-is why model_agreement misses there (see the pending list).
+The CPU figures come from the three loop runs side by side on an 8-core machine with little
+else running. In the clean-clone CI run under the load of the whole sign-off, the same runs
+took 1802 to 1922 s. The bench checks that the pump's replica node lies within 20 mV of vctrl
+1 ns before the loop closes (−2.3, −1.1 and −2.4 mV).
 
 ### Sign-off time
 
