@@ -29,15 +29,14 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The vco, drift, duty and divn figures come from the clean-clone run of `.ci/run` on
-2026-12-22 (`signoff run signoff/numira.toml`), whose blocks have not changed since. The PFD,
-pump and loop top changed after that run, so the pfdcp, preset, model, loop and logic figures
-come from `signoff sim signoff/numira.toml BENCH --corner C` at the three corners on the
-circuits as committed, with the row's 30 samples where it asks for them. Corners are
-tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). Every figure is from the
-schematic (transistors with junction areas and estimated wire loads) or from the model fitted
-to the schematic at the corner, as the Source column says. No figure comes from an extracted
-layout.
+The figures come from the clean-clone run of `.ci/run` on c9deeb4 (2026-12-22, `signoff run
+signoff/numira.toml`), except the dead zone's worst sample at each corner, which comes from
+`signoff sim signoff/numira.toml pfdcp --corner C` on the same circuits. The sign-off run gave
+a worst sample of 6.14 % over all three corners (tt, sample 8); the worst sample at a corner
+moves by up to about one point between runs. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss)
+and ff_n40C_1v89 (ff). Every figure is from the schematic (transistors with junction areas and
+estimated wire loads) or from the model fitted to the schematic at the corner, as the Source
+column says. No figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -163,7 +162,7 @@ band reach after temperature and supply drift needed it. The pump current and fi
 kept, so the bandwidth at typical rose from about 2.2 MHz to 2.4 to 3.0 MHz, inside the 1.2 to 4 MHz
 row at every corner.
 
-The model's fit at each corner gives the block parameters below (model bench runs during design, `signoff sim signoff/numira.toml model --corner C`, schematic).
+The model's fit at each corner gives the block parameters below (model bench, `signoff sim signoff/numira.toml model --corner C` on the committed circuits, schematic).
 
 | Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, idle, at 1.0 V | PFD reset | Bias and preset settle | Band 0 | Band 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -182,45 +181,42 @@ that of the PLL alone, output spine included.
 
 | Corner | Band | Preset vctrl | First phase error | vctrl over the last 16 cycles | Fit CPU | Transistor run CPU, time points |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.977 V | 1762 ps | 0.978 to 0.979 V | 86 s | 507 s, 92,782 |
-| ss | 0 | 1.102 V | 1573 ps | 1.101 to 1.103 V | 85 s | 523 s, 97,574 |
-| ff | 4 | 1.037 V | 1703 ps | 1.037 to 1.038 V | 100 s | 560 s, 91,934 |
+| tt | 1 | 0.977 V | 1762 ps | 0.978 to 0.979 V | 87 s | 522 s, 92,782 |
+| ss | 0 | 1.102 V | 1573 ps | 1.101 to 1.103 V | 81 s | 547 s, 97,574 |
+| ff | 4 | 1.037 V | 1703 ps | 1.037 to 1.038 V | 101 s | 542 s, 91,934 |
 
 The run is 1.2 µs after the step at a 16.7 ps maximum step (50 points a cycle at 1.2 GHz).
-The CPU figures come from the three loop runs side by side on an 8-core machine with little
-else running. In the clean-clone CI run under the load of the whole sign-off, the same runs
-took 1802 to 1922 s. The bench checks that the pump's replica node lies within 20 mV of vctrl
+The figures come from the clean-clone `.ci/run` on c9deeb4 on an 8-core machine. On the
+project's CI machine, an earlier run took 1802 to 1922 s for the same transistor runs. The bench checks that the pump's replica node lies within 20 mV of vctrl
 1 ns before the loop closes (−2.3, −1.1 and −2.4 mV).
 
 ### Sign-off time
 
 Each bench runs one single-threaded ngspice or Icarus process a corner (or a sample). The
-figures below come from the clean-clone run of `.ci/run` on 8 cores, with the benches running
-side by side, except pfdcp, whose figure comes from the 90-sample run on the committed deck
-beside it. The command benches print their own CPU time. The deck figures are the wall time
-of each single-threaded run under that load, which is close to its CPU time.
+figures below come from the clean-clone run of `.ci/run` on c9deeb4 with an empty HOME, on an
+8-core machine of the chip kind, with the benches running side by side. The command benches
+print their own CPU time. The deck figures are the wall time of each single-threaded run under
+that load (from its files' times), which is close to its CPU time.
 
 | Bench | tt | ss | ff | Runs in one sign-off |
 |---|---|---|---|---|
-| vco | 176 s | 112 s | 156 s | one a corner, and two crossing runs |
-| drift | 197 s | 233 s | 287 s | one a corner |
-| model (fit, model runs, noise) | 318, 73, 76 s | 243, 73, 97 s | 367, 53, 106 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
-| loop (fit, transistor run) | 309, 1802 s | 300, 1922 s | 420, 1885 s | one a corner |
-| logic (fit, bench) | 368, 47 s | | | one, again for the band search fault |
-| pfdcp, 30 samples | 1160 s | 1006 s | 853 s | 90 runs, and 3 for the replica fault |
-| duty, 30 samples | 443 s | 412 s | 505 s | 93 runs |
-| divn | 901 s | 995 s | 917 s | one a corner |
-| preset | 10 s | 9 s | 9 s | one a corner |
+| vco | 44 s | 51 s | 55 s | one a corner, and two crossing runs (41 and 48 s) |
+| drift | 66 s | 60 s | 80 s | one a corner |
+| model (fit, model runs, noise) | 81, 21, 21 s | 89, 21, 21 s | 108, 20, 23 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
+| loop (fit, transistor run) | 87, 522 s | 81, 547 s | 101, 542 s | one a corner |
+| logic (fit, bench) | 95, 17 s | | | one, again for the band search fault |
+| pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs, and 3 for the replica fault |
+| duty, 30 samples and the nominal run | 137 s | 121 s | 120 s | 93 runs |
+| divn | 201 s | 220 s | 198 s | one a corner |
+| preset | 2 s | 2 s | 2 s | one a corner |
 
-The whole `.ci/run` on a clean clone of e3c0c36 with an empty HOME took 59 min 38 s of wall
-time and 307.7 min of CPU (18,352 s user and 109 s system) on 8 cores. That run ended in
-SIGNOFF FAIL, because its offset bench still ran the enable check at coarse tolerances, which
-left the idle measure empty in 56 of 90 runs and made the replica fault's row fail without
-the fault. The committed bench runs the check at fine tolerances again, which costs about
-15 s more a sample, and was run alone at the three corners with 30 samples. The model's
-miss at ss was added to the pending list after that run. Note that the CPU time is above the
-200 minutes that a 2-core machine would need to finish inside CI's two hours. The transistor
-loop, the model's fit, the divider bench and the offset bench's samples take most of it.
+That `.ci/run` took 18 min 49 s of wall time and 93.5 min of CPU (5539 s user and 68 s
+system), and ended in SIGNOFF OPEN with only the pending list's rows open and the three faults
+caught. The earlier clean-clone CI run on the project's CI machine (e3c0c36) took 59 min 38 s
+and 307.7 min of CPU for about the same work, so that machine runs a bench about 3.3 times
+slower than this one. At that rate the whole run would still need over 200 minutes of CPU,
+more than a 2-core machine can finish inside CI's two hours. The transistor loop, the offset
+and duty benches' samples and the divider bench take most of it.
 
 ## Plots
 
