@@ -209,12 +209,11 @@ while side lt 2
 
   * check that the pump reaches the operating point from enable
   * The operating point also accepts an unstable balance of the replica loop, so one run
-  * starts with the pump off, settles for 500 ns and repeats the
-  * zero-delay edges. The PFD is enabled halfway, as cp_enable closes the loop only after
-  * the pump has run with the PFD in reset. The current of the last nanosecond before the
-  * edges is taken off, because the pump is still settling slowly then. Where this charge
-  * disagrees with the operating point's by more than 100 ps of pump current, the zero is
-  * taken from this run instead.
+  * starts with the pump off, settles for 500 ns and repeats the zero-delay edges. The PFD
+  * is enabled halfway, because cp_enable closes the loop only after the pump has run with
+  * the PFD in reset. The current of the last nanosecond before the edges is taken off,
+  * because the pump is still settling slowly then. Where this charge disagrees with the
+  * operating point's by more than 100 ps of pump current, the zero is taken from this run.
   let edge = first + settle
   let rise = 1n
   let risen = 1.1n

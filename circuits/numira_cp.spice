@@ -23,11 +23,9 @@ xup_source4 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3
 xup_source5 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * down sink
-* 6 x 5.5/2: the current of six 4/1 bias units (55 uA at tt), with 2.75 times their area. The
-* sinks' mismatch against the replica's set most of the static phase spread (its current ratio
-* followed the offset with a correlation of 0.95 over 30 samples at ss), and this area cut the
-* spread there from 15.8 to 12.5 ps sigma with the PFD
-* unchanged.
+* 6 x 5.5/2: the current of six 4/1 bias units (55 to 58 uA at tt) with 2.75 times their
+* area. Mismatch against the replica's sinks set most of the static phase spread, and this area
+* cut it from 15.8 to 12.5 ps sigma at ss (30 samples, PFD unchanged).
 xdown_sink0 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xdown_sink1 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xdown_sink2 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58

@@ -281,12 +281,13 @@ Dead zone over its limit at the slow corner
    was already 57.8 of 60 ps, set by the sinks' mismatch against the replica. The fix: slow
    falling edges on dn and dnb, so one down switch is on before the other turns off; trigger
    pull-down stacks of 4 um, which settle the node before reset; and sinks of 6 x 5.5/2, the
-   same current with 2.75 times the area. The worst sample is now 7.01 % (ff) and
-   static_phase at ss 43.4 ps (pfdcp bench, 30 samples, doc/attempts/dead_zone.rst).
+   same current with 2.75 times the area. The worst sample is now 6.14 % in the clean-clone
+   sign-off and at most 7.01 % (ff) in single-corner reruns, and static_phase at ss is 43.4 ps
+   (pfdcp bench, 30 samples, doc/attempts/dead_zone.rst).
 
 Armed node stuck at the slow, cold crossing
-   At ss, -40 C and 1.71 V the offset bench's start-up check read offsets near 2.5 ns in
-   about half of 30 mismatch samples, first taken for a latched replica loop. The PFD's
+   At ss, -40 C and 1.71 V the offset bench's start-up check read offsets near 2.5 ns or lost
+   edges in 18 of 30 mismatch samples, first taken for a latched replica loop. The PFD's
    armed node stopped near 0.7 V after reset, because the keeper that holds it low outran
    the two precharge devices in series, so that flop never fired. The keepers are now twice
    as long, and every sample arms (static_phase_cold 54.4 ps).
