@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 BENCHES := loop model vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 
-.PHONY: all $(BENCHES) logic synth test signoff check crossings plots clean
+.PHONY: all $(BENCHES) logic synth layout test signoff check crossings plots clean
 
 all: loop
 
@@ -19,6 +19,20 @@ synth:
 	mkdir -p build/synth
 	yosys -c rtl/synth.tcl -l build/synth/numira_ctrl.log
 
+LAYOUTS := numira_pfd numira_cp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Run each layout script in build/layout, where Magic leaves its generated cells
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1
+	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then \
+	  echo "layout: $< failed, see build/layout/$*.log" >&2; rm -f $@; exit 1; \
+	fi
+
 test:
 	python3 -m pytest -v tests
 
@@ -28,7 +42,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 
 crossings:
 	@for bench in vco pfdcp preset duty divn; do \
