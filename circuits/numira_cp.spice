@@ -165,23 +165,4 @@ xfollower_gate_off follower_gate preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.
 xfollower_mirror_off follower_mirror preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollower_drive_off follower_drive preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-* 50 um of met2 to the switches, amplifier, buffer and preset follower, 0.1 fF/um
-cwout out vss 5f
-* 60 um of met1 along twelve source gates, 0.1 fF/um
-cwpgate pgate vss 6f
-* 120 um of met1 along twenty-one sink and tail gates, 0.1 fF/um
-cwnbias nbias_cp vss 12f
-* 20 um of met1 to the replica switches and amplifier, 0.1 fF/um
-cwreplica replica vss 2f
-* 30 um of met1 to the dump switches and buffer, 0.1 fF/um
-cwdump dump vss 3f
-* 15 um of met1 each side of the steering switches, 0.1 fF/um
-cwup_common up_common vss 1.5f
-cwdown_common down_common vss 1.5f
-* 30 um of met1 from the follower to its switch, 0.1 fF/um
-cwfollower_drive follower_drive vss 3f
-* 20 um of met1 along four output source gates, 0.1 fF/um
-cwfollower_gate follower_gate vss 2f
-
 .ends numira_cp
