@@ -85,10 +85,12 @@ set pitch 0.6
 
 # Slots of the wiring zones, bottom to top
 # z*g zones take the gates of the row above, z*s zones the sources and drains of the row below.
+# Empty slots beside dn, dnb, up, upb and up_common keep the switching lines apart,
+# because 1 fF between dn and dnb nearly doubled the dead zone.
 array set slots {
     z0g {nbias_cp 0}
     z1s {vss 0 down_drain 1 replica_down_drain 2}
-    z1g {dn 0 dnb 1 enable 2 nbias_cp 3 replica 4 out 5 amp_fold 6 dump 7 preset 8 vmid 9 preset_b 10}
+    z1g {enable 0 nbias_cp 1 replica 2 out 3 amp_fold 4 dump 5 preset 6 vmid 7 preset_b 8 dnb 10 dn 12}
     z2s {vss 0
          down_common 1 amp_tail_drain 1 buffer_tail_drain 1 follower_tail_drain 1 enable_b 1
          out 2 amp_tail 2 buffer_tail 2 follower_tail 2 preset_b 2
@@ -97,18 +99,20 @@ array set slots {
          replica_down_drain 5 amp_right 5 follower_mirror 5
          replica_down_common 6 amp_fold 6 follower_sink_drain 6
          replica 7 pgate 7 follower_drive 7}
-    z2g {upb 0 up 1 enable_b 2 enable 3 preset 4 preset_b 5
-         amp_left 6 buffer_left 6 follower_mirror 6
-         amp_right 7 follower_gate 7}
+    z2g {enable_b 0 enable 1 preset 2 preset_b 3
+         amp_left 4 buffer_left 4 follower_mirror 4
+         amp_right 5 follower_gate 5
+         up 7 upb 9}
     z3s {vdd 0
          up_supply 1 amp_left 1 follower_gate 1
          replica_up_supply 2 amp_right 2 follower_mirror 2
-         up_common 3 amp_fold 3 follower_drive 3
-         replica_up_common 4 pgate 4 enable_b 4
-         out 5 dump 6
-         replica 7 buffer_left 7 preset_b 7}
+         replica_up_common 3 amp_fold 3 follower_drive 3
+         pgate 4 enable_b 4
+         up_common 5
+         dump 7 out 8
+         replica 9 buffer_left 9 preset_b 9}
     z3g {pgate 0}
-    z4s {vdd 0 up_supply 1 replica_up_supply 2 up_common 3 replica_up_common 4}
+    z4s {vdd 0 up_supply 1 replica_up_supply 2 replica_up_common 3 up_common 5}
 }
 
 proc zone_top {zone} {
@@ -141,7 +145,7 @@ set base(z3g) [expr {[zone_top z3s] + 0.9}]
 set tap(pm) [expr {[zone_top z3g] + 0.5}]
 set yb(pm) [expr {$tap(pm) + 1.3}]
 set base(z4s) [expr {$yb(pm) + 8 + 0.8}]
-set vdd_bar [expr {[zone_top z4s] + 0.6}]
+set vdd_bar [expr {[zone_top z4s] + 1.0}]
 set cap_base [expr {$vdd_bar + 4.0}]
 set tap(nm) [expr {$yb(nm) - 1.3}]
 
@@ -257,7 +261,7 @@ set risers {
     {replica 15.8 {z1g z2s z3s}}
     {up_supply 16.9 {z3s z4s}}
     {replica_up_supply 17.8 {z3s z4s}}
-    {up_common 18.7 {z3s z4s}}
+    {up_common 20.8 {z3s z4s}}
     {replica_up_common 19.6 {z3s z4s}}
     {amp_left 22.4 {z2s z2g z3s}}
     {pgate 25.2 {z2s z3s z3g}}
