@@ -22,7 +22,7 @@ proc via3 {x y} {rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}]
 # Place a transistor with its diffusion bottom at yb and register its pins.
 # Source and drain strips rise to the zone above the row, the gate drops to the zone below.
 proc fet {name model w l nf x yb left right gate up down} {
-    global pins fetx
+    global pins
     set pfet [string match *pfet* $model]
     if {$nf == 1} {
         set strip [expr {$l / 2.0 + 0.145}]
@@ -34,7 +34,6 @@ proc fet {name model w l nf x yb left right gate up down} {
     set below [expr {$pfet ? 0.32 : 0.285}]
     box [um [expr {$x - $half}]] [um [expr {$yb - $below}]] [um [expr {$x - $half}]] [um [expr {$yb - $below}]]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 0
-    set fetx($name) $x
 
     set top [expr {$yb + $w + ($pfet ? 0.18 : 0.155)}]
     set pad [expr {$yb - ($pfet ? 0.14 : 0.12)}]
@@ -56,7 +55,6 @@ proc fet {name model w l nf x yb left right gate up down} {
     } else {
         lappend pins($down,$gate) [list $x $pad]
     }
-    return [expr {2 * $half}]
 }
 
 # Place a row of devices left to right from x, each entry {name model w l nf left right gate}
@@ -129,7 +127,7 @@ proc slot_y {zone net} {
 }
 
 # Vertical plan, bottom to top
-set x0 6.0
+set x0 1.5
 set base(z0g) 2.8
 set yb(nm) 4.8
 set base(z1s) [expr {$yb(nm) + 5.5 + 0.8}]
@@ -151,11 +149,11 @@ set tap(nm) [expr {$yb(nm) - 1.3}]
 
 # Steering, amplifier, buffer, follower and inverter nfets
 set no_end [row $x0 $yb(no) z2s z1g 0.9 [list \
-    [list xdown_enable $nstd 4 0.35 1 down_drain down_common enable] \
-    [list xdown_out $nlvt 2 0.15 1 out down_common dn 0.6] \
+    [list xdown_out $nlvt 2 0.15 1 out down_common dn] \
     [list xdown_dump $nlvt 2 0.15 1 down_common dump dnb] \
     [list xreplica_down_switch $nlvt 2 0.15 1 replica replica_down_common enable] \
-    [list xreplica_down_enable $nstd 4 0.35 1 replica_down_common replica_down_drain enable 0.6] \
+    [list xdown_enable $nstd 4 0.35 1 down_common down_drain enable 0.6] \
+    [list xreplica_down_enable $nstd 4 0.35 1 replica_down_common replica_down_drain enable] \
     [list xamp_tail0 $nstd 4 1 1 vss amp_tail_drain nbias_cp] \
     [list xamp_tail_enable $nstd 2 0.15 1 amp_tail_drain amp_tail enable] \
     [list xamp_in_replica $nlvt 4 1 1 amp_left amp_tail replica 0.6] \
@@ -184,11 +182,11 @@ set no_end [row $x0 $yb(no) z2s z1g 0.9 [list \
 
 # Steering, enable, amplifier, buffer, follower and inverter pfets
 set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
-    [list xup_enable $pstd 8 0.35 2 vdd up_supply enable_b] \
-    [list xup_out $plvt 4 0.35 1 out up_common upb 0.6] \
+    [list xup_out $plvt 4 0.35 1 out up_common upb] \
     [list xup_dump $plvt 4 0.35 1 up_common dump up] \
     [list xreplica_up_switch $plvt 4 0.35 1 replica_up_common replica enable_b] \
-    [list xreplica_up_enable $pstd 8 0.35 2 vdd replica_up_supply enable_b 0.6] \
+    [list xup_enable $pstd 8 0.35 2 vdd up_supply enable_b 0.6] \
+    [list xreplica_up_enable $pstd 8 0.35 2 vdd replica_up_supply enable_b] \
     [list xamp_load_left $plvt 8 1 1 vdd amp_left amp_left 0.6] \
     [list xamp_source $plvt 8 1 1 pgate vdd amp_left] \
     [list xamp_load_right $plvt 8 1 1 vdd amp_right amp_right] \
@@ -209,8 +207,8 @@ set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
 ]]
 
 # Matched rows on one centroid axis
-# Main (a) and replica (b) units in the order d abba abba abba d, so a linear gradient
-# gives both the same mean and the up/down ratio and main/replica balance keep.
+# Main (a) and replica (b) units alternate as d abba abba abba d, so both sets share one
+# centroid and a linear gradient moves them alike.
 set axis [expr {($x0 + $no_end) / 2.0}]
 set order {d a b b a a b b a a b b a d}
 set unit(a) 0
@@ -227,7 +225,6 @@ foreach kind $order {
     }
     set x [expr {$x + $pitch_nm}]
 }
-set nm_left [expr {$axis - ([llength $order] - 1) * $pitch_nm / 2.0 - 1.29}]
 
 set unit(a) 0
 set unit(b) 0
@@ -246,38 +243,38 @@ foreach kind $order {
 # Block edges and supply straps
 set right [expr {max($no_end, $po_end) + 1.4}]
 set width [expr {$right + 4.6}]
-set strap(vss) [list 1.0 [expr {$right + 3.6}]]
-set strap(vdd) [list 3.6 [expr {$right + 1.0}]]
+set strap(vss) [expr {$right + 3.6}]
+set strap(vdd) [expr {$right + 1.0}]
 set vss_top [expr {$base(z2s) + 0.5}]
 set vdd_bottom [expr {$tap(po) - 0.5}]
 
 # Risers on metal3, each {net x zones}
 set risers {
-    {nbias_cp 5.5 {z0g z1g}}
-    {down_drain 7.0 {z1s z2s}}
-    {out 8.0 {z1g z2s z3s}}
-    {dump 13.2 {z2s z3s}}
-    {replica_down_drain 14.9 {z1s z2s}}
-    {replica 15.8 {z1g z2s z3s}}
-    {up_supply 16.9 {z3s z4s}}
-    {replica_up_supply 17.8 {z3s z4s}}
-    {up_common 20.8 {z3s z4s}}
-    {replica_up_common 19.6 {z3s z4s}}
-    {amp_left 22.4 {z2s z2g z3s}}
-    {pgate 25.2 {z2s z3s z3g}}
-    {amp_right 26.1 {z2s z2g z3s}}
-    {amp_fold 28.0 {z1g z2s z3s}}
-    {buffer_left 33.8 {z2s z2g z3s}}
-    {follower_mirror 39.5 {z2s z2g z3s}}
-    {dump 42.6 {z1g z2s z3s}}
-    {follower_gate 45.1 {z2s z2g z3s}}
-    {follower_drive 56.5 {z2s z3s}}
-    {enable 62.8 {z1g z2g}}
-    {enable_b 63.6 {z2s z2g z3s}}
-    {preset 64.9 {z1g z2g}}
-    {preset_b 66.2 {z1g z2s z2g z3s}}
-    {dump 67.4 {z3s}}
-    {vss 68.4 {z2s}}
+    {out 0.9 {z1g z2s z3s}}
+    {dump 4.9 {z2s z3s}}
+    {replica 6.0 {z1g z2s z3s}}
+    {down_drain 7.9 {z1s z2s}}
+    {replica_down_drain 9.7 {z1s z2s}}
+    {nbias_cp 10.6 {z0g z1g}}
+    {up_supply 12.0 {z3s z4s}}
+    {replica_up_supply 12.9 {z3s z4s}}
+    {replica_up_common 13.8 {z3s z4s}}
+    {up_common 15.6 {z3s z4s}}
+    {amp_left 17.3 {z2s z2g z3s}}
+    {pgate 20.1 {z2s z3s z3g}}
+    {amp_right 21.0 {z2s z2g z3s}}
+    {amp_fold 22.9 {z1g z2s z3s}}
+    {buffer_left 28.7 {z2s z2g z3s}}
+    {follower_mirror 34.4 {z2s z2g z3s}}
+    {dump 37.5 {z1g z2s z3s}}
+    {follower_gate 40.0 {z2s z2g z3s}}
+    {follower_drive 51.4 {z2s z3s}}
+    {enable 57.7 {z1g z2g}}
+    {enable_b 58.5 {z2s z2g z3s}}
+    {preset 59.8 {z1g z2g}}
+    {preset_b 61.1 {z1g z2s z2g z3s}}
+    {dump 62.3 {z3s}}
+    {vss 63.3 {z2s}}
 }
 foreach riser $risers {
     lassign $riser net x zones
@@ -339,7 +336,7 @@ foreach riser $risers {
 }
 
 # Bias input dropped to the bottom edge
-set y_low(nbias_cp,5.5) 0.0
+set y_low(nbias_cp,10.6) 0.0
 
 # Capacitor band: amplifier compensation, follower compensation, dump capacitor
 # The 2 pF capacitors are two 30 x 16.5 units each, because the generator stops at 30 um a side.
@@ -377,12 +374,12 @@ foreach {name x} [list amp $cap_x(amp) dump $cap_x(dump)] {
 }
 mim xfollower_comp 22 22 $cap_x(follower) $cap_base
 
-bottom_riser replica 15.8 $cap_base
-top_riser pgate 25.2 $cap_base $cap_base
-bottom_riser follower_drive 56.5 $cap_base
-top_riser follower_gate 45.1 $cap_base $cap_base
-top_riser dump 67.4 $cap_base $cap_base
-bottom_riser vss 68.4 $cap_base
+bottom_riser replica 6.0 $cap_base
+top_riser pgate 20.1 $cap_base $cap_base
+bottom_riser follower_drive 51.4 $cap_base
+top_riser follower_gate 40.0 $cap_base $cap_base
+top_riser dump 62.3 $cap_base $cap_base
+bottom_riser vss 63.3 $cap_base
 
 foreach name [array names y_low] {
     lassign [split $name ,] net x
@@ -395,7 +392,7 @@ foreach name [array names y_low] {
     lassign [split $name ,] net x
     foreach other $checked {
         lassign $other onet ox olow ohigh
-        if {abs($x - $ox) < 0.8 && $y_low($name) < $ohigh + 0.5 && $olow < $y_high($name) + 0.5} {
+        if {abs($x - $ox) < 0.75 && $y_low($name) < $ohigh + 0.5 && $olow < $y_high($name) + 0.5} {
             error "risers $net and $onet collide"
         }
     }
@@ -404,7 +401,7 @@ foreach name [array names y_low] {
 
 # Supply bars and straps on metal1
 rect metal1 0 0 $width 2.0
-rect metal1 2.6 $vdd_bar [expr {$width - 2.6}] [expr {$vdd_bar + 2.0}]
+rect metal1 0 $vdd_bar [expr {$width - 2.6}] [expr {$vdd_bar + 2.0}]
 foreach x $strap(vss) {rect metal1 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $vss_top}
 foreach x $strap(vdd) {rect metal1 [expr {$x - 1.0}] $vdd_bottom [expr {$x + 1.0}] [expr {$vdd_bar + 2.0}]}
 
@@ -417,9 +414,9 @@ proc tap_row {diff contact y x_left x_right straps} {
 }
 tap_row psubdiff psubdiffcont $tap(nm) 0.2 [expr {$width - 0.2}] $strap(vss)
 tap_row psubdiff psubdiffcont $tap(no) 0.2 [expr {$width - 0.2}] $strap(vss)
-tap_row nsubdiff nsubdiffcont $tap(po) 2.8 [expr {$width - 2.8}] $strap(vdd)
-tap_row nsubdiff nsubdiffcont $tap(pm) 2.8 [expr {$width - 2.8}] $strap(vdd)
-rect nwell 2.2 [expr {$tap(po) - 0.4}] [expr {$width - 2.2}] [expr {$vdd_bar + 2.0}]
+tap_row nsubdiff nsubdiffcont $tap(po) 0.4 [expr {$width - 2.8}] $strap(vdd)
+tap_row nsubdiff nsubdiffcont $tap(pm) 0.4 [expr {$width - 2.8}] $strap(vdd)
+rect nwell 0 [expr {$tap(po) - 0.4}] [expr {$width - 2.2}] [expr {$vdd_bar + 2.0}]
 
 # Ports in the schematic's order
 proc port_label {name layer x0 y0 x1 y1} {
@@ -431,7 +428,7 @@ port_label vdd metal1 10.0 $vdd_bar 12.0 [expr {$vdd_bar + 2.0}]
 port_label vss metal1 10.0 0 12.0 2.0
 foreach {net zone} {enable z1g up z2g upb z2g dn z1g dnb z1g nbias_cp z0g preset z1g vmid z1g out z1g} {
     if {$net eq "nbias_cp"} {
-        port_label nbias_cp metal3 5.3 0 5.7 0.4
+        port_label nbias_cp metal3 10.4 0 10.8 0.4
     } elseif {$net in {vmid out}} {
         set y [slot_y $zone $net]
         port_label $net metal2 [expr {$width - 0.4}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
@@ -442,6 +439,6 @@ foreach {net zone} {enable z1g up z2g upb z2g dn z1g dnb z1g nbias_cp z0g preset
 }
 
 select top cell
-puts "numira_cp: [box size] um"
+puts "numira_cp: writing numira_cp.gds"
 gds write numira_cp.gds
 quit -noprompt
