@@ -3,7 +3,7 @@
 cellname rename (UNNAMED) numira_cp
 load numira_cp
 
-# Drawing helpers
+# Define drawing helpers
 
 proc um {value} {
     return [format %.3fum $value]
@@ -21,6 +21,7 @@ proc via3 {x y} {rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}]
 
 # Place a transistor with its diffusion bottom at yb and register its pins.
 # Source and drain strips rise to the zone above the row, the gate drops to the zone below.
+# The offsets are those of the kit's generator with guard 0 and topc 0.
 proc fet {name model w l nf x yb left right gate up down} {
     global pins
     set pfet [string match *pfet* $model]
@@ -38,7 +39,7 @@ proc fet {name model w l nf x yb left right gate up down} {
     set top [expr {$yb + $w + ($pfet ? 0.18 : 0.155)}]
     set pad [expr {$yb - ($pfet ? 0.14 : 0.12)}]
 
-    # join the finger gates of a two-finger device
+    # Join the finger gates of a two-finger device
     if {$nf == 2} {
         set padx [expr {$l / 2.0 + 0.145}]
         rect metal1 [expr {$x - $padx - 0.095}] [expr {$pad - 0.115}] [expr {$x + $padx + 0.095}] [expr {$pad + 0.115}]
@@ -50,14 +51,14 @@ proc fet {name model w l nf x yb left right gate up down} {
         lappend pins($up,$right) [list [expr {$x + $strip}] $top]
     }
     if {$gate eq "tie"} {
-        # dummy: gate pad joined to the left strip
+        # Tie a dummy's gate to its left strip
         rect metal1 [expr {$x - $strip - 0.115}] [expr {$pad - 0.115}] $x [expr {$yb + 0.3}]
     } else {
         lappend pins($down,$gate) [list $x $pad]
     }
 }
 
-# Place a row of devices left to right from x, each entry {name model w l nf left right gate}
+# Place a row left to right from x, each entry {name model w l nf left right gate extra_gap}
 proc row {x yb up down gap devices} {
     foreach device $devices {
         lassign $device name model w l nf left right gate extra
@@ -81,10 +82,10 @@ set pstd pfet_01v8
 set plvt pfet_01v8_lvt
 set pitch 0.6
 
-# Slots of the wiring zones, bottom to top
+# Assign the wiring slots of each zone, bottom to top
 # z*g zones take the gates of the row above, z*s zones the sources and drains of the row below.
-# Empty slots beside dn, dnb, up, upb and up_common keep the switching lines apart,
-# because 1 fF between dn and dnb nearly doubled the dead zone.
+# Empty slots keep dn, dnb, up, upb and up_common away from their neighbours. Coupling on
+# the PFD lines raised the dead zone of the first drawing to 9.5 % at tt.
 array set slots {
     z0g {nbias_cp 0}
     z1s {vss 0 down_drain 1 replica_down_drain 2}
@@ -126,7 +127,7 @@ proc slot_y {zone net} {
     return [expr {$base($zone) + $index * $pitch}]
 }
 
-# Vertical plan, bottom to top
+# Stack the rows and zones, bottom to top
 set x0 1.5
 set base(z0g) 2.8
 set yb(nm) 4.8
@@ -147,7 +148,7 @@ set vdd_bar [expr {[zone_top z4s] + 1.0}]
 set cap_base [expr {$vdd_bar + 4.0}]
 set tap(nm) [expr {$yb(nm) - 1.3}]
 
-# Steering, amplifier, buffer, follower and inverter nfets
+# Place the steering, amplifier, buffer, follower and inverter nfets
 set no_end [row $x0 $yb(no) z2s z1g 0.9 [list \
     [list xdown_out $nlvt 2 0.15 1 out down_common dn] \
     [list xdown_dump $nlvt 2 0.15 1 down_common dump dnb] \
@@ -180,7 +181,7 @@ set no_end [row $x0 $yb(no) z2s z1g 0.9 [list \
     [list xpreset_inv_n $nstd 0.5 0.15 1 vss preset_b preset] \
 ]]
 
-# Steering, enable, amplifier, buffer, follower and inverter pfets
+# Place the steering, enable, amplifier, buffer, follower and inverter pfets
 set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
     [list xup_out $plvt 4 0.35 1 out up_common upb] \
     [list xup_dump $plvt 4 0.35 1 up_common dump up] \
@@ -206,7 +207,7 @@ set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
     [list xpreset_inv_p $pstd 1 0.15 1 vdd preset_b preset] \
 ]]
 
-# Matched rows on one centroid axis
+# Interleave the matched rows on one centroid axis
 # Main (a) and replica (b) units alternate as d abba abba abba d, so both sets share one
 # centroid and a linear gradient moves them alike.
 set axis [expr {($x0 + $no_end) / 2.0}]
@@ -240,7 +241,7 @@ foreach kind $order {
     set x [expr {$x + $pitch_pm}]
 }
 
-# Block edges and supply straps
+# Set the block edge and supply straps
 set right [expr {max($no_end, $po_end) + 1.4}]
 set width [expr {$right + 4.6}]
 set strap(vss) [expr {$right + 3.6}]
@@ -248,7 +249,7 @@ set strap(vdd) [expr {$right + 1.0}]
 set vss_top [expr {$base(z2s) + 0.5}]
 set vdd_bottom [expr {$tap(po) - 0.5}]
 
-# Risers on metal3, each {net x zones}
+# List the metal3 risers, each {net x zones}
 set risers {
     {out 0.9 {z1g z2s z3s}}
     {dump 4.9 {z2s z3s}}
@@ -281,7 +282,7 @@ foreach riser $risers {
     foreach zone $zones {lappend ends($zone,$net) $x}
 }
 
-# Track ends at the supply straps and at the ports
+# Extend tracks to the supply straps and ports
 foreach zone {z1s z2s} {
     foreach x $strap(vss) {lappend ends($zone,vss) $x; lappend ties($zone,vss) $x}
 }
@@ -292,7 +293,7 @@ foreach net {dn dnb enable preset} {lappend ends(z1g,$net) 0.0}
 foreach net {up upb} {lappend ends(z2g,$net) 0.0}
 foreach net {out vmid} {lappend ends(z1g,$net) $width}
 
-# Tracks on metal2, with a via and a metal1 drop to every pin
+# Draw metal2 tracks, with a via and a metal1 drop at every pin
 set used {}
 foreach zone [lsort [array names slots]] {
     foreach {net slot} $slots($zone) {
@@ -322,7 +323,7 @@ foreach zone [lsort [array names slots]] {
     }
 }
 
-# Risers on metal3 with a via at each zone
+# Draw metal3 risers, with a via at each zone
 foreach riser $risers {
     lassign $riser net x zones
     set ys {}
@@ -335,10 +336,10 @@ foreach riser $risers {
     set y_high($net,$x) [tcl::mathfunc::max {*}$ys]
 }
 
-# Bias input dropped to the bottom edge
+# Drop the bias input to the bottom edge
 set y_low(nbias_cp,10.6) 0.0
 
-# Capacitor band: amplifier compensation, follower compensation, dump capacitor
+# Place the capacitors above the pfets: amplifier compensation, follower compensation, dump
 # The 2 pF capacitors are two 30 x 16.5 units each, because the generator stops at 30 um a side.
 proc mim {name w l x y} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -352,7 +353,7 @@ proc bottom_riser {net x y_plate} {
 }
 
 # Join a capacitor's top plate to a riser through metal4
-proc top_riser {net x y_plate y_top} {
+proc top_riser {net x y_plate} {
     global y_high
     set y_via [expr {$y_plate - 2.0}]
     set y_high($net,$x) $y_via
@@ -365,20 +366,20 @@ set cap_x(amp) $x0
 set cap_x(follower) [expr {$cap_x(amp) + 31.86 + 1.5}]
 set cap_x(dump) [expr {$cap_x(follower) + 23.86 + 1.5}]
 
-foreach {name x} [list amp $cap_x(amp) dump $cap_x(dump)] {
-    mim x${name}_cap0 30 16.5 $x $cap_base
-    mim x${name}_cap1 30 16.5 $x [expr {$cap_base + 16.9 + $unit_gap}]
-    # bottom plates joined at the right end, top plates near the left end
+foreach {name x} [list amp_comp $cap_x(amp) dump_cap $cap_x(dump)] {
+    mim x${name}0 30 16.5 $x $cap_base
+    mim x${name}1 30 16.5 $x [expr {$cap_base + 16.9 + $unit_gap}]
+    # Join the bottom plates at the right end and the top plates near the left end
     rect metal3 [expr {$x + 28.0}] [expr {$cap_base + 16.8}] [expr {$x + 31.86}] [expr {$cap_base + 16.9 + $unit_gap + 0.1}]
     rect metal4 [expr {$x + 1.0}] [expr {$cap_base + 16.3}] [expr {$x + 8.0}] [expr {$cap_base + 16.9 + $unit_gap + 0.6}]
 }
 mim xfollower_comp 22 22 $cap_x(follower) $cap_base
 
 bottom_riser replica 6.0 $cap_base
-top_riser pgate 20.1 $cap_base $cap_base
+top_riser pgate 20.1 $cap_base
 bottom_riser follower_drive 51.4 $cap_base
-top_riser follower_gate 40.0 $cap_base $cap_base
-top_riser dump 62.3 $cap_base $cap_base
+top_riser follower_gate 40.0 $cap_base
+top_riser dump 62.3 $cap_base
 bottom_riser vss 63.3 $cap_base
 
 foreach name [array names y_low] {
@@ -399,13 +400,13 @@ foreach name [array names y_low] {
     lappend checked [list $net $x $y_low($name) $y_high($name)]
 }
 
-# Supply bars and straps on metal1
+# Draw supply bars and straps on metal1
 rect metal1 0 0 $width 2.0
 rect metal1 0 $vdd_bar [expr {$width - 2.6}] [expr {$vdd_bar + 2.0}]
 foreach x $strap(vss) {rect metal1 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $vss_top}
 foreach x $strap(vdd) {rect metal1 [expr {$x - 1.0}] $vdd_bottom [expr {$x + 1.0}] [expr {$vdd_bar + 2.0}]}
 
-# Substrate and well taps under every row
+# Tap the substrate and wells under every row
 proc tap_row {diff contact y x_left x_right straps} {
     rect $diff $x_left $y $x_right [expr {$y + 0.6}]
     rect $contact [expr {$x_left + 0.2}] [expr {$y + 0.2}] [expr {$x_right - 0.2}] [expr {$y + 0.4}]
@@ -418,7 +419,7 @@ tap_row nsubdiff nsubdiffcont $tap(po) 0.4 [expr {$width - 2.8}] $strap(vdd)
 tap_row nsubdiff nsubdiffcont $tap(pm) 0.4 [expr {$width - 2.8}] $strap(vdd)
 rect nwell 0 [expr {$tap(po) - 0.4}] [expr {$width - 2.2}] [expr {$vdd_bar + 2.0}]
 
-# Ports in the schematic's order
+# Label the ports in the schematic's order
 proc port_label {name layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name FreeSans 0.3um 0 0 0 c $layer
@@ -438,7 +439,7 @@ foreach {net zone} {enable z1g up z2g upb z2g dn z1g dnb z1g nbias_cp z0g preset
     }
 }
 
-select top cell
+# Write the layout
 puts "numira_cp: writing numira_cp.gds"
 gds write numira_cp.gds
 quit -noprompt
