@@ -2,6 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
+PYTHON_EXE ?= python3
 BENCHES := loop model vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 
@@ -49,9 +50,10 @@ crossings:
 	  signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
 	done
 
-plots:
+plots: layout
 	python3 doc/plots.py
 	python3 doc/plot_noise.py
+	$(PYTHON_EXE) doc/plot_layout.py
 
 clean:
 	rm -rf build
