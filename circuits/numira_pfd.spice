@@ -106,15 +106,4 @@ xreset_p2 reset enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xreset_n1 reset both_bar reset_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, ends reset
 xreset_n2 reset_n enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its series partner
 
-* wire estimates
-cwreset reset vss 2f $ 20 um of met1 across both halves at 0.1 fF/um
-cwup_int up_int vss 1f $ 10 um of met1 to the reset gate
-cwdn_int dn_int vss 1f $ 10 um of met1 to the reset gate
-cwup_pass up_pass vss 0.5f $ 5 um of met1 to the true inverter at 0.1 fF/um
-cwdn_pass dn_pass vss 0.5f $ 5 um of met1 to the true inverter at 0.1 fF/um
-cwup_monitor up_monitor vss 0.3f $ 3 um of met1 between the sense inverters
-cwdn_monitor dn_monitor vss 0.3f $ 3 um of met1 between the sense inverters
-cwupb_dummy upb_dummy vss 0.3f $ matches the sense buffer's inner wire
-cwdnb_dummy dnb_dummy vss 0.3f $ matches the sense buffer's inner wire
-
 .ends
