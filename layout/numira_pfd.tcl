@@ -9,13 +9,13 @@ load numira_pfd
 # The both-set detector and reset driver fill two mirrored row pairs around the centre
 # vdd strap, so the reset trunk runs the same length to each half.
 set width 21.8
-set top 25.2
-set vdd_strap 24.4
-set vss_strap 10.2
-set half_pedge 19.5
-set half_nedge 15.1
+set top 23.6
+set vdd_strap 22.8
+set vss_strap 9.4
+set half_pedge 17.9
+set half_nedge 14.3
 set centre_pedge 2.9
-set centre_nedge 7.3
+set centre_nedge 6.5
 
 proc um {value} {
     return [format %.3fum $value]
@@ -144,7 +144,7 @@ proc half {s name clock out comp_n_w true_n_w} {
     set pf [expr {-$s}]
     set nf $s
     for {set k 1} {$k <= 5} {incr k} {
-        set t($k) [expr {$pe - $s * (0.4 + 0.6 * $k)}]
+        set t($k) [expr {$pe - $s * (0.3 + 0.5 * $k)}]
     }
     set ppad [pad_centre pfet $pe $pf]
     set npad [pad_centre nfet $ne $nf]
@@ -193,8 +193,8 @@ proc half {s name clock out comp_n_w true_n_w} {
     # Carry the flop nets on the channel tracks
     set arm_n [strip $c 0.15 R $ne $nf $t(2)]
     set arm_p [strip $c1 0.15 R $pe $pf $t(2)]
-    set trig_n [strip $c1 0.15 L $ne $nf $t(3)]
-    set trig_p [strip $c2 0.15 R $pe $pf $t(3)]
+    set trig_n [strip $c1 0.15 L $ne $nf $t(4)]
+    set trig_p [strip $c2 0.15 R $pe $pf $t(4)]
     track $t(1) 0 [expr {$c1 + 0.16}]
     via1 $c1 $t(1)
     track $t(2) [expr {$arm_n - 0.16}] [expr {$keep + 0.16}]
@@ -215,7 +215,7 @@ proc half {s name clock out comp_n_w true_n_w} {
     gate $c5 $ppad $npad
     set int [strip $c5 0.15 R $pe $pf $ne]
     strip $c5 0.15 R $ne $nf $pe
-    set c7 [lindex $x 7]
+    set c7 [lindex $x 8]
     device x${name}_comp_p pfet 3 0.15 $c7 $pe $pf
     device x${name}_comp_n nfet $comp_n_w 0.15 $c7 $ne $nf
     source $c7 0.15 L $pe $pf $vdd
@@ -223,10 +223,10 @@ proc half {s name clock out comp_n_w true_n_w} {
     gate $c7 $ppad $npad
     set compb [strip $c7 0.15 R $pe $pf $ne]
     strip $c7 0.15 R $ne $nf $pe
-    track $t(1) [expr {$int - 0.16}] [expr {$c7 + 0.16}]
-    via1 $int $t(1)
-    via1 $c7 $t(1)
-    via2 [expr {$c5 + 0.75}] $t(1)
+    track $t(3) [expr {$int - 0.16}] [expr {$c7 + 0.16}]
+    via1 $int $t(3)
+    via1 $c7 $t(3)
+    via2 [expr {$c5 + 0.75}] $t(3)
 
     # Pass the trigger node to the true side
     set c6 [lindex $x 6]
@@ -236,23 +236,23 @@ proc half {s name clock out comp_n_w true_n_w} {
     strip $c6 0.15 L $ne $nf $pe
     set pass [strip $c6 0.15 R $pe $pf $ne]
     strip $c6 0.15 R $ne $nf $pe
-    track $t(3) [expr {$trig_n - 0.16}] [expr {$trig + 0.16}]
-    foreach xv [list $trig_n $trig_p $c5 $trig] { via1 $xv $t(3) }
+    track $t(4) [expr {$trig_n - 0.16}] [expr {$trig + 0.16}]
+    foreach xv [list $trig_n $trig_p $c5 $trig] { via1 $xv $t(4) }
 
     # Tie the pass gates across to the opposite supplies
     pad_via $c6 $ppad
     rect metal2 [expr {$c6 - 0.65}] [expr {$ppad - 0.16}] $c6 [expr {$ppad + 0.16}]
     via2 [expr {$c6 - 0.45}] $ppad
-    rect metal3 [expr {$c6 - 0.65}] $ppad [expr {$c6 - 0.25}] $vss
+    rect metal3 [expr {$c6 - 0.6}] $ppad [expr {$c6 - 0.3}] $vss
     stack [expr {$c6 - 0.45}] $vss
     pad_via $c6 $npad
     rect metal2 $c6 [expr {$npad - 0.16}] [expr {$c6 + 0.65}] [expr {$npad + 0.16}]
     via2 [expr {$c6 + 0.45}] $npad
-    rect metal3 [expr {$c6 + 0.25}] $npad [expr {$c6 + 0.65}] $vdd
+    rect metal3 [expr {$c6 + 0.3}] $npad [expr {$c6 + 0.6}] $vdd
     stack [expr {$c6 + 0.45}] $vdd
 
-    # Drive the true output from the pass node
-    set c8 [lindex $x 8]
+    # Drive the true output next to the pass gate, so the pass node stays short
+    set c8 [lindex $x 7]
     device x${name}_true_p pfet 3 0.15 $c8 $pe $pf
     device x${name}_true_n nfet $true_n_w 0.15 $c8 $ne $nf
     source $c8 0.15 L $pe $pf $vdd
@@ -260,9 +260,7 @@ proc half {s name clock out comp_n_w true_n_w} {
     gate $c8 $ppad $npad
     set true [strip $c8 0.15 R $pe $pf $ne]
     strip $c8 0.15 R $ne $nf $pe
-    track $t(2) [expr {$pass - 0.16}] [expr {$c8 + 0.16}]
-    via1 $pass $t(2)
-    via1 $c8 $t(2)
+    rect metal1 $pass [expr {$t(2) - 0.115}] $c8 [expr {$t(2) + 0.115}]
 
     # Hang the sense buffer on the true line and the dummy on the complement line
     set sizes {1 0.5 1 0.5 2 1 2 1}
@@ -283,7 +281,7 @@ proc half {s name clock out comp_n_w true_n_w} {
     }
 
     # Run both switch lines to the right edge over equal lengths
-    set start [expr {$compb - 0.16}]
+    set start [expr {$true - 0.16}]
     track $t(4) $start $width
     track $t(5) $start $width
     via1 $compb $t(4)
@@ -302,22 +300,22 @@ proc half {s name clock out comp_n_w true_n_w} {
     global top
     if {$s > 0} {
         stack $sense $t(3)
-        rect metal3 [expr {$sense - 0.2}] $t(3) [expr {$sense + 0.2}] $top
+        rect metal3 [expr {$sense - 0.15}] $t(3) [expr {$sense + 0.15}] $top
         tag ${name}_sense metal3 $sense [expr {$top - 0.1}]
     } else {
         set riser [expr {$sense + 0.8}]
         via1 $sense $t(3)
         track $t(3) $sense [expr {$riser + 0.2}]
         via2 $riser $t(3)
-        rect metal3 [expr {$riser - 0.2}] $t(3) [expr {$riser + 0.2}] $top
+        rect metal3 [expr {$riser - 0.15}] $t(3) [expr {$riser + 0.15}] $top
         tag ${name}_sense metal3 $riser [expr {$top - 0.1}]
     }
 
     # Label the inner nets and the switch lines
     tag $clock metal2 0.1 $t(1)
-    tag ${name}_trig metal2 $trig $t(3)
-    tag ${name}_pass metal2 $pass $t(2)
-    tag ${name}_int metal2 $int $t(1)
+    tag ${name}_trig metal2 $trig $t(4)
+    tag ${name}_pass metal1 $pass $t(2)
+    tag ${name}_int metal2 $int $t(3)
     tag ${name}b metal2 [expr {$width - 0.1}] $t(4)
     tag $name metal2 [expr {$width - 0.1}] $t(5)
 
@@ -337,8 +335,8 @@ half 1 up ref up 1.5 1.5
 half -1 dn fb dn 0.75 0.75
 
 # Join the straps on the left
-rect metal3 0.2 -$vdd_strap 0.6 $vdd_strap
-rect metal3 0.9 -$vss_strap 1.3 $vss_strap
+rect metal3 0.25 -$vdd_strap 0.55 $vdd_strap
+rect metal3 0.95 -$vss_strap 1.25 $vss_strap
 foreach y [list $vdd_strap 0 -$vdd_strap] { stack 0.4 $y }
 foreach y [list $vss_strap -$vss_strap] { stack 1.1 $y }
 
@@ -351,7 +349,7 @@ foreach s {1 -1} name {up dn} other {dn up} {
     set pf $s
     set nf [expr {-$s}]
     for {set k 1} {$k <= 5} {incr k} {
-        set t($k) [expr {$pe + $s * (0.4 + 0.6 * $k)}]
+        set t($k) [expr {$pe + $s * (0.3 + 0.5 * $k)}]
     }
     set ppad [pad_centre pfet $pe $pf]
     set npad [pad_centre nfet $ne $nf]
@@ -394,7 +392,9 @@ foreach s {1 -1} name {up dn} other {dn up} {
         tag enable metal2 0.1 $t(5)
     }
     set reset_n [strip $k2 0.15 L $ne $nf $t(4)]
-    stack $reset_n $t(4)
+    via1 $reset_n $t(4)
+    track $t(4) $reset_n 3.7
+    via2 3.5 $t(4)
     track $t(1) 1.8 [expr {$reset + 0.16}]
     via1 $reset $t(1)
     via2 2.0 $t(1)
@@ -406,33 +406,33 @@ foreach s {1 -1} name {up dn} other {dn up} {
 }
 
 # Cross the centre strap
-set cu_t1 [expr {$centre_pedge + 1.0}]
-set cu_t2 [expr {$centre_pedge + 1.6}]
-set cu_t3 [expr {$centre_pedge + 2.2}]
-set cu_t4 [expr {$centre_pedge + 2.8}]
-rect metal3 2.68 -$cu_t4 3.08 $cu_t4
-rect metal3 4.3 -$cu_t2 4.7 $cu_t2
+set cu_t1 [expr {$centre_pedge + 0.8}]
+set cu_t2 [expr {$centre_pedge + 1.3}]
+set cu_t3 [expr {$centre_pedge + 1.8}]
+set cu_t4 [expr {$centre_pedge + 2.3}]
+rect metal3 3.35 -$cu_t4 3.65 $cu_t4
+rect metal3 4.35 -$cu_t2 4.65 $cu_t2
 via2 4.5 $cu_t2
 via2 4.5 -$cu_t2
-rect metal3 5.6 -$cu_t1 6.0 $cu_t3
+rect metal3 5.65 -$cu_t1 5.95 $cu_t3
 via2 5.8 $cu_t3
 via2 5.8 -$cu_t1
 track -$cu_t1 5.6 6.76
-rect metal3 7.2 -$cu_t3 7.6 $cu_t1
+rect metal3 7.25 -$cu_t3 7.55 $cu_t1
 via2 7.4 -$cu_t3
 via2 7.4 $cu_t1
 track $cu_t1 6.44 7.6
 tag both_bar metal2 4.5 $cu_t2
 
 # Run the reset trunk from the centre to both halves
-set reset_end [expr {$half_pedge - 3.4}]
-rect metal3 1.8 -$reset_end 2.2 $reset_end
+set reset_end [expr {$half_pedge - 2.8}]
+rect metal3 1.85 -$reset_end 2.15 $reset_end
 tag reset metal3 2.0 0
 
 # Join the int nodes to the centre
-set int_end [expr {$half_pedge - 1.0}]
-rect metal3 10.75 $int_end 11.15 $cu_t3
-rect metal3 10.75 -$int_end 11.15 -$cu_t3
+set int_end [expr {$half_pedge - 1.8}]
+rect metal3 10.8 $int_end 11.1 $cu_t3
+rect metal3 10.8 -$int_end 11.1 -$cu_t3
 
 # Label the supplies
 tag vdd metal1 1.5 $vdd_strap
