@@ -6,16 +6,18 @@ load numira_pfd
 # Floorplan in um
 # The up half sits above y = 0 and the dn half is its mirror below. Each half is one row
 # pair (pfets outside, nfets toward the centre) with a five-track channel between them.
-# The both-set detector and reset driver fill two mirrored row pairs around the centre
-# vdd strap, so the reset trunk runs the same length to each half.
+# The both-set detector and reset driver share one row pair whose channel is centred on
+# y = 0, so up_int and dn_int arrive over equal lengths and the reset trunk is tapped at
+# the centre line.
 set width 21.8
-set top 23.6
-set vdd_strap 22.8
-set vss_strap 9.4
-set half_pedge 17.9
-set half_nedge 14.3
-set centre_pedge 2.9
-set centre_nedge 6.5
+set top 20.6
+set vdd_strap 19.8
+set vss_strap 6.4
+set half_pedge 14.9
+set half_nedge 11.3
+set centre_edge 1.8
+set centre_vss 4.7
+set centre_vdd -4.7
 
 proc um {value} {
     return [format %.3fum $value]
@@ -326,10 +328,11 @@ proc half {s name clock out comp_n_w true_n_w} {
 # Draw the supply straps
 strap $vdd_strap n
 strap -$vdd_strap n
-strap 0 n
+strap $centre_vdd n
 strap $vss_strap p
 strap -$vss_strap p
-rect nwell 0 -3.9 $width 3.9
+strap $centre_vss p
+rect nwell 0 [expr {$centre_vdd - 0.8}] $width [expr {1.0 - $centre_edge}]
 
 half 1 up ref up 1.5 1.5
 half -1 dn fb dn 0.75 0.75
@@ -337,92 +340,88 @@ half -1 dn fb dn 0.75 0.75
 # Join the straps on the left
 rect metal3 0.25 -$vdd_strap 0.55 $vdd_strap
 rect metal3 0.95 -$vss_strap 1.25 $vss_strap
-foreach y [list $vdd_strap 0 -$vdd_strap] { stack 0.4 $y }
-foreach y [list $vss_strap -$vss_strap] { stack 1.1 $y }
+foreach y [list $vdd_strap $centre_vdd -$vdd_strap] { stack 0.4 $y }
+foreach y [list $vss_strap $centre_vss -$vss_strap] { stack 1.1 $y }
 
-# Draw the both-set detector and reset driver, mirrored about the centre strap
-foreach s {1 -1} name {up dn} other {dn up} {
-    set pe [expr {$s * $centre_pedge}]
-    set ne [expr {$s * $centre_nedge}]
-    set vdd 0
-    set vss [expr {$s * $vss_strap}]
-    set pf $s
-    set nf [expr {-$s}]
-    for {set k 1} {$k <= 5} {incr k} {
-        set t($k) [expr {$pe + $s * (0.3 + 0.5 * $k)}]
-    }
-    set ppad [pad_centre pfet $pe $pf]
-    set npad [pad_centre nfet $ne $nf]
-    set index [expr {$s > 0 ? 1 : 2}]
-
-    # Place the both-set stacks
-    set k0 5.3
-    set k1 6.6
-    device xboth_p$index pfet 1 0.15 $k0 $pe $pf
-    device xboth_n1[expr {$s > 0 ? "a" : "b"}] nfet 1.3 0.15 $k0 $ne $nf
-    device xboth_n2[expr {$s > 0 ? "a" : "b"}] nfet 1.3 0.15 $k1 $ne $nf
-    source $k0 0.15 L $pe $pf $vdd
-    source $k1 0.15 R $ne $nf $vss
-    gate $k0 $ppad $npad
-    gate $k1 $npad $t(1)
-    rect metal1 [expr {$k0 + 0.105}] $ne [expr {$k1 - 0.105}] [expr {$ne - $nf * 1.3}]
-    set both_p [strip $k0 0.15 R $pe $pf $t(2)]
-    set both_n [strip $k0 0.15 L $ne $nf $t(2)]
-    via1 $both_p $t(2)
-    via1 $both_n $t(2)
-    via1 $k0 $t(3)
-    via1 $k1 $t(1)
-
-    # Place the reset driver
-    set k2 3.3
-    device xreset_p$index pfet 2 0.15 $k2 $pe $pf
-    device xreset_n$index nfet 2 0.15 $k2 $ne $nf
-    source $k2 0.15 L $pe $pf $vdd
-    gate $k2 $ppad $npad
-    set reset [strip $k2 0.15 R $pe $pf $t(1)]
-    if {$s > 0} {
-        strip $k2 0.15 R $ne $nf $pe
-        track $t(2) [expr {$k2 - 0.16}] [expr {$both_p + 0.16}]
-        via1 $k2 $t(2)
-    } else {
-        source $k2 0.15 R $ne $nf $vss
-        track $t(2) 4.34 [expr {$both_p + 0.16}]
-        track $t(5) 0 [expr {$k2 + 0.16}]
-        via1 $k2 $t(5)
-        tag enable metal2 0.1 $t(5)
-    }
-    set reset_n [strip $k2 0.15 L $ne $nf $t(4)]
-    via1 $reset_n $t(4)
-    track $t(4) $reset_n 3.7
-    via2 3.5 $t(4)
-    track $t(1) 1.8 [expr {$reset + 0.16}]
-    via1 $reset $t(1)
-    via2 2.0 $t(1)
-
-    # Bring in this side's int node and cross the other's to the second stack
-    track $t(3) [expr {$k0 - 0.16}] 11.15
-    via2 10.95 $t(3)
-    tag ${name}_int metal2 10.95 $t(3)
+# Centre row pair, nfets above the channel and pfets below
+set ne $centre_edge
+set pe -$centre_edge
+for {set k 1} {$k <= 5} {incr k} {
+    set t($k) [expr {$pe + 0.3 + 0.5 * $k}]
 }
+set npad [pad_centre nfet $ne -1]
+set ppad [pad_centre pfet $pe 1]
 
-# Cross the centre strap
-set cu_t1 [expr {$centre_pedge + 0.8}]
-set cu_t2 [expr {$centre_pedge + 1.3}]
-set cu_t3 [expr {$centre_pedge + 1.8}]
-set cu_t4 [expr {$centre_pedge + 2.3}]
-rect metal3 3.35 -$cu_t4 3.65 $cu_t4
-rect metal3 4.35 -$cu_t2 4.65 $cu_t2
-via2 4.5 $cu_t2
-via2 4.5 -$cu_t2
-rect metal3 5.65 -$cu_t1 5.95 $cu_t3
-via2 5.8 $cu_t3
-via2 5.8 -$cu_t1
-track -$cu_t1 5.6 6.76
-rect metal3 7.25 -$cu_t3 7.55 $cu_t1
-via2 7.4 -$cu_t3
-via2 7.4 $cu_t1
-track $cu_t1 6.44 7.6
-tag both_bar metal2 4.5 $cu_t2
+# Place the reset driver
+set enable_column 3.3
+set reset_column 4.6
+device xreset_p2 pfet 2 0.15 $enable_column $pe 1
+device xreset_n2 nfet 2 0.15 $enable_column $ne -1
+device xreset_p1 pfet 2 0.15 $reset_column $pe 1
+device xreset_n1 nfet 2 0.15 $reset_column $ne -1
+foreach column [list $enable_column $reset_column] {
+    source $column 0.15 L $pe 1 $centre_vdd
+    gate $column $ppad $npad
+}
+source $enable_column 0.15 L $ne -1 $centre_vss
+rect metal1 [expr {$enable_column + 0.105}] $ne [expr {$reset_column - 0.105}] [expr {$ne + 2.0}]
+set reset_p2 [strip $enable_column 0.15 R $pe 1 $t(3)]
+set reset [strip $reset_column 0.15 R $pe 1 $ne]
+strip $reset_column 0.15 R $ne -1 $pe
+
+# Place the both-set stacks
+set up_a 5.9
+set dn_a 7.2
+set dn_b 8.5
+set up_b 9.8
+device xboth_p1 pfet 1 0.15 $up_a $pe 1
+device xboth_n1a nfet 1.3 0.15 $up_a $ne -1
+device xboth_n2a nfet 1.3 0.15 $dn_a $ne -1
+device xboth_p2 pfet 1 0.15 $dn_b $pe 1
+device xboth_n1b nfet 1.3 0.15 $dn_b $ne -1
+device xboth_n2b nfet 1.3 0.15 $up_b $ne -1
+foreach column [list $up_a $dn_b] {
+    source $column 0.15 L $pe 1 $centre_vdd
+    gate $column $ppad $npad
+}
+foreach column [list $dn_a $up_b] {
+    source $column 0.15 R $ne -1 $centre_vss
+}
+gate $dn_a $npad $t(2)
+gate $up_b $npad $t(4)
+rect metal1 [expr {$up_a + 0.105}] $ne [expr {$dn_a - 0.105}] [expr {$ne + 1.3}]
+rect metal1 [expr {$dn_b + 0.105}] $ne [expr {$up_b - 0.105}] [expr {$ne + 1.3}]
+
+# Gather both_bar on the lowest track
+set both_bar {}
+foreach column [list $up_a $dn_b] {
+    lappend both_bar [strip $column 0.15 R $pe 1 $t(1)]
+    lappend both_bar [strip $column 0.15 L $ne -1 $t(1)]
+}
+track $t(1) [expr {$reset_column - 0.16}] [expr {[lindex $both_bar 2] + 0.16}]
+foreach xv [concat $reset_column $both_bar] { via1 $xv $t(1) }
+tag both_bar metal2 [lindex $both_bar 0] $t(1)
+
+# Bring in the int nodes at equal distances from the centre line
+track $t(4) [expr {$up_a - 0.16}] 11.1
+via1 $up_a $t(4)
+via1 $up_b $t(4)
+via2 10.95 $t(4)
+tag up_int metal2 10.95 $t(4)
+track $t(2) [expr {$dn_a - 0.16}] 11.1
+via1 $dn_a $t(2)
+via1 $dn_b $t(2)
+via2 10.95 $t(2)
+tag dn_int metal2 10.95 $t(2)
+
+# Collect reset on the centre track and take enable in from the left
+track $t(3) 1.8 [expr {$reset + 0.16}]
+via1 $reset_p2 $t(3)
+via1 $reset $t(3)
+via2 2.0 $t(3)
+track $t(5) 0 [expr {$enable_column + 0.16}]
+via1 $enable_column $t(5)
+tag enable metal2 0.1 $t(5)
 
 # Run the reset trunk from the centre to both halves
 set reset_end [expr {$half_pedge - 2.8}]
@@ -431,8 +430,8 @@ tag reset metal3 2.0 0
 
 # Join the int nodes to the centre
 set int_end [expr {$half_pedge - 1.8}]
-rect metal3 10.8 $int_end 11.1 $cu_t3
-rect metal3 10.8 -$int_end 11.1 -$cu_t3
+rect metal3 10.8 $int_end 11.1 $t(4)
+rect metal3 10.8 -$int_end 11.1 $t(2)
 
 # Label the supplies
 tag vdd metal1 1.5 $vdd_strap
