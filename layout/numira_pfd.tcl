@@ -3,12 +3,9 @@
 cellname rename (UNNAMED) numira_pfd
 load numira_pfd
 
-# Floorplan in um
-# The up half sits above y = 0 and the dn half is its mirror below. Each half is one row
-# pair (pfets outside, nfets toward the centre) with a five-track channel between them.
-# The both-set detector and reset driver share one row pair whose channel is centred on
-# y = 0, so up_int and dn_int arrive over equal lengths and the reset trunk is tapped at
-# the centre line.
+# Set the floorplan in um
+# The dn half mirrors the up half about y = 0. The centre row pair's channel sits on that
+# line, so up_int and dn_int arrive over equal lengths and the reset trunk is tapped there.
 set width 21.8
 set top 20.6
 set vdd_strap 19.8
@@ -79,7 +76,7 @@ proc device {name type w l x edge face} {
     select clear
 }
 
-# Bar edges of a device of length l, measured from its centre
+# Give the bar edges of a device of length l from its centre
 proc bar_in {l} { return [expr {$l / 2.0 + 0.03}] }
 proc bar_out {l} { return [expr {$l / 2.0 + 0.26}] }
 
@@ -106,7 +103,7 @@ proc strip {x l side edge face to} {
     return $centre
 }
 
-# Join the gate contacts of a column, or run one contact out to y
+# Join the gate contacts of a column, or run one contact out to a track
 proc gate {x from to} {
     rect metal1 [expr {$x - 0.145}] $from [expr {$x + 0.145}] $to
 }
@@ -137,7 +134,7 @@ proc track {y x1 x2} {
 }
 
 # Draw one flop half. s is +1 for the up half and -1 for the dn half.
-proc half {s name clock out comp_n_w true_n_w} {
+proc half {s name clock comp_n_w true_n_w} {
     global half_pedge half_nedge vdd_strap vss_strap width
     set pe [expr {$s * $half_pedge}]
     set ne [expr {$s * $half_nedge}]
@@ -217,17 +214,17 @@ proc half {s name clock out comp_n_w true_n_w} {
     gate $c5 $ppad $npad
     set int [strip $c5 0.15 R $pe $pf $ne]
     strip $c5 0.15 R $ne $nf $pe
-    set c7 [lindex $x 8]
-    device x${name}_comp_p pfet 3 0.15 $c7 $pe $pf
-    device x${name}_comp_n nfet $comp_n_w 0.15 $c7 $ne $nf
-    source $c7 0.15 L $pe $pf $vdd
-    source $c7 0.15 L $ne $nf $vss
-    gate $c7 $ppad $npad
-    set compb [strip $c7 0.15 R $pe $pf $ne]
-    strip $c7 0.15 R $ne $nf $pe
-    track $t(3) [expr {$int - 0.16}] [expr {$c7 + 0.16}]
+    set comp_x [lindex $x 8]
+    device x${name}_comp_p pfet 3 0.15 $comp_x $pe $pf
+    device x${name}_comp_n nfet $comp_n_w 0.15 $comp_x $ne $nf
+    source $comp_x 0.15 L $pe $pf $vdd
+    source $comp_x 0.15 L $ne $nf $vss
+    gate $comp_x $ppad $npad
+    set compb [strip $comp_x 0.15 R $pe $pf $ne]
+    strip $comp_x 0.15 R $ne $nf $pe
+    track $t(3) [expr {$int - 0.16}] [expr {$comp_x + 0.16}]
     via1 $int $t(3)
-    via1 $c7 $t(3)
+    via1 $comp_x $t(3)
     via2 [expr {$c5 + 0.75}] $t(3)
 
     # Pass the trigger node to the true side
@@ -254,15 +251,15 @@ proc half {s name clock out comp_n_w true_n_w} {
     stack [expr {$c6 + 0.45}] $vdd
 
     # Drive the true output next to the pass gate, so the pass node stays short
-    set c8 [lindex $x 7]
-    device x${name}_true_p pfet 3 0.15 $c8 $pe $pf
-    device x${name}_true_n nfet $true_n_w 0.15 $c8 $ne $nf
-    source $c8 0.15 L $pe $pf $vdd
-    source $c8 0.15 L $ne $nf $vss
-    gate $c8 $ppad $npad
-    set true [strip $c8 0.15 R $pe $pf $ne]
-    strip $c8 0.15 R $ne $nf $pe
-    rect metal1 $pass [expr {$t(2) - 0.115}] $c8 [expr {$t(2) + 0.115}]
+    set true_x [lindex $x 7]
+    device x${name}_true_p pfet 3 0.15 $true_x $pe $pf
+    device x${name}_true_n nfet $true_n_w 0.15 $true_x $ne $nf
+    source $true_x 0.15 L $pe $pf $vdd
+    source $true_x 0.15 L $ne $nf $vss
+    gate $true_x $ppad $npad
+    set true [strip $true_x 0.15 R $pe $pf $ne]
+    strip $true_x 0.15 R $ne $nf $pe
+    rect metal1 $pass [expr {$t(2) - 0.115}] $true_x [expr {$t(2) + 0.115}]
 
     # Hang the sense buffer on the true line and the dummy on the complement line
     set sizes {1 0.5 1 0.5 2 1 2 1}
@@ -334,8 +331,8 @@ strap -$vss_strap p
 strap $centre_vss p
 rect nwell 0 [expr {$centre_vdd - 0.8}] $width [expr {1.0 - $centre_edge}]
 
-half 1 up ref up 1.5 1.5
-half -1 dn fb dn 0.75 0.75
+half 1 up ref 1.5 1.5
+half -1 dn fb 0.75 0.75
 
 # Join the straps on the left
 rect metal3 0.25 -$vdd_strap 0.55 $vdd_strap
@@ -343,7 +340,7 @@ rect metal3 0.95 -$vss_strap 1.25 $vss_strap
 foreach y [list $vdd_strap $centre_vdd -$vdd_strap] { stack 0.4 $y }
 foreach y [list $vss_strap $centre_vss -$vss_strap] { stack 1.1 $y }
 
-# Centre row pair, nfets above the channel and pfets below
+# Place the centre row pair with nfets above the channel and pfets below
 set ne $centre_edge
 set pe -$centre_edge
 for {set k 1} {$k <= 5} {incr k} {
