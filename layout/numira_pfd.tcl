@@ -263,7 +263,7 @@ proc half {s name clock comp_n_w true_n_w} {
 
     # Hang the sense buffer on the true line and the dummy on the complement line
     set sizes {1 0.5 1 0.5 2 1 2 1}
-    set names {${name}b_dummy_in ${name}_monitor_in ${name}b_dummy_out ${name}_monitor_out}
+    set names {${name}_monitor_in ${name}b_dummy_in ${name}_monitor_out ${name}b_dummy_out}
     set outputs {}
     for {set k 0} {$k < 4} {incr k} {
         set cx [lindex $x [expr {9 + $k}]]
@@ -284,9 +284,9 @@ proc half {s name clock comp_n_w true_n_w} {
     track $t(4) $start $width
     track $t(5) $start $width
     via1 $compb $t(4)
-    via1 [lindex $x 9] $t(4)
+    via1 [lindex $x 10] $t(4)
     via1 $true $t(5)
-    via1 [lindex $x 10] $t(5)
+    via1 [lindex $x 9] $t(5)
     track $t(1) [expr {[lindex $outputs 0] - 0.16}] [expr {[lindex $x 11] + 0.16}]
     via1 [lindex $outputs 0] $t(1)
     via1 [lindex $x 11] $t(1)
@@ -295,7 +295,7 @@ proc half {s name clock comp_n_w true_n_w} {
     via1 [lindex $x 12] $t(2)
 
     # Send the sense output up to the top edge
-    set sense [lindex $outputs 3]
+    set sense [lindex $outputs 2]
     global top
     if {$s > 0} {
         stack $sense $t(3)
