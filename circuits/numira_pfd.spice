@@ -4,7 +4,7 @@
 * up flop, armed node
 xup_arm_reset_p up_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge has half a period, small to keep ref light
 xup_arm_clk_p up_arm ref up_arm_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its series partner
-xup_arm_reset_n up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast disarm, one step of the reset loop
+xup_arm_reset_n up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast disarm, one step of the reset loop, doubled to shorten reset against the drawn wiring
 
 * Hold the armed node with a weak latch. Without it the node floats low while ref stays high and leaks up by about 0.35 V/us at ss 125 C.
 xup_sense_p up_arm_bar up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the armed node
@@ -13,7 +13,7 @@ xup_keep_p up_arm up_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.121
 xup_keep_n up_arm up_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to the precharge stack; at l=1 it held the node near 0.7 V at ss, -40 C in half the mismatch samples
 
 * up flop, trigger node
-xup_trig_p up_trig up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores the node after reset, slowest step of the loop
+xup_trig_p up_trig up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ restores the node after reset, slowest step of the loop, doubled for the drawn wiring on up_trig
 xup_trig_clk_n up_trig ref up_trig_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the node to within a few mV before reset comes, so the reset-to-output delay hardly depends on how long ago the flop fired (dead zone)
 xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as its series partner
 
@@ -49,7 +49,7 @@ xupb_dummy_out_n upb_dummy_out upb_dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0
 * dn flop, armed node
 xdn_arm_reset_p dn_arm_p reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
 xdn_arm_clk_p dn_arm fb dn_arm_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of up half
-xdn_arm_reset_n dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of up half
+xdn_arm_reset_n dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
 
 * dn armed node hold
 xdn_sense_p dn_arm_bar dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
@@ -58,7 +58,7 @@ xdn_keep_p dn_arm dn_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.121
 xdn_keep_n dn_arm dn_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
 
 * dn flop, trigger node
-xdn_trig_p dn_trig dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of up half
+xdn_trig_p dn_trig dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of up half
 xdn_trig_clk_n dn_trig fb dn_trig_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
 xdn_trig_arm_n dn_trig_n dn_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
 
@@ -101,8 +101,8 @@ xboth_n1b both_bar dn_int both_b vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.3
 xboth_n2b both_b up_int vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same
 
 * reset driver, forced by enable low
-xreset_p1 reset both_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four flop gates and the net
-xreset_p2 reset enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its parallel partner
+xreset_p1 reset both_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives four flop gates and about 10 fF of drawn wiring, its rise starts the pulse
+xreset_p2 reset enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only forces reset, not timing critical
 xreset_n1 reset both_bar reset_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, ends reset
 xreset_n2 reset_n enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its series partner
 

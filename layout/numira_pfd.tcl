@@ -7,14 +7,14 @@ load numira_pfd
 # The dn half mirrors the up half about y = 0. The centre row pair's channel sits on that
 # line, so up_int and dn_int arrive over equal lengths and the reset trunk is tapped there.
 set width 21.8
-set top 20.6
-set vdd_strap 19.8
-set vss_strap 6.4
-set half_pedge 14.9
-set half_nedge 11.3
+set top 24.8
+set vdd_strap 24.0
+set vss_strap 8.5
+set half_pedge 17.0
+set half_nedge 13.4
 set centre_edge 1.8
-set centre_vss 4.7
-set centre_vdd -4.7
+set centre_vss 6.8
+set centre_vdd -6.8
 
 proc um {value} {
     return [format %.3fum $value]
@@ -152,7 +152,7 @@ proc half {s name clock comp_n_w true_n_w} {
     # Place the flop
     set c [lindex $x 0]
     device x${name}_arm_reset_p pfet 1 0.15 $c $pe $pf
-    device x${name}_arm_reset_n nfet 2 0.15 $c $ne $nf
+    device x${name}_arm_reset_n nfet 4 0.15 $c $ne $nf
     source $c 0.15 L $pe $pf $vdd
     source $c 0.15 L $ne $nf $vss
     gate $c $ppad $npad
@@ -161,7 +161,7 @@ proc half {s name clock comp_n_w true_n_w} {
     device x${name}_trig_clk_n nfet 4 0.15 $c1 $ne $nf
     gate $c1 $ppad $npad
     set c2 [lindex $x 2]
-    device x${name}_trig_p pfet 3 0.15 $c2 $pe $pf
+    device x${name}_trig_p pfet 6 0.15 $c2 $pe $pf
     device x${name}_trig_arm_n nfet 4 0.15 $c2 $ne $nf
     source $c2 0.15 L $pe $pf $vdd
     source $c2 0.15 R $ne $nf $vss
@@ -354,7 +354,7 @@ set enable_column 3.3
 set reset_column 4.6
 device xreset_p2 pfet 2 0.15 $enable_column $pe 1
 device xreset_n2 nfet 2 0.15 $enable_column $ne -1
-device xreset_p1 pfet 2 0.15 $reset_column $pe 1
+device xreset_p1 pfet 4 0.15 $reset_column $pe 1
 device xreset_n1 nfet 2 0.15 $reset_column $ne -1
 foreach column [list $enable_column $reset_column] {
     source $column 0.15 L $pe 1 $centre_vdd
