@@ -161,7 +161,7 @@ proc half {s name clock comp_n_w true_n_w} {
     device x${name}_trig_clk_n nfet 4 0.15 $c1 $ne $nf
     gate $c1 $ppad $npad
     set c2 [lindex $x 2]
-    device x${name}_trig_p pfet 6 0.15 $c2 $pe $pf
+    device x${name}_trig_p pfet 3.5 0.15 $c2 $pe $pf
     device x${name}_trig_arm_n nfet 4 0.15 $c2 $ne $nf
     source $c2 0.15 L $pe $pf $vdd
     source $c2 0.15 R $ne $nf $vss
