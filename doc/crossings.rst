@@ -3,7 +3,7 @@ Crossings
 
 The three sign-off corners pair slow process with heat and low supply, and fast process with
 cold and high supply. The specification's ranges also allow the crossings below, and each
-block's shortest bench was run once at each of them, outside CI, on the schematics. The
+block's shortest bench was run once at each of them, outside CI. The
 configuration ``dev/crossings.toml`` holds the four crossing corners, and ``make crossings``
 reruns the benches there.
 
@@ -77,24 +77,24 @@ without mismatch unless a row says otherwise.
      - ≥ 10
    * - pfdcp
      - offset, worse end (ps)
-     - −18.9
-     - +6.4
-     - −10.5
-     - +5.6
+     - −16.4
+     - +17.6
+     - −3.1
+     - +18.8
      - ±60 with mismatch
    * - pfdcp
      - reset width (ps)
-     - 301
-     - 211
-     - 276
-     - 179
+     - 367
+     - 248
+     - 335
+     - 209
      -
    * - pfdcp
      - dead zone (%)
-     - 2.9
-     - 4.1
-     - 5.8
+     - 2.6
      - 5.9
+     - 5.5
+     - 7.0
      - ≤ 10
    * - preset
      - settle from 0 V (ns)
@@ -122,19 +122,25 @@ Findings
 --------
 
 The ring, the preset follower and the output clock hold their rows at every crossing. The
-PFD and pump rows and the preset rows above come from reruns with this release's PFD and
-pump. Two findings, both mended:
+PFD and pump rows come from the drawn PFD and pump, extracted (``signoff sim
+dev/crossings.toml pfdcp --samples 0`` at aa957cc). The preset rows come from the schematic
+PFD and pump of the last release and were not rerun on the drawn blocks. Two findings of the
+last release, both mended, and one open:
 
 * At ss_n40C_1v71 the offset bench with 30 mismatch samples (own row static_phase_cold in
   ``dev/crossings.toml``) found the PFD's armed node stuck near 0.7 V after reset in 18 of
   30 samples, because the keeper that holds it low outran the two-device precharge stack at
   the slow, cold end. That flop then never fired, which the bench read as offsets near
   ±2.5 ns in 15 runs and as lost edges in 3. With the keepers at twice the length, every
-  sample arms and the row reads 54.4 ps (|mean| + 3σ, limit 60).
+  sample arms. On those schematics the row read 54.4 ps (|mean| + 3σ, limit 60).
 * The pump now stays on whenever the PLL is enabled, with the PFD's reset holding both
   currents in the dump branch in preset and standby. In that state it leaks 6 pA into vctrl
   at ff_125C_1v71, where the pump switched off leaked 26 nA, which would have drooped the
   filter by about 20 mV over 20 us of standby.
+* On the drawn PFD and pump, static_phase_cold reads −66.2 ps (mean −19.5 ps, σ 15.6 ps over
+  30 samples), over its limit. The PFD's reset pulse was lengthened at every corner to keep
+  the dead zone at ff, and the offset spread grows with the pulse. With the shorter pulse the
+  row read −60.6 ps. It stands in the pending list.
 
 The duty bench was also run with 30 mismatch samples at ss_n40C_1v71: the mean less three
 sigma is 47.45 %, inside 47 % by 0.45 points. The divider bench was not run at the crossings.

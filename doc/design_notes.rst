@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each note records a design failure met on the way, its cause and the fix. The runs named are
-block test benches at the corner given, on schematics.
+block test benches at the corner given, on schematics unless a note names the extracted layout.
 
 Bias
 ----
@@ -369,3 +369,54 @@ Duty at the slow, cold crossing
    At ss, -40 C and 1.71 V the buffer lowers the duty from 49.80 % at the divide-by-2 to
    48.94 % on the spine. With 30 samples the mean less three sigma is 47.45 %, inside the
    limit by 0.45 points.
+
+PFD and pump layout
+-------------------
+
+Via and capacitor rules in the pump
+   The first pump layout had 0.30 um via1 squares with 0.075 um of metal1 around the cut, where
+   both decks want 0.085 um on two adjacent sides (via.5a), so the vias are now 0.32 um. The
+   top-plate via3 of each MIM unit sat 1 um below the bottom plate, inside the 1.2 um of the
+   KLayout deck and the 1.34 um of Magic's rules (capm.2b_a, capm.11); it now sits 2 um below.
+   A via1 pad and a via2 pad on the 0.3 um pgate track left a 0.13 um notch (m2.2), so the
+   tracks are 0.4 um wide.
+
+Pump dead zone doubled by its switch lines
+   The first pump drawing gave a dead zone of 9.5 % and an offset of -9.5 ps at tt without
+   mismatch (pfdcp bench, extracted pump, schematic PFD). The up/upb and dn/dnb tracks ran as
+   neighbours with about 1 fF between each pair, and the gate drops were 7 um long. Empty
+   slots between those lines and up_common brought the dead zone to 7.1 %, and moving the
+   steering switches to the pump's left edge, facing the PFD, cut each line to 0.8 to 1.4 fF
+   and gave 6.4 % and -4.5 ps. With every extracted capacitor removed the netlist reads the
+   schematic's -3.3 ps and 4.3 %, so the shift is all wiring.
+
+PFD reset stretched by its wiring
+   The first clean PFD layout gave static_phase -61.7 ps and a worst dead-zone sample of
+   11.41 % at ss (pfdcp bench, 30 samples, extracted PFD, schematic pump). The drawn wiring put
+   about 10 fF on reset and on up_int and dn_int, and 6 to 7 fF on both_bar, up_trig and up_arm,
+   where the estimates had 0 to 2 fF, so the reset pulse grew from 264 to 435 ps at ss. Both
+   pump currents flow while reset is on, so the charge of their mismatch, and with it the offset
+   spread, grows with the pulse. The pass nodes' 3 fF also pulled the mean to -21 ps. Tighter
+   channels and thinner metal3 took the pulse only to 419 ps and made the spread worse
+   (-75.7 ps). The true inverters now sit beside their pass gates (2.1 fF on the pass node,
+   mean near zero), and the both-set detector and reset driver form one row pair on the centre
+   line with no metal3 crossings, which gave 406 ps and -57.4 ps. The reset pull-up and the
+   disarm nfets are now twice as wide (see the next note for the trigger pfets). Widening the
+   both-set nfets or the tap inverters shortened the pulse further but moved the mean by +7 and
+   -29 ps.
+
+Dead zone at ff with both blocks drawn
+   Each block drawn alone kept the dead zone, but with both extracted the nominal dead zone at
+   ff read 9.0 % and 6 of 30 samples passed 10 % (worst 10.7 %), with trigger pfets of 6 um
+   and a 180 ps pulse at ff. Removing the extracted capacitance of up, upb, dn and dnb in the
+   pump brought the nominal figure to 8.1 %, and a longer pulse did more. With the trigger pfets
+   at 4.5, 4, 3.5 and 3 um the pulse at ff grew to 193, 201, 210 and 227 ps and the nominal
+   dead zone fell from 9.0 to 8.1, 7.4 and 6.4 % (3.5 um not run without mismatch), while the
+   offset spread at ss grows with the pulse. At 3.5 um the worst samples are 7.7, 7.2 and 9.2 %
+   at tt, ss and ff, and static_phase is 48.8, 51.5 and 43.2 ps (signoff run
+   signoff/numira_pfdcp.toml, 30 samples). The slow, cold crossing pays for it: -66.2 ps there
+   against -60.6 ps with 6 um, which stands in the pending list.
+
+Lone metal3 pad in the PFD
+   A via stack on the dn sense output left a 0.16 um2 metal3 pad under the minimum area
+   (met3.6). That stack is now a via1 alone.

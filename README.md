@@ -10,10 +10,12 @@ the output voltage by a small amplifier, which keeps the static phase offset low
 at the reference rate starts the loop, searches the band, detects lock and parks the loop in
 standby with its band and control voltage kept.
 
-This is release v0.2 without the logic's OpenROAD flow. Every analog block is a transistor
-circuit, the control logic and its real-number loop model are in place, and every corner is
-run. The rows that are not met yet, and the parts still to come, are listed with their reasons
-in `signoff/pending`, which CI prints.
+This is release v0.3 without the logic's OpenROAD flow. Every analog block is a transistor
+circuit, and the PFD and charge pump are laid out by Magic Tcl scripts from the kit's device
+generators. Their extracted netlists replace their schematics in every bench. The control logic
+and its real-number loop model are in place, and every corner is run. The rows that are not met
+yet, and the parts still to come, are listed with their reasons in `signoff/pending`, which CI
+prints.
 
 ```
 ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
@@ -29,14 +31,16 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on c9deeb4 (2026-12-22, `signoff run
-signoff/numira.toml`), except the dead zone's worst sample at each corner, which comes from
-`signoff sim signoff/numira.toml pfdcp --corner C` on the same circuits. The sign-off run gave
-a worst sample of 6.14 % over all three corners (tt, sample 8); the worst sample at a corner
-moves by up to about one point between runs. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss)
-and ff_n40C_1v89 (ff). Every figure is from the schematic (transistors with junction areas and
-estimated wire loads) or from the model fitted to the schematic at the corner, as the Source
-column says. No figure comes from an extracted layout.
+The figures come from the clean-clone run of `.ci/run` on 99b8697 (2026-12-22, `signoff run
+signoff/numira.toml`). The dead zone's worst sample at ss and ff comes from the offset bench's
+samples in `signoff run signoff/numira_pfdcp.toml --only spec` on aa957cc, which has the same
+circuits and layouts, because the sign-off row runs its samples at tt only. Corners are
+tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). The Source column says where each
+figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
+blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
+model fitted at the corner to blocks simulated in the same way. `signoff` prints "on the
+schematic" beside every row even where the PFD and pump were extracted, and its closing note
+lists the blocks that stayed schematics.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -46,63 +50,71 @@ column says. No figure comes from an extracted layout.
 | Highest frequency at ss, −40 °C (osc_high_cold, own) | ≥ 1200 MHz | | 1292.8 | | vco | schematic |
 | Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz | | | 567.8 | vco | schematic |
 | Band reach after drift (band_drift, own) | ≥ 0 % | 5.35 | 1.39 | 3.91 | drift | schematic |
-| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.352 | 2.140 | 2.502 | model | model |
-| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.026 | 2.766 | 3.276 | model | model |
-| Phase margin, least (loop_pm) | ≥ 50° | 55.9 | 54.1 | 56.5 | model | model |
-| Static phase error, \|mean\| + 3σ (static_phase) | ≤ 60 ps | 34.1 | 43.4 | 26.1 | pfdcp, 30 samples | schematic |
-| Static phase error before mismatch (static_phase_nominal, own) | ≤ 60 ps | −3.3 | −6.8 | +3.5 | pfdcp | schematic |
-| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 6.1 | 6.7 | 7.0 | pfdcp, 30 samples | schematic |
+| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.352 | 2.140 | 2.502 | model | model of layout |
+| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.026 | 2.766 | 3.276 | model | model of layout |
+| Phase margin, least (loop_pm) | ≥ 50° | 55.9 | 54.1 | 56.5 | model | model of layout |
+| Static phase error, \|mean\| + 3σ (static_phase) | ≤ 60 ps | 48.8 | 51.5 | 43.2 | pfdcp, 30 samples | layout |
+| Static phase error before mismatch (static_phase_nominal, own) | ≤ 60 ps | +11.5 | +8.1 | +15.5 | pfdcp | layout |
+| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 7.7 | 7.2 | 9.2 | pfdcp, 30 samples | layout |
 | Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
 | Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
 | Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 (1566 MHz) | 0 (1285 MHz) | 0 (1965 MHz) | divn | schematic |
-| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 152 | 177 | 129 | preset | schematic |
-| Reference spur (ref_spur) | ≤ −32 dBc | −74.3 | −71.2 | −75.6 | loop | schematic |
-| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.36 | | | loop | schematic |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 8.9 | 25.2 | 6.2 | loop | schematic |
-| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 6.8 | 3.6 | 2.9 | loop | model and schematic |
-| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **46.6** | **54.0** | **41.8** | model | model, estimate |
-| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.81 | 1.63 | model | model |
-| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.95 | 12.19 | 11.93 | model | model |
-| Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model |
-| Logic bench failures (logic_bench) | 0 | 0 | | | logic | model and RTL |
-| Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model and RTL |
+| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 158 | 186 | 135 | preset | layout |
+| Reference spur (ref_spur) | ≤ −32 dBc | −79.3 | −71.6 | −81.7 | loop | layout |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.38 | | | loop | layout |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 19.9 | 40.7 | 17.8 | loop | layout |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 6.6 | 3.6 | 3.0 | loop | model and layout |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **46.6** | **54.0** | **41.8** | model | model of layout, estimate |
+| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.67 | 1.85 | 1.63 | model | model of layout |
+| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 12.23 | 11.93 | model | model of layout |
+| Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model of layout |
+| Logic bench failures (logic_bench) | 0 | 0 | | | logic | model of layout and RTL |
+| Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model of layout and RTL |
 | Unknown output bits after reset (logic_reset) | 0 | 0 | | | logic | RTL |
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
 the jitter of a noiseless run. The relock figures are from the model bench run at 125 °C at
 each corner's process and supply. standby_exit and the six flow rows are not built yet, and
-the stretch rows (static phase 30 ps, jitter 9 ps) are missed at some corners: static phase
-reaches 43.4 ps at ss and 34.1 ps at tt (26.1 ps at ff meets it), and the jitter 54.0 ps.
+the stretch rows (static phase 30 ps, jitter 9 ps) are missed at every corner: static phase
+reaches 51.5 ps at ss, and the jitter 54.0 ps.
+
+The drawn block has a configuration of its own, `signoff/numira_pfdcp.toml`, which runs DRC
+(Magic's full rules and the kit's KLayout deck), LVS, extraction, and the static phase row on
+the extracted PFD and pump. The locked row runs its 30 samples at tt, and an own row holds the
+same limit at ss and ff. 
 
 ## Getting started
 
 You need the tools of this machine's chip image: ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
-Icarus Verilog 13, Yosys (for `make synth`), Python 3 with NumPy and pytest (`make plots` also
-needs matplotlib), and the project's sign-off command `signoff`. `signoff` judges every bench
+Magic and Netgen, Icarus Verilog 13, Yosys (for `make synth`), Python 3 with NumPy and pytest
+(`make plots` also needs matplotlib, and KLayout's Python module in `$PYTHON_EXE`), and the
+project's sign-off command `signoff`. `signoff` judges every bench
 against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the transistor loop and its model comparison at the typical corner |
-| `make check` | runs the tests, then `signoff run` on each configuration in `signoff/` |
+| `make check` | runs the tests, builds the layouts, then runs `signoff run` on each configuration in `signoff/` |
+| `make layout` | builds `build/layout/numira_pfd.gds` and `build/layout/numira_cp.gds` from their Magic scripts |
 | `make model`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner) |
 | `make logic` | runs the logic bench and the reset test at the typical corner |
 | `make synth` | maps the control logic to sky130_fd_sc_hd with Yosys |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings (`dev/crossings.toml`) |
-| `make plots` | redraws the plots in `doc/img/` from the last loop and model runs |
+| `make plots` | redraws the plots in `doc/img/` from the last loop and model runs and the layouts |
 | `.ci/run` | installs what is missing, prints the pending list and runs `make check` |
 
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/numira_pll.spice` is
-the loop top that the loop bench includes.
+the loop top that the loop bench includes. The PFD and the pump are also drawn, each by one
+Magic Tcl script in `layout/` (see Layout below).
 
 | Block | Ports | Design |
 |---|---|---|
 | numira_bias | vdd vss enable nbias_cp nbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into each diode-connected 4/1 output device; vmid = 1.02 V at tt |
-| numira_pfd | vdd vss enable ref fb up upb dn dnb up_sense dn_sense | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs; up_sense and dn_sense from buffers of their own, with equal dummies on upb and dnb |
+| numira_pfd | vdd vss enable ref fb up upb dn dnb up_sense dn_sense | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs; up_sense and dn_sense from buffers of their own, with equal dummies on upb and dnb; reset pulse 268, 335 and 208 ps at tt, ss and ff as drawn (offset bench, mean of 30 samples) |
 | numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 58 µA current-steering pump (tt), dump node held by a follower, replica branch held at out by an NMOS-input amplifier; a follower of vmid drives out while preset is high. In the loop it runs from the PLL's enable, and the PFD's reset tristates it |
 | numira_filter | vctrl vss | R1 = 11 kΩ res_high_po in series with C1 = 12 × 2 pF, C2 = 2 pF across, cap_mim_m3_1 |
 | numira_vco | vdd vss run vctrl nbias_ring vmid band0 band1 band2 band3 out | three-stage ring fed through a wide-swing cascode mirror with I = I0 + Gm (vctrl − vmid) from a split-tail degenerated nfet_01v8_lvt pair; binary MIM bank on each stage, off plates tied to their own node |
@@ -126,6 +138,46 @@ the loop top that the loop bench includes.
 | fb | out | divided clock at the PFD's feedback input |
 | up_sense, dn_sense | out | buffered copies of the PFD's up and down pulses for the lock detector |
 | vctrl | analog | control voltage, 0.80 to 1.25 V |
+
+## Layout
+
+The PFD and the charge pump set the static phase error, so they are drawn for matching first
+and area second. Each is one Magic Tcl script that places the kit's device generators and draws
+its wiring as explicit paths. `make layout` writes the GDS into `build/layout/`, and nothing
+drawn or extracted is committed.
+
+| Block | Size | Area | Wiring capacitance | Devices | DRC and LVS |
+|---|---|---|---|---|---|
+| numira_pfd | 21.8 × 49.6 µm | 1081 µm² | 165 fF | 62 | clean |
+| numira_cp | 92.1 × 108.5 µm | 9991 µm² | 916 fF | 78, with 4 shorted dummies | clean |
+
+Area and wiring capacitance are signoff's `area_um2` and `wiring_fF` (`signoff run
+signoff/numira_pfdcp.toml` on aa957cc). The PFD's figure includes 58 fF between vdd and vss,
+and the pump's about 200 fF of MIM plate parasitics.
+
+* In the pump, the up sources and their replica copies share one pfet row, and the down sinks
+  and their replica copies one nfet row, each in the order d abba abba abba d about one
+  centroid axis, so a linear gradient moves main and replica alike. The steering switches to
+  out and to dump sit side by side at the left edge, facing the PFD. The three MIM capacitors
+  sit in a band above the pfets, away from the switch lines, each 2 pF capacitor as two
+  30 × 16.5 µm units.
+* In the PFD, the dn half is the mirror image of the up half about the centre row, which holds
+  the both-set detector and the reset driver, so reset reaches each half over 12 µm. up and upb
+  leave on neighbouring tracks of equal length, as do dn and dnb, whose extracted loads are 4.8
+  and 4.9 fF, and 4.6 and 4.7 fF.
+* Every port is labelled on metal in the top cell. Supplies run on straps of 1.2 µm (PFD) and
+  2 µm (pump) with taps beside every row.
+
+The drawn wiring moved the PFD's reset pulse and the offset. The first clean PFD stretched the
+reset pulse at ss from 264 to 435 ps and the static phase to 61.7 ps, so the reset pull-up and
+the disarm devices are twice as wide as before and the true inverters sit beside their pass
+gates. Without mismatch the offset moved from −3.3, −6.8 and +3.5 ps on the schematics of the
+last release to +11.5, +8.1 and +15.5 ps as drawn, mostly through the capacitance of the PFD's
+pass nodes and int nodes (2.1 and 8.3 fF). The design notes give the runs.
+
+![PFD layout](doc/img/numira_pfd_layout.png)
+
+![Charge pump layout](doc/img/numira_cp_layout.png)
 
 ## Control logic and loop model
 
@@ -162,13 +214,13 @@ band reach after temperature and supply drift needed it. The pump current and fi
 kept, so the bandwidth at typical rose from about 2.2 MHz to 2.4 to 3.0 MHz, inside the 1.2 to 4 MHz
 row at every corner.
 
-The model's fit at each corner gives the block parameters below (model bench, `signoff sim signoff/numira.toml model --corner C` on the committed circuits, schematic).
+The model's fit at each corner gives the block parameters below (the loop bench's fit in the clean-clone `.ci/run` on 99b8697, with the PFD and pump extracted).
 
 | Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, idle, at 1.0 V | PFD reset | Bias and preset settle | Band 0 | Band 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.023 V | 11.00 kΩ | 24.07 pF | 2.02 pF | 57.7 µA | 0.6 pA | 233 ps | 0.15 and 0.18 µs | 1208 to 1567 MHz | 386 to 505 MHz |
-| ss | 1.005 V | 13.18 kΩ | 27.00 pF | 2.27 pF | 49.3 µA | 5.2 pA | 294 ps | 0.20 and 0.20 µs | 1013 to 1286 MHz | 288 to 370 MHz |
-| ff | 1.029 V | 9.20 kΩ | 21.30 pF | 1.79 pF | 67.7 µA | 0.8 pA | 190 ps | 0.11 and 0.13 µs | 1501 to 1964 MHz | 544 to 717 MHz |
+| tt | 1.023 V | 11.00 kΩ | 24.07 pF | 2.02 pF | 57.7 µA | 1.4 pA | 289 ps | 0.15 and 0.19 µs | 1208 to 1567 MHz | 386 to 505 MHz |
+| ss | 1.005 V | 13.18 kΩ | 27.00 pF | 2.27 pF | 49.3 µA | −15.4 pA | 363 ps | 0.20 and 0.24 µs | 1013 to 1286 MHz | 288 to 370 MHz |
+| ff | 1.029 V | 9.20 kΩ | 21.30 pF | 1.79 pF | 67.7 µA | 1.7 pA | 229 ps | 0.11 and 0.15 µs | 1501 to 1964 MHz | 544 to 717 MHz |
 
 ### Lock run on transistors
 
@@ -181,12 +233,13 @@ that of the PLL alone, output spine included.
 
 | Corner | Band | Preset vctrl | First phase error | vctrl over the last 16 cycles | Fit CPU | Transistor run CPU, time points |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.977 V | 1762 ps | 0.978 to 0.979 V | 87 s | 522 s, 92,782 |
-| ss | 0 | 1.102 V | 1573 ps | 1.101 to 1.103 V | 81 s | 547 s, 97,574 |
-| ff | 4 | 1.037 V | 1703 ps | 1.037 to 1.038 V | 101 s | 542 s, 91,934 |
+| tt | 1 | 0.977 V | 1764 ps | 0.978 to 0.979 V | 95 s | 680 s, 92,833 |
+| ss | 0 | 1.102 V | 1578 ps | 1.101 to 1.103 V | 93 s | 677 s, 98,786 |
+| ff | 4 | 1.037 V | 1701 ps | 1.037 to 1.038 V | 110 s | 679 s, 91,897 |
 
 The run is 1.2 µs after the step at a 16.7 ps maximum step (50 points a cycle at 1.2 GHz).
-The figures come from the clean-clone `.ci/run` on c9deeb4 on an 8-core machine. On the
+The figures come from the clean-clone `.ci/run` on 99b8697 on an 8-core machine, with the
+extracted PFD and pump. On the
 project's CI machine, an earlier run took 1802 to 1922 s for the same transistor runs. The bench checks that the pump's replica node lies within 20 mV of vctrl
 1 ns before the loop closes (−2.3, −1.1 and −2.4 mV).
 
@@ -221,7 +274,8 @@ and duty benches' samples and the divider bench take most of it.
 ## Plots
 
 `doc/plots.py` draws the tuning curves and the lock transient from the last loop run at
-typical, and `doc/plot_noise.py` draws the phase noise by source from the last model run.
+typical, `doc/plot_noise.py` draws the phase noise by source from the last model run, and
+`doc/plot_layout.py` draws the layouts from the GDS that `make layout` builds.
 They are committed as generated files.
 
 ![Ring tuning by band at typical](doc/img/tuning_tt.png)
@@ -239,6 +293,7 @@ They are committed as generated files.
 | `rtl/` | the control logic |
 | `tb/` | the logic testbench, the reset test and the delay cells' simulation models |
 | `model/` | the real-number block models, the fit, the loop budget and the noise estimate |
+| `layout/` | the Magic Tcl layout scripts of the PFD and the pump |
 | `numira/` | measurement code for phase error, duty cycle, divider periods, reference spur and power |
 | `tests/` | pytest tests of the measurement and model code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
