@@ -31,10 +31,10 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 99b8697 (2026-12-22, `signoff run
-signoff/numira.toml`). The dead zone's worst sample at ss and ff comes from the offset bench's
-samples in `signoff run signoff/numira_pfdcp.toml --only spec` on aa957cc, which has the same
-circuits and layouts, because the sign-off row runs its samples at tt only. Corners are
+The figures come from the clean-clone run of `.ci/run` on 8fdeaa3 (2026-12-22, `signoff run
+signoff/numira.toml` and `signoff/numira_pfdcp.toml`). The dead zone's worst sample at ss and
+ff comes from the offset bench's samples in the second of these, because the own dead_zone row
+runs its samples at tt only. Corners are
 tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
@@ -152,7 +152,7 @@ drawn or extracted is committed.
 | numira_cp | 92.1 × 108.5 µm | 9991 µm² | 916 fF | 78, with 4 shorted dummies | clean |
 
 Area and wiring capacitance are signoff's `area_um2` and `wiring_fF` (`signoff run
-signoff/numira_pfdcp.toml` on aa957cc). The PFD's figure includes 58 fF between vdd and vss,
+signoff/numira_pfdcp.toml` in the clean-clone `.ci/run` on 8fdeaa3). The PFD's figure includes 58 fF between vdd and vss,
 and the pump's about 200 fF of MIM plate parasitics.
 
 * In the pump, the up sources and their replica copies share one pfet row, and the down sinks
@@ -173,7 +173,9 @@ reset pulse at ss from 264 to 435 ps and the static phase to 61.7 ps, so the res
 the disarm devices are twice as wide as before and the true inverters sit beside their pass
 gates. Without mismatch the offset moved from −3.3, −6.8 and +3.5 ps on the schematics of the
 last release to +11.5, +8.1 and +15.5 ps as drawn, mostly through the capacitance of the PFD's
-pass nodes and int nodes (2.1 and 8.3 fF). The design notes give the runs.
+pass nodes and int nodes (2.1 and 8.3 fF). With mismatch, static_phase went from 34.1, 43.4
+and 26.1 ps on those schematics to 48.8, 51.5 and 43.2 ps as drawn, because the offset spread
+grows with the reset pulse. The design notes give the runs.
 
 ![PFD layout](doc/img/numira_pfd_layout.png)
 
@@ -214,7 +216,7 @@ band reach after temperature and supply drift needed it. The pump current and fi
 kept, so the bandwidth at typical rose from about 2.2 MHz to 2.4 to 3.0 MHz, inside the 1.2 to 4 MHz
 row at every corner.
 
-The model's fit at each corner gives the block parameters below (the loop bench's fit in the clean-clone `.ci/run` on 99b8697, with the PFD and pump extracted).
+The model's fit at each corner gives the block parameters below (the loop bench's fit in the clean-clone `.ci/run` on 8fdeaa3, with the PFD and pump extracted).
 
 | Corner | vmid | R1 | C1 | C2 | Icp at 1.0 V | Pump leakage, idle, at 1.0 V | PFD reset | Bias and preset settle | Band 0 | Band 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -233,12 +235,12 @@ that of the PLL alone, output spine included.
 
 | Corner | Band | Preset vctrl | First phase error | vctrl over the last 16 cycles | Fit CPU | Transistor run CPU, time points |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.977 V | 1764 ps | 0.978 to 0.979 V | 95 s | 680 s, 92,833 |
-| ss | 0 | 1.102 V | 1578 ps | 1.101 to 1.103 V | 93 s | 677 s, 98,786 |
-| ff | 4 | 1.037 V | 1701 ps | 1.037 to 1.038 V | 110 s | 679 s, 91,897 |
+| tt | 1 | 0.977 V | 1764 ps | 0.978 to 0.979 V | 100 s | 769 s, 92,833 |
+| ss | 0 | 1.102 V | 1578 ps | 1.101 to 1.103 V | 95 s | 691 s, 98,786 |
+| ff | 4 | 1.037 V | 1701 ps | 1.037 to 1.038 V | 115 s | 724 s, 91,897 |
 
 The run is 1.2 µs after the step at a 16.7 ps maximum step (50 points a cycle at 1.2 GHz).
-The figures come from the clean-clone `.ci/run` on 99b8697 on an 8-core machine, with the
+The figures come from the clean-clone `.ci/run` on 8fdeaa3 on an 8-core machine, with the
 extracted PFD and pump. On the
 project's CI machine, an earlier run took 1802 to 1922 s for the same transistor runs. The bench checks that the pump's replica node lies within 20 mV of vctrl
 1 ns before the loop closes (−2.3, −1.1 and −2.4 mV).
@@ -247,7 +249,9 @@ project's CI machine, an earlier run took 1802 to 1922 s for the same transistor
 
 Each bench runs one single-threaded ngspice or Icarus process a corner (or a sample). The
 figures below come from the clean-clone run of `.ci/run` on c9deeb4 with an empty HOME, on an
-8-core machine of the chip kind, with the benches running side by side. The command benches
+8-core machine of the chip kind, with the benches running side by side, before the PFD and
+pump were drawn. The loop row is from the clean-clone run on 8fdeaa3, with the extracted PFD
+and pump, while another sign-off run shared the machine. The command benches
 print their own CPU time. The deck figures are the wall time of each single-threaded run under
 that load (from its files' times), which is close to its CPU time.
 
@@ -256,16 +260,19 @@ that load (from its files' times), which is close to its CPU time.
 | vco | 44 s | 51 s | 55 s | one a corner, and two crossing runs (41 and 48 s) |
 | drift | 66 s | 60 s | 80 s | one a corner |
 | model (fit, model runs, noise) | 81, 21, 21 s | 89, 21, 21 s | 108, 20, 23 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
-| loop (fit, transistor run) | 87, 522 s | 81, 547 s | 101, 542 s | one a corner |
+| loop (fit, transistor run) | 100, 769 s | 95, 691 s | 115, 724 s | one a corner |
 | logic (fit, bench) | 95, 17 s | | | one, again for the band search fault |
 | pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs, and 3 for the replica fault |
 | duty, 30 samples and the nominal run | 137 s | 121 s | 120 s | 93 runs |
 | divn | 201 s | 220 s | 198 s | one a corner |
 | preset | 2 s | 2 s | 2 s | one a corner |
 
-That `.ci/run` took 18 min 49 s of wall time and 93.5 min of CPU (5539 s user and 68 s
-system), and ended in SIGNOFF OPEN with only the pending list's rows open and the three faults
-caught. The earlier clean-clone CI run on the project's CI machine (e3c0c36) took 59 min 38 s
+The clean-clone `.ci/run` on 8fdeaa3, with an empty HOME, took 27 min 48 s of wall time and
+128.3 min of CPU (7602 s user and 93 s system), while a second sign-off run shared the
+machine. It exited 0: `signoff/numira.toml` ended in SIGNOFF OPEN with only the pending list's
+rows open and its three faults caught, and `signoff/numira_pfdcp.toml` in SIGNOFF PASS with
+the layout fault caught. The run on c9deeb4, before the layout, took 18 min 49 s and 93.5 min
+of CPU. The earlier clean-clone CI run on the project's CI machine (e3c0c36) took 59 min 38 s
 and 307.7 min of CPU for about the same work, so that machine runs a bench about 3.3 times
 slower than this one. At that rate the whole run would still need over 200 minutes of CPU,
 more than a 2-core machine can finish inside CI's two hours. The transistor loop, the offset
