@@ -34,8 +34,8 @@ bias: pump current, ring current, vmid
 The figures come from the clean-clone run of `.ci/run` on 8fdeaa3 (2026-12-22, `signoff run
 signoff/numira.toml` and `signoff/numira_pfdcp.toml`). The dead zone's worst sample at ss and
 ff comes from the offset bench's samples in the second of these, because the own dead_zone row
-runs its samples at tt only. Corners are
-tt_025C_1v80 (tt), ss_125C_1v71 (ss) and ff_n40C_1v89 (ff). The Source column says where each
+runs its samples at tt only. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
+ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
 model fitted at the corner to blocks simulated in the same way. `signoff` prints "on the
@@ -82,7 +82,7 @@ reaches 51.5 ps at ss, and the jitter 54.0 ps.
 The drawn block has a configuration of its own, `signoff/numira_pfdcp.toml`, which runs DRC
 (Magic's full rules and the kit's KLayout deck), LVS, extraction, and the static phase row on
 the extracted PFD and pump. The locked row runs its 30 samples at tt, and an own row holds the
-same limit at ss and ff. 
+same limit at ss and ff.
 
 ## Getting started
 
@@ -152,8 +152,8 @@ drawn or extracted is committed.
 | numira_cp | 92.1 × 108.5 µm | 9991 µm² | 916 fF | 78, with 4 shorted dummies | clean |
 
 Area and wiring capacitance are signoff's `area_um2` and `wiring_fF` (`signoff run
-signoff/numira_pfdcp.toml` in the clean-clone `.ci/run` on 8fdeaa3). The PFD's figure includes 58 fF between vdd and vss,
-and the pump's about 200 fF of MIM plate parasitics.
+signoff/numira_pfdcp.toml` in the clean-clone `.ci/run` on 8fdeaa3). The PFD's figure includes
+75 fF between vdd and vss, and the pump's about 200 fF of MIM plate parasitics.
 
 * In the pump, the up sources and their replica copies share one pfet row, and the down sinks
   and their replica copies one nfet row, each in the order d abba abba abba d about one
@@ -162,7 +162,7 @@ and the pump's about 200 fF of MIM plate parasitics.
   sit in a band above the pfets, away from the switch lines, each 2 pF capacitor as two
   30 × 16.5 µm units.
 * In the PFD, the dn half is the mirror image of the up half about the centre row, which holds
-  the both-set detector and the reset driver, so reset reaches each half over 12 µm. up and upb
+  the both-set detector and the reset driver, so reset reaches each half over equal wires. up and upb
   leave on neighbouring tracks of equal length, as do dn and dnb, whose extracted loads are 4.8
   and 4.9 fF, and 4.6 and 4.7 fF.
 * Every port is labelled on metal in the top cell. Supplies run on straps of 1.2 µm (PFD) and
