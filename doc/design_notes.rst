@@ -415,7 +415,10 @@ Dead zone at ff with both blocks drawn
    offset spread at ss grows with the pulse. At 3.5 um the worst samples are 7.7, 7.2 and 9.2 %
    at tt, ss and ff, and static_phase is 48.8, 51.5 and 43.2 ps (signoff run
    signoff/numira_pfdcp.toml, 30 samples). The slow, cold crossing pays for it: -66.2 ps there
-   against -60.6 ps with 6 um, which stands in the pending list.
+   against -60.6 ps with 6 um, which stands in the pending list. The reset sizes are set
+   against the drawn wiring, so the PFD's schematic alone, with no wire estimates, runs a
+   shorter pulse; with 6 um trigger pfets its worst dead-zone sample at ff read 9.99 %. Only the
+   drawn PFD is signed off.
 
 Lone metal3 pad in the PFD
    A via stack on the dn sense output left a 0.16 um2 metal3 pad under the minimum area
