@@ -1,0 +1,738 @@
+Numira datasheet
+================
+
+Numira is an integer-N charge-pump PLL on SKY130 that makes a 300 to 600 MHz clock, in 50 MHz
+steps, from a 50 MHz reference. It is meant for one instance per core cluster, and it drives
+1 pF of cluster spine. Between bursts you can park it in standby, which keeps its band code and
+control voltage, so it relocks in microseconds without a new band search.
+
+.. code-block:: text
+
+   ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
+          │ PFD ├──────►│ pump and ├───┬───►│ ring VCO ├────────────►│ TSPC ├──────┬─────►│ buffer ├──► clkout, 1 pF
+     ┌───►│     │       │ replica  │   │    │ 4-bit    │             │  /2  │      │      └────────┘
+     │ fb └─────┘       └──────────┘ R1,C1,C2 bank    │             └──────┘      │
+     │      │ up_sense, dn_sense            └──────────┘                          │
+     └──────┼───────────────────── divide by M = 6 to 12 ◄──────────────────────────┘
+            ▼
+     numira_ctrl at 50 MHz: sequencer, band search, lock detect, standby, registers
+   bias: pump current, ring current, vmid
+
+A tristate PFD compares the reference with the divided feedback clock. Its pulses drive a
+current-steering charge pump whose up and down currents are matched by a replica branch, held
+at the output voltage by a small NMOS-input amplifier, which keeps the static phase error low.
+The pump charges R1 in series with C1, with C2 across, and the control voltage vctrl tunes a
+three-stage current-starved ring. A 4-bit MIM bank gives the ring 16 overlapping bands that
+cover 600 to 1200 MHz at every corner, and a higher band code adds capacitance and lowers the
+frequency. A TSPC divide-by-2 makes the output clock, which a four-stage buffer drives onto the
+spine, and a programmable divide-by-M (M = 6 to 12) returns the feedback clock, so N = 2M runs
+from 12 to 24. A constant-current bias on res_high_po feeds the pump and the ring and sets
+vmid, the middle of the control range.
+
+The IP has two parts. numira_pll is the analog loop, a SPICE subcircuit whose PFD and pump are
+drawn by Magic Tcl scripts and whose other blocks are schematics. numira_ctrl is the control
+logic, synthesisable SystemVerilog for sky130_fd_sc_hd clocked by the reference. It starts the
+loop, chooses the band, detects lock and loss of lock, parks the loop in standby and holds the
+registers.
+
+The loop bench's fit gives the loop's main parameters at each corner (CI 6e047ec, with the
+extracted PFD and pump).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Pump current at vctrl = 1.0 V
+     - 57.7 µA
+     - 49.3 µA
+     - 67.7 µA
+   * - R1, C1, C2
+     - 11.00 kΩ, 24.07 pF, 2.02 pF
+     - 13.18 kΩ, 27.00 pF, 2.27 pF
+     - 9.20 kΩ, 21.30 pF, 1.79 pF
+   * - vmid
+     - 1.023 V
+     - 1.005 V
+     - 1.029 V
+   * - PFD reset pulse
+     - 289 ps
+     - 363 ps
+     - 229 ps
+   * - Band 0, vctrl 0.80 to 1.25 V
+     - 1208 to 1567 MHz
+     - 1013 to 1286 MHz
+     - 1501 to 1964 MHz
+   * - Band 15, vctrl 0.80 to 1.25 V
+     - 386 to 505 MHz
+     - 288 to 370 MHz
+     - 544 to 717 MHz
+
+Pins
+----
+
+You connect numira_ctrl to numira_pll pin for pin: band[3:0] to band0 to band3, m[3:0] to m0
+to m3, divider_rstb to rstb, fb to fb_clk, and enable, run, cp_enable, preset, up_sense and
+dn_sense to the pins of the same names. The reference drives both ref and ref_clk. The cluster
+sees rst_n, standby, the register bus, lock, lol, cal_fail and clkout.
+
+.. list-table:: numira_pll, the analog loop
+   :header-rows: 1
+   :widths: 18 10 18 54
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd, vss
+     - supply
+     -
+     - 1.8 V supply and ground
+   * - ref
+     - in
+     - reference
+     - 50 MHz reference, full-swing CMOS
+   * - enable
+     - in
+     - ref_clk
+     - starts the bias, and with it the pump's currents
+   * - run
+     - in
+     - ref_clk
+     - starts the ring. Low stops it in a known state.
+   * - preset
+     - in
+     - ref_clk
+     - drives vctrl to vmid through the pump's preset follower
+   * - cp_enable
+     - in
+     - ref_clk
+     - closes the loop. Low holds the PFD in reset, which steers both pump currents to the
+       dump node and tristates the pump's output.
+   * - rstb
+     - in
+     - ref_clk
+     - releases the divider on a reference edge
+   * - band0 to band3
+     - in
+     - ref_clk
+     - band code, 0 fastest
+   * - m0 to m3
+     - in
+     - ref_clk
+     - M = N/2 in binary, 6 to 12
+   * - clkout
+     - out
+     - output clock
+     - 300 to 600 MHz into the 1 pF spine
+   * - fb
+     - out
+     - feedback clock
+     - divided clock, 50 MHz in lock
+   * - up_sense, dn_sense
+     - out
+     - PFD pulses
+     - buffered copies of the PFD's up and down pulses for the lock detector
+   * - vctrl
+     - analog
+     -
+     - control voltage, 0.80 to 1.25 V in lock. Any load on it adds to the filter, so leave it
+       unconnected.
+
+.. list-table:: numira_ctrl, the control logic
+   :header-rows: 1
+   :widths: 18 10 18 54
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ref_clk
+     - in
+     - reference
+     - 50 MHz reference, clocks every register but the feedback counter
+   * - fb_clk
+     - in
+     - feedback clock
+     - divided clock from numira_pll, clocks the Gray-coded feedback counter
+   * - rst_n
+     - in
+     - asynchronous
+     - reset, active low, released through a two-stage synchroniser
+   * - standby
+     - in
+     - asynchronous
+     - standby request, through a two-stage synchroniser, ORed with the standby bit
+   * - up_sense, dn_sense
+     - in
+     - PFD pulses
+     - pulses whose width the lock detector judges
+   * - addr[3:0], wdata[7:0], we
+     - in
+     - ref_clk
+     - register bus, sampled on the rising reference edge
+   * - rdata[7:0]
+     - out
+     - ref_clk
+     - read data, valid one reference cycle after addr
+   * - lock
+     - out
+     - ref_clk
+     - the loop is locked
+   * - lol
+     - out
+     - ref_clk
+     - sticky loss of lock
+   * - cal_fail
+     - out
+     - ref_clk
+     - the band search found no band that reaches the target
+   * - band[3:0], m[3:0], enable, run, cp_enable, preset, divider_rstb
+     - out
+     - ref_clk
+     - controls of numira_pll, each from a flip-flop on the rising reference edge
+
+Registers
+---------
+
+Writes take effect on the rising reference edge while we is high. A read returns the
+addressed register one reference cycle after addr is presented, and unused addresses and
+reserved bits read 0. The bus stays in reset for two reference cycles after rst_n rises, so a
+write in those cycles is lost.
+
+.. list-table:: CONTROL, address 0x0
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 0
+     - enable
+     - read/write
+     - 1
+     - runs the PLL. Clearing it returns the logic to OFF and sets search_pending.
+   * - 1
+     - standby
+     - read/write
+     - 0
+     - requests standby, ORed with the standby pin
+   * - 2
+     - override
+     - read/write
+     - 0
+     - a search loads the OVERRIDE code instead of searching, and the band follows OVERRIDE
+       at once
+   * - 7:3
+     -
+     - read
+     - 0
+     - reserved
+
+.. list-table:: DIVIDE, address 0x1
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 4:0
+     - n
+     - read/write
+     - 24
+     - N, the feedback division. Only even values from 12 to 24 are accepted, and any other
+       write is ignored.
+   * - 7:5
+     -
+     - read
+     - 0
+     - reserved
+
+.. list-table:: OVERRIDE, address 0x2
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 3:0
+     - band
+     - read/write
+     - 0
+     - band code used while the override bit is set
+   * - 7:4
+     -
+     - read
+     - 0
+     - reserved
+
+.. list-table:: STATUS, address 0x3
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 0
+     - lock
+     - read
+     - 0
+     - same as the lock pin
+   * - 1
+     - lol
+     - read, write 1 to clear
+     - 0
+     - same as the lol pin. A write that changes N clears it too.
+   * - 2
+     - cal_fail
+     - read
+     - 0
+     - same as the cal_fail pin
+   * - 3
+     - search_pending
+     - read
+     - 1
+     - a band search is owed. Set by reset, by a write that changes N and while enable is 0,
+       and cleared only when a search finishes.
+   * - 4
+     - parked
+     - read
+     - 0
+     - the loop is parked in standby
+   * - 7:5
+     -
+     - read
+     - 0
+     - reserved
+
+.. list-table:: BAND, address 0x4
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 3:0
+     - band
+     - read
+     - 0
+     - band code in use, from the search or from OVERRIDE
+   * - 7:4
+     -
+     - read
+     - 0
+     - reserved
+
+.. list-table:: COUNT, address 0x5
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 7:0
+     - count
+     - read
+     - 0
+     - feedback edges in the last window of 64 reference cycles, 255 when more. It reads 64 ± 1
+       in lock.
+
+.. list-table:: STATE, address 0x6
+   :header-rows: 1
+   :widths: 8 16 12 8 56
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 2:0
+     - state
+     - read
+     - 0
+     - sequencer state: 0 OFF, 1 BIAS, 2 PRESET, 3 SEARCH, 4 ALIGN, 5 RUN, 6 FAIL
+   * - 7:3
+     -
+     - read
+     - 0
+     - reserved
+
+Programming
+-----------
+
+Power-up and reset
+~~~~~~~~~~~~~~~~~~
+
+Hold rst_n low while the supply comes up and start the reference. The reference must run
+whenever the PLL is enabled, because the logic times every step in reference cycles. While
+rst_n is low, every output of numira_ctrl is low except m, which is 12. Once you release
+rst_n, the PLL starts by itself, because the enable bit resets to 1 and DIVIDE to N = 24. You
+can follow the steps below in STATE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - State
+     - Length
+     - What happens
+   * - BIAS
+     - 100 cycles (2 µs)
+     - the bias starts, the ring stays stopped
+   * - PRESET
+     - 50 cycles (1 µs)
+     - the ring runs and the preset follower drives vctrl to vmid
+   * - SEARCH
+     - five counts, about 7.4 µs
+     - the band search, with vctrl held at vmid and the pump tristated
+   * - ALIGN
+     - 2 cycles
+     - the divider is held, so that it restarts on a reference edge
+   * - RUN
+     - until a change
+     - the preset is released and the pump and divider start on the same reference edge, which
+       closes the loop
+
+Lock follows about 1.4 µs after the loop closes, because the lock detector needs one full
+count window. The cold_lock row gives the time from reset release to lock. To hold the PLL off,
+write 0x00 to CONTROL, which returns the logic to OFF from any state, and write 0x01 to start
+it again from BIAS.
+
+Band search
+~~~~~~~~~~~
+
+The search runs at every start and after every change of N. Each trial sets a band, waits 8
+reference cycles and counts feedback edges over 64 reference cycles, against a target of 64.
+Four trials settle the code from its most significant bit, keeping a bit while the count is
+above 64. A fifth count then compares the result with the next slower band and keeps the band
+whose count is nearer 64, because the successive approximation alone can end on a band whose
+floor lies above the target. cal_fail is asserted when the kept count lies outside 58 to 71,
+which is the reach of a band. You can read the chosen band in BAND and the last count in
+COUNT.
+
+To force a band, write it to OVERRIDE and then write 0x04 and 0x05 to CONTROL. The sequence
+restarts with the override bit set, and the search step loads your code and counts as a
+finished search. Note that the band follows OVERRIDE as soon as the override bit is set, so
+setting it while locked will normally cause a loss of lock.
+
+Changing N
+~~~~~~~~~~
+
+Write the new N to DIVIDE. A write that changes N clears lock at once and sends the sequencer
+back to PRESET, so the loop presets vctrl, searches the band for the new N and closes again, as
+at a cold start without the bias step. A write of the N already in use changes nothing, and
+lock stays. Odd values and values outside 12 to 24 are ignored, so read DIVIDE back when you
+need to confirm a write. If you write N during standby, the search waits for the exit.
+
+Standby
+~~~~~~~
+
+Set the standby bit in CONTROL (write 0x03) or raise the standby pin to enter standby. The bit
+and the pin are ORed, so the loop leaves standby once both are low. The pin acts a few
+reference cycles after it changes, because of its synchroniser. On entry the loop is parked at
+once: cp_enable falls and tristates the pump, run falls and stops the ring, the divider is held
+and lock falls. The band code and the charge on the filter are kept, and STATUS shows parked.
+Standby sets no lol. The reference must keep running in standby.
+
+On exit the ring restarts first and runs for 10 reference cycles (0.2 µs). The divider is then
+released and the pump closed on the same reference edge, and lock returns once the lock
+detector has seen one full window and 32 quiet cycles. The relock row gives the time from
+release to lock after 20 µs of standby at 125 °C. If a search was pending when standby ended,
+because N was written during standby or standby cut a search short, the sequencer runs the
+whole search again from PRESET.
+
+Lock, loss of lock and calibration failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock flag rises after 32 consecutive reference cycles in which no up or down pulse
+outlasted the lock detector's delay window, with the last window count within 64 ± 1. When it
+rises, the phase error at the PFD has stayed within ±2 ns for the 32 cycles before, which the
+loop model asserts. Lock falls without lol whenever the logic opens the loop, that is in
+standby, after a change of N and while enable is 0.
+
+The lol flag is set, and lock falls with it, when a window count is off 64 by 2 or more while
+locked, or on four wide pulses in a row. The loop stays closed on the same band, and lock can return by
+itself, but lol stays high until you write 0x02 to STATUS or change N. If lol recurs, write
+0x00 and then 0x01 to CONTROL to run a new band search.
+
+The cal_fail flag means that no band reaches N × 50 MHz at the present process, supply and
+temperature. The sequencer then stops in FAIL, with the ring running at the preset and the
+pump tristated, and lock stays low. cal_fail stays high until the next search starts, which
+you cause by writing another N or by writing 0x00 and then 0x01 to CONTROL.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - Supply, vdd
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+     - 1.8 V ±5 %
+   * - Temperature
+     - −40 °C
+     - 25 °C
+     - 125 °C
+     -
+   * - Reference frequency
+     -
+     - 50 MHz
+     -
+     - full-swing CMOS from two inverters in the benches
+   * - Output frequency
+     - 300 MHz
+     -
+     - 600 MHz
+     - N × 50 MHz, N even from 12 to 24
+   * - Load on clkout
+     -
+     - 1 pF
+     -
+     - cluster spine
+   * - Load on up_sense and dn_sense
+     -
+     - 16 fF
+     -
+     - three lock detector inputs and 100 µm of route
+   * - vctrl in lock
+     - 0.80 V
+     -
+     - 1.25 V
+     - the control range
+
+The results below are taken at three corners. Resistors and capacitors follow the
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 14 16 22
+
+   * - Corner
+     - Short name
+     - Process
+     - Supply
+     - Temperature
+     - res_high_po and MIM
+   * - tt_025C_1v80
+     - tt
+     - typical
+     - 1.80 V
+     - 25 °C
+     - typical
+   * - ss_125C_1v71
+     - ss
+     - slow
+     - 1.71 V
+     - 125 °C
+     - high
+   * - ff_n40C_1v89
+     - ff
+     - fast
+     - 1.89 V
+     - −40 °C
+     - low
+
+Results
+-------
+
+Every figure below comes from the clean-clone CI run of commit 6e047ec on 2026-12-22 (CI
+6e047ec), which ran ``signoff run signoff/numira.toml`` and ``signoff run
+signoff/numira_pfdcp.toml``. The Run column names that run and the bench that printed the
+figure, and it names numira_pfdcp where the figure comes from the second configuration. An
+empty cell is a corner at which the row is not judged. The limits are the specification's.
+Margin is the distance from the worst figure to its limit, in the row's unit (points for a row
+in %), at the corner given, and a negative margin is a miss.
+
+The Source column says what was simulated. "Schematic" means transistor schematics with
+junction areas and estimated wire loads. "Layout" means the extracted PFD and pump
+(capacitance only) with every other block as a schematic. "Model of layout" means the loop
+model fitted at the corner to blocks simulated as in "layout". "RTL" means the control logic
+in Icarus, and "routed logic" the logic after the OpenROAD flow. Note that signoff prints "on the schematic" beside every row, even where the
+PFD and pump were extracted, so the Source column follows the configuration, in which every
+bench that instantiates the PFD or the pump simulates their extracted layouts.
+
+.. csv-table::
+   :header: "Row", "Limit", "tt", "ss", "ff", "Margin", "Source", "Run"
+   :widths: 24, 9, 8, 8, 8, 10, 10, 23
+
+   "Lowest ring frequency (osc_low)", "≤ 600 MHz", "386.2", "288.2", "545.2", "54.8 MHz (ff)", "schematic", "CI 6e047ec, vco"
+   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1564.8", "1285.2", "1966.3", "85.2 MHz (ss)", "schematic", "CI 6e047ec, vco"
+   "Least band overlap (osc_overlap)", "≥ 10 %", "55.8", "44.0", "64.9", "34.0 % (ss)", "schematic", "CI 6e047ec, vco"
+   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1292.8", "", "92.8 MHz (ss)", "schematic", "CI 6e047ec, vco"
+   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "567.8", "32.2 MHz (ff)", "schematic", "CI 6e047ec, vco"
+   "Band reach after temperature and supply drift (band_drift, own)", "≥ 0 %", "5.35", "1.39", "3.91", "1.39 % (ss)", "schematic", "CI 6e047ec, drift"
+   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.352", "2.140", "2.502", "0.940 MHz (ss)", "model of layout", "CI 6e047ec, model"
+   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.026", "2.766", "3.276", "0.724 MHz (ff)", "model of layout", "CI 6e047ec, model"
+   "Phase margin, least (loop_pm)", "≥ 50°", "55.9", "54.1", "56.5", "4.1° (ss)", "model of layout", "CI 6e047ec, model"
+   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "48.8", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI 6e047ec, pfdcp, 30 samples a corner"
+   "Static phase error, stretch (static_phase_stretch)", "±30 ps", "48.8", "51.5", "43.2", "−21.5 ps (ss)", "layout", "CI 6e047ec, pfdcp, 30 samples a corner"
+   "Static phase error at ss and ff (static_phase_corners, own)", "±60 ps", "", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI 6e047ec, numira_pfdcp, pfdcp, 30 samples a corner"
+   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+11.5", "+8.1", "+15.5", "44.5 ps (ff)", "layout", "CI 6e047ec, pfdcp"
+   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "7.7", "7.2", "9.2", "0.8 % (ff)", "layout", "CI 6e047ec, pfdcp, 30 samples, ss and ff from numira_pfdcp"
+   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "158", "186", "135", "314 ns (ss)", "layout", "CI 6e047ec, preset"
+   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 % (ss)", "schematic", "CI 6e047ec, duty, 30 samples a corner"
+   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.80 % (ff)", "schematic", "CI 6e047ec, duty"
+   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0 (1566 MHz)", "0 (1285 MHz)", "0 (1965 MHz)", "met", "schematic", "CI 6e047ec, divn"
+   "Reference spur (ref_spur)", "≤ −32 dBc", "−79.3", "−71.6", "−81.7", "39.6 dB (ss)", "layout", "CI 6e047ec, loop"
+   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "4.38", "", "", "9.62 mW (tt)", "layout", "CI 6e047ec, loop"
+   "Lock error at tt, last 16 cycles (lock_typical)", "≤ 100 ps", "19.9", "", "", "80.1 ps (tt)", "layout", "CI 6e047ec, loop"
+   "Lock error, last 16 cycles (lock_corners)", "≤ 100 ps", "19.9", "40.7", "17.8", "59.3 ps (ss)", "layout", "CI 6e047ec, loop"
+   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "6.6", "3.6", "3.0", "13.4 % (tt)", "model and layout", "CI 6e047ec, loop"
+   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "open", "", "", "", "layout", "not run: the standby run on transistors with the logic in d_cosim is not built yet"
+   "Integrated jitter, 10 kHz to 25 MHz, estimate (jitter)", "≤ 12 ps", "**46.6**", "**54.0**", "**41.8**", "−42.0 ps (ss)", "model of layout, estimate", "CI 6e047ec, model"
+   "Integrated jitter, stretch, estimate (jitter_stretch)", "≤ 9 ps", "46.6", "54.0", "41.8", "−45.0 ps (ss)", "model of layout, estimate", "CI 6e047ec, model"
+   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.67", "1.85", "1.63", "2.15 µs (ss)", "model of layout", "CI 6e047ec, model at 125 °C"
+   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.97", "12.23", "11.93", "12.77 µs (ss)", "model of layout", "CI 6e047ec, model"
+   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI 6e047ec, model"
+   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI 6e047ec, logic"
+   "Logic bench cases (logic_cases)", "≥ 7", "16", "", "", "9 cases (tt)", "model of layout and RTL", "CI 6e047ec, logic"
+   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI 6e047ec, logic"
+   "Setup slack, slow library corner, 5 % derate (flow_setup_slow)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
+   "Hold slack, slow library corner, 5 % derate (flow_hold_slow)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
+   "Setup slack, fast library corner, 5 % derate (flow_setup_fast)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
+   "Hold slack, fast library corner, 5 % derate (flow_hold_fast)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
+   "Derate applied in the flow's timing (flow_derate)", "≥ 5 %", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
+   "Detailed route violations (flow_route)", "0", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
+   "Lock detector window, slow and fast corners", "longest PFD pulse in lock to 2 ns", "open", "", "", "", "routed logic", "not measured: the window needs the routed logic and waits for the flow. The library gives 0.47 to 1.36 ns, and the longest pulse in lock is 335 ps of reset plus up to 52 ps of offset at ss (CI 6e047ec, numira_pfdcp)."
+
+Figures in bold miss their limit and stand in the pending list. Stretch rows are printed and
+gate nothing. The jitter figures are estimates from simulated sensitivities and device noise:
+the ring's impulse sensitivity from charge kicks and the ``.noise`` of the ring, bias, pump and
+R1 at their bias points, taken through the loop's transfer functions with the reference taken
+as noiseless. They are not the jitter of a noiseless run. The ring's current source and the
+bias contribute almost all of it (46.5 of 46.6 ps at tt). A bias with 32 long diode units and
+eight vmid strings brought the estimate to 12.1, 16.0 and 10.1 ps, but it adds 120 devices that
+the transistor loop cannot afford in CI time, so it is not in this release.
+
+The static phase row at tt is also the locked row of numira_pfdcp, which gave the same
+48.8 ps. The dead_zone row judges its 30 samples at tt, and its ss and ff figures are the worst
+samples of the offset bench in numira_pfdcp's run. The relock figures come from the model bench
+run at 125 °C at each corner's process and supply. The power row is judged at tt only, and the
+loop bench printed 3.89 mW at ss and 5.05 mW at ff.
+
+Characteristics
+---------------
+
+Ring tuning
+~~~~~~~~~~~
+
+The curves are the loop bench's fit of the ring with its bias and the divide-by-2 as load, one
+transient for each band at each of 0.80, 1.025 and 1.25 V (CI 6e047ec, schematic). The shaded
+band is the 600 to 1200 MHz that the ring must cover.
+
+.. figure:: img/tuning_tt.png
+
+   Ring tuning by band at tt
+
+.. figure:: img/tuning_ss.png
+
+   Ring tuning by band at ss
+
+.. figure:: img/tuning_ff.png
+
+   Ring tuning by band at ff
+
+Lock on transistors
+~~~~~~~~~~~~~~~~~~~
+
+The loop bench picks the band whose lock point at N = 24 lies nearest vmid, presets the filter
+there and closes the loop with a phase step once the bias has settled. It then runs 1.2 µs on
+transistors, and the model runs from the same start. At tt the band is 1, the preset 0.977 V and the first phase error 1764 ps (CI
+6e047ec, loop, extracted PFD and pump).
+
+.. figure:: img/lock_tt.png
+
+   Transistor loop locking at tt, with the model from the same start
+
+Phase noise
+~~~~~~~~~~~
+
+The phase noise below is an estimate, made as the jitter rows' figures are (CI 6e047ec, model
+bench at tt, with the extracted pump). It is drawn at the N and band with the most jitter at
+tt, N = 16 on band 7, from the ring simulated at N = 22 on band 1 with its frequency noise
+scaled by the square of the ring frequency.
+
+.. figure:: img/phase_noise_tt.png
+
+   Phase noise of the output clock by source at tt, an estimate
+
+Standby exit
+~~~~~~~~~~~~
+
+Standby exit on transistors is not shown yet, because its bench is not built (standby_exit is
+open).
+
+Layout
+------
+
+The PFD and the charge pump set the static phase error, so they are drawn for matching first
+and area second, each by one Magic Tcl script from the kit's device generators. DRC uses
+Magic's full rules and the kit's KLayout deck, and LVS uses Netgen (CI 6e047ec,
+numira_pfdcp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 12 16 18 18
+
+   * - Block
+     - Size
+     - Area
+     - Wiring capacitance
+     - Devices
+     - DRC and LVS
+   * - numira_pfd
+     - 21.8 × 49.6 µm
+     - 1081 µm²
+     - 165 fF
+     - 62
+     - clean, match
+   * - numira_cp
+     - 92.1 × 108.5 µm
+     - 9991 µm²
+     - 916 fF
+     - 78, with 4 shorted dummies
+     - clean, match
+
+.. figure:: img/numira_pfd_layout.png
+
+   PFD layout
+
+.. figure:: img/numira_cp_layout.png
+
+   Charge pump layout
+
+Known limitations
+-----------------
+
+These items stand in the pending list beside the open rows above.
+
+* At the slow, cold crossing (ss, −40 °C, 1.71 V), which CI does not run, the static phase
+  error over 30 mismatch samples is −66.2 ps (mean −19.5 ps, σ 15.6 ps), beyond ±60 ps, on the
+  drawn PFD and pump (``make crossings``).
+* vmid is 0.956 V at ff, 125 °C and 1.71 V, and there the cal_fail window of 58 to 71 accepts
+  counts of 70 and 71 whose bands would need 0.788 and 0.763 V, below the control range. The
+  drift bench holds the reach at that extreme, but the window is not yet set from the worst
+  corner's reach.
