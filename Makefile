@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BENCHES := loop model vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 
-.PHONY: all $(BENCHES) logic synth layout test signoff check crossings plots clean
+.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings plots clean
 
 all: loop
 
@@ -19,6 +19,10 @@ logic:
 synth:
 	mkdir -p build/synth
 	yosys -c rtl/synth.tcl -l build/synth/numira_ctrl.log
+
+# Route the logic and write its measured lock window for the model
+flow:
+	flow/run.sh flow/lock_window.txt
 
 LAYOUTS := numira_pfd numira_cp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
