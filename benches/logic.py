@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from numira import window  # noqa: E402
+
 CASE_TIMEOUT_S = 900
 
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
@@ -15,7 +19,8 @@ CELL_MODELS = [str(ROOT / "tb" / "sky130_delay_cells.sv")]
 
 # Each case with the plusargs that it needs. The no-band case runs the ring at 0.6 of its
 # fitted speed, so the fastest band falls well short of 1200 MHz at N = 24. The window cases
-# scale the typical delay cells to their slow and fast library lengths (1.36 and 0.47 ns).
+# set the delay chain to the window that the routed flow measured at its slow and fast corners,
+# and every other case takes the window of the bench's own corner.
 CASES = [
     ("cold_n12", []),
     ("cold_n24", []),
@@ -30,8 +35,8 @@ CASES = [
     ("feedback_late", ["+pfd_offset_ps=-100"]),
     ("feedback_early", ["+pfd_offset_ps=100"]),
     ("feedback_alternate", ["+fb_alternate_ps=5"]),
-    ("window_slow", ["+delay_scale=1.97"]),
-    ("window_fast", ["+delay_scale=0.68"]),
+    ("window_slow", ["+window_ns={slow}"]),
+    ("window_fast", ["+window_ns={fast}"]),
     ("search_next_band", None),
 ]
 NEXT_BAND_N = 20
@@ -121,6 +126,23 @@ def next_band_plusargs(params):
     return [f"+ring_scale={scale:.6f}", f"+expect_band={code}"]
 
 
+def lock_windows():
+    """Measured windows for the window cases and for the bench's own corner."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise BenchError("SIGNOFF_PROCESS is not set")
+    try:
+        windows = window.read()
+        own, corner = window.for_process(process)
+    except window.WindowError as error:
+        raise BenchError(str(error))
+    slow = max(windows["slow"].values())
+    fast = min(windows["fast"].values())
+    print(f"lock window {own:.4f} ns ({corner}), {slow:.4f} ns slow and {fast:.4f} ns fast, "
+          f"from {window.WINDOW_FILE}", flush=True)
+    return own, {"slow": f"{slow:.4f}", "fast": f"{fast:.4f}"}
+
+
 def run_case(image, params, work, name, plusargs):
     """Return the failures of one case, or None when it did not run to its end."""
     log = work / f"case_{name}.log"
@@ -154,6 +176,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
+        own_window, corner_windows = lock_windows()
         params = fit_model(work)
         fit_cpu = cpu_seconds()
         print(f"fit took {fit_cpu:.1f} s of CPU", flush=True)
@@ -180,8 +203,10 @@ def main():
             failures += 1
             broken.append(name)
             continue
-        if plusargs:
-            print(f"  {name}: {' '.join(plusargs)}", flush=True)
+        plusargs = [argument.format(**corner_windows) for argument in plusargs]
+        if not any(argument.startswith("+window_ns=") for argument in plusargs):
+            plusargs.append(f"+window_ns={own_window:.4f}")
+        print(f"  {name}: {' '.join(plusargs)}", flush=True)
         result = run_case(image, params, work, name, plusargs)
         if result is None:
             failures += 1

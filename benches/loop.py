@@ -2,6 +2,7 @@
 # Numira loop and model benches
 import argparse
 import math
+import os
 import re
 import resource
 import subprocess
@@ -14,7 +15,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from model import budget, fit  # noqa: E402
-from numira import measure  # noqa: E402
+from numira import measure, window  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -111,7 +112,8 @@ def compile_model(env, top):
 def run_model(env, image, name, plusargs):
     """Run one case and return its printed figures, assertion count and failures."""
     log = env["dir"] / f"model_{name}.log"
-    text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"] + plusargs, log)
+    text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}",
+                     f"+window_ns={env['window_ns']:.4f}"] + plusargs, log)
     figures = {}
     for line in text.splitlines():
         found = re.match(r"^(\w+) = (-?[0-9.eE+-]+)$", line.strip())
@@ -217,7 +219,18 @@ def jitter(env, params, rows):
     return result["jitter_ps"]
 
 
+def lock_window(env):
+    """The lock window that the routed flow measured at this corner."""
+    try:
+        env["window_ns"], corner = window.for_process(os.environ.get("SIGNOFF_PROCESS", ""))
+    except window.WindowError as error:
+        raise BenchError(str(error))
+    print(f"lock window {env['window_ns']:.4f} ns, the {corner} corner of {window.WINDOW_FILE}",
+          flush=True)
+
+
 def model_mode(env):
+    lock_window(env)
     params = fitted(env)
     env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
 

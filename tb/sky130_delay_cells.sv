@@ -1,8 +1,11 @@
 // Delay cell models for simulation
 `timescale 1ns/1ps
 
-// Delays are the typical-corner library figures for a small input slew. A run can scale
-// them with +delay_scale=X until the routed flow gives its own measured window.
+// Each cell keeps its typical-corner library delay for a small input slew. A run that sets
+// +window_ns=X scales both cells by one factor, so that the chain of one of each, the lock
+// window, takes X ns as the routed flow measured it.
+`define SKY130_WINDOW_CHAIN_NS (0.509 + 0.182)
+
 module sky130_fd_sc_hd__dlygate4sd3_1 #(
   parameter real DELAY_NS = 0.509
 ) (
@@ -10,13 +13,14 @@ module sky130_fd_sc_hd__dlygate4sd3_1 #(
   output reg  X
 );
 
-  real scale;
+  real window;
   real delay;
 
   initial begin
-    if (!$value$plusargs("delay_scale=%f", scale))
-      scale = 1.0;
-    delay = DELAY_NS * scale;
+    if ($value$plusargs("window_ns=%f", window))
+      delay = DELAY_NS * window / `SKY130_WINDOW_CHAIN_NS;
+    else
+      delay = DELAY_NS;
   end
 
   always @(A) X <= #(delay) A;
@@ -30,13 +34,14 @@ module sky130_fd_sc_hd__dlygate4sd2_1 #(
   output reg  X
 );
 
-  real scale;
+  real window;
   real delay;
 
   initial begin
-    if (!$value$plusargs("delay_scale=%f", scale))
-      scale = 1.0;
-    delay = DELAY_NS * scale;
+    if ($value$plusargs("window_ns=%f", window))
+      delay = DELAY_NS * window / `SKY130_WINDOW_CHAIN_NS;
+    else
+      delay = DELAY_NS;
   end
 
   always @(A) X <= #(delay) A;
