@@ -324,6 +324,28 @@ Search on an unsettled preset
    last). The follower preset settles in 0.13 to 0.20 us, so the 1 us preset step has about
    five times margin.
 
+Flow stopped by the kept cells' attribute
+   OpenROAD's Verilog reader stopped at link_design with the bare message "stoi" on the
+   synthesised netlist, because it reads dont_touch as an integer and the delay cells carried
+   dont_touch = "true". The attribute is now given without a value, which Yosys writes as 1.
+
+Top Gray bit left out of the crossing
+   The crossing's bound first named the fb_gray registers. Synthesis merges the top Gray bit
+   with the top bit of the binary count, so gray_sample[9] was timed as a synchronous path
+   between the 9 ns and 20 ns clocks and missed by 0.43 ns at the floorplan. The bound now
+   names the gray_sample inputs and takes every path from fb_clk to them.
+
+Delay cells without supplies
+   global_connect skips instances marked do-not-touch, so the four delay cells were left with
+   their supply pins unconnected in the routed database (their rails touch the followpins, but
+   the DEF listed them apart). A hook after the power grid releases them for the connection and
+   marks them again.
+
+Window's short end cut by the hold exception
+   With no hold check from the asynchronous inputs at all, OpenSTA kept no early arrival from
+   up_sense and dn_sense, and the window's short end could not be timed. The hold exception
+   now ends at the registers, which keeps the early arrivals at the comparing gate.
+
 Model and noise estimate
 ------------------------
 

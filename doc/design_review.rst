@@ -111,9 +111,9 @@ Second review
      - Build the window from instantiated library cells that the flow preserves, measure the
        routed window at slow and fast corners, require it between the longest reset pulse and
        2 ns, and use the measured values in the model.
-     - Logic bench cases window_slow and window_fast, at the library's slow and fast lengths
-       of the two kept delay cells (1.36 and 0.47 ns). The window on the routed logic waits for
-       the flow (``review-lock-window``).
+     - Own rows lock_window_fast and lock_window_slow on the flow bench, which times the
+       routed window at the slow and fast library corners. Logic bench cases window_slow and
+       window_fast at those routed lengths, and the model bench with the window of its corner.
 
 Third review
 ------------

@@ -179,10 +179,9 @@ reference edge.
 
 The window must lie between the longest PFD pulse in lock (reset width plus static phase
 error) and 2 ns at the slow and fast corners. The chain is one dlygate4sd3_1 and one
-dlygate4sd2_1, about 0.69 ns at typical, 1.36 ns at the slow corner (ss, 100 °C, 1.60 V) and
-0.47 ns at the fast corner (ff, −40 °C, 1.95 V) from the library tables for a small input
-slew. Both cells carry keep and dont_touch attributes. The routed window is not measured yet,
-so the testbench models each cell with its typical delay, which ``+delay_scale`` can scale.
+dlygate4sd2_1, which carry keep and dont_touch attributes. Its window on the routed logic is
+given under Physical design below. The testbench models each cell with its typical library
+delay, and ``+window_ns`` scales both cells so that the chain takes the measured window.
 
 Standby
 -------
@@ -253,13 +252,146 @@ is cleared only when a search finishes. lol is sticky and is cleared by writing 
 a write that changes N. Note that the band override takes effect at once, so setting it while
 locked will normally cause a loss of lock.
 
+Physical design
+---------------
+
+The logic is placed and routed by the stock OpenROAD flow for sky130hd, with the design set up
+in ``flow/config.mk`` and its constraints in ``flow/numira_ctrl.sdc``. ``make flow`` runs
+``flow/run.sh``, which builds the layout in ``build/flow`` with three threads, then times the
+routed netlist with its extracted parasitics in one OpenROAD session for each library corner,
+and rewrites ``flow/lock_window.txt``. The flow bench runs the same script:
+
+.. code-block:: console
+
+   signoff sim signoff/numira.toml flow --corner tt_025C_1v80
+
+It fails when the fresh window differs from the committed file by more than 3 ps. After any
+change to the RTL or the flow, you must therefore run ``make flow`` and commit the new file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - Corner
+     - Library
+     - Use
+   * - slow
+     - ss_100C_1v60
+     - timing repair, slacks, long end of the window
+   * - fast
+     - ff_n40C_1v95
+     - timing repair, slacks, short end of the window
+   * - typical
+     - tt_025C_1v80
+     - window for the model's runs at tt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Constraint
+     - Value
+   * - ref_clk
+     - 20 ns
+   * - fb_clk
+     - 9 ns, the rate of the fastest band at ff during the search (50 MHz in lock)
+   * - clock uncertainty
+     - 0.2 ns for setup, 0.05 ns for hold
+   * - derate
+     - 5 % early and late on cells and nets
+   * - addr, wdata, we
+     - 0.5 to 8 ns after the mean clock arrival at the registers
+   * - outputs
+     - 0 to 8 ns after the mean clock arrival at the registers
+   * - rst_n, standby, up_sense, dn_sense
+     - asynchronous, 5 ns bound and no hold check
+   * - feedback count into gray_sample
+     - 4 ns bound without clock latency and no hold check, so that at most one Gray bit can
+       be in transition when it is sampled
+   * - reset release into the feedback domain
+     - 8 ns bound and no hold check, because fb_clk is stopped while the divider is held
+   * - delay cells
+     - dont_touch, as are the nets from them to the comparing gate
+
+The flow repairs timing at both corners after the clock tree is built, with the constraints
+read again so that the port delays count from the tree, and with a hold margin of 0.1 ns.
+The figures below are from the command above, on the routed netlist. The cell count leaves out
+tap and fill cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - 2.156 ns
+     - 3.642 ns
+   * - Worst hold slack
+     - 0.309 ns
+     - 0.122 ns
+   * - Derate applied
+     - 5.00 %
+     - 5.00 %
+   * - Routing violations
+     - 0
+     -
+   * - Cells, area
+     - 911, 10061 µm²
+     -
+   * - Flow time, three threads
+     - 171 s wall, 297 s CPU
+     -
+
+The lock window is timed for a rising pulse at up_sense or dn_sense. It is the pulse's arrival
+at the a22oi gate that compares it with its delayed copy, through the chain, less its arrival
+at the same gate on the direct path. The long end takes the chain late and the direct path
+early under the derate, and the short end the reverse. The slow row judges the long end of the
+longer chain, and the fast row the short end of the shorter one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - up, short end
+     - up, long end
+     - dn, short end
+     - dn, long end
+   * - slow
+     - 1.2618 ns
+     - 1.6088 ns
+     - 1.2647 ns
+     - 1.6117 ns
+   * - fast
+     - 0.4346 ns
+     - 0.5665 ns
+     - 0.4360 ns
+     - 0.5679 ns
+   * - typical
+     - 0.6366 ns
+     - 0.8271 ns
+     - 0.6384 ns
+     - 0.8290 ns
+
+The window at fast clears the longest PFD pulse in lock by only 1.6 ps, which a change of
+placement can take away. ``flow/lock_window.txt`` holds the slow long end, the fast short end
+and the typical middle of each chain. A model run at an ss corner uses the longer chain's slow
+figure, and runs at ff and tt use the shorter chain's fast and typical figures.
+
+Each sense port drives the chain and the comparing gate directly. At fast, up_sense carries
+5.8 to 6.1 fF (4.0 to 4.3 fF of pins and 1.8 fF of wire inside the block), and dn_sense 5.6 to
+6.0 fF, which lies within the 16 fF that the pfdcp bench puts on each sense line.
+
 Verification
 ------------
 
 You can run the logic bench with ``make logic``. It fits the loop model to block simulations
 at the typical corner, runs the reset test and then every case of the testbench
 (``tb/numira_logic_tb.sv``) around ``numira_pll_model``. It prints ``failures``, ``cases``
-and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=NAME``.
+and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=NAME``, and
+every case but the two window cases runs with the routed window of the bench's corner.
 
 .. list-table::
    :header-rows: 1
@@ -313,13 +445,14 @@ and ``reset_unknown_bits``. Each case is a separate simulation named by ``+case=
        1 % below the target, the search keeps that band through the comparison of c with
        c + 1, and the loop locks
    * - window_slow, window_fast
-     - delay_scale=1.97, 0.68
-     - lock held for 10 µs with the pulse window at 1.36 ns and 0.47 ns
+     - window_ns from the slow and fast lines of ``flow/lock_window.txt``
+     - lock held for 10 µs with the pulse window at its routed slow and fast lengths
 
 The table gives the lock times that the bench printed around the model, fitted to the
-schematic blocks at each corner (``signoff sim signoff/numira.toml logic --corner C``). The
-slow corner was not run with the logic bench. Its rows are judged at tt, and the model bench
-runs the cold start, relock and search cases at every corner.
+schematic blocks at each corner (``signoff sim signoff/numira.toml logic --corner C``), with
+the routed lock window of that corner (0.7319 ns at tt, 0.4346 ns at ff). The slow corner was
+not run with the logic bench. Its rows are judged at tt, and the model bench runs the cold
+start, relock and search cases at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +466,7 @@ runs the cold start, relock and search cases at every corner.
      - Cases
    * - tt_025C_1v80
      - 11.93 µs
-     - 11.93 µs
+     - 11.95 µs
      - 1.63 µs
      - 0
      - 16
