@@ -312,6 +312,19 @@ def loop_deck(env, code, vlock, timing):
     ])
 
 
+def mid_band(params):
+    """Band whose lock point at N = 24 lies nearest vmid, and that lock point's vctrl."""
+    choices = []
+    for code in range(fit.BAND_COUNT):
+        point = budget.lock_point(params, code, F_TARGET)
+        if point is not None:
+            choices.append((abs(point[0] - params["vmid"]), code, point[0]))
+    if not choices:
+        raise BenchError(f"no band reaches {F_TARGET / 1e6:.0f} MHz within {VCTRL_LOW} to {VCTRL_HIGH} V")
+    _, code, vlock = min(choices)
+    return code, vlock
+
+
 def loop_timing(params):
     """Reference start, divider release, pump enable and stop of the transistor run.
 
@@ -370,15 +383,7 @@ def loop_mode(env):
     env["params"] = params
     env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
 
-    # Band nearest mid-range at N = 24
-    choices = []
-    for code in range(fit.BAND_COUNT):
-        point = budget.lock_point(params, code, F_TARGET)
-        if point is not None:
-            choices.append((abs(point[0] - params["vmid"]), code, point[0]))
-    if not choices:
-        raise BenchError(f"no band reaches {F_TARGET / 1e6:.0f} MHz within {VCTRL_LOW} to {VCTRL_HIGH} V")
-    _, code, vlock = min(choices)
+    code, vlock = mid_band(params)
     timing = loop_timing(params)
     print(f"loop: N = {N}, band {code}, preset vctrl {vlock:.4f} V, pump closes at {timing[2] * 1e9:.0f} ns",
           flush=True)
