@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON_EXE ?= python3
-BENCHES := loop model vco drift pfdcp preset duty divn
+BENCHES := loop model standby vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 
 .PHONY: all $(BENCHES) logic synth layout test signoff check crossings plots clean

@@ -1,0 +1,356 @@
+#!/usr/bin/env python3
+# Numira standby bench
+import math
+import os
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from model import budget, fit  # noqa: E402
+from numira import measure  # noqa: E402
+from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
+
+T_REF = loop.T_REF
+REF_FIRST = T_REF
+RESET_RELEASE = 5.25 * T_REF
+START_TIMEOUT = 1e-6
+LOCK_HOLD = 0.1e-6
+STANDBY_HOLD = loop.STANDBY_US * 1e-6
+AFTER_RELOCK = 0.05e-6
+COLD_TIMEOUT = 15e-6
+RELOCK_TIMEOUT = 8e-6
+PIN_EDGE = 100e-12
+PIN_DELAY = 50e-12
+LOGIC_DELAY = 300e-12
+STEP_RUNNING = loop.STEP_MAX
+STEP_STOPPED = T_REF / 4
+RUN_LEVEL = 0.1
+DROOP_SETTLE = 200e-9
+CSV_ROWS = 4000
+PROGRESS_EVERY = 1e-6
+
+LOGIC_TOP = "numira_standby_wrap"
+LOGIC_INPUTS = ["ref", "fb", "up_sense", "dn_sense", "rst_n", "standby"]
+LOGIC_OUTPUTS = ["enable", "run", "cp_enable", "preset", "rstb", "band0", "band1", "band2", "band3",
+                 "m0", "m1", "m2", "m3", "lock"]
+SAVED = ["vctrl", "standby", "lock", "run", "cp_enable", "preset", "rstb", "enable", "band0", "band1", "band2",
+         "band3", "rst_n", "ref", "fb", "done"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def compile_logic(env, code):
+    """Compile the control RTL with the bench's wrapper, the override band fixed at build."""
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
+    if not rtl:
+        raise BenchError("no control logic in rtl/")
+    image = env["dir"] / f"{LOGIC_TOP}.vvp"
+    loop.run_tool(["iverilog", "-g2012", "-o", str(image), "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={code}"]
+                  + rtl + ["tb/sky130_delay_cells.sv", f"benches/{LOGIC_TOP}.sv"], env["dir"] / "logic_build.log")
+    return image
+
+
+def standby_deck(env, image, stop):
+    vdd = env["vdd"]
+    inputs = " ".join(f"{name}_pin" for name in LOGIC_INPUTS)
+    outputs = " ".join(f"{name}_pin" for name in LOGIC_OUTPUTS)
+    return "\n".join([
+        "* Numira standby on transistors with the logic in d_cosim",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'circuits' / 'numira_pll.spice'}",
+        fit.REF_DRIVER,
+        f"vsupply vdd 0 {vdd}",
+        f"vdriver vdriver 0 {vdd}",
+        f"vrefsrc refsrc 0 PULSE(0 {vdd} {REF_FIRST:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
+        "xrefdrv vdriver 0 refsrc ref numira_refdriver",
+        f"vreset rst_n 0 PWL(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + PIN_EDGE:.6e} {vdd})",
+        "* standby pin and end of run, both set by the bench as the run goes",
+        "vstandby standby 0 dc 0 external",
+        "vdone done 0 dc 0 external",
+        "* control logic in Icarus through d_cosim",
+        f"apins_in [{' '.join(LOGIC_INPUTS)}] [{inputs}] numira_pin_in",
+        f"alogic [{inputs}] [{outputs}] numira_logic",
+        f"apins_out [{outputs}] [{' '.join(LOGIC_OUTPUTS)}] numira_pin_out",
+        f".model numira_pin_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay={PIN_DELAY} "
+        f"fall_delay={PIN_DELAY})",
+        f".model numira_pin_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={PIN_EDGE} "
+        f"t_fall={PIN_EDGE})",
+        f".model numira_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"] delay={LOGIC_DELAY}",
+        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout "
+        "up_sense dn_sense numira_pll",
+        "* three lock detector pins (6 fF) and 100 um of route (10 fF) on each sense line",
+        "cwup_sense up_sense 0 16f",
+        "cwdn_sense dn_sense 0 16f",
+        "* 1 pF of cluster spine",
+        "cspine clkout 0 1p",
+        "* cold start from an empty filter",
+        ".ic v(vctrl)=0 v(xpll.xfilter.nzero)=0",
+        ".option method=trap",
+        f".tran 20p {stop:.6e} 0 {STEP_STOPPED:.4g}",
+        ".save " + " ".join(f"v({name})" for name in SAVED),
+        ".end",
+        "",
+    ])
+
+
+def cpu_time():
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime
+
+
+def ramp(time):
+    return min(max(time / PIN_EDGE, 0.0), 1.0)
+
+
+class Schedule:
+    """Standby pin, step limit and end of the run, decided from the logic's lock flag."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.spice = None
+        self.phase = "cold"
+        self.running = False
+        self.locked = False
+        self.locked_since = None
+        self.standby_rise = math.inf
+        self.standby_fall = math.inf
+        self.relocked = None
+        self.tail_end = math.inf
+        self.done_at = math.inf
+        self.failure = None
+        self.started = False
+        self.points = 0
+        self.report_at = PROGRESS_EVERY
+        self.cpu_start = cpu_time()
+
+    def next_falling_edge(self, time):
+        cycles = math.ceil((time - REF_FIRST - T_REF / 2) / T_REF)
+        return REF_FIRST + T_REF / 2 + cycles * T_REF
+
+    def finish(self, time, failure=None):
+        self.done_at = time
+        self.failure = failure
+        print(f"run ends at {time * 1e6:.3f} us" + (f": {failure}" if failure else ""), flush=True)
+
+    def watch(self, time, point):
+        self.running = point["run"] > RUN_LEVEL
+        self.started = self.started or point["enable"] > self.vdd / 2
+        locked = point["lock"] > self.vdd / 2
+        rising = locked and not self.locked
+        self.points += 1
+        if time >= self.report_at:
+            self.report_at += PROGRESS_EVERY
+            print(f"at {time * 1e6:.1f} us: {self.points} time points, {cpu_time() - self.cpu_start:.0f} s of CPU, "
+                  f"phase {self.phase}", flush=True)
+        self.locked = locked
+        if rising:
+            self.locked_since = time
+        if self.done_at < math.inf:
+            return
+
+        if self.phase == "cold":
+            if not self.started and time > RESET_RELEASE + START_TIMEOUT:
+                self.finish(time, "the logic did not enable the bias, see the log for d_cosim's messages")
+            elif locked and time - self.locked_since >= LOCK_HOLD:
+                self.standby_rise = self.next_falling_edge(time + 1e-9)
+                self.standby_fall = self.standby_rise + STANDBY_HOLD
+                for edge in (self.standby_rise, self.standby_fall):
+                    self.spice.breakpoint(edge)
+                    self.spice.breakpoint(edge + PIN_EDGE)
+                self.phase = "standby"
+                print(f"lock held since {self.locked_since * 1e6:.3f} us, standby pin from "
+                      f"{self.standby_rise * 1e6:.3f} to {self.standby_fall * 1e6:.3f} us", flush=True)
+            elif time > RESET_RELEASE + COLD_TIMEOUT:
+                self.finish(time, f"no lock within {COLD_TIMEOUT * 1e6:.0f} us of reset release")
+        elif self.phase == "standby":
+            if time > self.standby_fall + PIN_EDGE:
+                self.phase = "relock"
+                print(f"standby pin released at {time * 1e6:.3f} us", flush=True)
+        elif self.phase == "relock":
+            if rising:
+                self.relocked = time
+                self.tail_end = time + AFTER_RELOCK
+                self.phase = "tail"
+                print(f"lock again at {time * 1e6:.3f} us", flush=True)
+            elif time > self.standby_fall + RELOCK_TIMEOUT:
+                self.finish(time, f"no relock within {RELOCK_TIMEOUT * 1e6:.0f} us of standby exit")
+        elif self.phase == "tail" and time >= self.tail_end:
+            self.finish(time)
+
+    def step_limit(self, time):
+        return STEP_RUNNING if self.running else None
+
+    def external(self, name, time):
+        if "standby" in name:
+            return self.vdd * (ramp(time - self.standby_rise) - ramp(time - self.standby_fall))
+        if "done" in name:
+            return 1.0 if time > self.done_at else 0.0
+        raise BenchError(f"no value for the external source {name}")
+
+
+def run_transistors(env, image):
+    """Run the deck in ngspice's shared library and return the saved vectors and the CPU time."""
+    vdd = env["vdd"]
+    stop = RESET_RELEASE + COLD_TIMEOUT + LOCK_HOLD + STANDBY_HOLD + RELOCK_TIMEOUT + 1e-6
+    deck = env["dir"] / "standby.sp"
+    deck.write_text(standby_deck(env, image, stop))
+
+    # Hold the loop bench's step ceiling only while the ring runs
+    # A .tran ceiling would hold for the whole run and spend over a million points on the 20 us
+    # of standby. The shared library's synchronisation callback lowers each next step instead,
+    # from the run pin at the last accepted point.
+    schedule = Schedule(vdd)
+    spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable"], watch=schedule.watch,
+                          step_limit=schedule.step_limit, external=schedule.external)
+    schedule.spice = spice
+    spice.command("set num_threads=1")
+
+    # Run from the run folder, because ngspice folds the d_cosim model's strings to lower case
+    # and so the logic image is named without its folder.
+    home = Path.cwd()
+    os.chdir(env["dir"])
+    try:
+        spice.command(f"source {deck}")
+        spice.command("stop when v(done) > 0.5")
+        schedule.cpu_start = cpu_time()
+        wall = clock.monotonic()
+        print(f"running the transistor loop with the logic in d_cosim, at most {stop * 1e6:.1f} us", flush=True)
+        spice.command("run")
+        cpu_s = cpu_time() - schedule.cpu_start
+        spice.command("rusage all")
+    finally:
+        os.chdir(home)
+    wall_s = clock.monotonic() - wall
+    spice.check()
+
+    time = spice.vector("time")
+    data = {name: spice.vector(name) for name in SAVED}
+    spice.close()
+    print(f"transistor run: {cpu_s:.0f} s of CPU, {wall_s:.0f} s of wall time, {len(time)} time points, "
+          f"to {time[-1] * 1e6:.3f} us", flush=True)
+    if schedule.failure:
+        raise BenchError(schedule.failure)
+    if schedule.done_at == math.inf:
+        raise BenchError(f"the run reached {time[-1] * 1e6:.2f} us without an end set by the bench")
+    return time, data, cpu_s
+
+
+def first_after(edges, time, what):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise BenchError(f"no {what} after {time * 1e6:.3f} us")
+    return float(later[0])
+
+
+def band_code(time, data, when, vdd):
+    return sum(int(np.interp(when, time, data[f"band{bit}"]) > vdd / 2) << bit for bit in range(4))
+
+
+def standby_figures(time, data, vdd):
+    """Lock, relock, band and droop figures from the saved waveforms."""
+    def edges(name, rising):
+        return measure.crossings(time, data[name], vdd / 2, rising=rising)
+
+    release = first_after(edges("rst_n", True), 0.0, "reset release")
+    entry = first_after(edges("standby", True), 0.0, "standby pin rise")
+    exit_ = first_after(edges("standby", False), entry, "standby pin release")
+    first_lock = first_after(edges("lock", True), release, "lock")
+    relock = first_after(edges("lock", True), exit_, "relock")
+    if first_lock > entry:
+        raise BenchError("the standby pin rose before the first lock")
+
+    # Band at the pll's pins just before entry, at the end, and every change between
+    band_before = band_code(time, data, entry - 1e-9, vdd)
+    band_after = band_code(time, data, time[-1], vdd)
+    changes = sum(edges(f"band{bit}", True)[edges(f"band{bit}", True) > entry].size
+                  + edges(f"band{bit}", False)[edges(f"band{bit}", False) > entry].size for bit in range(4))
+
+    # vctrl across the hold, from the pump's tristate to its closing
+    opened = first_after(edges("cp_enable", False), entry, "pump tristate")
+    closed = first_after(edges("cp_enable", True), exit_, "pump closing")
+    parked = float(np.interp(opened + DROOP_SETTLE, time, data["vctrl"]))
+    resumed = float(np.interp(closed - 1e-9, time, data["vctrl"]))
+    print(f"pump tristated at {opened * 1e6:.3f} us, vctrl {parked:.5f} V; closed at {closed * 1e6:.3f} us, "
+          f"vctrl {resumed:.5f} V ({(resumed - parked) * 1e3:+.3f} mV)", flush=True)
+    print(f"vctrl {np.interp(first_lock, time, data['vctrl']):.4f} V at first lock, "
+          f"{np.interp(relock, time, data['vctrl']):.4f} V at relock", flush=True)
+
+    return {
+        "lock_us": (first_lock - release) * 1e6,
+        "relock_us": (relock - exit_) * 1e6,
+        "band_before": band_before,
+        "band_after": band_after,
+        "band_changes": changes,
+        "vctrl_droop_mv": abs(resumed - parked) * 1e3,
+    }
+
+
+def write_csv(path, time, data, vdd):
+    grid = np.linspace(time[0], time[-1], CSV_ROWS)
+    vctrl = np.interp(grid, time, data["vctrl"])
+    bits = {name: (np.interp(grid, time, data[name]) > vdd / 2).astype(int)
+            for name in ("standby", "lock", "run", "cp_enable")}
+    with open(path, "w") as table:
+        table.write("time_s,vctrl_v,standby,lock,run,cp_enable\n")
+        for row in range(CSV_ROWS):
+            table.write(f"{grid[row]:.6e},{vctrl[row]:.5f},{bits['standby'][row]},{bits['lock'][row]},"
+                        f"{bits['run'][row]},{bits['cp_enable'][row]}\n")
+
+
+def model_relock(env):
+    image = loop.compile_model(env, "numira_model_tb")
+    figures, failures = loop.run_model(env, image, f"relock_{loop.N}", [
+        "+case=relock", f"+n={loop.N}", f"+standby_us={loop.STANDBY_US}"])
+    loop.report(f"standby and relock at N = {loop.N}", figures, failures)
+    if failures or "relock_us" not in figures:
+        raise BenchError("the model's relock case failed")
+    return figures["relock_us"]
+
+
+def main():
+    try:
+        env = fit.environment()
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        print(f"standby bench at {env['corner']}", flush=True)
+        vdd = env["vdd"]
+
+        # Fit, band and the model's relock
+        params = loop.fitted(env)
+        env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
+        code, vlock = loop.mid_band(params)
+        print(f"band override {code}, whose lock point at N = {loop.N} is {vlock:.4f} V", flush=True)
+        model_relock_us = model_relock(env)
+
+        # Transistor run
+        image = compile_logic(env, code)
+        time, data, cpu_s = run_transistors(env, image)
+        write_csv(env["dir"] / "standby.csv", time, data, vdd)
+        figures = standby_figures(time, data, vdd)
+        if figures["band_before"] != code:
+            raise BenchError(f"band {figures['band_before']} at the pins before standby, {code} was written")
+    except (BenchError, loop.BenchError, fit.FitError, budget.BudgetError, measure.MeasurementError,
+            SharedNgspiceError, OSError) as error:
+        print(f"standby bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures["model_relock_us"] = model_relock_us
+    figures["ngspice_cpu_s"] = cpu_s
+    figures["time_points"] = len(time)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
