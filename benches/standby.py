@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Numira standby bench
+import argparse
 import math
 import os
 import resource
@@ -23,7 +24,6 @@ REF_FIRST = T_REF
 RESET_RELEASE = 5.25 * T_REF
 START_TIMEOUT = 1e-6
 LOCK_HOLD = 0.1e-6
-STANDBY_HOLD = loop.STANDBY_US * 1e-6
 AFTER_RELOCK = 0.05e-6
 COLD_TIMEOUT = 15e-6
 RELOCK_TIMEOUT = 8e-6
@@ -116,8 +116,10 @@ def ramp(time):
 class Schedule:
     """Standby pin, step limit and end of the run, decided from the logic's lock flag."""
 
-    def __init__(self, vdd):
+    def __init__(self, vdd, hold, ceiling):
         self.vdd = vdd
+        self.hold = hold
+        self.ceiling = ceiling
         self.spice = None
         self.phase = "cold"
         self.running = False
@@ -164,7 +166,7 @@ class Schedule:
                 self.finish(time, "the logic did not enable the bias, see the log for d_cosim's messages")
             elif locked and time - self.locked_since >= LOCK_HOLD:
                 self.standby_rise = self.next_falling_edge(time + 1e-9)
-                self.standby_fall = self.standby_rise + STANDBY_HOLD
+                self.standby_fall = self.standby_rise + self.hold
                 for edge in (self.standby_rise, self.standby_fall):
                     self.spice.breakpoint(edge)
                     self.spice.breakpoint(edge + PIN_EDGE)
@@ -189,7 +191,7 @@ class Schedule:
             self.finish(time)
 
     def step_limit(self, time):
-        return STEP_RUNNING if self.running else None
+        return STEP_RUNNING if self.running or self.ceiling == "always" else None
 
     def external(self, name, time):
         if "standby" in name:
@@ -199,10 +201,10 @@ class Schedule:
         raise BenchError(f"no value for the external source {name}")
 
 
-def run_transistors(env, image):
+def run_transistors(env, image, hold, ceiling):
     """Run the deck in ngspice's shared library and return the saved vectors and the CPU time."""
     vdd = env["vdd"]
-    stop = RESET_RELEASE + COLD_TIMEOUT + LOCK_HOLD + STANDBY_HOLD + RELOCK_TIMEOUT + 1e-6
+    stop = RESET_RELEASE + COLD_TIMEOUT + LOCK_HOLD + hold + RELOCK_TIMEOUT + 1e-6
     deck = env["dir"] / "standby.sp"
     deck.write_text(standby_deck(env, image, stop))
 
@@ -210,7 +212,7 @@ def run_transistors(env, image):
     # A .tran ceiling would hold for the whole run and spend over a million points on the 20 us
     # of standby. The shared library's synchronisation callback lowers each next step instead,
     # from the run pin at the last accepted point.
-    schedule = Schedule(vdd)
+    schedule = Schedule(vdd, hold, ceiling)
     spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable"], watch=schedule.watch,
                           step_limit=schedule.step_limit, external=schedule.external)
     schedule.spice = spice
@@ -308,10 +310,10 @@ def write_csv(path, time, data, vdd):
                         f"{bits['run'][row]},{bits['cp_enable'][row]}\n")
 
 
-def model_relock(env):
+def model_relock(env, hold):
     image = loop.compile_model(env, "numira_model_tb")
     figures, failures = loop.run_model(env, image, f"relock_{loop.N}", [
-        "+case=relock", f"+n={loop.N}", f"+standby_us={loop.STANDBY_US}"])
+        "+case=relock", f"+n={loop.N}", f"+standby_us={hold * 1e6:g}"])
     loop.report(f"standby and relock at N = {loop.N}", figures, failures)
     if failures or "relock_us" not in figures:
         raise BenchError("the model's relock case failed")
@@ -319,6 +321,13 @@ def model_relock(env):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Numira standby bench on transistors")
+    parser.add_argument("--standby-us", type=float, default=loop.STANDBY_US, help="time the standby pin is held")
+    parser.add_argument("--ceiling", choices=["running", "always"], default="running",
+                        help="hold the step ceiling while the ring runs, or through the whole run as .tran's "
+                             "tmax would")
+    args = parser.parse_args()
+    hold = args.standby_us * 1e-6
     try:
         env = fit.environment()
         env["dir"].mkdir(parents=True, exist_ok=True)
@@ -330,11 +339,12 @@ def main():
         env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
         code, vlock = loop.mid_band(params)
         print(f"band override {code}, whose lock point at N = {loop.N} is {vlock:.4f} V", flush=True)
-        model_relock_us = model_relock(env)
+        model_relock_us = model_relock(env, hold)
 
         # Transistor run
         image = compile_logic(env, code)
-        time, data, cpu_s = run_transistors(env, image)
+        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}", flush=True)
+        time, data, cpu_s = run_transistors(env, image, hold, args.ceiling)
         write_csv(env["dir"] / "standby.csv", time, data, vdd)
         figures = standby_figures(time, data, vdd)
         if figures["band_before"] != code:
