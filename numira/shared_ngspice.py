@@ -47,6 +47,9 @@ class SharedNgspice:
     node voltages. step_limit(time) returns the largest next time step or None, and the
     simulator takes the smaller of it and its own choice. external(node, time) gives the
     value of every voltage source written as "dc 0 external".
+
+    With a step hook, ngspice 45 cannot take the last step to the final time of .tran and
+    stops with "timestep too small", so a run must end on a stop condition before it.
     """
 
     def __init__(self, log, watched=(), watch=None, step_limit=None, external=None):
