@@ -355,3 +355,122 @@ counts the output bits that are still x or z, during reset and five cycles after
 
 ``make synth`` maps the logic to sky130_fd_sc_hd with Yosys and fails on a latch or on a
 missing delay cell.
+
+Standby on transistors
+----------------------
+
+The standby bench (``benches/standby.py``) runs the control logic against the whole
+transistor loop. The loop is ``numira_pll`` with every block as a transistor netlist, and the
+PFD and the pump are simulated from their extracted layouts, so you must run ``make layout``
+before the bench. The RTL, the Icarus models of the two delay cells and a small wrapper
+(``benches/numira_standby_wrap.sv``) are compiled with ``iverilog -g2012`` and run inside
+ngspice through the d_cosim code model, with one input vector and one output vector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Logic pins
+     - Bridge
+     - Setting
+   * - ref_clk, fb_clk, up_sense, dn_sense, rst_n, standby
+     - adc_bridge
+     - threshold at half the supply, 50 ps delay
+   * - enable, run, cp_enable, preset, divider_rstb, band[3:0], m[3:0], lock
+     - dac_bridge
+     - 100 ps edges, after d_cosim's output delay of 300 ps
+
+The reference comes through the same two-inverter driver as in the loop bench. Each sense
+line carries 16 fF (three logic pins and 100 µm of route) and the output clock drives 1 pF of
+spine. lock goes through a bridge of its own only so that it can be probed.
+
+The run starts from reset with an empty filter (vctrl at 0 V), and the logic steps through
+bias, preset, band choice and loop close by itself. A band search on transistors would take
+five 64-cycle counts, so the wrapper writes the band override (address 2, then the override
+bit in CONTROL) during the bias step. The band is the one whose lock point at N = 24 lies
+nearest vmid on the tuning curves that the model fit measures at the corner, the same choice
+as the loop bench's. Once lock has been high for 0.1 µs, the bench raises the standby pin on
+the next falling reference edge, holds it for 20 µs, releases it and ends the run 50 ns after
+lock returns. It fails if lock does not come within 15 µs of reset release or does not return
+within 8 µs of the release.
+
+The step is held at the loop bench's ceiling (1/50 of a 1.2 GHz cycle) only while the run pin
+is high. A ``.tran`` ceiling would hold for the whole run, so ngspice is driven as a shared
+library (``numira/shared_ngspice.py``) whose synchronisation callback lowers each next step
+while the ring runs. The standby pin and the end of the run are voltage sources whose values
+the bench sets as the run goes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Figure
+     - Meaning
+     - Row
+   * - relock_us
+     - standby pin release to the rise of lock
+     - standby_exit
+   * - band_changes
+     - edges on the band pins from standby entry to the end of the run
+     - standby_band_kept (own)
+   * - vctrl_droop_mv
+     - change of vctrl from 200 ns after the pump is tristated to just before it closes,
+       as a magnitude
+     - standby_droop (own)
+   * - lock_us
+     - reset release to the first rise of lock
+     -
+   * - band_before, band_after
+     - band code at the PLL's pins before entry and at the end
+     -
+   * - model_relock_us
+     - the model's relock case at N = 24 after 20 µs of standby, fitted at the same corner
+     -
+   * - ngspice_cpu_s, time_points
+     - CPU time and accepted time points of the transistor run
+     -
+
+The bench also writes ``standby.csv`` (time, vctrl and the standby, lock, run and cp_enable
+levels, 4000 rows) for plots.
+
+The figures below were printed by ``signoff sim signoff/numira.toml standby --corner
+tt_025C_1v80`` (or ``make standby``) on the transistor loop with the extracted PFD and pump.
+The bench and its rows run at the typical corner only, and the model bench's relock row
+covers the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - tt_025C_1v80
+     - Limit
+   * - relock_us
+     - 1.610
+     - at most 4 (standby_exit)
+   * - band_before, band_after, band_changes
+     - 1, 1, 0
+     - no change (standby_band_kept)
+   * - vctrl_droop_mv
+     - 0.009
+     - at most 5 (standby_droop)
+   * - lock_us
+     - 4.495
+     -
+   * - model_relock_us
+     - 1.630
+     -
+   * - ngspice_cpu_s, time_points
+     - 2007, 333,794
+     -
+
+Lock first rises 4.495 µs after reset release: 2 µs of bias, 1 µs of preset, the override
+and alignment steps, then one full count window. After 20 µs of standby, vctrl had moved from
+0.97891 to 0.97892 V, and lock returned 1.610 µs after the pin was released, 20 ns ahead of
+the model's relock at the same corner. That is the 10-cycle restart plus one count window,
+with the two cycles of the pin's synchroniser.
+
+The transistor run costs about 390 s of CPU for each microsecond with the ring running and
+about 14 s for each microsecond with it stopped, and the sequence above keeps the ring running
+for about 4.2 µs. The whole bench, with the 92 s model fit, took 35 minutes of CPU on one
+core of an 8-core machine of the chip kind, beside two other runs of the bench.

@@ -67,6 +67,9 @@ lists the blocks that stayed schematics.
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **46.6** | **54.0** | **41.8** | model | model of layout, estimate |
 | Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.67 | 1.85 | 1.63 | model | model of layout |
 | Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 12.23 | 11.93 | model | model of layout |
+| Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 | | | standby | layout and RTL |
+| Band pins changed across standby (standby_band_kept, own) | 0 | 0 | | | standby | layout and RTL |
+| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.009 | | | standby | layout and RTL |
 | Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model of layout |
 | Logic bench failures (logic_bench) | 0 | 0 | | | logic | model of layout and RTL |
 | Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model of layout and RTL |
@@ -75,7 +78,9 @@ lists the blocks that stayed schematics.
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
 the jitter of a noiseless run. The relock figures are from the model bench run at 125 °C at
-each corner's process and supply. standby_exit and the six flow rows are not built yet, and
+each corner's process and supply. The standby rows come from `signoff sim signoff/numira.toml
+standby --corner tt_025C_1v80` on 6789002, which runs the transistor loop with the control logic in
+ngspice's d_cosim (see `doc/logic.rst`). The six flow rows are not built yet, and
 the stretch rows (static phase 30 ps, jitter 9 ps) are missed at every corner: static phase
 reaches 51.5 ps at ss, and the jitter 54.0 ps.
 
@@ -98,7 +103,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 | `make` | runs the transistor loop and its model comparison at the typical corner |
 | `make check` | runs the tests, builds the layouts, then runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds `build/layout/numira_pfd.gds` and `build/layout/numira_cp.gds` from their Magic scripts |
-| `make model`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner) |
+| `make model`, `make standby`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner) |
 | `make logic` | runs the logic bench and the reset test at the typical corner |
 | `make synth` | maps the control logic to sky130_fd_sc_hd with Yosys |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings (`dev/crossings.toml`) |
@@ -251,7 +256,8 @@ Each bench runs one single-threaded ngspice or Icarus process a corner (or a sam
 figures below come from the clean-clone run of `.ci/run` on c9deeb4 with an empty HOME, on an
 8-core machine of the chip kind, with the benches running side by side, before the PFD and
 pump were drawn. The loop row is from the clean-clone run on 8fdeaa3, with the extracted PFD
-and pump, while another sign-off run shared the machine. The command benches
+and pump, while another sign-off run shared the machine. The standby row is from `signoff sim`
+on 6789002, with two other standby runs beside it. The command benches
 print their own CPU time. The deck figures are the wall time of each single-threaded run under
 that load (from its files' times), which is close to its CPU time.
 
@@ -261,6 +267,7 @@ that load (from its files' times), which is close to its CPU time.
 | drift | 66 s | 60 s | 80 s | one a corner |
 | model (fit, model runs, noise) | 81, 21, 21 s | 89, 21, 21 s | 108, 20, 23 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
 | loop (fit, transistor run) | 100, 769 s | 95, 691 s | 115, 724 s | one a corner |
+| standby (fit, transistor run) | 92, 2007 s | | | one, at tt |
 | logic (fit, bench) | 95, 17 s | | | one, again for the band search fault |
 | pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs, and 3 for the replica fault |
 | duty, 30 samples and the nominal run | 137 s | 121 s | 120 s | 93 runs |
@@ -296,13 +303,13 @@ They are committed as generated files.
 | Folder | Contents |
 |---|---|
 | `circuits/` | the blocks and the loop top |
-| `benches/` | the sign-off benches: decks, their post scripts, the loop and model script, the logic bench |
+| `benches/` | the sign-off benches: decks, their post scripts, the loop and model script, the logic bench, the standby bench and its logic wrapper |
 | `rtl/` | the control logic |
 | `tb/` | the logic testbench, the reset test and the delay cells' simulation models |
 | `model/` | the real-number block models, the fit, the loop budget and the noise estimate |
 | `layout/` | the Magic Tcl layout scripts of the PFD and the pump |
-| `numira/` | measurement code for phase error, duty cycle, divider periods, reference spur and power |
-| `tests/` | pytest tests of the measurement and model code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `numira/` | measurement code for phase error, duty cycle, divider periods, reference spur and power, and a runner for ngspice's shared library |
+| `tests/` | pytest tests of the measurement, model and standby bench code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `dev/` | the behavioural blocks, the development loop, the plate-settling run and the crossing corners, kept out of sign-off |
+| `dev/` | the behavioural blocks, the development loop, the plate-settling run, the crossing corners and the standby bench's step comparison, kept out of sign-off |
 | `doc/` | design review, design notes, crossings, attempts at missed rows, the logic and model guides, plots |
