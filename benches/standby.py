@@ -264,23 +264,25 @@ def standby_figures(time, data, vdd):
     def edges(name, rising):
         return measure.crossings(time, data[name], vdd / 2, rising=rising)
 
-    release = first_after(edges("rst_n", True), 0.0, "reset release")
-    entry = first_after(edges("standby", True), 0.0, "standby pin rise")
-    exit_ = first_after(edges("standby", False), entry, "standby pin release")
-    first_lock = first_after(edges("lock", True), release, "lock")
-    relock = first_after(edges("lock", True), exit_, "relock")
-    if first_lock > entry:
+    reset = first_after(edges("rst_n", True), 0.0, "reset release")
+    entered = first_after(edges("standby", True), 0.0, "standby pin rise")
+    released = first_after(edges("standby", False), entered, "standby pin release")
+    first_lock = first_after(edges("lock", True), reset, "lock")
+    relock = first_after(edges("lock", True), released, "relock")
+    if first_lock > entered:
         raise BenchError("the standby pin rose before the first lock")
 
-    # Band at the pll's pins just before entry, at the end, and every change between
-    band_before = band_code(time, data, entry - 1e-9, vdd)
+    # Read the band at the pll's pins before entry and at the end, and count every change
+    band_before = band_code(time, data, entered - 1e-9, vdd)
     band_after = band_code(time, data, time[-1], vdd)
-    changes = sum(edges(f"band{bit}", True)[edges(f"band{bit}", True) > entry].size
-                  + edges(f"band{bit}", False)[edges(f"band{bit}", False) > entry].size for bit in range(4))
+    changes = 0
+    for bit in range(4):
+        for rising in (True, False):
+            changes += int(np.count_nonzero(edges(f"band{bit}", rising) > entered))
 
-    # vctrl across the hold, from the pump's tristate to its closing
-    opened = first_after(edges("cp_enable", False), entry, "pump tristate")
-    closed = first_after(edges("cp_enable", True), exit_, "pump closing")
+    # Measure vctrl from the pump's tristate to its closing
+    opened = first_after(edges("cp_enable", False), entered, "pump tristate")
+    closed = first_after(edges("cp_enable", True), released, "pump closing")
     parked = float(np.interp(opened + DROOP_SETTLE, time, data["vctrl"]))
     resumed = float(np.interp(closed - 1e-9, time, data["vctrl"]))
     print(f"pump tristated at {opened * 1e6:.3f} us, vctrl {parked:.5f} V; closed at {closed * 1e6:.3f} us, "
@@ -289,8 +291,8 @@ def standby_figures(time, data, vdd):
           f"{np.interp(relock, time, data['vctrl']):.4f} V at relock", flush=True)
 
     return {
-        "lock_us": (first_lock - release) * 1e6,
-        "relock_us": (relock - exit_) * 1e6,
+        "lock_us": (first_lock - reset) * 1e6,
+        "relock_us": (relock - released) * 1e6,
         "band_before": band_before,
         "band_after": band_after,
         "band_changes": changes,
@@ -334,14 +336,14 @@ def main():
         print(f"standby bench at {env['corner']}", flush=True)
         vdd = env["vdd"]
 
-        # Fit, band and the model's relock
+        # Fit the blocks, choose the band and run the model's relock
         params = loop.fitted(env)
         env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
         code, vlock = loop.mid_band(params)
         print(f"band override {code}, whose lock point at N = {loop.N} is {vlock:.4f} V", flush=True)
         model_relock_us = model_relock(env, hold)
 
-        # Transistor run
+        # Run the transistor loop
         image = compile_logic(env, code)
         print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}", flush=True)
         time, data, cpu_s = run_transistors(env, image, hold, args.ceiling)
