@@ -54,13 +54,12 @@ crossings:
 	  signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
 	done
 
-# RESULTS names another sign-off results folder, for example a copy of a CI run's spec folder.
-# The standby plot waits for its bench, so a missing run is reported and the other plots stand.
+# RESULTS names another sign-off results folder, for example a copy of a CI run's spec folder
 plots: layout
 	python3 doc/plots.py $(RESULTS)
 	python3 doc/plot_noise.py $(RESULTS)
 	$(PYTHON_EXE) doc/plot_layout.py
-	-python3 doc/plots.py --standby $(RESULTS)
+	python3 doc/plots.py --standby $(RESULTS)
 
 clean:
 	rm -rf build
