@@ -50,12 +50,13 @@ class BenchError(Exception):
 
 
 def compile_logic(env, code):
-    """Compile the control RTL with the bench's wrapper, the override band fixed at build."""
+    """Compile the control RTL with the bench's wrapper, the override band and lock window fixed at build."""
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
     if not rtl:
         raise BenchError("no control logic in rtl/")
     image = env["dir"] / f"{LOGIC_TOP}.vvp"
-    loop.run_tool(["iverilog", "-g2012", "-o", str(image), "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={code}"]
+    loop.run_tool(["iverilog", "-g2012", "-o", str(image), "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={code}",
+                   f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
                   + rtl + ["tb/sky130_delay_cells.sv", f"benches/{LOGIC_TOP}.sv"], env["dir"] / "logic_build.log")
     return image
 
@@ -337,6 +338,7 @@ def main():
         vdd = env["vdd"]
 
         # Fit the blocks, choose the band and run the model's relock
+        loop.lock_window(env)
         params = loop.fitted(env)
         env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
         code, vlock = loop.mid_band(params)

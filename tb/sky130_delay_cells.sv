@@ -3,7 +3,8 @@
 
 // Each cell keeps its typical-corner library delay for a small input slew. A run that sets
 // +window_ns=X scales both cells by one factor, so that the chain of one of each, the lock
-// window, takes X ns as the routed flow measured it.
+// window, takes X ns as the routed flow measured it. A build with SKY130_WINDOW_NS defined does
+// the same where no plusargs reach the simulator, as under ngspice's d_cosim.
 `define SKY130_WINDOW_CHAIN_NS (0.509 + 0.182)
 
 module sky130_fd_sc_hd__dlygate4sd3_1 #(
@@ -19,8 +20,13 @@ module sky130_fd_sc_hd__dlygate4sd3_1 #(
   initial begin
     if ($value$plusargs("window_ns=%f", window))
       delay = DELAY_NS * window / `SKY130_WINDOW_CHAIN_NS;
+`ifdef SKY130_WINDOW_NS
+    else
+      delay = DELAY_NS * `SKY130_WINDOW_NS / `SKY130_WINDOW_CHAIN_NS;
+`else
     else
       delay = DELAY_NS;
+`endif
   end
 
   always @(A) X <= #(delay) A;
@@ -40,8 +46,13 @@ module sky130_fd_sc_hd__dlygate4sd2_1 #(
   initial begin
     if ($value$plusargs("window_ns=%f", window))
       delay = DELAY_NS * window / `SKY130_WINDOW_CHAIN_NS;
+`ifdef SKY130_WINDOW_NS
+    else
+      delay = DELAY_NS * `SKY130_WINDOW_NS / `SKY130_WINDOW_CHAIN_NS;
+`else
     else
       delay = DELAY_NS;
+`endif
   end
 
   always @(A) X <= #(delay) A;
