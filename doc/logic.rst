@@ -397,8 +397,24 @@ within 8 µs of the release.
 The step is held at the loop bench's ceiling (1/50 of a 1.2 GHz cycle) only while the run pin
 is high. A ``.tran`` ceiling would hold for the whole run, so ngspice is driven as a shared
 library (``numira/shared_ngspice.py``) whose synchronisation callback lowers each next step
-while the ring runs. The standby pin and the end of the run are voltage sources whose values
-the bench sets as the run goes.
+while the ring runs. With the ring stopped the ceiling is 5 ns, and the reference edges are
+breakpoints. The standby pin and the end of the run are voltage sources whose values the
+bench sets as the run goes.
+
+``dev/standby_steps.toml`` runs the bench with 2 µs of standby twice, once with this ceiling
+and once with the ceiling held through the whole run, as ``.tran``'s tmax would hold it
+(``signoff sim dev/standby_steps.toml standby_running`` and ``standby_fixed`` at
+tt_025C_1v80). Both runs gave the same figures to the printed digits: lock at 4.495 µs,
+relock 1.610 µs, vctrl 0.9792 V at lock and 0.9793 V at relock, and a change of 0.003 mV
+over the standby. Sampled at the 4000 rows of ``standby.csv``, vctrl agreed within 0.04 mV
+before the loop closed, 0.01 mV through standby and 0.1 mV from the second loop close to the
+end. It differed by up to 25 mV in the first 350 ns after the first loop close, and by up to
+2.3 mV until standby, because the ring runs free for 1.1 µs before that close and its phase,
+which nothing restores, drifts apart between two runs with different time points. The
+divider therefore starts with a different phase error, and the pump pulses that correct it
+differ. The run with the ceiling only while the ring ran took 290,516 time points and 1782 s
+of CPU, the other 533,855 points and 2613 s. With 20 µs of standby, the fixed ceiling would
+cost about 1.2 million more points.
 
 .. list-table::
    :header-rows: 1
