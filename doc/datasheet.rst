@@ -35,7 +35,7 @@ logic, synthesisable SystemVerilog for sky130_fd_sc_hd clocked by the reference.
 loop, chooses the band, detects lock and loss of lock, parks the loop in standby and holds the
 registers.
 
-The loop bench's fit gives the loop's main parameters at each corner (CI 6e047ec, with the
+The loop bench's fit gives the loop's main parameters at each corner (CI bd145da, with the
 extracted PFD and pump).
 
 .. list-table::
@@ -558,11 +558,12 @@ transistors.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 6e047ec on 2026-12-22 (CI
-6e047ec), which ran ``signoff run signoff/numira.toml`` and ``signoff run
+Every figure below comes from the clean-clone CI run of commit bd145da on 2026-12-23 (CI
+bd145da), which ran ``signoff run signoff/numira.toml`` and ``signoff run
 signoff/numira_pfdcp.toml``. The Run column names that run and the bench that printed the
 figure, and it names numira_pfdcp where the figure comes from the second configuration. An
-empty cell is a corner at which the row is not judged. The limits are the specification's.
+empty cell is a corner at which the row is not judged. The flow rows have no corner of the
+PLL, so their figure stands in the tt column. The limits are the specification's.
 Margin is the distance from the worst figure to its limit, in the row's unit (points for a row
 in %), at the corner given, and a negative margin is a miss.
 
@@ -578,45 +579,48 @@ bench that instantiates the PFD or the pump simulates their extracted layouts.
    :header: "Row", "Limit", "tt", "ss", "ff", "Margin", "Source", "Run"
    :widths: 24, 9, 8, 8, 8, 10, 10, 23
 
-   "Lowest ring frequency (osc_low)", "≤ 600 MHz", "386.2", "288.2", "545.2", "54.8 MHz (ff)", "schematic", "CI 6e047ec, vco"
-   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1564.8", "1285.2", "1966.3", "85.2 MHz (ss)", "schematic", "CI 6e047ec, vco"
-   "Least band overlap (osc_overlap)", "≥ 10 %", "55.8", "44.0", "64.9", "34.0 % (ss)", "schematic", "CI 6e047ec, vco"
-   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1292.8", "", "92.8 MHz (ss)", "schematic", "CI 6e047ec, vco"
-   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "567.8", "32.2 MHz (ff)", "schematic", "CI 6e047ec, vco"
-   "Band reach after temperature and supply drift (band_drift, own)", "≥ 0 %", "5.35", "1.39", "3.91", "1.39 % (ss)", "schematic", "CI 6e047ec, drift"
-   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.352", "2.140", "2.502", "0.940 MHz (ss)", "model of layout", "CI 6e047ec, model"
-   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.026", "2.766", "3.276", "0.724 MHz (ff)", "model of layout", "CI 6e047ec, model"
-   "Phase margin, least (loop_pm)", "≥ 50°", "55.9", "54.1", "56.5", "4.1° (ss)", "model of layout", "CI 6e047ec, model"
-   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "48.8", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI 6e047ec, pfdcp, 30 samples a corner"
-   "Static phase error, stretch (static_phase_stretch)", "±30 ps", "48.8", "51.5", "43.2", "−21.5 ps (ss)", "layout", "CI 6e047ec, pfdcp, 30 samples a corner"
-   "Static phase error at ss and ff (static_phase_corners, own)", "±60 ps", "", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI 6e047ec, numira_pfdcp, pfdcp, 30 samples a corner"
-   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+11.5", "+8.1", "+15.5", "44.5 ps (ff)", "layout", "CI 6e047ec, pfdcp"
-   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "7.7", "7.2", "9.2", "0.8 % (ff)", "layout", "CI 6e047ec, pfdcp, 30 samples, ss and ff from numira_pfdcp"
-   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "158", "186", "135", "314 ns (ss)", "layout", "CI 6e047ec, preset"
-   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 % (ss)", "schematic", "CI 6e047ec, duty, 30 samples a corner"
-   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.80 % (ff)", "schematic", "CI 6e047ec, duty"
-   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0 (1566 MHz)", "0 (1285 MHz)", "0 (1965 MHz)", "met", "schematic", "CI 6e047ec, divn"
-   "Reference spur (ref_spur)", "≤ −32 dBc", "−79.3", "−71.6", "−81.7", "39.6 dB (ss)", "layout", "CI 6e047ec, loop"
-   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "4.38", "", "", "9.62 mW (tt)", "layout", "CI 6e047ec, loop"
-   "Lock error at tt, last 16 cycles (lock_typical)", "≤ 100 ps", "19.9", "", "", "80.1 ps (tt)", "layout", "CI 6e047ec, loop"
-   "Lock error, last 16 cycles (lock_corners)", "≤ 100 ps", "19.9", "40.7", "17.8", "59.3 ps (ss)", "layout", "CI 6e047ec, loop"
-   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "6.6", "3.6", "3.0", "13.4 % (tt)", "model and layout", "CI 6e047ec, loop"
-   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "open", "", "", "", "layout", "not run: the standby run on transistors with the logic in d_cosim is not built yet"
-   "Integrated jitter, 10 kHz to 25 MHz, estimate (jitter)", "≤ 12 ps", "**46.6**", "**54.0**", "**41.8**", "−42.0 ps (ss)", "model of layout, estimate", "CI 6e047ec, model"
-   "Integrated jitter, stretch, estimate (jitter_stretch)", "≤ 9 ps", "46.6", "54.0", "41.8", "−45.0 ps (ss)", "model of layout, estimate", "CI 6e047ec, model"
-   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.67", "1.85", "1.63", "2.15 µs (ss)", "model of layout", "CI 6e047ec, model at 125 °C"
-   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.97", "12.23", "11.93", "12.77 µs (ss)", "model of layout", "CI 6e047ec, model"
-   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI 6e047ec, model"
-   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI 6e047ec, logic"
-   "Logic bench cases (logic_cases)", "≥ 7", "16", "", "", "9 cases (tt)", "model of layout and RTL", "CI 6e047ec, logic"
-   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI 6e047ec, logic"
-   "Setup slack, slow library corner, 5 % derate (flow_setup_slow)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
-   "Hold slack, slow library corner, 5 % derate (flow_hold_slow)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
-   "Setup slack, fast library corner, 5 % derate (flow_setup_fast)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
-   "Hold slack, fast library corner, 5 % derate (flow_hold_fast)", "≥ 0 ns", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
-   "Derate applied in the flow's timing (flow_derate)", "≥ 5 %", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
-   "Detailed route violations (flow_route)", "0", "open", "", "", "", "routed logic", "not run: the logic's OpenROAD flow script is not built yet"
-   "Lock detector window, slow and fast corners", "longest PFD pulse in lock to 2 ns", "open", "", "", "", "routed logic", "not measured: the window needs the routed logic and waits for the flow. The library gives 0.47 to 1.36 ns, and the longest pulse in lock is 335 ps of reset plus up to 52 ps of offset at ss (CI 6e047ec, numira_pfdcp)."
+   "Lowest ring frequency (osc_low)", "≤ 600 MHz", "386.2", "288.2", "545.2", "54.8 MHz (ff)", "schematic", "CI bd145da, vco"
+   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1564.8", "1285.2", "1966.3", "85.2 MHz (ss)", "schematic", "CI bd145da, vco"
+   "Least band overlap (osc_overlap)", "≥ 10 %", "55.8", "44.0", "64.9", "34.0 % (ss)", "schematic", "CI bd145da, vco"
+   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1292.8", "", "92.8 MHz (ss)", "schematic", "CI bd145da, vco"
+   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "567.8", "32.2 MHz (ff)", "schematic", "CI bd145da, vco"
+   "Band reach after temperature and supply drift (band_drift, own)", "≥ 0 %", "5.35", "1.39", "3.91", "1.39 % (ss)", "schematic", "CI bd145da, drift"
+   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.352", "2.140", "2.502", "0.940 MHz (ss)", "model of layout", "CI bd145da, model"
+   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.026", "2.766", "3.276", "0.724 MHz (ff)", "model of layout", "CI bd145da, model"
+   "Phase margin, least (loop_pm)", "≥ 50°", "55.9", "54.1", "56.5", "4.1° (ss)", "model of layout", "CI bd145da, model"
+   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "48.8", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI bd145da, pfdcp, 30 samples a corner"
+   "Static phase error, stretch (static_phase_stretch)", "±30 ps", "48.8", "51.5", "43.2", "−21.5 ps (ss)", "layout", "CI bd145da, pfdcp, 30 samples a corner"
+   "Static phase error at ss and ff (static_phase_corners, own)", "±60 ps", "", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI bd145da, numira_pfdcp, pfdcp, 30 samples a corner"
+   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+11.5", "+8.1", "+15.5", "44.5 ps (ff)", "layout", "CI bd145da, pfdcp"
+   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "7.7", "7.2", "9.2", "0.8 % (ff)", "layout", "CI bd145da, pfdcp, 30 samples, ss and ff from numira_pfdcp"
+   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "158", "186", "135", "314 ns (ss)", "layout", "CI bd145da, preset"
+   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 % (ss)", "schematic", "CI bd145da, duty, 30 samples a corner"
+   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.80 % (ff)", "schematic", "CI bd145da, duty"
+   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0 (1566 MHz)", "0 (1285 MHz)", "0 (1965 MHz)", "met", "schematic", "CI bd145da, divn"
+   "Reference spur (ref_spur)", "≤ −32 dBc", "−79.3", "−71.6", "−81.7", "39.6 dB (ss)", "layout", "CI bd145da, loop"
+   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "4.38", "", "", "9.62 mW (tt)", "layout", "CI bd145da, loop"
+   "Lock error at tt, last 16 cycles (lock_typical)", "≤ 100 ps", "19.9", "", "", "80.1 ps (tt)", "layout", "CI bd145da, loop"
+   "Lock error, last 16 cycles (lock_corners)", "≤ 100 ps", "19.9", "40.7", "17.8", "59.3 ps (ss)", "layout", "CI bd145da, loop"
+   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "6.6", "3.6", "3.0", "13.4 % (tt)", "model and layout", "CI bd145da, loop"
+   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.61", "", "", "2.39 µs (tt)", "layout and RTL", "CI bd145da, standby (model: 1.63 µs at the same corner)"
+   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI bd145da, standby"
+   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.009", "", "", "4.99 mV (tt)", "layout and RTL", "CI bd145da, standby"
+   "Integrated jitter, 10 kHz to 25 MHz, estimate (jitter)", "≤ 12 ps", "**46.6**", "**54.0**", "**41.8**", "−42.0 ps (ss)", "model of layout, estimate", "CI bd145da, model"
+   "Integrated jitter, stretch, estimate (jitter_stretch)", "≤ 9 ps", "46.6", "54.0", "41.8", "−45.0 ps (ss)", "model of layout, estimate", "CI bd145da, model"
+   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.65", "1.63", "1.65", "2.35 µs (tt, ff)", "model of layout", "CI bd145da, model at 125 °C"
+   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.95", "11.93", "11.93", "13.05 µs (tt)", "model of layout", "CI bd145da, model"
+   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI bd145da, model"
+   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI bd145da, logic"
+   "Logic bench cases (logic_cases)", "≥ 7", "16", "", "", "9 cases (tt)", "model of layout and RTL", "CI bd145da, logic"
+   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI bd145da, logic"
+   "Setup slack, slow library corner, 5 % derate (flow_setup_slow)", "≥ 0 ns", "2.156", "", "", "2.156 ns", "routed logic", "CI bd145da, flow, ss_100C_1v60 library"
+   "Hold slack, slow library corner, 5 % derate (flow_hold_slow)", "≥ 0 ns", "0.309", "", "", "0.309 ns", "routed logic", "CI bd145da, flow, ss_100C_1v60 library"
+   "Setup slack, fast library corner, 5 % derate (flow_setup_fast)", "≥ 0 ns", "3.642", "", "", "3.642 ns", "routed logic", "CI bd145da, flow, ff_n40C_1v95 library"
+   "Hold slack, fast library corner, 5 % derate (flow_hold_fast)", "≥ 0 ns", "0.122", "", "", "0.122 ns", "routed logic", "CI bd145da, flow, ff_n40C_1v95 library"
+   "Derate applied in the flow's timing (flow_derate)", "≥ 5 %", "5.00", "", "", "0 %", "routed logic", "CI bd145da, flow, early and late"
+   "Detailed route violations (flow_route)", "0", "0", "", "", "met", "routed logic", "CI bd145da, flow"
+   "Lock window at the fast library corner, short end (lock_window_fast, own)", "≥ 0.433 ns", "0.4346", "", "", "0.0016 ns", "routed logic", "CI bd145da, flow, ff_n40C_1v95 library, shorter of up and dn"
+   "Lock window at the slow library corner, long end (lock_window_slow, own)", "≤ 2 ns", "1.6117", "", "", "0.388 ns", "routed logic", "CI bd145da, flow, ss_100C_1v60 library, longer of up and dn"
 
 Figures in bold miss their limit and stand in the pending list. Stretch rows are printed and
 gate nothing. The jitter figures are estimates from simulated sensitivities and device noise:
@@ -640,7 +644,7 @@ Ring tuning
 ~~~~~~~~~~~
 
 The curves are the loop bench's fit of the ring with its bias and the divide-by-2 as load, one
-transient for each band at each of 0.80, 1.025 and 1.25 V (CI 6e047ec, schematic). The shaded
+transient for each band at each of 0.80, 1.025 and 1.25 V (CI bd145da, schematic). The shaded
 band is the 600 to 1200 MHz that the ring must cover.
 
 .. figure:: img/tuning_tt.png
@@ -661,7 +665,7 @@ Lock on transistors
 The loop bench picks the band whose lock point at N = 24 lies nearest vmid, presets the filter
 there and closes the loop with a phase step once the bias has settled. It then runs 1.2 µs on
 transistors, and the model runs from the same start. At tt the band is 1, the preset 0.977 V and the first phase error 1764 ps (CI
-6e047ec, loop, extracted PFD and pump).
+bd145da, loop, extracted PFD and pump).
 
 .. figure:: img/lock_tt.png
 
@@ -670,7 +674,7 @@ transistors, and the model runs from the same start. At tt the band is 1, the pr
 Phase noise
 ~~~~~~~~~~~
 
-The phase noise below is an estimate, made as the jitter rows' figures are (CI 6e047ec, model
+The phase noise below is an estimate, made as the jitter rows' figures are (CI bd145da, model
 bench at tt, with the extracted pump). It is drawn at the N and band with the most jitter at
 tt, N = 16 on band 7, from the ring simulated at N = 22 on band 1 with its frequency noise
 scaled by the square of the ring frequency.
@@ -682,15 +686,23 @@ scaled by the square of the ring frequency.
 Standby exit
 ~~~~~~~~~~~~
 
-Standby exit on transistors is not shown yet, because its bench is not built (standby_exit is
-open).
+The standby bench runs the whole transistor loop, with the extracted PFD and pump, and the
+control RTL in ngspice's d_cosim under Icarus. The logic runs its own start-up with the band
+override written during the bias step, locks at 4.50 µs, and the standby pin is raised shortly
+after. After 20 µs with the ring stopped, the pin is released, and lock returns 1.61 µs later
+(the model gives 1.63 µs at the same corner). Band 1 is kept, and vctrl moves by 9 µV over
+the hold (CI bd145da, standby, tt).
+
+.. figure:: img/standby_tt.png
+
+   Standby entry, 20 µs hold and exit on transistors at tt
 
 Layout
 ------
 
 The PFD and the charge pump set the static phase error, so they are drawn for matching first
 and area second, each by one Magic Tcl script from the kit's device generators. DRC uses
-Magic's full rules and the kit's KLayout deck, and LVS uses Netgen (CI 6e047ec,
+Magic's full rules and the kit's KLayout deck, and LVS uses Netgen (CI bd145da,
 numira_pfdcp).
 
 .. list-table::

@@ -10,12 +10,14 @@ the output voltage by a small amplifier, which keeps the static phase offset low
 at the reference rate starts the loop, searches the band, detects lock and parks the loop in
 standby with its band and control voltage kept.
 
-This is release v0.3 without the logic's OpenROAD flow. Every analog block is a transistor
-circuit, and the PFD and charge pump are laid out by Magic Tcl scripts from the kit's device
-generators. Their extracted netlists replace their schematics in every bench. The control logic
-and its real-number loop model are in place, and every corner is run. The rows that are not met
-yet, and the parts still to come, are listed with their reasons in `signoff/pending`, which CI
-prints.
+Every part of the specification is built. Every analog block is a transistor circuit, and the
+PFD and charge pump are laid out by Magic Tcl scripts from the kit's device generators. Their
+extracted netlists replace their schematics in every bench. The control logic goes through the
+stock OpenROAD flow for sky130hd, its lock window is timed on the routed netlist, and standby
+exit is shown on transistors with the logic running in ngspice's d_cosim. No release is cut,
+because the jitter row is still open (see Release below). The rows that are not met stand with
+their reasons in `signoff/pending`, which CI prints. The user guide is the datasheet
+(`doc/datasheet.rst`).
 
 ```
 ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
@@ -31,7 +33,7 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 8fdeaa3 (2026-12-22, `signoff run
+The figures come from the clean-clone run of `.ci/run` on bd145da (2026-12-23, `signoff run
 signoff/numira.toml` and `signoff/numira_pfdcp.toml`). The dead zone's worst sample at ss and
 ff comes from the offset bench's samples in the second of these, because the own dead_zone row
 runs its samples at tt only. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
@@ -40,7 +42,10 @@ figure comes from. "Layout" means the extracted PFD and pump (capacitance only) 
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
 model fitted at the corner to blocks simulated in the same way. `signoff` prints "on the
 schematic" beside every row even where the PFD and pump were extracted, and its closing note
-lists the blocks that stayed schematics.
+lists the blocks that stayed schematics. "Routed logic" means static timing of the logic after
+the OpenROAD flow, with its extracted parasitics, at the library corners ss_100C_1v60 (slow)
+and ff_n40C_1v95 (fast). The flow rows have no corner of the PLL, so their figure stands in
+the tt column.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -65,8 +70,8 @@ lists the blocks that stayed schematics.
 | Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 19.9 | 40.7 | 17.8 | loop | layout |
 | Model against transistors on the phase step (model_agreement) | ≤ 20 % | 6.6 | 3.6 | 3.0 | loop | model and layout |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **46.6** | **54.0** | **41.8** | model | model of layout, estimate |
-| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.67 | 1.85 | 1.63 | model | model of layout |
-| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 12.23 | 11.93 | model | model of layout |
+| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.63 | 1.65 | model | model of layout |
+| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.95 | 11.93 | 11.93 | model | model of layout |
 | Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 | | | standby | layout and RTL |
 | Band pins changed across standby (standby_band_kept, own) | 0 | 0 | | | standby | layout and RTL |
 | vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.009 | | | standby | layout and RTL |
@@ -74,14 +79,24 @@ lists the blocks that stayed schematics.
 | Logic bench failures (logic_bench) | 0 | 0 | | | logic | model of layout and RTL |
 | Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model of layout and RTL |
 | Unknown output bits after reset (logic_reset) | 0 | 0 | | | logic | RTL |
+| Setup slack, slow library, 5 % derate (flow_setup_slow) | ≥ 0 ns | 2.156 | | | flow | routed logic |
+| Hold slack, slow library, 5 % derate (flow_hold_slow) | ≥ 0 ns | 0.309 | | | flow | routed logic |
+| Setup slack, fast library, 5 % derate (flow_setup_fast) | ≥ 0 ns | 3.642 | | | flow | routed logic |
+| Hold slack, fast library, 5 % derate (flow_hold_fast) | ≥ 0 ns | 0.122 | | | flow | routed logic |
+| Derate, early and late (flow_derate) | ≥ 5 % | 5.00 | | | flow | routed logic |
+| Detailed route violations (flow_route) | 0 | 0 | | | flow | routed logic |
+| Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 | | | flow | routed logic |
+| Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 | | | flow | routed logic |
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
 the jitter of a noiseless run. The relock figures are from the model bench run at 125 °C at
-each corner's process and supply. The standby rows come from `signoff sim signoff/numira.toml
-standby --corner tt_025C_1v80` on 6789002, which runs the transistor loop with the control logic in
-ngspice's d_cosim (see `doc/logic.rst`). The six flow rows are not built yet, and
-the stretch rows (static phase 30 ps, jitter 9 ps) are missed at every corner: static phase
+each corner's process and supply. The standby rows run the transistor loop with the control
+logic in ngspice's d_cosim (see `doc/logic.rst`), and the model's relock at the same corner and
+temperature reads 1.63 µs. The lock window must lie between the longest PFD pulse in
+lock, 367 ps of reset plus 66 ps of offset at the slow, cold crossing, and 2 ns. Its fast row
+holds the shortest window against that pulse, although on one die both come from the same
+process. The stretch rows (static phase 30 ps, jitter 9 ps) are missed at every corner: static phase
 reaches 51.5 ps at ss, and the jitter 54.0 ps.
 
 The drawn block has a configuration of its own, `signoff/numira_pfdcp.toml`, which runs DRC
@@ -89,10 +104,26 @@ The drawn block has a configuration of its own, `signoff/numira_pfdcp.toml`, whi
 the extracted PFD and pump. The locked row runs its 30 samples at tt, and an own row holds the
 same limit at ss and ff.
 
+## Release
+
+No release is cut, and v1.0 is not tagged. `signoff run --release` was run on each
+configuration at bd145da, on a clean clone beside the CI run above. `signoff/numira_pfdcp.toml`
+ended in SIGNOFF PASS. `signoff/numira.toml` ended in SIGNOFF FAIL, because one binding row
+stands open.
+
+| Open item | Best figure | Reason |
+|---|---|---|
+| jitter (specification row) | 46.6, 54.0 and 41.8 ps at tt, ss and ff against 12 ps (model estimate) | The ring's current source, from the bias block's diode and the ring's mirrored units, dominates. Four attempts are recorded in `doc/attempts/jitter.rst`. The best brought the estimate to 12.1, 16.0 and 10.1 ps but added 120 devices that the transistor loop cannot afford in CI time. The row lies in the locked limits, so it cannot be marked out of reach there, and it stays unmet |
+| review-calfail-window (own) | cal_fail window 58 to 71 | Counts of 70 and 71 at ff, 125 °C, 1.71 V would need 0.788 and 0.763 V, below the control range. The window is not yet set from the worst corner's reach |
+| crossing-pfdcp-cold (own) | −66.2 ps against ±60 ps | Static phase error at ss, −40 °C, 1.71 V on the drawn PFD and pump, a crossing that CI does not run |
+| ci-wall (own) | 40.6 minutes of spec check | The standby bench is one 33-minute run, past CI's 30-minute aim |
+| tool-netlist-label (tool) | | `signoff` labels rows "schematic" where the PFD and pump are extracted |
+
 ## Getting started
 
 You need the tools of this machine's chip image: ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
-Magic and Netgen, Icarus Verilog 13, Yosys (for `make synth`), Python 3 with NumPy and pytest
+Magic and Netgen, Icarus Verilog 13 with ngspice's d_cosim bridge (`ivlng.so`), Yosys,
+OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with NumPy and pytest
 (`make plots` also needs matplotlib, and KLayout's Python module in `$PYTHON_EXE`), and the
 project's sign-off command `signoff`. `signoff` judges every bench
 against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -106,8 +137,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 | `make model`, `make standby`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner) |
 | `make logic` | runs the logic bench and the reset test at the typical corner |
 | `make synth` | maps the control logic to sky130_fd_sc_hd with Yosys |
+| `make flow` | places and routes the control logic with the stock OpenROAD flow, times it and rewrites `flow/lock_window.txt` |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings (`dev/crossings.toml`) |
-| `make plots` | redraws the plots in `doc/img/` from the last loop and model runs and the layouts |
+| `make plots` | redraws the plots in `doc/img/` from the last sign-off run (`RESULTS=DIR` for another) and the layouts |
 | `.ci/run` | installs what is missing, prints the pending list and runs `make check` |
 
 ## Blocks
@@ -194,6 +226,33 @@ bits with feedback counts of 64 reference cycles, closes the loop and flags lock
 cycles of narrow pulses with the count within 64 ± 1. Its pins, states, registers and bench
 cases are in the control logic guide (`doc/logic.rst`).
 
+The stock OpenROAD flow for sky130hd places and routes the logic (`flow/`), repairs timing at
+the slow and fast library corners with a 5 % derate early and late, and keeps the two delay
+chains of the lock detector untouched. The flow bench times the routed netlist one corner at a
+time (CI bd145da).
+
+| Figure | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) |
+|---|---|---|
+| Worst setup slack | 2.156 ns | 3.642 ns |
+| Worst hold slack | 0.309 ns | 0.122 ns |
+| Lock window, up and dn, short end | 1.262 and 1.265 ns | 0.435 and 0.436 ns |
+| Lock window, up and dn, long end | 1.609 and 1.612 ns | 0.567 and 0.568 ns |
+
+The routed logic has 911 cells besides taps and fill, in 10,061 µm², with no routing
+violations, and the flow takes about 3 minutes on three threads. The model and logic benches
+take the window from `flow/lock_window.txt`, which `make flow` writes and the flow bench
+compares with its own timing. The fast window clears the longest pulse in lock by 1.6 ps under
+the derate, a thin margin that a placement change can take away. On one die pulse and window
+share a process, and there the margin is about 180 ps at ff (pulse 208 ps of reset plus up to
+43 ps at ff).
+
+Standby exit is shown on transistors by the standby bench. It runs the whole loop, with the
+extracted PFD and pump, and the control RTL in ngspice's d_cosim under Icarus. The logic runs
+its own start-up with the band override written during the bias step, locks, enters standby on
+the pin, holds 20 µs with the ring stopped, and relocks. The step is held at 16.7 ps while the
+ring runs and opened to 5 ns while it is stopped, which gave the same relock time as a fixed
+ceiling in a shorter comparison (`doc/logic.rst`).
+
 The loop model (`model/`) is a set of real-number SystemVerilog block models around that
 logic, run in Icarus. `model/fit.py` takes every parameter from block simulations at the
 corner that signoff gives, and `model/budget.py` gives the loop bandwidth and phase margin
@@ -256,8 +315,8 @@ Each bench runs one single-threaded ngspice or Icarus process a corner (or a sam
 figures below come from the clean-clone run of `.ci/run` on c9deeb4 with an empty HOME, on an
 8-core machine of the chip kind, with the benches running side by side, before the PFD and
 pump were drawn. The loop row is from the clean-clone run on 8fdeaa3, with the extracted PFD
-and pump, while another sign-off run shared the machine. The standby row is from `signoff sim`
-on 6789002, with two other standby runs beside it. The command benches
+and pump, while another sign-off run shared the machine. The standby and flow rows are from the
+clean-clone run on bd145da. The command benches
 print their own CPU time. The deck figures are the wall time of each single-threaded run under
 that load (from its files' times), which is close to its CPU time.
 
@@ -267,36 +326,41 @@ that load (from its files' times), which is close to its CPU time.
 | drift | 66 s | 60 s | 80 s | one a corner |
 | model (fit, model runs, noise) | 81, 21, 21 s | 89, 21, 21 s | 108, 20, 23 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
 | loop (fit, transistor run) | 100, 769 s | 95, 691 s | 115, 724 s | one a corner |
-| standby (fit, transistor run) | 92, 2007 s | | | one, at tt |
+| standby (fit, transistor run) | 86, 1885 s | | | one, at tt |
+| flow (three threads) | 259 s of CPU, 168 s of wall time | | | one, with no corner |
 | logic (fit, bench) | 95, 17 s | | | one, again for the band search fault |
 | pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs, and 3 for the replica fault |
 | duty, 30 samples and the nominal run | 137 s | 121 s | 120 s | 93 runs |
 | divn | 201 s | 220 s | 198 s | one a corner |
 | preset | 2 s | 2 s | 2 s | one a corner |
 
-The clean-clone `.ci/run` on 8fdeaa3, with an empty HOME, took 27 min 48 s of wall time and
-128.3 min of CPU (7602 s user and 93 s system), while a second sign-off run shared the
-machine. It exited 0: `signoff/numira.toml` ended in SIGNOFF OPEN with only the pending list's
-rows open and its three faults caught, and `signoff/numira_pfdcp.toml` in SIGNOFF PASS with
-the layout fault caught. The run on c9deeb4, before the layout, took 18 min 49 s and 93.5 min
-of CPU. The earlier clean-clone CI run on the project's CI machine (e3c0c36) took 59 min 38 s
-and 307.7 min of CPU for about the same work, so that machine runs a bench about 3.3 times
-slower than this one. At that rate the whole run would still need over 200 minutes of CPU,
-more than a 2-core machine can finish inside CI's two hours. The transistor loop, the offset
-and duty benches' samples and the divider bench take most of it.
+The clean-clone `.ci/run` on bd145da, with an empty HOME, took 47 min 43 s of wall time and
+146.9 min of CPU (8708 s user and 109 s system) on an 8-core machine of the chip kind, while
+the two release runs below shared the machine for most of it. It exited 0:
+`signoff/numira.toml` ended in SIGNOFF OPEN with only the jitter row open and its three faults
+caught, and `signoff/numira_pfdcp.toml` in SIGNOFF PASS with the layout fault caught. The spec
+check of `signoff/numira.toml` took 40.6 minutes, and the standby bench set that length: one
+single-threaded run of about 33 minutes, which no number of cores shortens. The whole run
+therefore passes the 30-minute aim, though it stays inside the two-hour limit and the
+200-minute CPU budget. The project's CI machine ran the previous release's `.ci/run` in 21.5
+minutes, about the 21 minutes that it took here. The pending list's ci-wall row says how the
+standby run could be shortened.
 
 ## Plots
 
-`doc/plots.py` draws the tuning curves and the lock transient from the last loop run at
-typical, `doc/plot_noise.py` draws the phase noise by source from the last model run, and
-`doc/plot_layout.py` draws the layouts from the GDS that `make layout` builds.
-They are committed as generated files.
+`doc/plots.py` draws the tuning curves at tt, ss and ff, the lock transient and, with
+`--standby`, the standby exit from a sign-off results folder. `doc/plot_noise.py` draws the
+phase noise by source from the model bench, and `doc/plot_layout.py` draws the layouts from
+the GDS that `make layout` builds. The images below were drawn from the clean-clone run on
+bd145da, and they are committed as generated files. The datasheet shows the rest.
 
 ![Ring tuning by band at typical](doc/img/tuning_tt.png)
 
 ![Transistor loop locking at typical](doc/img/lock_tt.png)
 
 ![Phase noise by source at typical, an estimate](doc/img/phase_noise_tt.png)
+
+![Standby entry, hold and exit on transistors at typical](doc/img/standby_tt.png)
 
 ## Repository
 
