@@ -281,11 +281,10 @@ def model_mode(env):
 
 # Transistor loop
 
-def loop_deck(env, code, vlock, timing):
+def loop_supplies(env, first):
+    """The cells, the supplies and the reference through its driver, first edge at first."""
     vdd = env["vdd"]
-    first, release, enable, stop = timing
-    return "\n".join([
-        "* Numira loop on transistors",
+    return [
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'circuits' / 'numira_pll.spice'}",
@@ -294,13 +293,12 @@ def loop_deck(env, code, vlock, timing):
         f"vdriver vdriver 0 {vdd}",
         f"vrefsrc refsrc 0 PULSE(0 {vdd} {first:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
         "xrefdrv vdriver 0 refsrc ref numira_refdriver",
-        f"venable enable 0 {vdd}",
-        f"vrun run 0 PWL(0 0 {RUN_AT:.4e} 0 {RUN_AT + 100e-12:.4e} {vdd})",
-        f"vrstb rstb 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})",
-        f"vcpen cp_enable 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})",
-        "vpreset preset 0 0",
-        *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(code, vdd))],
-        *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(M, vdd))],
+    ]
+
+
+def loop_instance():
+    """The loop top with the lock detector's and the spine's loads."""
+    return [
         "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout "
         "up_sense dn_sense numira_pll",
         "* three lock detector pins (6 fF) and 100 um of route (10 fF) on each sense line",
@@ -308,6 +306,23 @@ def loop_deck(env, code, vlock, timing):
         "cwdn_sense dn_sense 0 16f",
         "* 1 pF of cluster spine",
         "cspine clkout 0 1p",
+    ]
+
+
+def loop_deck(env, code, vlock, timing):
+    vdd = env["vdd"]
+    first, release, enable, stop = timing
+    return "\n".join([
+        "* Numira loop on transistors",
+        *loop_supplies(env, first),
+        f"venable enable 0 {vdd}",
+        f"vrun run 0 PWL(0 0 {RUN_AT:.4e} 0 {RUN_AT + 100e-12:.4e} {vdd})",
+        f"vrstb rstb 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})",
+        f"vcpen cp_enable 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})",
+        "vpreset preset 0 0",
+        *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(code, vdd))],
+        *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(M, vdd))],
+        *loop_instance(),
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",
         ".option method=trap",
         f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",

@@ -67,14 +67,7 @@ def standby_deck(env, image, stop):
     outputs = " ".join(f"{name}_pin" for name in LOGIC_OUTPUTS)
     return "\n".join([
         "* Numira standby on transistors with the logic in d_cosim",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT / 'circuits' / 'numira_pll.spice'}",
-        fit.REF_DRIVER,
-        f"vsupply vdd 0 {vdd}",
-        f"vdriver vdriver 0 {vdd}",
-        f"vrefsrc refsrc 0 PULSE(0 {vdd} {REF_FIRST:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
-        "xrefdrv vdriver 0 refsrc ref numira_refdriver",
+        *loop.loop_supplies(env, REF_FIRST),
         f"vreset rst_n 0 PWL(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + PIN_EDGE:.6e} {vdd})",
         "* standby pin and end of run, both set by the bench as the run goes",
         "vstandby standby 0 dc 0 external",
@@ -88,13 +81,7 @@ def standby_deck(env, image, stop):
         f".model numira_pin_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={PIN_EDGE} "
         f"t_fall={PIN_EDGE})",
         f".model numira_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"] delay={LOGIC_DELAY}",
-        "xpll vdd 0 enable cp_enable preset run rstb band0 band1 band2 band3 m0 m1 m2 m3 ref fb vctrl clkout "
-        "up_sense dn_sense numira_pll",
-        "* three lock detector pins (6 fF) and 100 um of route (10 fF) on each sense line",
-        "cwup_sense up_sense 0 16f",
-        "cwdn_sense dn_sense 0 16f",
-        "* 1 pF of cluster spine",
-        "cspine clkout 0 1p",
+        *loop.loop_instance(),
         "* cold start from an empty filter",
         ".ic v(vctrl)=0 v(xpll.xfilter.nzero)=0",
         ".option method=trap",

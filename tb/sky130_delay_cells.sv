@@ -6,6 +6,11 @@
 // window, takes X ns as the routed flow measured it. A build with SKY130_WINDOW_NS defined does
 // the same where no plusargs reach the simulator, as under ngspice's d_cosim.
 `define SKY130_WINDOW_CHAIN_NS (0.509 + 0.182)
+`ifdef SKY130_WINDOW_NS
+`define SKY130_WINDOW_SCALE (`SKY130_WINDOW_NS / `SKY130_WINDOW_CHAIN_NS)
+`else
+`define SKY130_WINDOW_SCALE 1.0
+`endif
 
 module sky130_fd_sc_hd__dlygate4sd3_1 #(
   parameter real DELAY_NS = 0.509
@@ -20,13 +25,8 @@ module sky130_fd_sc_hd__dlygate4sd3_1 #(
   initial begin
     if ($value$plusargs("window_ns=%f", window))
       delay = DELAY_NS * window / `SKY130_WINDOW_CHAIN_NS;
-`ifdef SKY130_WINDOW_NS
     else
-      delay = DELAY_NS * `SKY130_WINDOW_NS / `SKY130_WINDOW_CHAIN_NS;
-`else
-    else
-      delay = DELAY_NS;
-`endif
+      delay = DELAY_NS * `SKY130_WINDOW_SCALE;
   end
 
   always @(A) X <= #(delay) A;
@@ -46,13 +46,8 @@ module sky130_fd_sc_hd__dlygate4sd2_1 #(
   initial begin
     if ($value$plusargs("window_ns=%f", window))
       delay = DELAY_NS * window / `SKY130_WINDOW_CHAIN_NS;
-`ifdef SKY130_WINDOW_NS
     else
-      delay = DELAY_NS * `SKY130_WINDOW_NS / `SKY130_WINDOW_CHAIN_NS;
-`else
-    else
-      delay = DELAY_NS;
-`endif
+      delay = DELAY_NS * `SKY130_WINDOW_SCALE;
   end
 
   always @(A) X <= #(delay) A;
