@@ -346,6 +346,19 @@ Window's short end cut by the hold exception
    up_sense and dn_sense, and the window's short end could not be timed. The hold exception
    now ends at the registers, which keeps the early arrivals at the comparing gate.
 
+Standby bench without the lock window
+   Once the flow's window and the standby bench were joined, the standby bench stopped in its
+   model relock with no window, because it had been written before every model run took the
+   measured window. The first clean-clone CI with both failed standby_exit for that reason. The
+   bench now reads the window as the loop bench does. The logic under d_cosim gets it at build
+   time through SKY130_WINDOW_NS, because plusargs given to d_cosim could not be shown to reach
+   the simulator.
+
+Logic path folded to lower case under d_cosim
+   The first standby run could not load the compiled logic, because ngspice folds the model
+   card's strings to lower case, and the run folder's name holds capitals. The bench runs
+   ngspice from its own run folder and names the image without a folder.
+
 Model and noise estimate
 ------------------------
 
