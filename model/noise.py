@@ -117,8 +117,9 @@ def ring_deck(env, band, vctrl, run_level):
     vdd = env["vdd"]
     text = Path(env["netlist"]).read_text()
     check_inner_nets(text)
-    nets = {"vdd": "vdd", "vss": "0", "run": "run", "vctrl": "vctrl", "nbias_ring": "nbias_ring",
-            "vmid": "vmid", "out": "clkvco", **{f"band{bit}": f"band{bit}" for bit in range(4)}}
+    nets = {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "vdd", "vctrl": "vctrl",
+            "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring", "vmid": "vmid", "out": "clkvco",
+            **{f"band{bit}": f"band{bit}" for bit in range(4)}}
     lines = [
         f".include {env['header']}",
         f".include {env['netlist']}",
@@ -129,7 +130,7 @@ def ring_deck(env, band, vctrl, run_level):
         *[f"vb{bit} band{bit} 0 {level}" for bit, level in enumerate(bit_levels(band, vdd))],
         instance("xbias", "numira_bias", subckt_ports(text, "numira_bias"),
                  {"vdd": "vdd", "vss": "0", "enable": "enable", "nbias_cp": "nbias_cp",
-                  "nbias_ring": "nbias_ring", "vmid": "vmid"}),
+                  "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring", "vmid": "vmid"}),
         instance("xvco", "numira_vco", subckt_ports(text, "numira_vco"), nets),
         instance("xdiv2", "numira_div2", subckt_ports(text, "numira_div2"),
                  {"vdd": "vdd", "vss": "0", "clk": "clkvco", "out": "clkdiv", "outb": "clkdivb"}),
@@ -351,7 +352,7 @@ def pump_lines(env, levels, vctrl):
         *levels,
         instance("xbias", "numira_bias", subckt_ports(text, "numira_bias"),
                  {"vdd": "vdd", "vss": "0", "enable": "enable", "nbias_cp": "nbias_cp",
-                  "nbias_ring": "nbias_ring", "vmid": "vmid"}),
+                  "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring", "vmid": "vmid"}),
         instance("xcp", "numira_cp", subckt_ports(text, "numira_cp"), nets),
         f"rhold vctrl hold {HOLD_OHMS} noisy=0",
         f"vhold hold 0 {vctrl:.5f}",
