@@ -161,9 +161,10 @@ of the first release's netlists, and the others were found by reading the change
      - A dead-zone test at ±10 ps around zero delay reads the static offset as dead zone.
      - serious
      - Measure around each sample's own zero-charge delay, against its own currents.
-     - pfdcp bench, own row dead_zone with 30 samples at every corner: worst sample 6.14, 6.72
-       and 7.01 % at tt, ss and ff after the mend of the down switches' edges, the trigger
-       stacks and the sinks (``signoff sim signoff/numira.toml pfdcp`` at each corner).
+     - pfdcp bench, own row dead_zone with 30 samples: worst sample 6.14, 6.72 and 7.01 % at
+       tt, ss and ff after the mend of the down switches' edges, the trigger stacks and the
+       sinks (``signoff sim signoff/numira.toml pfdcp`` at each corner). The row named no
+       corners until finding V3, so CI judged it at tt alone; it now names all three.
    * - 14
      - A drift bench that chooses bands from exact frequencies keeps a band that the logic's
        whole counts do not.

@@ -41,8 +41,10 @@ ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
 model fitted at the corner to blocks simulated in the same way. `signoff` prints "on the
-schematic" beside every row even where the PFD and pump were extracted, and its closing note
-lists the blocks that stayed schematics. "Routed logic" means static timing of the logic after
+schematic" beside a row whenever any cell of its bench has no layout, and its closing note
+names those cells. Every bench of `signoff/numira.toml` holds schematic blocks beside the
+drawn PFD and pump, so every row there carries that label, and the Source column says which
+blocks were extracted. "Routed logic" means static timing of the logic after
 the OpenROAD flow, with its extracted parasitics, at the library corners ss_100C_1v60 (slow)
 and ff_n40C_1v95 (fast). The flow rows have no corner of the PLL, so their figure stands in
 the tt column.
@@ -117,7 +119,6 @@ stands open.
 | review-calfail-window (own) | cal_fail window 58 to 71 | Counts of 70 and 71 at ff, 125 °C, 1.71 V would need 0.788 and 0.763 V, below the control range. The window is not yet set from the worst corner's reach |
 | crossing-pfdcp-cold (own) | −66.2 ps against ±60 ps | Static phase error at ss, −40 °C, 1.71 V on the drawn PFD and pump, a crossing that CI does not run |
 | ci-wall (own) | 40.6 minutes of spec check | The standby bench is one 33-minute run, past CI's 30-minute aim |
-| tool-netlist-label (tool) | | `signoff` labels rows "schematic" where the PFD and pump are extracted |
 
 ## Getting started
 
