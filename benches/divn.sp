@@ -3,7 +3,7 @@ Numira programmable divider at the ring's top frequency
 * supply and bias
 vsup vdd 0 {vdd}
 venable enable 0 {vdd}
-xbias vdd 0 enable nbias_cp nbias_ring vmid numira_bias
+xbias vdd 0 enable nbias_cp nbias_ring pbias_ring vmid numira_bias
 
 * run the ring at band 0 and the top of the control range
 vrun run 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -12,7 +12,8 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
-xvco vdd 0 run vctrl nbias_ring vmid band0 band1 band2 band3 clkvco numira_vco
+* bias filters in, as while the loop runs
+xvco vdd 0 run vdd vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 clkvco numira_vco
 
 * divide by 2 and load with the output buffer and spine
 xdiv2 vdd 0 clkvco clkdiv clkdivb numira_div2

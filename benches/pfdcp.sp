@@ -2,8 +2,9 @@ Numira PFD and pump static phase offset
 
 * supply and bias
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias
+xbias vdd 0 vdd nbias_cp nbias_ring pbias_ring vmid numira_bias
 cwring nbias_ring 0 20f
+cwpring pbias_ring 0 20f
 
 * reference and feedback sources
 * Each run has one edge of each clock, and alter moves the edges between runs.

@@ -2,8 +2,9 @@ Numira pump preset settling and idle leakage
 
 * supply and bias
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias
+xbias vdd 0 vdd nbias_cp nbias_ring pbias_ring vmid numira_bias
 cwring nbias_ring 0 20f
+cwpring pbias_ring 0 20f
 
 * run the pump with its switches at rest, as the PFD's reset holds them in preset and standby
 venable enable 0 {vdd}

@@ -3,7 +3,7 @@ Numira ring VCO tuning bands
 * feed the supply and the ring bias
 * The ring takes its current from the bias block, so the bands move with res_high_po as in the loop.
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias
+xbias vdd 0 vdd nbias_cp nbias_ring pbias_ring vmid numira_bias
 
 * drive run, vctrl and the band bits
 vrun run 0 pwl(0 0 0.2n {vdd})
@@ -14,7 +14,9 @@ vband2 band2 0 0
 vband3 band3 0 0
 
 * load the ring with the divider clock input
-xvco vdd 0 run vctrl nbias_ring vmid band0 band1 band2 band3 out numira_vco
+* The bias filters are in, as while the loop runs. Each run starts from its operating point, so
+* the filtered lines sit at their DC values either way.
+xvco vdd 0 run vdd vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 out numira_vco
 cload out 0 10f
 
 .csparam vsupply={vdd}

@@ -1,5 +1,5 @@
 * Numira bias
-.subckt numira_bias vdd vss enable nbias_cp nbias_ring vmid
+.subckt numira_bias vdd vss enable nbias_cp nbias_ring pbias_ring vmid
 
 * Disable inverter
 * minimum logic sizes, it only drives static gates
@@ -27,13 +27,20 @@ xrref6 ref5 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.3
 xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_core drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_cp nbias_cp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_ring nbias_ring mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_mid vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 32/2, 40 uA: enough to charge the ring's filter capacitors well inside the bias step
+xmirror_ring nbias_ring mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Output diodes
-* 4/1: the unit device the pump and the ring mirror
+* 4/1: the unit device the pump mirrors
 xdiode_cp nbias_cp nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_ring nbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32/2 at 40 uA: the ring's tails mirror it 2.5 times, L = 2 for flicker noise
+xdiode_ring nbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Ring pbias line
+* A copy of the nbias line's 40 uA into a long pfet diode, which the ring's fixed units mirror.
+xpline pbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as the nbias diode
+xdiode_pring pbias_ring pbias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=83 l=1.5 ad=24.07 as=24.07 pd=166.58 ps=166.58 $ one twelfth of the ring's fixed unit, same density
 
 * Mid-range voltage
 * vmid is the core Vgs scaled by the ratio of the two resistor strings, so it holds over the corners.
@@ -66,10 +73,11 @@ xmirror_off mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xdrive_off drive disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp_off nbias_cp disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring_off nbias_ring disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpring_off pbias_ring enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates
-* 80 um of met1 along five pfet gates at 0.1 fF/um
-cwmirror mirror vss 8f
+* 110 um of met1 along five pfet gates at 0.1 fF/um
+cwmirror mirror vss 11f
 * 50 um of met1 from the resistor array
 cwreference reference vss 5f
 * 20 um of met1
@@ -79,4 +87,5 @@ cwmid vmid vss 3f
 * 20 um of met1 each to the block edge
 cwcp nbias_cp vss 2f
 cwring nbias_ring vss 2f
+cwpring pbias_ring vss 2f
 .ends

@@ -31,8 +31,9 @@ xrunp run runsrc vdriver vdriver sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xrunn run runsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vctrl vctrl 0 $vctrl
 $bits
-xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias
-xvco vdd 0 run vctrl nbias_ring vmid band0 band1 band2 band3 out numira_vco
+xbias vdd 0 vdd nbias_cp nbias_ring pbias_ring vmid numira_bias
+* bias filters bypassed, as in the search whose counts this settling feeds
+xvco vdd 0 run 0 vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 out numira_vco
 xdiv2 vdd 0 out div divb numira_div2
 cdivn div 0 10f
 .option method=trap

@@ -23,4 +23,4 @@ done
 vdd=$(awk '/^\.param vdd=/{sub(/.*=/, ""); print}' "$header")
 export SIGNOFF_HEADER=$(realpath "$header") SIGNOFF_NETLIST=$(realpath "$netlist")
 export SIGNOFF_DIR=$(realpath "$work") SIGNOFF_VDD=$vdd SIGNOFF_CORNER=dev-$tag
-python3 benches/loop.py
+python3 benches/loop.py loop

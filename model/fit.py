@@ -43,6 +43,8 @@ DIVIDER_M = 6
 STARTUP_STOP = 4e-6
 BIAS_ENABLE = 10e-9
 PRESET_ON = 10e-9
+STARTUP_NODES = ("v(vmid_start)", "v(nbias_cp_start)", "v(nbias_ring_start)", "v(pbias_ring_start)",
+                 "v(xvco_start.pfilt)", "v(xvco_start.nfilt)", "v(xvco_start.mfilt)")
 
 
 class FitError(Exception):
@@ -182,10 +184,14 @@ def ring_deck(env, cells, path, vctrl, bands, temp=None):
         f"vctrl vctrl 0 {vctrl}",
         *[f"vb{bit} band{bit} 0 0" for bit in range(4)],
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
-                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
-        cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "vctrl": "vctrl",
-                       "nbias_ring": "nbias_ring", "vmid": "vmid", "band0": "band0", "band1": "band1",
-                       "band2": "band2", "band3": "band3", "out": "clkvco"}),
+                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
+                       "vmid": "vmid"}),
+        # Tune with the bias filters in, as in lock. Each transient starts from its operating
+        # point, so the filtered lines sit at the DC values that the bypassed search also sees.
+        cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "vdd",
+                       "vctrl": "vctrl", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
+                       "vmid": "vmid", "band0": "band0", "band1": "band1", "band2": "band2",
+                       "band3": "band3", "out": "clkvco"}),
         cells.instance("xdiv2", "numira_div2", {"vdd": "vdd", "vss": "0", "clk": "clkvco",
                        "out": "clkdiv", "outb": "clkdivb"}),
         "* divn clock input and 100 um of route",
@@ -256,7 +262,8 @@ def static_deck(env, cells, path):
     lines += [
         f"ven enable 0 {vdd}",
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
-                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
+                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
+                       "vmid": "vmid"}),
     ]
     for state, pins in PUMP_STATES.items():
         nets = {"vdd": "vdd", "vss": "0", "nbias_cp": "nbias_cp", "preset": "0", "vmid": "vmid",
@@ -345,7 +352,8 @@ def pfd_deck(env, cells, path):
     lines += [
         f"ven enable 0 {vdd}",
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
-                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
+                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
+                       "vmid": "vmid"}),
         f"vrefsrc refsrc 0 PULSE(0 {vdd} {PULSE_FIRST:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})",
         "xrefdrv vdd 0 refsrc ref numira_refdriver",
         "xfbdrv vdd 0 refsrc fb numira_refdriver",
@@ -448,11 +456,17 @@ def startup_deck(env, cells, path):
         f"venstart enable_start 0 PWL(0 0 {BIAS_ENABLE:.4e} 0 {BIAS_ENABLE + 100e-12:.4e} {vdd})",
         f"vpreset preset 0 PWL(0 0 {PRESET_ON:.4e} 0 {PRESET_ON + 100e-12:.4e} {vdd})",
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
-                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "vmid": "vmid"}),
+                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
+                       "vmid": "vmid"}),
         cells.instance("xbias_start", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable_start",
                        "nbias_cp": "nbias_cp_start", "nbias_ring": "nbias_ring_start",
-                       "vmid": "vmid_start"}),
+                       "pbias_ring": "pbias_ring_start", "vmid": "vmid_start"}),
         "* loads of the bias outputs in the loop",
+        "* In the bias step the ring is stopped and cp_enable is low, so its filters are bypassed.",
+        cells.instance("xvco_start", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "0", "filter_enable": "0",
+                       "vctrl": "vmid_start", "nbias_ring": "nbias_ring_start",
+                       "pbias_ring": "pbias_ring_start", "vmid": "vmid_start", "band0": "0", "band1": "0",
+                       "band2": "0", "band3": "0", "out": "clkvco_start"}),
         cells.instance("xcp_start", "numira_cp", {"vdd": "vdd", "vss": "0", "enable": "enable_start", "up": "0",
                        "upb": "vdd", "dn": "0", "dnb": "vdd", "nbias_cp": "nbias_cp_start", "preset": "0",
                        "vmid": "vmid_start", "out": "out_start"}),
@@ -469,7 +483,7 @@ def startup_deck(env, cells, path):
         "set wr_vecnames",
         "set numdgt=15",
         f"tran 1n {STARTUP_STOP:.4e} 0 10n",
-        "wrdata startup.dat v(vctrl) v(vmid) v(vmid_start) v(nbias_cp_start) v(nbias_ring_start)",
+        "wrdata startup.dat v(vctrl) v(vmid) " + " ".join(STARTUP_NODES),
         ".endc",
     ]
     return write_deck(path, lines)
@@ -602,11 +616,9 @@ def fit(env, out_dir):
     params["divider_high_periods"] = high
 
     # Bias start-up and preset
-    time, data = measure.read_wrdata(out_dir / "startup.dat",
-                                     ["v(vctrl)", "v(vmid)", "v(vmid_start)", "v(nbias_cp_start)",
-                                      "v(nbias_ring_start)"])
+    time, data = measure.read_wrdata(out_dir / "startup.dat", ["v(vctrl)", "v(vmid)", *STARTUP_NODES])
     settles = []
-    for node in ("v(vmid_start)", "v(nbias_cp_start)", "v(nbias_ring_start)"):
+    for node in STARTUP_NODES:
         final = data[node][-1]
         settled, _ = settle_time(time, data[node], BIAS_ENABLE, SETTLE_SHARE * abs(final))
         settles.append(settled)
