@@ -33,54 +33,54 @@ xfixcas ringtop pcas fixcas vdd sky130_fd_pr__pfet_01v8_lvt w=350 l=0.5 ad=101.5
 * The pair compares vctrl with the filtered vmid, so the lvt threshold cancels and the current at
 * vmid is the tail's, set by the bias alone. Each side has its own tail, so the degeneration
 * carries no current at balance and costs no headroom at 0.80 V.
-xtaila srca nfilt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 x the nbias diode, 100 uA a side
-xtailb srcb nfilt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xgma psum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ wide lvt, near weak inversion, large area for flicker noise
-xgmb vdd mfilt srcb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=5.67 $ about 3.2 kohm, Kvco/f near 0.58 /V
+xtaila srca nfilt vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 5 x the nbias diode, 200 uA a side
+xtailb srcb nfilt vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xgma psum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide lvt, near weak inversion, large area for flicker noise
+xgmb vdd mfilt srcb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5.67 $ about 1.6 kohm, Kvco/f near 0.58 /V
 
 * current sum
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror
 * devices at the same drain voltage, so the ring current does not follow the supply or the
 * ring swing through the mirror's output resistance.
-xsum sumcas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=73 l=1 ad=21.17 as=21.17 pd=146.58 ps=146.58 $ wide lvt, low Vsg keeps the pair saturated at 1.25 V and 1.71 V
-xsumcas psum pcas sumcas vdd sky130_fd_pr__pfet_01v8_lvt w=73 l=0.5 ad=21.17 as=21.17 pd=146.58 ps=146.58 $ cascode, same width
+xsum sumcas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=1 ad=42.34 as=42.34 pd=292.58 ps=292.58 $ wide lvt, low Vsg keeps the pair saturated at 1.25 V and 1.71 V
+xsumcas psum pcas sumcas vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=0.5 ad=42.34 as=42.34 pd=292.58 ps=292.58 $ cascode, same width
 
 * cascode bias
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ leaves the mirror devices about 0.25 V
 * The bias sink holds pcas against the ring's start, which pulls it through the cascodes'
 * gate-drain capacitance, so the ring current settles within a few ns.
-xpcasn pcas nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 uA from the unfiltered line, cascode gate noise is harmless
+xpcasn pcas nfilt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 uA from the filtered line, so the bias core's noise stays off the cascodes
 
 * ring current source
-xsrc srccas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 2.75 x the sum
+xsrc srccas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 1.37 x the sum, a low ratio keeps the sum's and the pair's noise small
 xsrccas ringtop pcas srccas vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 
 * ring current sink
-* The sink copies both parts of the source and runs 1.6 times it, so that the source alone
+* The sink copies both parts of the source and runs 2.5 times it, so that the source alone
 * sets the current. The sink only centres the ring between the rails.
-xlegfix nsum pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58 $ a tenth of the fixed unit
-xlegsum nsum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a tenth of the source
-xnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, about 0.25 V overdrive
-xsink ringbot nsum vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 x the diode
+xlegfix nsum pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 ad=58 as=58 pd=400.58 ps=400.58 $ a fifth of the fixed unit
+xlegsum nsum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ a fifth of the source
+xnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ diode, about 0.2 V overdrive, long for flicker noise
+xsink ringbot nsum vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ 12.5 x the diode, about 2.5 x the source, so ringbot stays low at ff and 125 C
 
 * ring stages
 * Stage 1 is a NAND with run. Stages 2 and 3 carry the same devices tied on or off
 * to keep the three stages loaded alike.
 * stage 1
-xp1 n1 n3 ringtop vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ minimum length for speed
-xn1 n1 n3 nrun1 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ lvt for speed at ss 1.71 V
-xr1 nrun1 run ringbot vss sky130_fd_pr__nfet_01v8_lvt w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ series run switch, wide to add little delay
+xp1 n1 n3 ringtop vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ minimum length for speed
+xn1 n1 n3 nrun1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for speed at ss 1.71 V
+xr1 nrun1 run ringbot vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ series run switch, wide to add little delay
 xpu1 n1 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stage high while stopped
 * stage 2
-xp2 n2 n1 ringtop vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xn2 n2 n1 nrun2 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xr2 nrun2 vdd ringbot vss sky130_fd_pr__nfet_01v8_lvt w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xp2 n2 n1 ringtop vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xn2 n2 n1 nrun2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr2 nrun2 vdd ringbot vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpu2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 3
-xp3 n3 n2 ringtop vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xn3 n3 n2 nrun3 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xr3 nrun3 vdd ringbot vss sky130_fd_pr__nfet_01v8_lvt w=37 l=0.15 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xp3 n3 n2 ringtop vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xn3 n3 n2 nrun3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr3 nrun3 vdd ringbot vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpu3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band bit complements
@@ -95,49 +95,53 @@ xbandp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xbandn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band capacitors
-* Each stage node carries the same binary bank. Bit 0 is one 3.415 x 3.415 um unit (about 25 fF),
+* Each stage node carries the same binary bank. Bit 0 is one 3.35 x 3.35 um unit (about 25 fF),
 * and each higher bit one capacitor of twice the area, drawn as a common pattern of units.
 * Switch widths scale with the bit so that every bit has the same RC.
 * While a bit is off, a minimum keeper ties its bottom plate to the ring node. The plate then
 * follows the node with no DC across the capacitor, so it can neither float nor be pumped up
 * by the switch junction, and the keeper adds only its junction to the node.
+* fixed node loads
+xcfix1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ fixed load, sets band 0 with the narrower stages
+xcfix2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcfix3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 * bank of stage 1
-xc1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=3.415 l=3.415 $ one unit
+xc1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=3.354 $ one unit
 xsw1_0 bank1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 2.25 um per unit, RC near 12 ps
 xkeep1_0 bank1_0 bandb0 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, holds DC only
-xc1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=3.415 l=6.98 $ 2 units
+xc1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=6.858 $ 2 units
 xsw1_1 bank1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xkeep1_1 bank1_1 bandb1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=6.98 l=6.98 $ 4 units
+xc1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=6.858 l=6.858 $ 4 units
 xsw1_2 bank1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xkeep1_2 bank1_2 bandb2 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1_3 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=6.98 l=14.11 $ 8 units
+xc1_3 n1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=6.858 l=13.866 $ 8 units
 xsw1_3 bank1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xkeep1_3 bank1_3 bandb3 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bank of stage 2
-xc2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=3.415 l=3.415
+xc2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=3.354
 xsw2_0 bank2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 xkeep2_0 bank2_0 bandb0 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=3.415 l=6.98
+xc2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=6.858
 xsw2_1 bank2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xkeep2_1 bank2_1 bandb1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=6.98 l=6.98
+xc2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=6.858 l=6.858
 xsw2_2 bank2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xkeep2_2 bank2_2 bandb2 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_3 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=6.98 l=14.11
+xc2_3 n2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=6.858 l=13.866
 xsw2_3 bank2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xkeep2_3 bank2_3 bandb3 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bank of stage 3
-xc3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=3.415 l=3.415
+xc3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=3.354
 xsw3_0 bank3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 xkeep3_0 bank3_0 bandb0 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=3.415 l=6.98
+xc3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=6.858
 xsw3_1 bank3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xkeep3_1 bank3_1 bandb1 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=6.98 l=6.98
+xc3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=6.858 l=6.858
 xsw3_2 bank3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xkeep3_2 bank3_2 bandb2 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_3 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=6.98 l=14.11
+xc3_3 n3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=6.858 l=13.866
 xsw3_3 bank3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xkeep3_3 bank3_3 bandb3 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
