@@ -6,20 +6,20 @@ xfilter_p filter_b filter_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias line filters
-* Each line the ring current uses is low-passed near 40 kHz at the devices it feeds, far below
+* Each line the ring current uses is low-passed near 20 kHz at the devices it feeds, far below
 * the loop bandwidth. The resistors and capacitors are sized from the resistors' own noise.
 * While filter_enable is low a switch shorts each resistor, so the lines settle within the bias
 * step and a restart after standby sees no slow tail. The pfet line's capacitor and switch
 * return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
-xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 17 pF beside the fixed unit's own gate
 xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its charge moves the line by microvolts when it opens
-xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 35 pF, lvt so it stays inverted at 0.7 V
 xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, as the pfet line's switch
 * vmid is a 105 kohm node, so its filter is a small capacitor behind a large resistor, with the
 * nbias line's time constant so that the pair still cancels the bias core's common noise.
-xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=1430 $ about 1.43 Mohm
+xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=3300 $ about 3.3 Mohm
 xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF
 xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transmission gate, on at 1.02 V at every corner
 xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,11 +33,11 @@ xfixcas ringtop pcas fixcas vdd sky130_fd_pr__pfet_01v8_lvt w=350 l=0.5 ad=101.5
 * The pair compares vctrl with the filtered vmid, so the lvt threshold cancels and the current at
 * vmid is the tail's, set by the bias alone. Each side has its own tail, so the degeneration
 * carries no current at balance and costs no headroom at 0.80 V.
-xtaila srca nfilt vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 5 x the nbias diode, 200 uA a side
-xtailb srcb nfilt vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xtaila srca nfilt vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 5 x the nbias diode's W/L, 200 uA a side, L = 4 for flicker noise
+xtailb srcb nfilt vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=640.58 ps=640.58
 xgma psum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide lvt, near weak inversion, large area for flicker noise
 xgmb vdd mfilt srcb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5.67 $ about 1.6 kohm, Kvco/f near 0.58 /V
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5 $ about 1.45 kohm, Kvco/f near 0.5 /V at the top of the range
 
 * current sum
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror
