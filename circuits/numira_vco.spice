@@ -43,26 +43,27 @@ xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5 $ about 1.45 kohm, Kvco
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror
 * devices at the same drain voltage, so the ring current does not follow the supply or the
 * ring swing through the mirror's output resistance.
-xsum sumcas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=1 ad=42.34 as=42.34 pd=292.58 ps=292.58 $ wide lvt, low Vsg keeps the pair saturated at 1.25 V and 1.71 V
+xsum sumcas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=219 l=1 ad=63.51 as=63.51 pd=438.58 ps=438.58 $ wide lvt, stays saturated up to the 320 uA that the pair gives at 1.25 V
 xsumcas psum pcas sumcas vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=0.5 ad=42.34 as=42.34 pd=292.58 ps=292.58 $ cascode, same width
 
 * cascode bias
-xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ leaves the mirror devices about 0.25 V
+xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ leaves the mirror devices about 0.28 V, for the sum at the top of the range
 * The bias sink holds pcas against the ring's start, which pulls it through the cascodes'
 * gate-drain capacitance, so the ring current settles within a few ns.
-xpcasn pcas nfilt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 uA from the filtered line, so the bias core's noise stays off the cascodes
+xpcasn pcas nfilt vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 200 uA from the filtered line, so the bias core's noise stays off the cascodes
 
 * ring current source
-xsrc srccas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 1.37 x the sum, a low ratio keeps the sum's and the pair's noise small
+xsrc srccas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ 1.37 x the sum, a low ratio keeps the sum's and the pair's noise small
 xsrccas ringtop pcas srccas vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 
 * ring current sink
 * The sink copies both parts of the source and runs 2.5 times it, so that the source alone
 * sets the current. The sink only centres the ring between the rails.
 xlegfix nsum pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 ad=58 as=58 pd=400.58 ps=400.58 $ a fifth of the fixed unit
-xlegsum nsum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ a fifth of the source
+xlegsum nsum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ a fifth of the source
 xnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ diode, about 0.2 V overdrive, long for flicker noise
 xsink ringbot nsum vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ 12.5 x the diode, about 2.5 x the source, so ringbot stays low at ff and 125 C
+xcbot ringbot vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds ringbot against the stages' current pulses
 
 * ring stages
 * Stage 1 is a NAND with run. Stages 2 and 3 carry the same devices tied on or off
