@@ -65,6 +65,14 @@ xnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96
 xsink ringbot nsum vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ 12.5 x the diode, about 2.5 x the source, so ringbot stays low at ff and 125 C
 xcbot ringbot vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds ringbot against the stages' current pulses
 
+* ring park
+* While the ring is stopped the park switch carries the source current, so the fixed and source
+* units stay saturated. Their gate charge then does not step the filtered pbias line when the
+* ring stops or starts.
+xrunb_p run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic sizes
+xrunb_n run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpark ringtop run_b ringbot vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds ringtop well under its running level at every corner
+
 * ring stages
 * Stage 1 is a NAND with run. Stages 2 and 3 carry the same devices tied on or off
 * to keep the three stages loaded alike.
