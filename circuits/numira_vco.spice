@@ -6,21 +6,21 @@ xfilter_p filter_b filter_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias line filters
-* Each line the ring current uses is low-passed near 20 kHz at the devices it feeds, far below
+* Each line the ring current uses is low-passed at 25 to 50 kHz at the devices it feeds, far below
 * the loop bandwidth. The resistors and capacitors are sized from the resistors' own noise.
 * While filter_enable is low a switch shorts each resistor, so the lines settle within the bias
 * step and a restart after standby sees no slow tail. The pfet line's capacitor and switch
 * return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
 xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
-xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 17 pF beside the fixed unit's own gate
+xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 19 pF beside the 7 pF of the fixed units' gates
 xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its charge moves the line by microvolts when it opens
-xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
-xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 35 pF, lvt so it stays inverted at 0.7 V
+xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kohm, 6 us with the line's 44 pF
+xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 29 pF beside the tails' 14 pF, lvt so it stays inverted at 0.7 V
 xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, as the pfet line's switch
 * vmid is a 105 kohm node, so its filter is a small capacitor behind a large resistor, with the
 * nbias line's time constant so that the pair still cancels the bias core's common noise.
-xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=3300 $ about 3.3 Mohm
-xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF
+xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=4100 $ about 4.1 Mohm
+xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF beside the pair's 0.5 pF, so the bypassed filter slows vmid little
 xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transmission gate, on at 1.02 V at every corner
 xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -150,11 +150,11 @@ Magic Tcl script in `layout/` (see Layout below).
 
 | Block | Ports | Design |
 |---|---|---|
-| numira_bias | vdd vss enable nbias_cp nbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into each diode-connected 4/1 output device; vmid = 1.02 V at tt |
+| numira_bias | vdd vss enable nbias_cp nbias_ring pbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into the pump's 4/1 diode, 40 µA into the ring's nfet diode and a copy into its long pfet diode; vmid = 1.02 V at tt |
 | numira_pfd | vdd vss enable ref fb up upb dn dnb up_sense dn_sense | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs; up_sense and dn_sense from buffers of their own, with equal dummies on upb and dnb; reset pulse 268, 335 and 208 ps at tt, ss and ff as drawn (offset bench, mean of 30 samples) |
 | numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 58 µA current-steering pump (tt), dump node held by a follower, replica branch held at out by an NMOS-input amplifier; a follower of vmid drives out while preset is high. In the loop it runs from the PLL's enable, and the PFD's reset tristates it |
 | numira_filter | vctrl vss | R1 = 11 kΩ res_high_po in series with C1 = 12 × 2 pF, C2 = 2 pF across, cap_mim_m3_1 |
-| numira_vco | vdd vss run vctrl nbias_ring vmid band0 band1 band2 band3 out | three-stage ring fed through a wide-swing cascode mirror with I = I0 + Gm (vctrl − vmid) from a split-tail degenerated nfet_01v8_lvt pair; binary MIM bank on each stage, off plates tied to their own node |
+| numira_vco | vdd vss run filter_enable vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 out | three-stage ring, I = I0 + Gm (vctrl − vmid): I0 from cascoded pfet units on the filtered pbias line, Gm from a split-tail degenerated nfet_01v8_lvt pair on the filtered nbias line and filtered vmid, through a wide-swing cascode mirror; RC filters near 20 kHz on the three bias lines, bypassed while filter_enable (cp_enable in the loop) is low; a park switch carries the source current while run is low; binary MIM bank on each stage, off plates tied to their own node |
 | numira_div2 | vdd vss clk out outb | two complementary TSPC toggles merged by a cross-coupled inverter pair |
 | numira_divn | vdd vss clk rstb m0 m1 m2 m3 out | static 4-bit synchronous down counter with reload of M |
 | numira_outbuf | vdd vss in out | four tapered inverters into 1 pF |
