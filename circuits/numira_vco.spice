@@ -13,10 +13,12 @@ xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 * return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
 xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 10 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
-xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its charge moves the line by microvolts when it opens
+xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, opens with under 100 ppm of frequency step
+xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy, takes up the switch's charge on the filtered side
 xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kohm, 6 us with the line's 44 pF
 xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 29 pF beside the tails' 14 pF, lvt so it stays inverted at 0.7 V
-xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, as the pfet line's switch
+xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, as the pfet line's switch
+xdummy_n nfilt filter_enable nfilt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
 * vmid is a 105 kohm node, so its filter is a small capacitor behind a large resistor, with the
 * nbias line's time constant so that the pair still cancels the bias core's common noise.
 xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=4100 $ about 4.1 Mohm
