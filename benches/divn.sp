@@ -12,8 +12,8 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
-* bias filters in, as while the loop runs
-xvco vdd 0 run vdd vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 clkvco numira_vco
+* bias filters bypassed, as whenever the chip starts the ring
+xvco vdd 0 run 0 vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 clkvco numira_vco
 
 * divide by 2 and load with the output buffer and spine
 xdiv2 vdd 0 clkvco clkdiv clkdivb numira_div2

@@ -14,9 +14,9 @@ vband2 band2 0 0
 vband3 band3 0 0
 
 * load the ring with the divider clock input
-* The bias filters are in, as while the loop runs. Each run starts from its operating point, so
-* the filtered lines sit at their DC values either way.
-xvco vdd 0 run vdd vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 out numira_vco
+* The bias filters are bypassed, because each run starts the ring and the chip starts it only
+* with the bypass closed. The filtered lines then sit at the DC values that lock also sees.
+xvco vdd 0 run 0 vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 out numira_vco
 cload out 0 10f
 
 .csparam vsupply={vdd}

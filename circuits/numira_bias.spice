@@ -40,7 +40,7 @@ xdiode_ring nbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.
 * Ring pbias line
 * A copy of the nbias line's 40 uA into a long pfet diode, which the ring's fixed units mirror.
 xpline pbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as the nbias diode
-xdiode_pring pbias_ring pbias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=83 l=1.5 ad=24.07 as=24.07 pd=166.58 ps=166.58 $ one twelfth of the ring's fixed unit, same density
+xdiode_pring pbias_ring pbias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=39 l=0.7 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ one twelfth of the ring's fixed unit, same density
 
 * Mid-range voltage
 * vmid is the core Vgs scaled by the ratio of the two resistor strings, so it holds over the corners.

@@ -28,7 +28,7 @@ xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 
 * fixed ring current
 * I0 comes from the filtered pbias line through one mirror step, straight into ringtop.
-xfix fixcas pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.58 ps=2000.58 $ 12 x the pbias diode, about 480 uA, long for flicker noise
+xfix fixcas pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=467 l=0.7 ad=135.43 as=135.43 pd=934.58 ps=934.58 $ 12 x the pbias diode, about 480 uA, twice the minimum length, small gate charge
 xfixcas ringtop pcas fixcas vdd sky130_fd_pr__pfet_01v8_lvt w=350 l=0.5 ad=101.5 as=101.5 pd=700.58 ps=700.58 $ cascode, density of the source's cascode
 
 * control transconductor
@@ -61,19 +61,21 @@ xsrccas ringtop pcas srccas vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as
 * ring current sink
 * The sink copies both parts of the source and runs 2.5 times it, so that the source alone
 * sets the current. The sink only centres the ring between the rails.
-xlegfix nsum pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 ad=58 as=58 pd=400.58 ps=400.58 $ a fifth of the fixed unit
+xlegfix nsum pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=93 l=0.7 ad=26.97 as=26.97 pd=186.58 ps=186.58 $ a fifth of the fixed unit
 xlegsum nsum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ a fifth of the source
 xnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ diode, about 0.2 V overdrive, long for flicker noise
 xsink ringbot nsum vss vss sky130_fd_pr__nfet_01v8 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ 12.5 x the diode, about 2.5 x the source, so ringbot stays low at ff and 125 C
 xcbot ringbot vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds ringbot against the stages' current pulses
 
 * ring park
-* While the ring is stopped the park switch carries the source current, so the fixed and source
-* units stay saturated. Their gate charge then does not step the filtered pbias line when the
-* ring stops or starts.
-xrunb_p run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic sizes
-xrunb_n run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpark ringtop run_b ringbot vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds ringtop well under its running level at every corner
+* While the ring is stopped with its filters bypassed, the park switch carries the source
+* current, so the fixed and source units stay saturated and a restart does not step the pbias
+* line through their gate charge. The chip stops the ring only with filter_enable low.
+xparkp1 parkmid run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic sizes, a NOR of run and filter_enable
+xparkp2 park_on filter_enable parkmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkn1 park_on run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkn2 park_on filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpark ringtop park_on ringbot vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds ringtop well under its running level at every corner
 
 * ring stages
 * Stage 1 is a NAND with run. Stages 2 and 3 carry the same devices tied on or off

@@ -186,9 +186,10 @@ def ring_deck(env, cells, path, vctrl, bands, temp=None):
         cells.instance("xbias", "numira_bias", {"vdd": "vdd", "vss": "0", "enable": "enable",
                        "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
                        "vmid": "vmid"}),
-        # Tune with the bias filters in, as in lock. Each transient starts from its operating
-        # point, so the filtered lines sit at the DC values that the bypassed search also sees.
-        cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "vdd",
+        # Tune with the bias filters bypassed, as in the search. Each run starts the ring, and the
+        # chip starts it only with the bypass closed, which keeps the filtered lines at their DC
+        # values. Once the filters go in those values hold, so the curves serve lock as well.
+        cells.instance("xvco", "numira_vco", {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "0",
                        "vctrl": "vctrl", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
                        "vmid": "vmid", "band0": "band0", "band1": "band1", "band2": "band2",
                        "band3": "band3", "out": "clkvco"}),
