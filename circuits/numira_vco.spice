@@ -39,7 +39,7 @@ xtaila srca nfilt vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=6
 xtailb srcb nfilt vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=640.58 ps=640.58
 xgma psum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide lvt, near weak inversion, large area for flicker noise
 xgmb vdd mfilt srcb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5 $ about 1.45 kohm, Kvco/f near 0.5 /V at the top of the range
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5.67 $ about 1.6 kohm, Kvco/f 0.55 to 0.6 /V as in release 1.0
 
 * current sum
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror

@@ -235,6 +235,63 @@ Loop run too long for CI
    16 cycles before 1.2 us after the step at 12 ps (tt), 24 ps (ss) and 2 ps (ff) for first
    errors of 1.5 to 2.6 ns, so the run now stops 1.2 us after the step.
 
+Ring bias for noise
+-------------------
+
+Devices past the model's range
+   A 50/50 pfet_01v8_lvt as the pbias filter capacitor stopped ngspice at its first line
+   (plowvt_model), because the kit's continuous models end at 20 um of length and 1000 um of
+   width. The MOS capacitors are 20 um long, and the fixed unit stays at or under 1000 um.
+
+Ring faster at the same current ratio
+   With the current, the stage devices and the bank all 2.5 times release 1.0's, band 0 ran
+   16 % fast and band 8 9 % fast (tt, vctrl at vmid), because the buffers, keepers and wires
+   do not scale. Stage devices 3.1 times as wide restored the bands, but the stage term of the
+   estimate rose from 3.5 to 4.5 ps at tt: their noise current grew about threefold while the
+   stage sensitivity fell only 1.4 times. The stages are now twice release 1.0's, and a
+   3.9 um MIM capacitor on each node sets band 0, which brought the stage term to 2.9 ps.
+
+Bias core noise through the cascode bias
+   With the lines filtered, the bias core's devices still made about 20 % of the ring
+   source's noise over 1 to 10 MHz (ss, .noise split by device), through the cascode bias
+   sink on the unfiltered nbias_ring. The sink now sits on the filtered line.
+
+Sink weaker than the source at ff and 125 C
+   With ringbot at 0.11 V the sink, mirrored 1.6 times the source, drew 619 uA against the
+   source's 755 uA at ff, 125 C, 1.89 V, so it took a share in setting the current. The sink
+   now copies a fifth of each part into a long diode and runs 2.5 times the source, and a
+   1 pF capacitor holds ringbot against the stages' current pulses.
+
+Sum mirror out of saturation at the top of the range
+   The sum now carries only the pair's current, 85 to 320 uA over the control range, so at
+   ss, 125 C and vctrl 1.15 V the source mirror had 0.248 V against 0.276 V of Vdsat. The
+   estimate simulated there read 16.9 ps. The sum and source mirrors are 1.5 times wider and
+   the cascode bias sits lower, which leaves 12 mV or more of margin at ss, -40 C, 1.25 V.
+
+Ring start steps the filtered pbias line
+   A stopped ring lets ringtop rise to vdd, so the fixed unit leaves saturation. When the ring
+   started with the filters in, the unit's channel charge moved the pbias line by 14 mV at ss,
+   125 C, and the ring ran 6 % fast for the filter's time constant. The chip starts the ring
+   only with the bypass closed, but the tuning fit, the vco bench and the divider bench start
+   it in every run. A park switch now carries the source current while the ring is stopped
+   with its bypass closed, the fixed unit is 467/0.7 (4.3 mV and 2 % with the filters in),
+   and those benches run with the bypass closed.
+
+Park switch in the source noise bench
+   A park switch gated by run alone conducted in the noise bench's stopped-ring source deck,
+   and its channel noise read as ring source noise: 11.8 ps at tt. The park switch is now
+   gated by run and filter_enable together.
+
+Charge step when the bypass opens
+   With 1 um bypass switches, opening the bypass moved the ring by -213 ppm at ss, 125 C,
+   band 4, vctrl 1.0 V (against a run whose bypass stayed closed). Switches of 0.84 um with
+   half-size dummies on the filtered side give -26 ppm there and +34 ppm at ff, -40 C.
+
+vmid slowed by its bypassed filter
+   With 2.9 pF at the pair's gate, the bypass hung the capacitor on the 105 kohm vmid node,
+   which then came within 1 mV of its DC value 3.55 us after enable at ss, against 0.19 us
+   before. The capacitor is now 1 pF behind 4.1 Mohm, and vmid settles in 1.99 us.
+
 Charge pump and PFD, second release
 -----------------------------------
 
