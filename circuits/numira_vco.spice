@@ -115,9 +115,9 @@ xbandn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * follows the node with no DC across the capacitor, so it can neither float nor be pumped up
 * by the switch junction, and the keeper adds only its junction to the node.
 * fixed node loads
-xcfix1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ fixed load, sets band 0 with the narrower stages
-xcfix2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcfix3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcfix1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ fixed load, sets band 0 with the narrower stages
+xcfix2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcfix3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * bank of stage 1
 xc1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=3.354 l=3.354 $ one unit
 xsw1_0 bank1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 2.25 um per unit, RC near 12 ps
