@@ -13,8 +13,12 @@ xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 * return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
 xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 10 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
-xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, opens with under 100 ppm of frequency step
-xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy, takes up the switch's charge on the filtered side
+xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, small, opens with under 100 ppm of frequency step
+xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, takes up the switch's charge on the filtered side
+* The line sits near mid-supply at ss and -40 C, where a lone pfet barely conducts, so the
+* bypass is an lvt transmission gate.
+xbypass_pn pbias_ring filter_b pfilt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate with the pfet, 14 kohm together at ss and -40 C
+xdummy_pn pfilt filter_enable pfilt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kohm, 6 us with the line's 44 pF
 xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 29 pF beside the tails' 14 pF, lvt so it stays inverted at 0.7 V
 xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, as the pfet line's switch
