@@ -13,22 +13,24 @@ xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 * return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
 xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
 xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 10 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
-xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, small, opens with under 100 ppm of frequency step
-xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, takes up the switch's charge on the filtered side
+xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, with its dummies opens with under 100 ppm of frequency step
+xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy, takes up the switch's charge on the filtered side
 * The line sits near mid-supply at ss and -40 C, where a lone pfet barely conducts, so the
 * bypass is an lvt transmission gate.
-xbypass_pn pbias_ring filter_b pfilt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate with the pfet, 14 kohm together at ss and -40 C
-xdummy_pn pfilt filter_enable pfilt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
+xbypass_pn pbias_ring filter_b pfilt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gate with the pfet, 5.4 kohm together at ss and -40 C
+xdummy_pn pfilt filter_enable pfilt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kohm, 6 us with the line's 44 pF
 xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 29 pF beside the tails' 14 pF, lvt so it stays inverted at 0.7 V
-xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, as the pfet line's switch
-xdummy_n nfilt filter_enable nfilt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
+xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.5 kohm at ss and -40 C, so the 44 pF line settles within the bias step
+xdummy_n nfilt filter_enable nfilt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half-size dummy
 * vmid is a 105 kohm node, so its filter is a small capacitor behind a large resistor, with the
 * nbias line's time constant so that the pair still cancels the bias core's common noise.
 xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=4100 $ about 4.1 Mohm
 xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF beside the pair's 0.5 pF, so the bypassed filter slows vmid little
-xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transmission gate, on at 1.02 V at every corner
-xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt transmission gate, on at 1.02 V at every corner
+xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy_mn mfilt filter_enable mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummies
+xdummy_mp mfilt filter_b mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fixed ring current
 * I0 comes from the filtered pbias line through one mirror step, straight into ringtop.
