@@ -27,10 +27,10 @@ xdummy_n nfilt filter_enable nfilt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0
 * nbias line's time constant so that the pair still cancels the bias core's common noise.
 xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=4100 $ about 4.1 Mohm
 xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF beside the pair's 0.5 pF, so the bypassed filter slows vmid little
-xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt transmission gate, on at 1.02 V at every corner
-xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_mn mfilt filter_enable mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummies
-xdummy_mp mfilt filter_b mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt transmission gate, on at 1.02 V at every corner
+xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xdummy_mn mfilt filter_enable mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummies
+xdummy_mp mfilt filter_b mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fixed ring current
 * I0 comes from the filtered pbias line through one mirror step, straight into ringtop.
