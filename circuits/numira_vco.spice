@@ -6,12 +6,12 @@ xfilter_p filter_b filter_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias line filters
-* Each line the ring current uses is low-passed at 25 to 50 kHz at the devices it feeds, far below
+* Each line the ring current uses is low-passed at about 25 kHz at the devices it feeds, far below
 * the loop bandwidth. The resistors and capacitors are sized from the resistors' own noise.
 * While filter_enable is low a switch shorts each resistor, so the lines settle within the bias
 * step and a restart after standby sees no slow tail. The pfet line's capacitor and switch
 * return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
-xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
+xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, 7 us with the line's 17 pF
 xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 10 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
 xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, with its dummies opens with under 100 ppm of frequency step
 xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy, takes up the switch's charge on the filtered side
