@@ -17,6 +17,9 @@ VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 STEPS_PER_CYCLE = 50
+# Each window keeps 0.6 cycles of slack, because with 0.2 some windows of the wider ring at ff
+# closed before their last edge.
+WINDOW_MARGIN = 0.6
 START = 9e-9
 
 
@@ -52,7 +55,7 @@ def walk_lines(index, extreme, vctrl, bands):
     windows = []
     time = START
     for code, slowest, _ in bands:
-        length = (1 + SETTLE_CYCLES + MEASURE_CYCLES + 0.2) / slowest
+        length = (1 + SETTLE_CYCLES + MEASURE_CYCLES + WINDOW_MARGIN) / slowest
         windows.append((code, time, time + length))
         time += length
     step = 1 / max(fastest for _, _, fastest in bands) / STEPS_PER_CYCLE

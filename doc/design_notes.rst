@@ -284,13 +284,32 @@ Park switch in the source noise bench
 
 Charge step when the bypass opens
    With 1 um bypass switches, opening the bypass moved the ring by -213 ppm at ss, 125 C,
-   band 4, vctrl 1.0 V (against a run whose bypass stayed closed). Switches of 0.84 um with
-   half-size dummies on the filtered side give -26 ppm there and +34 ppm at ff, -40 C.
+   band 4, vctrl 1.0 V (against a run whose bypass stayed closed). Each switch now has a
+   half-size dummy on the filtered side. With the vmid gate's pfet at 0.75 um against its
+   0.84 um nfet, the step is -9 ppm at tt, -18 ppm at ss, -37 ppm at ff, and -13 and -37 ppm
+   at ss, -40 C, 1.71 V and ff, 125 C, 1.71 V. A vmid gate of 1 um devices gave -109 ppm at
+   ff, -40 C.
+
+Bypass that does not conduct at ss and -40 C
+   At ss, -40 C, 1.71 V the pbias line sits at 0.93 V, where the 0.84 um pfet bypass read
+   689 kohm and the vmid gate's nfet was off. The nbias line then came within 0.1 mV of its
+   DC value only after 3 us, and vmid only after 3.5 us. The pbias and vmid bypasses are now
+   lvt transmission gates (5.4 kohm on pbias there) and the nbias switch is 3 um. From enable
+   low with the bypass closed and the ring parked, every filtered node is now within 0.22 mV
+   of its DC value 2 us after enable and within 0.001 mV at 3 us, at tt, ss and ff and at
+   ss, -40 C and ff, 125 C (1.71 V).
 
 vmid slowed by its bypassed filter
    With 2.9 pF at the pair's gate, the bypass hung the capacitor on the 105 kohm vmid node,
    which then came within 1 mV of its DC value 3.55 us after enable at ss, against 0.19 us
-   before. The capacitor is now 1 pF behind 4.1 Mohm, and vmid settles in 1.99 us.
+   before. The capacitor is now 1 pF behind 4.1 Mohm, and with the transmission gate of the
+   previous note vmid settles within 1 mV in 1.68 us there.
+
+Drift windows closing early
+   With the wider ring the drift bench lost some bands' frequencies at ff, 125 C, 1.89 V
+   (band 8 at vctrl 1.25 V among them), because a window of 2.2 cycles of the slowest
+   expected frequency closed before its last edge, and the bench stopped. Each window now
+   keeps 0.6 cycles of slack. The bench's CPU time at ff rose from 60 to 64 s.
 
 Charge pump and PFD, second release
 -----------------------------------
