@@ -237,5 +237,10 @@ switch stays off, the fixed unit's gate charge steps the filtered pbias line, an
 settles over about ten cycles while the kicks begin at the sixth. Rerunning attempt 15's kick
 transients with filter_enable low (park switch on at the start, bypass closed) and the same
 noise spectra gave 4.64, 5.63 and 4.04 ps at tt, ss and ff, and 4.95 and 4.42 ps for the
-125 C runs of tt and ff, against 7.58 and 10.50 ps as the bench ran those two. That rerun is a check on the schematic outside sign-off, not
-the bench's figure.
+125 C runs of tt and ff, against 7.58 and 10.50 ps as the bench ran those two. That rerun is
+a check on the schematic outside sign-off, not the bench's figure.
+
+With the planted fault that holds the bypass switches closed while the loop runs, the model
+bench reads 14.00, 15.96 and 12.19 ps at tt, ss and ff on attempt 15. The closed switches
+leave each capacitor behind the switch and the line's diode, so some filtering remains, and
+the margin over 12 ps is small at ff.
