@@ -305,6 +305,13 @@ vmid slowed by its bypassed filter
    before. The capacitor is now 1 pF behind 4.1 Mohm, and with the transmission gate of the
    previous note vmid settles within 1 mV in 1.68 us there.
 
+Loop bench twice as long
+   The fit's bias settle now includes the ring's bypassed filter nodes, 1.03 us at tt against
+   0.15 us before, and the loop bench closes the pump after twice that, so its transistor run
+   grew from about 1.5 to 3.27 us: 1247 s of CPU and 198478 time points at tt. The loop deck
+   starts from its operating point with enable high, so the wait guards nothing that the bias
+   needs. It is left as it is here, because the loop bench's timing belongs to that bench.
+
 Drift windows closing early
    With the wider ring the drift bench lost some bands' frequencies at ff, 125 C, 1.89 V
    (band 8 at vctrl 1.25 V among them), because a window of 2.2 cycles of the slowest
