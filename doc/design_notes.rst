@@ -309,8 +309,8 @@ Loop bench twice as long
    The fit's bias settle now includes the ring's bypassed filter nodes, 1.03 us at tt against
    0.15 us before, and the loop bench closes the pump after twice that, so its transistor run
    grew from about 1.5 to 3.27 us: 1247 s of CPU and 198478 time points at tt. The loop deck
-   starts from its operating point with enable high, so the wait guards nothing that the bias
-   needs. It is left as it is here, because the loop bench's timing belongs to that bench.
+   starts from its operating point with enable high, so the bias needs no such wait there, and
+   a fixed settle before the step would bring the run back near 1.5 us. That change is not made.
 
 Drift windows closing early
    With the wider ring the drift bench lost some bands' frequencies at ff, 125 C, 1.89 V
