@@ -9,8 +9,8 @@ xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 * Each line the ring current uses is low-passed at about 25 kHz at the devices it feeds, far below
 * the loop bandwidth. The resistors and capacitors are sized from the resistors' own noise.
 * While filter_enable is low a switch shorts each resistor, so the lines settle within the bias
-* step and a restart after standby sees no slow tail. The pfet line's capacitor and switch
-* return to vdd and the nfet lines' to vss, so a supply step moves gate and source together.
+* step and a restart after standby sees no slow tail. The pfet line's capacitor returns to vdd
+* and the nfet lines' to vss, so a supply step moves gate and source together.
 xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, 7 us with the line's 17 pF
 xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 10 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
 xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, with its dummies opens with under 100 ppm of frequency step
@@ -45,14 +45,14 @@ xtaila srca nfilt vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=6
 xtailb srcb nfilt vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=640.58 ps=640.58
 xgma psum vctrl srca vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide lvt, near weak inversion, large area for flicker noise
 xgmb vdd mfilt srcb vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5.67 $ about 1.6 kohm, Kvco/f 0.55 to 0.6 /V as in release 1.0
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=1.38 l=5.67 $ about 1.6 kohm, Kvco/f 0.5 to 0.6 /V
 
 * current sum
 * The sum and the ring source are wide-swing cascode mirrors. The cascodes hold both mirror
 * devices at the same drain voltage, so the ring current does not follow the supply or the
 * ring swing through the mirror's output resistance.
 xsum sumcas psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=219 l=1 ad=63.51 as=63.51 pd=438.58 ps=438.58 $ wide lvt, stays saturated up to the 320 uA that the pair gives at 1.25 V
-xsumcas psum pcas sumcas vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=0.5 ad=42.34 as=42.34 pd=292.58 ps=292.58 $ cascode, same width
+xsumcas psum pcas sumcas vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=0.5 ad=42.34 as=42.34 pd=292.58 ps=292.58 $ cascode, density of the source's cascode at balance
 
 * cascode bias
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ leaves the mirror devices about 0.28 V, for the sum at the top of the range
