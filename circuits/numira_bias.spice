@@ -34,7 +34,7 @@ xmirror_ring nbias_ring mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9
 * Output diodes
 * 4/1: the unit device the pump mirrors
 xdiode_cp nbias_cp nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 32/2 at 40 uA: the ring's tails mirror it 2.5 times, L = 2 for flicker noise
+* 32/2 at 40 uA: the ring's tails mirror it five times, L = 2 for flicker noise
 xdiode_ring nbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Ring pbias line
