@@ -17,6 +17,9 @@ VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 STEPS_PER_CYCLE = 50
+# Each window keeps 0.6 cycles of slack, because with 0.2 some windows of the wider ring at ff
+# closed before their last edge.
+WINDOW_MARGIN = 0.6
 START = 9e-9
 
 
@@ -52,7 +55,7 @@ def walk_lines(index, extreme, vctrl, bands):
     windows = []
     time = START
     for code, slowest, _ in bands:
-        length = (1 + SETTLE_CYCLES + MEASURE_CYCLES + 0.2) / slowest
+        length = (1 + SETTLE_CYCLES + MEASURE_CYCLES + WINDOW_MARGIN) / slowest
         windows.append((code, time, time + length))
         time += length
     step = 1 / max(fastest for _, _, fastest in bands) / STEPS_PER_CYCLE
@@ -111,8 +114,10 @@ def ring_deck(env, walks):
         "xrunn run runsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
         "vctrl vctrl 0 1.0",
         *[f"vb{bit} band{bit} 0 pwl(0 0 1 0)" for bit in range(4)],
-        "xbias vdd 0 vdd nbias_cp nbias_ring vmid numira_bias",
-        "xvco vdd 0 run vctrl nbias_ring vmid band0 band1 band2 band3 clkvco numira_vco",
+        "xbias vdd 0 vdd nbias_cp nbias_ring pbias_ring vmid numira_bias",
+        "* The walk switches bands inside one transient as the search does, so the bias filters are",
+        "* bypassed as in the search. The filtered lines' DC values are the same either way.",
+        "xvco vdd 0 run 0 vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 clkvco numira_vco",
         "xdiv2 vdd 0 clkvco clkdiv clkdivb numira_div2",
         "* the divide-by-M clock input",
         "cdivn clkdiv 0 10f",
