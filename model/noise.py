@@ -39,6 +39,17 @@ STEP_CYCLES = 8
 BIAS_POINTS = 12
 HOLD_OHMS = 1.0
 NOISE_SWEEP = "dec 5 1e3 1e10"
+PUMP_BAND = (1e6, 10e6)
+
+# Device split of the source deck
+NOISE_TOTAL = "onoise_spectrum"
+SPLIT_TOLERANCE = 1e-6
+SOURCE_GROUP = "ring source and bias"
+FILTER_GROUP = "bias filter resistors"
+SPLIT_BAND = (0.3e6, 2e6)
+
+# numira_vco names each filter resistor after the line it filters (xrpbias, xrnbias, xrvmid)
+FILTER_RESISTOR = re.compile(r"^xr(pbias|nbias|vmid)", re.I)
 
 # Internal nets of numira_vco that the benches reach
 RING_NODES = ("n1", "n2", "n3")
@@ -99,13 +110,32 @@ def instance(name, cell, ports, nets):
 
 
 def check_inner_nets(netlist_text):
-    body = re.search(r"^\.subckt\s+numira_vco\b.*?^\.ends", netlist_text, re.M | re.I | re.S)
-    if not body:
-        raise NoiseError("numira_vco has no body in the netlist")
-    words = set(body.group(0).split())
+    words = set(vco_body(netlist_text).split())
     missing = [net for net in (*RING_NODES, RING_TOP, RING_BOTTOM) if net not in words]
     if missing:
         raise NoiseError(f"numira_vco has no nets {missing}; the kick and hold points must follow the ring")
+
+
+def vco_body(netlist_text):
+    body = re.search(r"^\.subckt\s+numira_vco\b.*?^\.ends", netlist_text, re.M | re.I | re.S)
+    if not body:
+        raise NoiseError("numira_vco has no body in the netlist")
+    return body.group(0)
+
+
+def filter_resistors(netlist_text):
+    """Instance paths of the bias filters' resistors inside numira_vco, as ngspice names them."""
+    names = []
+    for line in vco_body(netlist_text).splitlines():
+        words = line.split()
+        if not words or not FILTER_RESISTOR.match(words[0]):
+            continue
+        if not any(word.lower().startswith("sky130_fd_pr__res_") for word in words[1:]):
+            raise NoiseError(f"numira_vco instance {words[0]} is named as a filter resistor but is no kit resistor")
+        names.append(f"xvco.{words[0].lower()}")
+    if not names and "filter_enable" in subckt_ports(netlist_text, "numira_vco"):
+        raise NoiseError(f"numira_vco has filter_enable but no filter resistor named {FILTER_RESISTOR.pattern}")
+    return names
 
 
 def bit_levels(value, vdd):
@@ -308,23 +338,99 @@ def stage_noise(env, band, vctrl, points, out_dir):
     return frequency, np.array(spectra), cpu
 
 
+def device_of(vector):
+    """Instance path of the device that a per-device noise vector of ngspice belongs to."""
+    parts = vector.lower()[len("onoise") + 1:].split(".")
+
+    # Kit devices are subcircuits, so the last name is the model's own element inside the instance
+    return ".".join(parts[1:-1]) if len(parts) > 2 else parts[-1]
+
+
+def read_devices(path):
+    """Noise current of every device through the hold, from a wrdata file of a whole noise plot.
+
+    Returns the frequency, the total in A^2/Hz and a dict of device spectra. Each device's
+    generators are left out, since its own vector is their sum, and the devices must add up to
+    the total.
+    """
+    path = Path(path)
+    try:
+        with path.open(encoding="ascii") as stream:
+            header = stream.readline().split()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    vectors = [name for name in header if name.lower().startswith(("onoise.", "onoise_"))
+               and name.lower() != NOISE_TOTAL]
+    if not vectors:
+        raise NoiseError(f"{path}: no per-device noise vectors")
+    frequency, columns = read_wrdata(path, [NOISE_TOTAL, *vectors])
+
+    # Sum each device's own vectors
+    present = set(vectors)
+    devices = {}
+    for name in vectors:
+        if any(head != name and head in present for head in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0])):
+            continue
+        device = device_of(name)
+        devices[device] = devices.get(device, 0.0) + columns[name] ** 2 / HOLD_OHMS ** 2
+    total = columns[NOISE_TOTAL] ** 2 / HOLD_OHMS ** 2
+
+    # Check that the split is exact
+    if np.any(total <= 0):
+        raise NoiseError(f"{path}: the total noise is not positive at every frequency")
+    error = float(np.max(np.abs(sum(devices.values()) / total - 1)))
+    if error > SPLIT_TOLERANCE:
+        raise NoiseError(f"{path}: the devices add up to the total only within {error:.2e}")
+    return frequency, total, devices
+
+
 def source_noise(env, band, vctrl, means, out_dir):
-    """Noise current of the ring's source and sink, ring stopped, both nets held at their cycle means."""
+    """Noise current of the ring's source and sink by device, ring stopped, both nets held at their cycle means.
+
+    Each device gives its spectra into ringtop and ringbot and their cross spectrum, which the
+    run across both holds gives as (top + bottom - both) / 2.
+    """
     lines = ["* Numira ring source and sink noise", *ring_deck(env, band, vctrl, "vrun run 0 0")]
     lines += hold(RING_TOP, means[RING_TOP], 0) + hold(RING_BOTTOM, means[RING_BOTTOM], 1)
+    outputs = {"top": f"v(xvco.{RING_TOP},hold0)", "bottom": f"v(xvco.{RING_BOTTOM},hold1)",
+               "both": f"v(xvco.{RING_TOP},xvco.{RING_BOTTOM})"}
     body = []
-    for name, output in (("top", f"v(xvco.{RING_TOP},hold0)"), ("bottom", f"v(xvco.{RING_BOTTOM},hold1)"),
-                         ("both", f"v(xvco.{RING_TOP},xvco.{RING_BOTTOM})")):
-        body += [f"noise {output} vctrl {NOISE_SWEEP}", "setplot previous", f"wrdata source_{name}.dat onoise_spectrum",
+    for name, output in outputs.items():
+        body += [f"noise {output} vctrl {NOISE_SWEEP} 1", "setplot previous", f"wrdata source_{name}.dat all",
                  "destroy all"]
     deck = out_dir / "source_noise.sp"
     deck.write_text("\n".join(lines + [".option sparse"] + control(body)))
-    print("noise: ring source and sink noise", flush=True)
+    print("noise: ring source and sink noise by device", flush=True)
     _, cpu = run_ngspice(deck, out_dir / "source_noise.log")
-    frequency, top = read_spectrum(out_dir / "source_top.dat")
-    _, bottom = read_spectrum(out_dir / "source_bottom.dat")
-    _, both = read_spectrum(out_dir / "source_both.dat")
-    return frequency, top, bottom, (top + bottom - both) / 2, cpu
+
+    # Pair the three runs device by device
+    runs = {}
+    for name in outputs:
+        frequency, _, runs[name] = read_devices(out_dir / f"source_{name}.dat")
+        if name == "top":
+            first = frequency
+        elif not np.allclose(frequency, first):
+            raise NoiseError(f"the source runs differ in frequency ({name})")
+    if not set(runs["top"]) == set(runs["bottom"]) == set(runs["both"]):
+        raise NoiseError("the source runs name different devices")
+    devices = {device: {"top": runs["top"][device], "bottom": runs["bottom"][device],
+                        "cross": (runs["top"][device] + runs["bottom"][device] - runs["both"][device]) / 2}
+               for device in runs["top"]}
+    return first, devices, cpu
+
+
+def source_groups(devices, filters):
+    """Source and sink spectra summed into the estimate's lines, the filter resistors on a line of their own."""
+    missing = [name for name in filters if name not in devices]
+    if missing:
+        raise NoiseError(f"filter resistors {missing} give no noise in the source deck")
+    groups = {}
+    for device, spectra in devices.items():
+        group = groups.setdefault(FILTER_GROUP if device in filters else SOURCE_GROUP,
+                                  {key: 0.0 for key in spectra})
+        for key, value in spectra.items():
+            group[key] = group[key] + value
+    return {name: groups[name] for name in (SOURCE_GROUP, FILTER_GROUP) if name in groups}
 
 
 # Pump noise and reset width
@@ -419,27 +525,39 @@ def periodic_interp(phases, samples, at):
     return np.interp(at, wrapped, np.tile(samples, 3))
 
 
-def ring_terms(ring, offsets):
-    """Frequency noise of the free-running ring by source, in rad^2/s^2 a hertz, at each offset.
+def source_band(ring, spectra, offsets):
+    """Frequency noise from the slow noise of a group of source and sink devices, rad^2/s^2 a hertz."""
+    frequency = ring["frequency"]
+    slow_top, slow_bottom = ring["slow"]["top"], ring["slow"]["bottom"]
+    band = (slow_top ** 2 * interpolate_log(frequency, spectra["top"], offsets)
+            + slow_bottom ** 2 * interpolate_log(frequency, spectra["bottom"], offsets)
+            + 2 * slow_top * slow_bottom * np.interp(np.log(offsets), np.log(frequency), spectra["cross"]))
+    return np.maximum(band, 0)
+
+
+def source_term(ring, spectra, offsets):
+    """Frequency noise of a group of source and sink devices, in rad^2/s^2 a hertz.
 
     The source and sink currents are nearly stationary. Their slow noise converts through the
     sensitivities that the current steps measured, and their white noise near the harmonics
-    through the spread of the kick sensitivities. The stage noise is split into the pull-up and
-    pull-down halves of the cycle, each taken as one source, because a device conducts in one
-    half only. The three stages add alike.
+    through the spread of the kick sensitivities.
+    """
+    frequency, f0 = ring["frequency"], ring["f0"]
+    top, bottom = ring["h"]["top"][:, 1], ring["h"]["bottom"][:, 1]
+    white = (np.var(top) * interpolate_log(frequency, spectra["top"], f0)
+             + np.var(bottom) * interpolate_log(frequency, spectra["bottom"], f0))
+    return source_band(ring, spectra, offsets) + white
+
+
+def ring_terms(ring, offsets):
+    """Frequency noise of the free-running ring by source, in rad^2/s^2 a hertz, at each offset.
+
+    The stage noise is split into the pull-up and pull-down halves of the cycle, each taken as
+    one source, because a device conducts in one half only. The three stages add alike. The
+    source and sink give one line for each of their groups.
     """
     frequency = ring["frequency"]
     f0 = ring["f0"]
-    top, bottom = ring["h"]["top"][:, 1], ring["h"]["bottom"][:, 1]
-    slow_top, slow_bottom = ring["slow"]["top"], ring["slow"]["bottom"]
-
-    # Source and sink
-    source_band = (slow_top ** 2 * interpolate_log(frequency, ring["top"], offsets)
-                   + slow_bottom ** 2 * interpolate_log(frequency, ring["bottom"], offsets)
-                   + 2 * slow_top * slow_bottom * np.interp(np.log(offsets), np.log(frequency), ring["cross"]))
-    source_white = (np.var(top) * interpolate_log(frequency, ring["top"], f0)
-                    + np.var(bottom) * interpolate_log(frequency, ring["bottom"], f0))
-    source = np.maximum(source_band, 0) + source_white
 
     # Stages
     phases = np.array([point["phase"] for point in ring["points"]])
@@ -453,24 +571,35 @@ def ring_terms(ring, offsets):
     coherent = (np.mean(stage_h * rising * np.sqrt(at_f0)) ** 2
                 + np.mean(stage_h * ~rising * np.sqrt(at_f0)) ** 2)
     white = max(np.mean(stage_h ** 2 * at_f0) - coherent, 0)
-    stage = len(RING_NODES) * (band + white)
-    return {"ring stages": stage, "ring source and bias": source}
+    terms = {"ring stages": len(RING_NODES) * (band + white)}
+
+    # Source and sink groups
+    for name, group in ring["source"].items():
+        terms[name] = source_term(ring, group, offsets)
+    return terms
 
 
 def simulate_ring(env, band, vctrl, f_ring, out_dir):
+    filters = filter_resistors(Path(env["netlist"]).read_text())
     run = ring_transient(env, band, vctrl, 1 / f_ring, out_dir)
     h, period, slow = sensitivities(env, run, 1 / f_ring)
     points, means = bias_points(env, run["t"], run["waves"], 1 / f_ring)
     frequency, stage, cpu_stage = stage_noise(env, band, vctrl, points, out_dir)
-    source_frequency, top, bottom, cross, cpu_source = source_noise(env, band, vctrl, means, out_dir)
+    source_frequency, devices, cpu_source = source_noise(env, band, vctrl, means, out_dir)
     if not np.allclose(frequency, source_frequency):
         raise NoiseError("the stage and source sweeps differ in frequency")
     return {"band": band, "vctrl": vctrl, "f0": 1 / period, "h": h, "slow": slow, "points": points,
-            "frequency": frequency, "stage": stage, "top": top, "bottom": bottom, "cross": cross,
-            "cpu": run["cpu"] + cpu_stage + cpu_source}
+            "frequency": frequency, "stage": stage, "source": source_groups(devices, filters), "devices": devices,
+            "filters": filters, "cpu": run["cpu"] + cpu_stage + cpu_source}
 
 
 # Loop
+
+def pump_wideband(pump):
+    # Read the level over 1 to 10 MHz, where the loop passes it, because the pump's output rolls off by 1 GHz
+    band = np.logspace(math.log10(PUMP_BAND[0]), math.log10(PUMP_BAND[1]), 21)
+    return float(np.mean(interpolate_log(pump["frequency"], pump["density"], band)))
+
 
 def loop_phase_noise(ring, pump, loop, temp, offsets, scale=1.0):
     """Phase noise of the ring inside the loop by source, in rad^2 a hertz.
@@ -486,8 +615,7 @@ def loop_phase_noise(ring, pump, loop, temp, offsets, scale=1.0):
     # the reference passes as the mean of the window, wideband noise folds in as its duty.
     duty = pump["width"] * loop["fref_hz"]
     on = interpolate_log(pump["frequency"], pump["density"], offsets)
-    wide = interpolate_log(pump["frequency"], pump["density"], 1e9)
-    result["charge pump"] = (duty ** 2 * on + duty * (1 - duty) * wide) * current_to_phase
+    result["charge pump"] = (duty ** 2 * on + duty * (1 - duty) * pump_wideband(pump)) * current_to_phase
 
     # R1 thermal noise
     kelvin = temp + 273.15
@@ -529,6 +657,28 @@ def ring_point(loops):
     if not loops:
         raise NoiseError("no loop to simulate the ring at")
     return min(loops, key=lambda loop: (control_voltage(loop), -loop["n"]))
+
+
+def device_split(ring, loop, offsets):
+    """Every source and sink device's share of the estimate, largest jitter first.
+
+    Each row gives the device's noise current into ringtop that moves the ring as much, over
+    0.3 to 2 MHz, in A rms, and its jitter in loop, in s rms. The rows add in power to the
+    source lines of the estimate.
+    """
+    target = loop["n"] * loop["fref_hz"]
+    scale = (target / ring["f0"]) ** 2
+    high_pass = np.abs(budget.ring_transfer(offsets, loop)) ** 2 / (2 * math.pi * offsets) ** 2
+    band = np.logspace(math.log10(SPLIT_BAND[0]), math.log10(SPLIT_BAND[1]), 41)
+    if ring["slow"]["top"] == 0:
+        raise NoiseError("the ring does not answer a current step into ringtop")
+    rows = []
+    for device, spectra in ring["devices"].items():
+        current = math.sqrt(integrate(band, source_band(ring, spectra, band))) / abs(ring["slow"]["top"])
+        phase = scale * source_term(ring, spectra, offsets) * high_pass
+        rows.append({"device": device, "group": FILTER_GROUP if device in ring["filters"] else SOURCE_GROUP,
+                     "current_a": current, "jitter_s": math.sqrt(integrate(offsets, phase)) / (2 * math.pi * target)})
+    return sorted(rows, key=lambda row: -row["jitter_s"])
 
 
 def offsets_grid():
@@ -587,6 +737,8 @@ def jitter_estimate(env, loop, out_dir, sweep=None):
         "ring_f0_hz": ring["f0"],
         "mean_sensitivity": {name: float(values[:, 1].mean()) for name, values in ring["h"].items()},
         "slow_sensitivity": ring["slow"],
+        "pump_wideband_a2_hz": pump_wideband(pump),
+        "devices": device_split(ring, worst, offsets),
         "cpu_s": cpu,
         "note": ESTIMATE_NOTE,
     }
@@ -620,11 +772,21 @@ def write_report(result, out_dir):
     lines += [f"Ring simulated at N = {n}, band {band}, vctrl {vctrl:.4f} V, where the estimate is "
               f"{result['simulated_jitter_ps']:.2f} ps. Other points scale its frequency noise by the square "
               f"of the ring frequency."]
+    lines += [f"Pump wideband level {math.sqrt(result['pump_wideband_a2_hz']) * 1e12:.2f} pA/rtHz over "
+              f"{PUMP_BAND[0] / 1e6:.0f} to {PUMP_BAND[1] / 1e6:.0f} MHz"]
     lines += [f"Reset width {result['reset_width_s'] * 1e12:.0f} ps, ring at {result['ring_f0_hz'] / 1e6:.1f} MHz "
               f"in the simulation, CPU {result['cpu_s']:.1f} s"]
     (out_dir / "noise_report.txt").write_text("\n".join(lines) + "\n")
+    write_devices(result["devices"], out_dir / "source_devices.txt")
     for line in lines:
         print(f"noise: {line}", flush=True)
+
+
+def write_devices(rows, path):
+    table = ["device group current_na jitter_ps"]
+    table += [f"{row['device']} {row['group'].replace(' ', '_')} {row['current_a'] * 1e9:.6g} {row['jitter_s'] * 1e12:.6g}"
+              for row in rows]
+    Path(path).write_text("\n".join(table) + "\n")
 
 
 def main():

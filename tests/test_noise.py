@@ -120,9 +120,8 @@ def synthetic_ring(stage_h, top_h, top_density, stage_density, rising_share=0.5)
         "slow": {"top": top_h, "bottom": 0.0},
         "points": points,
         "stage": np.full((count, frequency.size), stage_density),
-        "top": np.full(frequency.size, top_density),
-        "bottom": np.zeros(frequency.size),
-        "cross": np.zeros(frequency.size),
+        "source": {noise.SOURCE_GROUP: {"top": np.full(frequency.size, top_density),
+                                        "bottom": np.zeros(frequency.size), "cross": np.zeros(frequency.size)}},
     }
 
 
@@ -227,6 +226,8 @@ def test_report_gives_output_clock_noise_and_note(tmp_path):
         "simulated_jitter_ps": 5.0, "simulated_at": (24, 2, 1.0), "offsets_hz": offsets,
         "phase_noise": {"ring stages": np.array([8e-10, 8e-12]), "R1": np.array([0.0, 8e-12])},
         "f_out_hz": 600e6, "reset_width_s": 2e-10, "ring_f0_hz": 1.2e9, "cpu_s": 1.0, "note": noise.ESTIMATE_NOTE,
+        "pump_wideband_a2_hz": (10e-12) ** 2,
+        "devices": [{"device": "xbias.xdiode", "group": noise.SOURCE_GROUP, "current_a": 20e-9, "jitter_s": 3e-12}],
     }
     noise.write_report(result, tmp_path)
     table = np.loadtxt(tmp_path / "phase_noise.txt", skiprows=1)
@@ -236,3 +237,119 @@ def test_report_gives_output_clock_noise_and_note(tmp_path):
     text = (tmp_path / "noise_report.txt").read_text()
     assert "estimate from simulated sensitivities and device noise" in text
     assert "5.00 ps rms" in text
+    assert "10.00 pA/rtHz over 1 to 10 MHz" in text
+    devices = (tmp_path / "source_devices.txt").read_text().splitlines()
+    assert devices[1].split() == ["xbias.xdiode", "ring_source_and_bias", "20", "3"]
+
+
+def test_pump_reads_wideband_level_where_the_loop_passes_it():
+    # The pump's noise is flat to 100 MHz and falls 20 dB a decade above, as its output rolls off
+    frequency = np.logspace(3, 10, 36)
+    density = 1e-22 / (1 + (frequency / 1e8) ** 2)
+    pump = {"width": 200e-12, "frequency": frequency, "density": density}
+    assert noise.pump_wideband(pump) == pytest.approx(1e-22, rel=0.01)
+    offsets = np.array([1e5, 1e6])
+    result = noise.loop_phase_noise(quiet_ring(), pump, LOOP, 25.0, offsets)
+    duty = 200e-12 * 50e6
+    want = duty * 1e-22 * np.abs(budget.pump_transfer(offsets, LOOP)) ** 2
+    assert np.allclose(result["charge pump"], want, rtol=0.01)
+
+
+def test_device_file_splits_into_devices():
+    frequency, total, devices = noise.read_devices(CASES / "noise_devices.txt")
+    assert np.allclose(frequency, [1e3, 1e5, 1e7])
+    assert sorted(devices) == ["xvco.xrpbias", "xvco.xsrc"]
+    scale = np.array([1.0, 2.0, 3.0])
+    pfet = (3e-9 * scale) ** 2 + (4e-9 / scale) ** 2
+    resistor = 1.2e-9 ** 2 + (0.5e-9 / scale) ** 2 + 0.5e-9 ** 2
+    assert np.allclose(devices["xvco.xsrc"], pfet / noise.HOLD_OHMS ** 2, rtol=1e-7)
+    assert np.allclose(devices["xvco.xrpbias"], resistor / noise.HOLD_OHMS ** 2, rtol=1e-7)
+    assert np.allclose(total, pfet + resistor, rtol=1e-7)
+
+
+def test_device_file_that_misses_a_device_fails():
+    with pytest.raises(noise.NoiseError, match="add up"):
+        noise.read_devices(CASES / "noise_devices_unbalanced.txt")
+    with pytest.raises(noise.NoiseError, match="no per-device"):
+        noise.read_devices(CASES / "noise_devices_none.txt")
+
+
+def test_garbled_device_file_fails():
+    with pytest.raises(MeasurementError):
+        noise.read_devices(CASES / "noise_devices_garbled.txt")
+
+
+def test_device_names_follow_the_instances():
+    assert noise.device_of("onoise.m.xbias.xdiode_ring.msky130_fd_pr__nfet_01v8") == "xbias.xdiode_ring"
+    assert noise.device_of("onoise_r.xvco.xrvmid.rbody") == "xvco.xrvmid"
+    assert noise.device_of("onoise_r.r1") == "r1"
+
+
+FILTERED_VCO = """\
+.subckt numira_vco vdd vss run filter_enable vctrl nbias_ring pbias_ring vmid band0 band1 band2 band3 out
+xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=1430
+xrdeg srca srcb vss sky130_fd_pr__res_high_po w=0.69 l=5.67
+.ends numira_vco
+"""
+
+
+def test_filter_resistors_are_found_by_name():
+    assert noise.filter_resistors(FILTERED_VCO) == ["xvco.xrpbias", "xvco.xrnbias", "xvco.xrvmid"]
+    unfiltered = ".subckt numira_vco vdd vss run vctrl nbias_ring vmid out\nxrdeg a b vss sky130_fd_pr__res_high_po w=1 l=2\n.ends\n"
+    assert noise.filter_resistors(unfiltered) == []
+
+
+def test_filtered_vco_without_named_resistors_fails():
+    renamed = FILTERED_VCO.replace("xrpbias", "xr1").replace("xrnbias", "xr2").replace("xrvmid", "xr3")
+    with pytest.raises(noise.NoiseError, match="filter_enable"):
+        noise.filter_resistors(renamed)
+    capacitor = FILTERED_VCO.replace("xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=1430",
+                                     "xrvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38")
+    with pytest.raises(noise.NoiseError, match="no kit resistor"):
+        noise.filter_resistors(capacitor)
+
+
+def spectra(top, bottom, cross):
+    return {"top": np.array(top), "bottom": np.array(bottom), "cross": np.array(cross)}
+
+
+def test_source_groups_put_the_filters_on_their_own_line():
+    devices = {"xvco.xsrc": spectra([4.0, 2.0], [1.0, 1.0], [0.5, 0.2]),
+               "xbias.xdiode": spectra([1.0, 3.0], [0.0, 2.0], [0.0, -0.1]),
+               "xvco.xrpbias": spectra([7.0, 5.0], [0.0, 0.0], [0.0, 0.0])}
+    groups = noise.source_groups(devices, ["xvco.xrpbias"])
+    assert list(groups) == [noise.SOURCE_GROUP, noise.FILTER_GROUP]
+    assert np.allclose(groups[noise.SOURCE_GROUP]["top"], [5.0, 5.0])
+    assert np.allclose(groups[noise.SOURCE_GROUP]["cross"], [0.5, 0.1])
+    assert np.allclose(groups[noise.FILTER_GROUP]["top"], [7.0, 5.0])
+    assert list(noise.source_groups(devices, [])) == [noise.SOURCE_GROUP]
+    with pytest.raises(noise.NoiseError):
+        noise.source_groups(devices, ["xvco.xrvmid"])
+
+
+def test_device_split_adds_up_to_the_source_lines():
+    ring = synthetic_ring(stage_h=1e13, top_h=2e13, top_density=1e-21, stage_density=4e-23)
+    ring["slow"]["bottom"] = -0.5e13
+    flat = np.ones(ring["frequency"].size)
+    ring["devices"] = {"xvco.xsrc": spectra(6e-22 * flat, 2e-22 * flat, 1e-22 * flat),
+                       "xbias.xdiode": spectra(4e-22 * flat, 0 * flat, 0 * flat),
+                       "xvco.xrnbias": spectra(1e-22 * flat, 3e-22 * flat, -1e-22 * flat)}
+    ring["filters"] = ["xvco.xrnbias"]
+    ring["source"] = noise.source_groups(ring["devices"], ring["filters"])
+    pump = {"width": 200e-12, "frequency": ring["frequency"], "density": np.full(ring["frequency"].size, 1e-22)}
+    offsets = noise.offsets_grid()
+    _, split = noise.jitter_from(noise.loop_phase_noise(ring, pump, LOOP, 25.0, offsets), offsets,
+                                 LOOP["n"] * LOOP["fref_hz"])
+    rows = noise.device_split(ring, LOOP, offsets)
+    assert [row["device"] for row in rows] == ["xvco.xsrc", "xbias.xdiode", "xvco.xrnbias"]
+    for group in (noise.SOURCE_GROUP, noise.FILTER_GROUP):
+        summed = math.sqrt(sum(row["jitter_s"] ** 2 for row in rows if row["group"] == group))
+        assert summed == pytest.approx(split[group], rel=1e-9)
+
+    # The source's current is its frequency noise over the slow sensitivity of ringtop
+    top, bottom = 2e13, -0.5e13
+    density = top ** 2 * 6e-22 + bottom ** 2 * 2e-22 + 2 * top * bottom * 1e-22
+    want = math.sqrt(density * (2e6 - 0.3e6)) / top
+    assert rows[0]["current_a"] == pytest.approx(want, rel=1e-3)
