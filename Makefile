@@ -5,8 +5,9 @@ CORNER ?= tt_025C_1v80
 PYTHON_EXE ?= python3
 BENCHES := loop model standby vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
+NOISE_CORNERS := tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89,$(CROSSINGS)
 
-.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings plots clean
+.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings noise_split noise_check plots clean
 
 all: loop
 
@@ -53,6 +54,14 @@ crossings:
 	@for bench in vco pfdcp preset duty divn; do \
 	  signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
 	done
+
+# Split the ring source's noise by device at the corners and crossings, outside CI
+noise_split: layout
+	signoff sim dev/noise.toml noise_split -j 2 --corner $(NOISE_CORNERS) --out build/noise/split
+
+# Check the estimate's mapping with injected noise, outside CI
+noise_check:
+	signoff sim dev/noise.toml noise_check --corner $(CORNER) --out build/noise/check-$(CORNER)
 
 # RESULTS names another sign-off results folder, for example a copy of a CI run's spec folder
 plots: layout

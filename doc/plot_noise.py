@@ -22,6 +22,7 @@ RUNS = [
     ROOT / f"build/sim/model-{CORNER}/spec",
 ]
 IMAGE = ROOT / "doc/img/phase_noise_tt.png"
+SOURCES = ("ring stages", "ring source and bias", "charge pump", "R1")
 
 
 def latest_table(results):
@@ -42,7 +43,11 @@ def read_table(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(header) or data.shape[0] < 2:
         raise SystemExit(f"plot_noise: {path} has {data.shape} values for {len(header)} columns")
-    return header, data
+    names = [name.removesuffix("_dbc_hz").replace("_", " ") for name in header[2:]]
+    missing = [source for source in SOURCES if source not in names]
+    if missing:
+        raise SystemExit(f"plot_noise: {path} has no column for {', '.join(missing)}")
+    return names, data
 
 
 def main():
@@ -55,17 +60,16 @@ def main():
         path = Path(args.results)
     else:
         path = latest_table([args.results] if args.results else RUNS)
-    header, data = read_table(path)
+    names, data = read_table(path)
     report = path.with_name("noise_report.txt")
     figure_line = report.read_text().splitlines()[0] if report.exists() else ""
-    print(f"plot_noise: reading {path}")
+    print(f"plot_noise: reading {path}, {len(names)} sources")
 
     # Draw the sum under each source
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.semilogx(data[:, 0], data[:, 1], color="0.75", linewidth=4, label="total")
-    for index, name in enumerate(header[2:], start=2):
-        label = name.removesuffix("_dbc_hz").replace("_", " ")
-        axes.semilogx(data[:, 0], data[:, index], linewidth=1, label=label)
+    for index, name in enumerate(names, start=2):
+        axes.semilogx(data[:, 0], data[:, index], linewidth=1, label=name)
     axes.set_xlim(data[0, 0], data[-1, 0])
     axes.set_ylim(max(data[:, 1].max() - 60, data[:, 2:].min()), data[:, 1].max() + 5)
     axes.set_xlabel("offset (Hz)")
