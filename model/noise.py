@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -351,26 +352,43 @@ def read_devices(path):
 
     Returns the frequency, the total in A^2/Hz and a dict of device spectra. Each device's
     generators are left out, since its own vector is their sum, and the devices must add up to
-    the total.
+    the total. Note that the kit's nfet writes NaN for the drain noise of an off band switch at
+    ff and -40 C, which ngspice leaves out of the device's sum, so the generators are not read.
     """
     path = Path(path)
     try:
-        with path.open(encoding="ascii") as stream:
-            header = stream.readline().split()
+        lines = path.read_text(encoding="ascii").splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot read ({error})") from None
+    header = lines[0].split() if lines else []
     vectors = [name for name in header if name.lower().startswith(("onoise.", "onoise_"))
                and name.lower() != NOISE_TOTAL]
     if not vectors:
         raise NoiseError(f"{path}: no per-device noise vectors")
-    frequency, columns = read_wrdata(path, [NOISE_TOTAL, *vectors])
+    present = set(vectors)
+    own = [name for name in vectors
+           if not any(head != name and head in present for head in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0]))]
+
+    # Keep the scale, the total and the devices' own vectors in a file of their own
+    wanted = [NOISE_TOTAL, *own]
+    repeated = [name for name in wanted if header.count(name) > 1]
+    if repeated:
+        raise MeasurementError(f"{path}: column '{repeated[0]}' appears {header.count(repeated[0])} times")
+    keep = [0, *(header.index(name) for name in wanted)]
+    rows = [" ".join(header[index] for index in keep)]
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(header):
+            raise MeasurementError(f"{path}: line {number}: {len(tokens)} values, the header names {len(header)}")
+        rows.append(" ".join(tokens[index] for index in keep))
+    with tempfile.TemporaryDirectory() as folder:
+        own_path = Path(folder) / path.name
+        own_path.write_text("\n".join(rows) + "\n", encoding="ascii")
+        frequency, columns = read_wrdata(own_path, wanted)
 
     # Sum each device's own vectors
-    present = set(vectors)
     devices = {}
-    for name in vectors:
-        if any(head != name and head in present for head in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0])):
-            continue
+    for name in own:
         device = device_of(name)
         devices[device] = devices.get(device, 0.0) + columns[name] ** 2 / HOLD_OHMS ** 2
     total = columns[NOISE_TOTAL] ** 2 / HOLD_OHMS ** 2

@@ -277,6 +277,15 @@ def test_device_file_that_misses_a_device_fails():
 def test_garbled_device_file_fails():
     with pytest.raises(MeasurementError):
         noise.read_devices(CASES / "noise_devices_garbled.txt")
+    with pytest.raises(MeasurementError):
+        noise.read_devices(CASES / "noise_devices_nan_device.txt")
+
+
+def test_device_file_reads_past_a_generator_that_is_not_a_number():
+    _, total, devices = noise.read_devices(CASES / "noise_devices_nan_generator.txt")
+    _, want_total, want = noise.read_devices(CASES / "noise_devices.txt")
+    assert np.allclose(total, want_total)
+    assert all(np.allclose(devices[name], want[name]) for name in want)
 
 
 def test_device_names_follow_the_instances():

@@ -31,11 +31,13 @@ def columns(scale):
     }
 
 
-def table(leave_out=(), garble=False):
+def table(leave_out=(), garble=False, nan_generator=False):
     names = [name for name in columns(1.0) if name not in leave_out]
     lines = ["".join(f" {name:<{WIDTH}}" for name in ("frequency", "frequency", *names))]
     for index, frequency in enumerate(FREQUENCIES):
         values = columns(1 + index)
+        if nan_generator:
+            values[f"{PFET}.id"] = math.nan
         line = "".join(f" {value: .8e}" for value in (frequency, frequency, *(values[name] for name in names)))
         lines.append(line[:30] if garble and index == 1 else line)
     return "\n".join(lines) + "\n"
@@ -52,6 +54,9 @@ def main():
     # Break one thing per file
     write("noise_devices_unbalanced.txt", table(leave_out=(f"{RESISTOR}.rhead", f"{RESISTOR}.rhead_thermal")))
     write("noise_devices_garbled.txt", table(garble=True))
+    write("noise_devices_nan_generator.txt", table(nan_generator=True))
+    write("noise_devices_nan_device.txt", table(nan_generator=True).replace(
+        f"{columns(1.0)[PFET]: .8e}", "            nan", 1))
     write("noise_devices_none.txt", table(leave_out=[name for name in columns(1.0) if name.startswith("onoise.")
                                                      or name.startswith("onoise_r")]))
 
