@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,11 +25,16 @@ STEP = 4e-12
 LENGTH = 1.2e-6
 LONGEST = 2e-6
 NOISE_START = 0.15e-6
+
+# End the samples 1 ns before the stop, because a breakpoint one sample short of it stopped
+# ngspice with "timestep too small" at the stop time in one seed
+STOP_MARGIN = 1e-9
 SEEDS = (1, 2, 3, 4)
 LAGS = (12.5e-9, 25e-9, 50e-9, 100e-9)
 BAND, VCTRL = 4, 1.0
 RATIO_LOW, RATIO_HIGH = 0.5, 2.0
 SPECTRUM_GRID = np.logspace(3, 10, 36)
+PRINTING = threading.Lock()
 
 
 class CheckError(Exception):
@@ -124,10 +130,16 @@ def noise_deck(env, band, vctrl, values, name, out_dir, length):
     return deck
 
 
+def say(message):
+    # Write each line whole, because two runs report from their own threads
+    with PRINTING:
+        print(f"noise check: {message}", flush=True)
+
+
 def run(deck):
-    print(f"noise check: running {deck.name}", flush=True)
+    say(f"running {deck.name}")
     noise.run_ngspice(deck, deck.with_suffix(".log"))
-    print(f"noise check: {deck.name} done", flush=True)
+    say(f"{deck.name} done")
 
 
 def child_cpu():
@@ -143,9 +155,9 @@ def main(band, vctrl, seeds, length):
         raise CheckError(f"the run must last {(NOISE_START + 4 * LAGS[-1]) * 1e6:.2f} to {LONGEST * 1e6:.0f} us")
     if len(set(seeds)) < 4:
         raise CheckError(f"{len(set(seeds))} seeds are too few, the check needs at least 4")
-    count = int(round((length - NOISE_START) / SPACING))
-    print(f"noise check: band {band}, vctrl {vctrl:.3f} V, {math.sqrt(DENSITY) * 1e12:.0f} pA/rtHz into "
-          f"{noise.RING_TOP} from {NOISE_START * 1e9:.0f} ns, {length * 1e6:.2f} us, seeds {list(seeds)}", flush=True)
+    count = int((length - NOISE_START - STOP_MARGIN) / SPACING)
+    say(f"band {band}, vctrl {vctrl:.3f} V, {math.sqrt(DENSITY) * 1e12:.0f} pA/rtHz into "
+          f"{noise.RING_TOP} from {NOISE_START * 1e9:.0f} ns, {length * 1e6:.2f} us, seeds {list(seeds)}")
 
     # Write the noiseless run and one run a seed, on the same time points
     decks = {"quiet": noise_deck(env, band, vctrl, np.zeros(count), "quiet", out_dir, length)}
@@ -171,8 +183,8 @@ def main(band, vctrl, seeds, length):
     h, free, slow = noise.sensitivities(env, transient, period)
     ring = {"frequency": SPECTRUM_GRID, "f0": 1 / free, "h": h, "slow": slow}
     predicted = predicted_diffusion(ring)
-    print(f"noise check: ring at {1e-6 / period:.1f} MHz, slow sensitivity of ringtop {slow['top']:.4e} rad/s/A, "
-          f"spread of its kicks {np.std(h['top'][:, 1]):.4e} rad/C", flush=True)
+    say(f"ring at {1e-6 / period:.1f} MHz, slow sensitivity of ringtop {slow['top']:.4e} rad/s/A, "
+          f"spread of its kicks {np.std(h['top'][:, 1]):.4e} rad/C")
 
     # Measure the growth of the phase variance
     phases = []
@@ -180,22 +192,22 @@ def main(band, vctrl, seeds, length):
         _, phase = phase_deviation(reference, ring_edges(out_dir / f"seed{seed}.dat", env["vdd"]), period,
                                    NOISE_START)
         phases.append(phase)
-        print(f"noise check: seed {seed}, phase at the end {phase[-1]:+.4f} rad "
-              f"({-phase[-1] * period / (2 * math.pi) * 1e12:+.2f} ps)", flush=True)
+        say(f"seed {seed}, phase at the end {phase[-1]:+.4f} rad "
+              f"({-phase[-1] * period / (2 * math.pi) * 1e12:+.2f} ps)")
     measured, intercept, variance = diffusion(phases, period)
     for lag, value in zip(LAGS, variance):
-        print(f"noise check: lag {lag * 1e9:5.1f} ns, phase variance {value:.4e} rad^2, "
-              f"predicted {predicted * lag:.4e}", flush=True)
+        say(f"lag {lag * 1e9:5.1f} ns, phase variance {value:.4e} rad^2, "
+              f"predicted {predicted * lag:.4e}")
 
     # Judge the ratio
     ratio = measured / predicted
-    print(f"noise check: measured {measured:.4e} rad^2/s, predicted {predicted:.4e} rad^2/s, "
+    say(f"measured {measured:.4e} rad^2/s, predicted {predicted:.4e} rad^2/s, "
           f"zero-lag variance {intercept:.2e} rad^2, {len(seeds)} seeds, {length * 1e6:.2f} us runs, "
-          f"CPU {cpu:.0f} s", flush=True)
+          f"CPU {cpu:.0f} s")
     if RATIO_LOW <= ratio <= RATIO_HIGH:
-        print(f"noise check: ratio {ratio:.3f} lies within {RATIO_LOW} to {RATIO_HIGH}", flush=True)
+        say(f"ratio {ratio:.3f} lies within {RATIO_LOW} to {RATIO_HIGH}")
     else:
-        print(f"noise check: MISS, ratio {ratio:.3f} lies outside {RATIO_LOW} to {RATIO_HIGH}", flush=True)
+        say(f"MISS, ratio {ratio:.3f} lies outside {RATIO_LOW} to {RATIO_HIGH}")
     print(f"ratio = {ratio:.4f}")
     print(f"measured_rad2_per_s = {measured:.6g}")
     print(f"predicted_rad2_per_s = {predicted:.6g}")
