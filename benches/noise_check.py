@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 from model import noise  # noqa: E402
 from numira.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
-# White current into ringtop, one-sided. At 20 pA/rtHz and 50 ps samples it is 2 uA rms, about 1 % of
+# White current into ringtop, one-sided. At 20 pA/rtHz and 50 ps samples it is 2 uA rms, under 1 % of
 # the ring current, yet it moves the edges by picoseconds within 100 ns, far above the solver's noise.
 DENSITY = (20e-12) ** 2
 SPACING = 50e-12

@@ -93,6 +93,89 @@ that reaches N × 50 MHz within 0.80 to 1.25 V, with Kvco from the band's curve 
 the pump tables at the lock voltage. ``model/noise.py`` uses its closed-loop transfers for
 the jitter estimate.
 
+Jitter estimate
+---------------
+
+``model/noise.py`` estimates the integrated jitter of the output clock from 10 kHz to 25 MHz.
+It is an estimate from simulated sensitivities and device noise with the reference taken as
+noiseless, and never the jitter of a noiseless run, because ngspice's devices are silent in a
+transient. Each source's noise is taken to the ring's frequency, then through its closed-loop
+transfer from the budget, and the sources add in power, after "Charge-pump phase-locked loops:
+components, transfer functions, dynamics and phase noise", Noise Transfers and Phase Noise and
+Jitter (Equations 30, 34 and 35). The ring is simulated once, in the band and at the control
+voltage with the lowest vctrl of the budget's sweep, and every other N and band scales its
+frequency noise by the square of the ring frequency. The worst loop gives the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Line
+     - Noise
+     - To the ring's frequency
+   * - ring stages
+     - ``.noise`` current into n1 with every ring net held at each of 12 bias points of a
+       cycle
+     - Phase steps of 18 charge kicks of 2 fC on n1, in the transient that also measures the
+       period
+   * - ring source and bias
+     - ``.noise`` of the stopped ring, ringtop and ringbot held at their cycle means: every
+       device of the bias, the ring's mirrors and the stopped stages, less the filter
+       resistors
+     - Frequency step for a 5 µA step into ringtop and then ringbot, and the spread of 9 and 5
+       kicks there for the white noise near the harmonics
+   * - bias filter resistors
+     - The same run, the resistors of the bias filters in numira_vco
+     - As the ring source
+   * - charge pump
+     - ``.noise`` of the pump with up and dn both on and its output held at vctrl
+     - Pump transfer at the duty of the reset width in a 50 MHz cycle
+   * - R1
+     - 4kTR at the corner's temperature
+     - From R1's series source through C2 to vctrl
+
+The pump's noise slower than the reference passes as the window's mean, and its wideband
+noise folds in at the duty. The wideband level is the mean density over 1 to 10 MHz, where
+the loop passes it. Near 1 GHz the pump's output has rolled off, and the level read there
+(5.6 pA/√Hz at tt) put the pump's line about three times low in power.
+
+The source deck writes ngspice's whole noise plot, with each device's own output noise, for
+the holds on ringtop and ringbot and across both. A device's own vector is the sum of its
+generators, and a kit device's inner elements are summed into its instance. The devices must
+add up to ngspice's total within 1 part in 10^6 at every frequency, or the estimate stops, so
+the split is exact. Each device reaches the holds through one transfer each, so the three
+runs give its own ringtop, ringbot and cross spectra, and the device lines add in power to the
+source lines. The filter resistors are found by name in numira_vco, ``xrpbias``, ``xrnbias``
+and ``xrvmid`` after the line each one filters. The estimate stops when a numira_vco with a
+``filter_enable`` port has no resistor of those names, or when such a name is not a kit
+resistor. The decks drive ``filter_enable`` high, so the filters are in. A numira_vco without
+the port gets no filter line.
+
+The model bench writes these files in its ``noise`` folder:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - File
+     - Contents
+   * - ``noise_report.txt``
+     - The jitter, its lines, the simulated point, the pump's wideband level and the CPU
+       time, with the estimate's note
+   * - ``phase_noise.txt``
+     - L(f) of the output clock by line and in total, in dBc/Hz
+   * - ``source_devices.txt``
+     - Every source and sink device, its line, its noise current into ringtop over 0.3 to
+       2 MHz (the current that moves the ring as much) and its jitter in the worst loop
+
+At tt on the release circuits the pump's line rose from 0.55 to 0.95 ps when the level moved
+from 1 GHz (5.6 pA/√Hz) to 1 to 10 MHz (9.87 pA/√Hz), and the jitter from 46.61 to 46.62 ps
+(model bench at tt, schematic ring and bias, extracted pump, before and after the change).
+``doc/plot_noise.py`` draws every line of ``phase_noise.txt`` and the total, and it stops when
+one of the four lines that every netlist has is missing. The split by device at every corner
+and the check of the mapping on transistors are described in the noise guide (Noise split and
+mapping check).
+
 Benches
 -------
 

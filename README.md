@@ -139,6 +139,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 | `make synth` | maps the control logic to sky130_fd_sc_hd with Yosys |
 | `make flow` | places and routes the control logic with the stock OpenROAD flow, times it and rewrites `flow/lock_window.txt` |
 | `make crossings` | runs the blocks' shortest benches at the corner crossings (`dev/crossings.toml`) |
+| `make noise_split` | prints the ring source's noise by device at the three corners and the four crossings, outside CI (`doc/noise.rst`) |
+| `make noise_check` | checks the jitter estimate's mapping with injected noise in a free-running ring at tt, outside CI, about 20 minutes |
 | `make plots` | redraws the plots in `doc/img/` from the last sign-off run (`RESULTS=DIR` for another) and the layouts |
 | `.ci/run` | installs what is missing, prints the pending list and runs `make check` |
 
@@ -259,7 +261,9 @@ corner that signoff gives, and `model/budget.py` gives the loop bandwidth and ph
 from the exact filter and the sampled loop. `model/noise.py` gives the jitter estimate from
 the ring's impulse sensitivity and `.noise` spectra and the pump's and R1's noise, through the
 loop's transfer functions, with the reference taken as noiseless. The loop model guide
-(`doc/model.rst`) describes each block model.
+(`doc/model.rst`) describes each block model and the estimate's lines, and the noise guide
+(`doc/noise.rst`) gives the source's split by device and the check of the estimate on
+transistors.
 
 ## Datasheet
 
@@ -373,7 +377,7 @@ bd145da, and they are committed as generated files. The datasheet shows the rest
 | `model/` | the real-number block models, the fit, the loop budget and the noise estimate |
 | `layout/` | the Magic Tcl layout scripts of the PFD and the pump |
 | `numira/` | measurement code for phase error, duty cycle, divider periods, reference spur and power, and a runner for ngspice's shared library |
-| `tests/` | pytest tests of the measurement, model and standby bench code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement, model, noise and standby bench code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `dev/` | the behavioural blocks, the development loop, the plate-settling run, the crossing corners and the standby bench's step comparison, kept out of sign-off |
+| `dev/` | the behavioural blocks, the development loop, the plate-settling run, the crossing corners, the noise split and mapping check, and the standby bench's step comparison, kept out of sign-off |
 | `doc/` | design review, design notes, crossings, attempts at missed rows, the logic and model guides, plots |
