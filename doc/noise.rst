@@ -29,8 +29,8 @@ two source lines. The table is also written to ``noise_split.txt``, and every de
 one corner with ``signoff sim dev/noise.toml noise_split --corner ss_125C_1v71 --out
 build/noise/split``. A corner takes about 2 minutes of CPU, most of it in the fit.
 
-The figures below come from ``make noise_split`` on the ring branch at be27f08 merged with the
-noise code at 1661ff5 (schematic ring and bias, extracted PFD and pump). They are model
+The figures below come from ``make noise_split`` on the ring branch at 30e79d9 merged with the
+noise code at ed6ae88 (schematic ring and bias, extracted PFD and pump). They are model
 estimates from simulated sensitivities and device noise, with the reference taken as
 noiseless.
 
@@ -48,60 +48,60 @@ noiseless.
      - R1
    * - tt_025C_1v80
      - 20, 4
-     - 4.78
-     - 1.83
-     - 3.36
-     - 2.55
-     - 0.97
-     - 0.88
+     - 4.40
+     - 1.97
+     - 3.15
+     - 1.99
+     - 0.95
+     - 0.86
    * - ss_125C_1v71
-     - 12, 7
-     - 6.02
-     - 2.59
-     - 4.20
-     - 3.05
-     - 1.23
-     - 1.06
+     - 22, 1
+     - 5.62
+     - 2.67
+     - 4.05
+     - 2.37
+     - 1.20
+     - 1.02
    * - ff_n40C_1v89
-     - 14, 14
-     - 4.23
-     - 2.02
-     - 2.75
-     - 2.24
-     - 0.78
-     - 0.74
+     - 20, 8
+     - 3.86
+     - 1.88
+     - 2.66
+     - 1.79
+     - 0.75
+     - 0.71
    * - ss_n40C_1v71
-     - 14, 5
-     - 5.68
-     - 2.27
-     - 3.72
-     - 3.34
-     - 1.17
-     - 0.84
+     - 12, 7
+     - 5.19
+     - 2.33
+     - 3.59
+     - 2.58
+     - 1.14
+     - 0.81
    * - ff_125C_1v71
      - 24, 5
-     - 10.75
-     - 5.53
-     - 8.67
-     - 2.84
-     - 0.91
-     - 0.92
+     - 7.55
+     - 4.39
+     - 5.60
+     - 2.18
+     - 0.90
+     - 0.90
    * - ss_125C_1v71_rclow
-     - 22, 4
-     - 14.50
-     - 8.43
-     - 11.66
-     - 1.26
-     - 0.98
-     - 0.85
+     - 18, 7
+     - 9.22
+     - 5.23
+     - 7.36
+     - 1.41
+     - 0.96
+     - 0.82
    * - ff_n40C_1v89_rchigh
      - 14, 7
-     - 5.21
-     - 2.18
-     - 3.55
-     - 2.86
-     - 0.91
-     - 0.87
+     - 4.95
+     - 2.29
+     - 3.51
+     - 2.33
+     - 0.89
+     - 0.85
 
 .. list-table:: Largest source devices
    :header-rows: 1
@@ -111,32 +111,33 @@ noiseless.
      - Jitter through the loop (ps)
      - Current into ringtop, 0.3 to 2 MHz (nA)
    * - tt_025C_1v80
-     - xvco.xrpbias 2.42, xvco.xtaila 1.97, xvco.xfix 1.46
-     - xvco.xrpbias 33.0, xvco.xtaila 15.0, xvco.xfix 11.2
+     - xvco.xtaila 2.00, xvco.xrpbias 1.81, xvco.xfix 1.47
+     - xvco.xrpbias 23.6, xvco.xtaila 15.1, xvco.xfix 11.2
    * - ss_125C_1v71
-     - xvco.xrpbias 2.90, xvco.xtaila 2.42, xvco.xfix 1.91
-     - xvco.xrpbias 27.2, xvco.xtaila 14.3, xvco.xfix 11.4
+     - xvco.xtaila 2.50, xvco.xrpbias 2.17, xvco.xfix 1.89
+     - xvco.xrpbias 19.3, xvco.xtaila 14.9, xvco.xfix 11.4
    * - ff_n40C_1v89
-     - xvco.xrpbias 2.11, xvco.xtaila 1.66, xvco.xfix 1.21
-     - xvco.xrpbias 40.2, xvco.xtaila 15.9, xbias.xdiode_ring 13.4
+     - xvco.xtaila 1.68, xvco.xrpbias 1.62, xvco.xfix 1.22
+     - xvco.xrpbias 28.5, xvco.xtaila 15.8, xvco.xfix 11.4
    * - ss_n40C_1v71
-     - xvco.xrpbias 3.22, xvco.xtaila 2.24, xvco.xfix 1.60
-     - xvco.xrpbias 34.8, xvco.xtaila 13.9, xvco.xfix 10.0
+     - xvco.xrpbias 2.41, xvco.xtaila 2.33, xvco.xfix 1.58
+     - xvco.xrpbias 24.9, xvco.xtaila 14.6, xvco.xfix 10.0
    * - ff_125C_1v71
-     - xvco.xsink 6.96, xvco.xrpbias 2.62, xvco.xtaila 2.28
-     - xvco.xrpbias 31.9, xvco.xtaila 16.0, xvco.xfix 12.6
+     - xvco.xsink 3.28, xvco.xfix 2.25, xvco.xtaila 2.25
+     - xvco.xrpbias 22.9, xvco.xtaila 16.1, xvco.xfix 12.6
    * - ss_125C_1v71_rclow
-     - xvco.xsink 10.09, xvco.xfix 2.83, xvco.xfixcas 2.74
-     - xvco.xrpbias 37.2, xvco.xtaila 15.9, xvco.xfix 13.0
+     - xvco.xsink 6.19, xvco.xfix 1.96, xvco.xfixcas 1.49
+     - xvco.xrpbias 26.0, xvco.xtaila 15.9, xvco.xfix 13.0
    * - ff_n40C_1v89_rchigh
-     - xvco.xrpbias 2.74, xvco.xtaila 2.20, xvco.xfix 1.48
-     - xvco.xrpbias 30.6, xvco.xtaila 14.7, xvco.xfix 9.8
+     - xvco.xtaila 2.30, xvco.xrpbias 2.16, xvco.xfix 1.54
+     - xvco.xrpbias 21.9, xvco.xtaila 14.7, xvco.xfix 9.8
 
-The pbias filter's resistor is the largest device at every corner but the two hot crossings
-with low resistors, and the filter resistors' line lies at 2.2 to 3.3 ps against a budget of
-1.5 ps. At ff_125C_1v71 and ss_125C_1v71_rclow the ring's sink takes over. Its current over
-0.3 to 2 MHz stays under 6 nA there, so its jitter comes from other offsets or from its white
-noise near the ring's harmonics, which the current column leaves out.
+The pbias filter's resistor gives the most current at every corner, and it or the pair's tail
+(xtaila) gives the most jitter at every corner but two. The filter resistors' line lies at 1.4
+to 2.6 ps against a budget of 1.5 ps. At ff_125C_1v71 and ss_125C_1v71_rclow the ring's sink
+(xsink) gives the most jitter. Its current over 0.3 to 2 MHz is under 1 nA there, so its
+jitter comes from other offsets or from its white noise near the ring's harmonics, which the
+current column leaves out.
 
 On the release circuits at tt (model bench), the same split gives 147 nA of the source's
 current from the bias block's nbias_ring diode (xbias.xdiode_ring, 40.9 of the 46.5 ps).
