@@ -191,8 +191,15 @@ seed.
      - 6.31 × 10³
      - 1.07
      - 1,617 s
+   * - Ring branch at 30e79d9 with the noise code at 43880d4
+     - 905.9 MHz
+     - 7.73 × 10³
+     - 6.62 × 10³
+     - 1.17
+     - 1,494 s
 
-Both runs are schematic ring and bias. The release circuits' run added up its CPU wrongly
+The three runs read 7 to 17 % above the prediction, within the scatter that four seeds
+allow. Every run is schematic ring and bias. The release circuits' run added up its CPU wrongly
 across its two threads, so its figure is estimated from its single runs (about 440 s each).
 On the ring branch each run of the deck takes about 5 minutes of CPU, and the target about 15
 minutes on two cores. The first try on the ring branch stopped in seed 4, before the stop
