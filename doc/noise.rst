@@ -198,8 +198,9 @@ seed.
      - 1.17
      - 1,494 s
 
-The three runs read 7 to 17 % above the prediction, within the scatter that four seeds
-allow. Every run is schematic ring and bias. The release circuits' run added up its CPU wrongly
+The three runs read 7 to 17 % above the prediction. Four seeds of this length leave about
+20 % of scatter (one sigma, from 200 sets of synthetic walks like those of the tests), and the
+three runs share their seeds, so they scatter together. Every run is schematic ring and bias. The release circuits' run added up its CPU wrongly
 across its two threads, so its figure is estimated from its single runs (about 440 s each).
 On the ring branch each run of the deck takes about 5 minutes of CPU, and the target about 15
 minutes on two cores. The first try on the ring branch stopped in seed 4, before the stop
