@@ -143,12 +143,12 @@ def bit_levels(value, vdd):
     return [vdd if value >> bit & 1 else 0.0 for bit in range(4)]
 
 
-def ring_deck(env, band, vctrl, run_level):
-    """Ring with its bias and the divide-by-2 as load, as in the loop."""
+def ring_deck(env, band, vctrl, run_level, filters=True):
+    """Ring with its bias and the divide-by-2 as load, as in the loop, its bias filters in or bypassed."""
     vdd = env["vdd"]
     text = Path(env["netlist"]).read_text()
     check_inner_nets(text)
-    nets = {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "vdd", "vctrl": "vctrl",
+    nets = {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "vdd" if filters else "0", "vctrl": "vctrl",
             "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring", "vmid": "vmid", "out": "clkvco",
             **{f"band{bit}": f"band{bit}" for bit in range(4)}}
     lines = [
@@ -215,8 +215,10 @@ def ring_transient(env, band, vctrl, period, out_dir):
                for name, node in targets.items()]
     step = period / STEPS_PER_CYCLE
     probes = [f"v(xvco.{net})" for net in (*RING_NODES, RING_TOP, RING_BOTTOM)] + ["v(clkvco)"]
-    lines = ["* Numira ring impulse sensitivity", *ring_deck(env, band, vctrl, f"vrun run 0 pwl(0 0 0.2n {vdd})"),
-             *sources]
+    # Start the ring on its bypassed bias lines, as a restart does, so the kicks see the lines at
+    # their DC values instead of the slow recovery of a start with the filters in
+    lines = ["* Numira ring impulse sensitivity",
+             *ring_deck(env, band, vctrl, f"vrun run 0 pwl(0 0 0.2n {vdd})", filters=False), *sources]
     lines += control([f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata kicks.dat {' '.join(probes)}"])
     deck = out_dir / "kicks.sp"
     deck.write_text("\n".join(lines))
