@@ -25,9 +25,13 @@ flow:
 	flow/run.sh flow/lock_window.txt
 
 LAYOUTS := numira_pfd numira_cp
+LAYOUT_GDS := $(LAYOUTS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUT_GDS)
+
+# Build the drawn blocks before any bench that simulates them
+$(BENCHES) logic crossings: $(LAYOUT_GDS)
 
 # Run each layout script in build/layout, where Magic leaves its generated cells
 build/layout/%.gds: layout/%.tcl
