@@ -4,7 +4,8 @@
 // ngspice's d_cosim maps the first node of a vector to its leftmost bit, so both
 // vectors are declared [0:N-1] and the deck lists the nodes in index order.
 module numira_standby_wrap #(
-  parameter int BAND = 0
+  parameter int BAND          = 0,
+  parameter int PRESET_CYCLES = 50
 ) (
   input  wire [0:5]  pins_in,
   output wire [0:13] pins_out
@@ -38,7 +39,9 @@ module numira_standby_wrap #(
   wire        lol;
   wire        cal_fail;
 
-  numira_ctrl control (
+  numira_ctrl #(
+    .PRESET_CYCLES(PRESET_CYCLES)
+  ) control (
     .ref_clk     (ref_clk),
     .fb_clk      (fb_clk),
     .rst_n       (rst_n),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Numira standby bench
 import argparse
+import itertools
 import math
 import os
 import resource
@@ -25,7 +26,7 @@ RESET_RELEASE = 5.25 * T_REF
 START_TIMEOUT = 1e-6
 LOCK_HOLD = 0.1e-6
 AFTER_RELOCK = 0.05e-6
-COLD_TIMEOUT = 15e-6
+LOCK_TIMEOUT = 8e-6
 RELOCK_TIMEOUT = 8e-6
 PIN_EDGE = 100e-12
 PIN_DELAY = 50e-12
@@ -34,6 +35,10 @@ STEP_RUNNING = loop.STEP_MAX
 STEP_STOPPED = T_REF / 4
 RUN_LEVEL = 0.1
 DROOP_SETTLE = 200e-9
+PRESET_CYCLES = 5
+TRTOL = 7
+WINDOW = 64
+REACH_LOW, REACH_HIGH = 58, 71
 CSV_ROWS = 4000
 PROGRESS_EVERY = 1e-6
 
@@ -42,26 +47,79 @@ LOGIC_INPUTS = ["ref", "fb", "up_sense", "dn_sense", "rst_n", "standby"]
 LOGIC_OUTPUTS = ["enable", "run", "cp_enable", "preset", "rstb", "band0", "band1", "band2", "band3",
                  "m0", "m1", "m2", "m3", "lock"]
 SAVED = ["vctrl", "standby", "lock", "run", "cp_enable", "preset", "rstb", "enable", "band0", "band1", "band2",
-         "band3", "rst_n", "ref", "fb", "done"]
+         "band3", "rst_n", "ref", "fb", "done", "xpll.xcp.replica"]
 
 
 class BenchError(Exception):
     pass
 
 
-def compile_logic(env, code):
-    """Compile the control RTL with the bench's wrapper, the override band and lock window fixed at build."""
+def whole_counts(exact):
+    return sorted({math.floor(exact), math.ceil(exact)})
+
+
+def search_outcomes(params, n):
+    """Every (band, kept count) that the logic's band search can end on with vctrl at vmid, taking
+    each fitted count as either whole number next to it."""
+    outcomes = set()
+
+    def finish(code):
+        candidates = [code] + ([code + 1] if code < 15 else [])
+        choices = [[(candidate, read) for read in whole_counts(loop.count(params, candidate, n))]
+                   for candidate in candidates]
+        for combination in itertools.product(*choices):
+            kept = combination[0]
+            for candidate, read in combination[1:]:
+                if abs(read - WINDOW) < abs(kept[1] - WINDOW):
+                    kept = (candidate, read)
+            outcomes.add(kept)
+
+    def approximate(code, bit):
+        if bit < 0:
+            finish(code)
+            return
+        trial = code | 1 << bit
+        for keep in sorted({read > WINDOW for read in whole_counts(loop.count(params, trial, n))}):
+            approximate(trial if keep else code, bit - 1)
+
+    approximate(0, 3)
+    return sorted(outcomes)
+
+
+def searched_band(params, n):
+    """The band that the search keeps at N = n, and its lock point, or an error where it would fail."""
+    outcomes = search_outcomes(params, n)
+    for band, read in outcomes:
+        print(f"band search at N = {n} on the fitted counts can keep band {band} on a count of {read}", flush=True)
+    failing = [(band, read) for band, read in outcomes if not REACH_LOW <= read <= REACH_HIGH]
+    if failing:
+        band, read = failing[0]
+        raise BenchError(f"the search can end on band {band} with a count of {read}, which raises cal_fail")
+
+    # Take the band whose lock point lies nearest vmid where the counts allow two
+    choices = []
+    for band in sorted({band for band, _ in outcomes}):
+        point = budget.lock_point(params, band, n * loop.F_REF)
+        if point is None:
+            raise BenchError(f"band {band} does not reach {n * loop.F_REF / 1e6:.0f} MHz within the control range")
+        choices.append((abs(point[0] - params["vmid"]), band, point[0]))
+    _, band, vlock = min(choices)
+    return band, vlock
+
+
+def compile_logic(env, code, preset_cycles):
+    """Compile the control RTL and the bench's wrapper, with the band, preset step and lock window fixed at build."""
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
     if not rtl:
         raise BenchError("no control logic in rtl/")
     image = env["dir"] / f"{LOGIC_TOP}.vvp"
     loop.run_tool(["iverilog", "-g2012", "-o", str(image), "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={code}",
-                   f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
+                   f"-P{LOGIC_TOP}.PRESET_CYCLES={preset_cycles}", f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
                   + rtl + ["tb/sky130_delay_cells.sv", f"benches/{LOGIC_TOP}.sv"], env["dir"] / "logic_build.log")
     return image
 
 
-def standby_deck(env, image, stop):
+def standby_deck(env, image, stop, vstart):
     vdd = env["vdd"]
     inputs = " ".join(f"{name}_pin" for name in LOGIC_INPUTS)
     outputs = " ".join(f"{name}_pin" for name in LOGIC_OUTPUTS)
@@ -82,8 +140,8 @@ def standby_deck(env, image, stop):
         f"t_fall={PIN_EDGE})",
         f".model numira_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"] delay={LOGIC_DELAY}",
         *loop.loop_instance(),
-        "* cold start from an empty filter",
-        ".ic v(vctrl)=0 v(xpll.xfilter.nzero)=0",
+        "* filter at the preset's target, where a whole preset step would leave it",
+        f".ic v(vctrl)={vstart:.5f} v(xpll.xfilter.nzero)={vstart:.5f}",
         ".option method=trap",
         f".tran 20p {stop:.6e} 0 {STEP_STOPPED:.4g}",
         ".save " + " ".join(f"v({name})" for name in SAVED),
@@ -109,7 +167,7 @@ class Schedule:
         self.hold = hold
         self.ceiling = ceiling
         self.spice = None
-        self.phase = "cold"
+        self.phase = "start"
         self.running = False
         self.locked = False
         self.locked_since = None
@@ -149,7 +207,7 @@ class Schedule:
         if self.done_at < math.inf:
             return
 
-        if self.phase == "cold":
+        if self.phase == "start":
             if not self.started and time > RESET_RELEASE + START_TIMEOUT:
                 self.finish(time, "the logic did not enable the bias, see the log for d_cosim's messages")
             elif locked and time - self.locked_since >= LOCK_HOLD:
@@ -161,8 +219,8 @@ class Schedule:
                 self.phase = "standby"
                 print(f"lock held since {self.locked_since * 1e6:.3f} us, standby pin from "
                       f"{self.standby_rise * 1e6:.3f} to {self.standby_fall * 1e6:.3f} us", flush=True)
-            elif time > RESET_RELEASE + COLD_TIMEOUT:
-                self.finish(time, f"no lock within {COLD_TIMEOUT * 1e6:.0f} us of reset release")
+            elif time > RESET_RELEASE + LOCK_TIMEOUT:
+                self.finish(time, f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of reset release")
         elif self.phase == "standby":
             if time > self.standby_fall + PIN_EDGE:
                 self.phase = "relock"
@@ -189,12 +247,12 @@ class Schedule:
         raise BenchError(f"no value for the external source {name}")
 
 
-def run_transistors(env, image, hold, ceiling):
+def run_transistors(env, image, hold, ceiling, vstart, trtol):
     """Run the deck in ngspice's shared library and return the saved vectors and the CPU time."""
     vdd = env["vdd"]
-    stop = RESET_RELEASE + COLD_TIMEOUT + LOCK_HOLD + hold + RELOCK_TIMEOUT + 1e-6
+    stop = RESET_RELEASE + LOCK_TIMEOUT + LOCK_HOLD + hold + RELOCK_TIMEOUT + 1e-6
     deck = env["dir"] / "standby.sp"
-    deck.write_text(standby_deck(env, image, stop))
+    deck.write_text(standby_deck(env, image, stop, vstart))
 
     # Hold the loop bench's step ceiling only while the ring runs
     # A .tran ceiling would hold for the whole run and spend over a million points on the 20 us
@@ -205,6 +263,11 @@ def run_transistors(env, image, hold, ceiling):
                           step_limit=schedule.step_limit, external=schedule.external)
     schedule.spice = spice
     spice.command("set num_threads=1")
+
+    # Keep the truncation tolerance of the loop bench
+    # ngspice lowers trtol from 7 to 1 for the whole circuit once it holds a code model, and the
+    # run then takes more and shorter steps than the loop bench does at the same ceiling.
+    spice.command(f"set xtrtol={trtol:g}")
 
     # Run from the run folder, because ngspice folds the d_cosim model's strings to lower case
     # and so the logic image is named without its folder.
@@ -253,12 +316,21 @@ def standby_figures(time, data, vdd):
         return measure.crossings(time, data[name], vdd / 2, rising=rising)
 
     reset = first_after(edges("rst_n", True), 0.0, "reset release")
+    closed_first = first_after(edges("cp_enable", True), reset, "first pump closing")
     entered = first_after(edges("standby", True), 0.0, "standby pin rise")
     released = first_after(edges("standby", False), entered, "standby pin release")
     first_lock = first_after(edges("lock", True), reset, "lock")
     relock = first_after(edges("lock", True), released, "relock")
     if first_lock > entered:
         raise BenchError("the standby pin rose before the first lock")
+
+    # Check that the pump's replica loop holds its balance before the loop first closes
+    before = closed_first - 1e-9
+    offset = float(np.interp(before, time, data["xpll.xcp.replica"]) - np.interp(before, time, data["vctrl"]))
+    print(f"pump closes at {closed_first * 1e6:.3f} us, replica {offset * 1e3:+.1f} mV from vctrl 1 ns before",
+          flush=True)
+    if abs(offset) > loop.REPLICA_LIMIT:
+        raise BenchError(f"the pump's replica node is {offset * 1e3:+.1f} mV from vctrl before the loop closes")
 
     # Read the band at the pll's pins before entry and at the end, and count every change
     band_before = band_code(time, data, entered - 1e-9, vdd)
@@ -278,6 +350,10 @@ def standby_figures(time, data, vdd):
     print(f"vctrl {np.interp(first_lock, time, data['vctrl']):.4f} V at first lock, "
           f"{np.interp(relock, time, data['vctrl']):.4f} V at relock", flush=True)
 
+    # Add up the time with the ring running
+    running = data["run"] > vdd / 2
+    ring_running = float(np.sum(np.diff(time)[running[:-1]]))
+
     return {
         "lock_us": (first_lock - reset) * 1e6,
         "relock_us": (relock - released) * 1e6,
@@ -285,6 +361,7 @@ def standby_figures(time, data, vdd):
         "band_after": band_after,
         "band_changes": changes,
         "vctrl_droop_mv": abs(resumed - parked) * 1e3,
+        "ring_running_us": ring_running * 1e6,
     }
 
 
@@ -316,6 +393,8 @@ def main():
     parser.add_argument("--ceiling", choices=["running", "always"], default="running",
                         help="hold the step ceiling while the ring runs, or through the whole run as .tran's "
                              "tmax would")
+    parser.add_argument("--trtol", type=float, default=TRTOL,
+                        help="ngspice's truncation tolerance with the logic's code models in the circuit")
     args = parser.parse_args()
     hold = args.standby_us * 1e-6
     try:
@@ -328,14 +407,21 @@ def main():
         loop.lock_window(env)
         params = loop.fitted(env)
         env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
-        code, vlock = loop.mid_band(params)
+        code, vlock = searched_band(params, loop.N)
         print(f"band override {code}, whose lock point at N = {loop.N} is {vlock:.4f} V", flush=True)
         model_relock_us = model_relock(env, hold)
 
+        # Start the filter at vmid and shorten the preset step
+        # A whole preset step would only drive the filter to vmid, so the run starts there and the
+        # logic's preset step is cut to 5 cycles. With the override and alignment steps that leaves
+        # the ring 180 ns before the loop closes, and saves 0.9 us of running ring.
+        vstart = params["vmid"]
+        image = compile_logic(env, code, PRESET_CYCLES)
+        print(f"filter at {vstart:.4f} V (vmid), preset step of {PRESET_CYCLES} cycles", flush=True)
+
         # Run the transistor loop
-        image = compile_logic(env, code)
-        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}", flush=True)
-        time, data, cpu_s = run_transistors(env, image, hold, args.ceiling)
+        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}, trtol {args.trtol:g}", flush=True)
+        time, data, cpu_s = run_transistors(env, image, hold, args.ceiling, vstart, args.trtol)
         write_csv(env["dir"] / "standby.csv", time, data, vdd)
         figures = standby_figures(time, data, vdd)
         if figures["band_before"] != code:

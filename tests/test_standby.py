@@ -1,6 +1,9 @@
 # Numira standby bench tests
 
 import math
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +11,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import standby  # noqa: E402
@@ -77,7 +81,7 @@ def test_run_ends_a_little_after_the_lock_returns():
 
 def test_run_ends_with_a_failure_when_lock_never_comes():
     plan = schedule()
-    feed(plan, 0.0, standby.RESET_RELEASE + standby.COLD_TIMEOUT + 20e-9, 10e-9, run=VDD)
+    feed(plan, 0.0, standby.RESET_RELEASE + standby.LOCK_TIMEOUT + 20e-9, 10e-9, run=VDD)
     assert plan.failure and "no lock" in plan.failure
     assert plan.standby_rise == math.inf
 
@@ -142,3 +146,97 @@ def test_shared_ngspice_limits_the_step_and_drives_external_sources(tmp_path):
     assert len(seen) == len(time)
     assert out[np.searchsorted(time, 140e-9)] == pytest.approx(0.0, abs=1e-6)
     assert out[-1] == pytest.approx(1.0, abs=1e-3)
+
+
+# Band from the search rule
+# standby_params_tt.txt is the block fit that the standby bench made at tt_025C_1v80.
+
+def fitted_params(scale=1.0):
+    params = {}
+    for line in (CASES / "standby_params_tt.txt").read_text().splitlines():
+        name, value = line.split()
+        params[name] = float(value) * (scale if name.startswith("ring_freq_") else 1.0)
+    return params
+
+
+def test_search_rule_keeps_band_1_on_the_typical_fit():
+    params = fitted_params()
+    assert standby.search_outcomes(params, 24) == [(1, 65), (1, 66)]
+    band, vlock = standby.searched_band(params, 24)
+    assert band == 1
+    assert vlock == pytest.approx(0.9769, abs=1e-4)
+
+
+def test_search_rule_reads_a_count_either_way():
+    # Put band 1's count at vmid halfway between 64 and 65 at N = 24
+    unscaled = fitted_params()
+    params = fitted_params(64.5 / standby.loop.count(unscaled, 1, 24))
+    outcomes = standby.search_outcomes(params, 24)
+    assert {read for band, read in outcomes if band == 1} == {64, 65}
+
+
+def test_search_rule_fails_where_the_logic_raises_cal_fail():
+    params = fitted_params(0.6)
+    with pytest.raises(standby.BenchError, match="cal_fail"):
+        standby.searched_band(params, 24)
+
+
+# Figures from saved waveforms
+
+def waveforms(name):
+    with open(CASES / name) as table:
+        names = table.readline().strip().split(",")
+    columns = np.loadtxt(CASES / name, delimiter=",", skiprows=1)
+    data = {column: columns[:, index] for index, column in enumerate(names)}
+    return data.pop("time"), data
+
+
+def test_figures_of_a_known_standby_cycle():
+    time, data = waveforms("standby_good.csv")
+    figures = standby.standby_figures(time, data, VDD)
+    print(figures)
+    assert figures["lock_us"] == pytest.approx(3.6 - 0.105, abs=1e-4)
+    assert figures["relock_us"] == pytest.approx(25.31 - 23.71, abs=1e-4)
+    assert figures["band_before"] == figures["band_after"] == 1
+    assert figures["band_changes"] == 0
+    assert figures["vctrl_droop_mv"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["ring_running_us"] == pytest.approx((3.77 - 2.125) + (25.36 - 23.77), abs=1e-3)
+
+
+def test_figures_fail_when_the_replica_is_off_before_the_loop_closes():
+    time, data = waveforms("standby_replica_off.csv")
+    with pytest.raises(standby.BenchError, match="replica"):
+        standby.standby_figures(time, data, VDD)
+
+
+def test_figures_fail_without_a_relock():
+    time, data = waveforms("standby_no_relock.csv")
+    with pytest.raises(standby.BenchError, match="relock"):
+        standby.standby_figures(time, data, VDD)
+
+
+# Shortened preset step of the logic
+
+def wrapper_start(tmp_path, preset_cycles):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not on PATH")
+    image = tmp_path / f"wrap_{preset_cycles}.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
+    sources += [str(ROOT / "tb" / "sky130_delay_cells.sv"), str(ROOT / "benches" / f"{standby.LOGIC_TOP}.sv"),
+                str(CASES / "standby_wrap_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "standby_wrap_tb",
+                    f"-Pstandby_wrap_tb.PRESET_CYCLES={preset_cycles}"] + sources, check=True)
+    text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    print(text)
+    assert "FAIL" not in text
+    figures = dict(re.findall(r"^(\w+) = ([0-9.]+)$", text, flags=re.MULTILINE))
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_logic_closes_the_loop_after_the_shortened_preset(tmp_path):
+    short = wrapper_start(tmp_path, standby.PRESET_CYCLES)
+    whole = wrapper_start(tmp_path, 50)
+    assert short["band"] == whole["band"] == 3
+    assert whole["preset_cycles"] - short["preset_cycles"] == 50 - standby.PRESET_CYCLES
+    assert short["running_cycles"] == short["preset_cycles"]
+    assert whole["close_ns"] - short["close_ns"] == pytest.approx((50 - standby.PRESET_CYCLES) * 20, abs=0.1)
