@@ -35,7 +35,6 @@ STEP_RUNNING = loop.STEP_MAX
 STEP_STOPPED = T_REF / 4
 RUN_LEVEL = 0.1
 DROOP_SETTLE = 200e-9
-PRESET_CYCLES = 5
 TRTOL = 7
 WINDOW = 64
 REACH_LOW, REACH_HIGH = 58, 71
@@ -105,6 +104,11 @@ def searched_band(params, n):
         choices.append((abs(point[0] - params["vmid"]), band, point[0]))
     _, band, vlock = min(choices)
     return band, vlock
+
+
+def preset_cycles(params):
+    """Preset step in reference cycles: twice the fitted preset settle, and no shorter than the loop bench's settle."""
+    return math.ceil(max(loop.SETTLE_MIN, 2 * params["preset_settle"]) / T_REF - 1e-9)
 
 
 def compile_logic(env, code, preset_cycles):
@@ -413,11 +417,12 @@ def main():
 
         # Start the filter at vmid and shorten the preset step
         # A whole preset step would only drive the filter to vmid, so the run starts there and the
-        # logic's preset step is cut to 5 cycles. With the override and alignment steps that leaves
-        # the ring 180 ns before the loop closes, and saves 0.9 us of running ring.
+        # logic's preset step is cut to twice the fitted settle. It must not be cut further, because
+        # the preset follower's own start kicks vctrl by several hundred millivolts, even from vmid.
         vstart = params["vmid"]
-        image = compile_logic(env, code, PRESET_CYCLES)
-        print(f"filter at {vstart:.4f} V (vmid), preset step of {PRESET_CYCLES} cycles", flush=True)
+        cycles = preset_cycles(params)
+        image = compile_logic(env, code, cycles)
+        print(f"filter at {vstart:.4f} V (vmid), preset step of {cycles} cycles", flush=True)
 
         # Run the transistor loop
         print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}, trtol {args.trtol:g}", flush=True)

@@ -233,10 +233,18 @@ def wrapper_start(tmp_path, preset_cycles):
     return {name: float(value) for name, value in figures.items()}
 
 
+def test_preset_step_is_twice_the_fitted_settle():
+    params = fitted_params()
+    assert standby.preset_cycles(params) == 20
+    params["preset_settle"] = 0.1e-6
+    assert standby.preset_cycles(params) == 15
+
+
 def test_logic_closes_the_loop_after_the_shortened_preset(tmp_path):
-    short = wrapper_start(tmp_path, standby.PRESET_CYCLES)
+    cycles = standby.preset_cycles(fitted_params())
+    short = wrapper_start(tmp_path, cycles)
     whole = wrapper_start(tmp_path, 50)
     assert short["band"] == whole["band"] == 3
-    assert whole["preset_cycles"] - short["preset_cycles"] == 50 - standby.PRESET_CYCLES
+    assert whole["preset_cycles"] - short["preset_cycles"] == 50 - cycles
     assert short["running_cycles"] == short["preset_cycles"]
-    assert whole["close_ns"] - short["close_ns"] == pytest.approx((50 - standby.PRESET_CYCLES) * 20, abs=0.1)
+    assert whole["close_ns"] - short["close_ns"] == pytest.approx((50 - cycles) * 20, abs=0.1)
