@@ -131,10 +131,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 
 | Command | What it does |
 |---|---|
-| `make` | runs the transistor loop and its model comparison at the typical corner |
+| `make` | builds the layouts, then runs the transistor loop and its model comparison at the typical corner |
 | `make check` | runs the tests, builds the layouts, then runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds `build/layout/numira_pfd.gds` and `build/layout/numira_cp.gds` from their Magic scripts |
-| `make model`, `make standby`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner) |
+| `make model`, `make standby`, `make vco`, `make drift`, `make pfdcp`, `make preset`, `make duty`, `make divn` | runs that bench once, without mismatch (`CORNER=ss_125C_1v71` to change the corner), after building the layouts that it simulates |
 | `make logic` | runs the logic bench and the reset test at the typical corner |
 | `make synth` | maps the control logic to sky130_fd_sc_hd with Yosys |
 | `make flow` | places and routes the control logic with the stock OpenROAD flow, times it and rewrites `flow/lock_window.txt` |
@@ -248,8 +248,9 @@ share a process, and there the margin is about 180 ps at ff (pulse 208 ps of res
 
 Standby exit is shown on transistors by the standby bench. It runs the whole loop, with the
 extracted PFD and pump, and the control RTL in ngspice's d_cosim under Icarus. The logic runs
-its own start-up with the band override written during the bias step, locks, enters standby on
-the pin, holds 20 µs with the ring stopped, and relocks. The step is held at 16.7 ps while the
+its own start-up with the band override written during the bias step, from a filter that
+starts at vmid and a preset step cut to twice its fitted settle, locks, enters standby on the
+pin, holds 20 µs with the ring stopped, and relocks. The step is held at 16.7 ps while the
 ring runs and opened to 5 ns while it is stopped, which gave the same relock time as a fixed
 ceiling in a shorter comparison (`doc/logic.rst`).
 
