@@ -111,14 +111,14 @@ def preset_cycles(params):
     return math.ceil(max(loop.SETTLE_MIN, 2 * params["preset_settle"]) / T_REF - 1e-9)
 
 
-def compile_logic(env, code, preset_cycles):
+def compile_logic(env, code, preset_length):
     """Compile the control RTL and the bench's wrapper, with the band, preset step and lock window fixed at build."""
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
     if not rtl:
         raise BenchError("no control logic in rtl/")
     image = env["dir"] / f"{LOGIC_TOP}.vvp"
     loop.run_tool(["iverilog", "-g2012", "-o", str(image), "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={code}",
-                   f"-P{LOGIC_TOP}.PRESET_CYCLES={preset_cycles}", f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
+                   f"-P{LOGIC_TOP}.PRESET_CYCLES={preset_length}", f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
                   + rtl + ["tb/sky130_delay_cells.sv", f"benches/{LOGIC_TOP}.sv"], env["dir"] / "logic_build.log")
     return image
 

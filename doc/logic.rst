@@ -494,8 +494,8 @@ Standby on transistors
 
 The standby bench (``benches/standby.py``) runs the control logic against the whole
 transistor loop. The loop is ``numira_pll`` with every block as a transistor netlist, and the
-PFD and the pump are simulated from their extracted layouts, so you must run ``make layout``
-before the bench. The RTL, the Icarus models of the two delay cells and a small wrapper
+PFD and the pump are simulated from their extracted layouts, which ``make standby`` builds
+first. The RTL, the Icarus models of the two delay cells and a small wrapper
 (``benches/numira_standby_wrap.sv``) are compiled with ``iverilog -g2012`` and run inside
 ngspice through the d_cosim code model, with one input vector and one output vector.
 
@@ -517,37 +517,57 @@ The reference comes through the same two-inverter driver as in the loop bench. E
 line carries 16 fF (three logic pins and 100 µm of route) and the output clock drives 1 pF of
 spine. lock goes through a bridge of its own only so that it can be probed.
 
-The run starts from reset with an empty filter (vctrl at 0 V), and the logic steps through
-bias, preset, band choice and loop close by itself. A band search on transistors would take
-five 64-cycle counts, so the wrapper writes the band override (address 2, then the override
-bit in CONTROL) during the bias step. The band is the one whose lock point at N = 24 lies
-nearest vmid on the tuning curves that the model fit measures at the corner, the same choice
-as the loop bench's. Once lock has been high for 0.1 µs, the bench raises the standby pin on
-the next falling reference edge, holds it for 20 µs, releases it and ends the run 50 ns after
-lock returns. It fails if lock does not come within 15 µs of reset release or does not return
-within 8 µs of the release.
+The run starts from reset, and the logic steps through bias, preset, band choice and loop
+close by itself. Two things differ from a cold start, and both only shorten the time before
+the first loop close:
+
+- The filter's two capacitors start at vmid, the value that the bench's own fit measures at
+  the corner, which is where a whole preset step would leave them.
+- The logic is compiled with a shorter preset step (the PRESET_CYCLES parameter of
+  numira_ctrl): twice the preset settle that the fit measures, and at least 300 ns, which is
+  20 cycles at tt instead of 50. The preset follower's own start pulls vctrl several hundred
+  millivolts below vmid even when the filter is already there, so the step can't be cut
+  further.
+
+The bias step keeps its 100 cycles, and standby entry, the hold, the exit and the relock run
+the RTL as it is. A band search on transistors would take five 64-cycle counts, so the
+wrapper writes the band override (address 2, then the override bit in CONTROL) during the
+bias step. The band is the one that the search's own rule keeps on the feedback counts at
+vmid that the fitted tuning curves give at N = 24: the successive approximation on whole
+counts, then the choice between c and c + 1, with a tie kept on c. A count that lies between
+two whole numbers is followed both ways, and if that leads to two bands, the one whose lock
+point lies nearer vmid is taken. The bench fails if any reading would raise cal_fail.
+
+Before the loop first closes, the bench checks that the pump's replica node lies within
+20 mV of vctrl, as the loop bench does. Once lock has been high for 0.1 µs, the bench raises
+the standby pin on the next falling reference edge, holds it for 20 µs, releases it and ends
+the run 50 ns after lock returns. It fails if lock does not come within 8 µs of reset release
+or does not return within 8 µs of the release.
 
 The step is held at the loop bench's ceiling (1/50 of a 1.2 GHz cycle) only while the run pin
 is high. A ``.tran`` ceiling would hold for the whole run, so ngspice is driven as a shared
 library (``numira/shared_ngspice.py``) whose synchronisation callback lowers each next step
 while the ring runs. With the ring stopped the ceiling is 5 ns, and the reference edges are
 breakpoints. The standby pin and the end of the run are voltage sources whose values the
-bench sets as the run goes.
+bench sets as the run goes. ngspice lowers the truncation tolerance trtol from 7 to 1 for the
+whole circuit as soon as it holds a code model, so the bench sets ``xtrtol`` back to 7, the
+value at which the loop bench runs. The hold then costs about 1735 time points a microsecond
+instead of 2400.
 
-``dev/standby_steps.toml`` runs the bench with 2 µs of standby twice, once with this ceiling
-and once with the ceiling held through the whole run, as ``.tran``'s tmax would hold it
-(``signoff sim dev/standby_steps.toml standby_running`` and ``standby_fixed`` at
-tt_025C_1v80). Both runs gave the same figures to the printed digits: lock at 4.495 µs,
-relock 1.610 µs, vctrl 0.9792 V at lock and 0.9793 V at relock, and a change of 0.003 mV
-over the standby. Sampled at the 4000 rows of ``standby.csv``, vctrl agreed within 0.04 mV
-before the loop closed, 0.01 mV through standby and 0.1 mV from the second loop close to the
-end. It differed by up to 25 mV in the first 350 ns after the first loop close, and by up to
-2.3 mV until standby, because the ring runs free for 1.1 µs before that close and its phase,
-which nothing restores, drifts apart between two runs with different time points. The
-divider therefore starts with a different phase error, and the pump pulses that correct it
-differ. The run with the ceiling only while the ring ran took 290,516 time points and 1782 s
-of CPU, the other 533,855 points and 2613 s. With 20 µs of standby, the fixed ceiling would
-cost about 1.2 million more points.
+``dev/standby_steps.toml`` keeps the comparisons of the step control outside sign-off. Its
+first two benches ran with the bench's earlier start (an empty filter, the whole preset step
+and trtol 1), with 2 µs of standby, once with the ceiling above and once with the ceiling held
+through the whole run, as ``.tran``'s tmax would hold it (``signoff sim dev/standby_steps.toml
+standby_running`` and ``standby_fixed`` at tt_025C_1v80). Both gave the same figures to the
+printed digits (relock 1.610 µs, a change of 0.003 mV over the standby), and vctrl agreed
+within 0.1 mV except in the first 350 ns after the first loop close, where the free-running
+ring's phase had drifted apart between the two runs. The fixed ceiling took 533,855 time
+points against 290,516. Its third bench, ``standby_trtol_1``, runs the present bench with
+the trtol of 1 that ngspice would pick (``signoff sim dev/standby_steps.toml standby_trtol_1
+--corner tt_025C_1v80`` at a13985a). It gave the same relock, lock, band and droop figures as
+the run below to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 against
+0.97870 V when the pump was tristated), in 293,915 time points and 1901 s of CPU against
+256,307 and 1716 s.
 
 .. list-table::
    :header-rows: 1
@@ -572,6 +592,9 @@ cost about 1.2 million more points.
    * - band_before, band_after
      - band code at the PLL's pins before entry and at the end
      -
+   * - ring_running_us
+     - time with the run pin high, which sets most of the CPU time
+     -
    * - model_relock_us
      - the model's relock case at N = 24 after 20 µs of standby, fitted at the same corner
      -
@@ -583,9 +606,9 @@ The bench also writes ``standby.csv`` (time, vctrl and the standby, lock, run an
 levels, 4000 rows) for plots.
 
 The figures below were printed by ``signoff sim signoff/numira.toml standby --corner
-tt_025C_1v80`` (or ``make standby``) on the transistor loop with the extracted PFD and pump.
-The bench and its rows run at the typical corner only, and the model bench's relock row
-covers the corners.
+tt_025C_1v80 --samples 0`` (or ``make standby``) at a13985a, on the transistor loop with the
+extracted PFD and pump and the other blocks from their schematics. The bench and its rows run
+at the typical corner only, and the model bench's relock row covers the corners.
 
 .. list-table::
    :header-rows: 1
@@ -604,22 +627,28 @@ covers the corners.
      - 0.009
      - at most 5 (standby_droop)
    * - lock_us
-     - 4.495
+     - 3.895
+     -
+   * - ring_running_us
+     - 3.590
      -
    * - model_relock_us
      - 1.630
      -
    * - ngspice_cpu_s, time_points
-     - 2007, 333,794
+     - 1716, 256,307
      -
 
-Lock first rises 4.495 µs after reset release: 2 µs of bias, 1 µs of preset, the override
-and alignment steps, then one full count window. After 20 µs of standby, vctrl had moved from
-0.97891 to 0.97892 V, and lock returned 1.610 µs after the pin was released, 20 ns ahead of
-the model's relock at the same corner. That is the 10-cycle restart plus one count window,
-with the two cycles of the pin's synchroniser.
+The preset step was 20 cycles, and the replica node lay 2.3 mV below vctrl 1 ns before the
+loop first closed. Lock first rose 3.895 µs after reset release: 2 µs of bias, 0.4 µs of
+preset, the override and alignment steps, then one full count window. After 20 µs of standby,
+vctrl had moved from 0.97870 to 0.97871 V, and lock returned 1.610 µs after the pin was
+released, 20 ns ahead of the model's relock at the same corner. That is the 10-cycle restart
+plus one count window, with the two cycles of the pin's synchroniser.
 
-The transistor run costs about 390 s of CPU for each microsecond with the ring running and
-about 14 s for each microsecond with it stopped, and the sequence above keeps the ring running
-for about 4.2 µs. The whole bench, with the 92 s model fit, took 35 minutes of CPU on one
-core of an 8-core machine of the chip kind, beside two other runs of the bench.
+The ring runs for about 2.0 µs up to standby and 1.6 µs after it, at roughly 60,000 time
+points a microsecond, and the two count windows that lock needs, 64 cycles each, set the
+shortest run that still shows entry from lock and relock to the flag. On the same 8-core
+machine, under the same shared load, the whole bench took 33 min 17 s of wall time and
+1838 s of CPU, and the earlier start from an empty filter took 40 min 44 s and 2343 s
+(333,794 time points, about 4.2 µs of running ring).
