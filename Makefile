@@ -32,7 +32,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_GDS)
 
 # Build the drawn blocks before any bench that simulates them
-$(BENCHES) logic crossings: $(LAYOUT_GDS)
+$(BENCHES) logic crossings noise_split noise_check: $(LAYOUT_GDS)
 
 # Run each layout script in build/layout, where Magic leaves its generated cells
 build/layout/%.gds: layout/%.tcl
@@ -60,7 +60,7 @@ crossings:
 	done
 
 # Split the ring source's noise by device at the corners and crossings, outside CI
-noise_split: layout
+noise_split:
 	signoff sim dev/noise.toml noise_split -j 2 --corner $(NOISE_CORNERS) --out build/noise/split
 
 # Check the estimate's mapping with injected noise, outside CI
