@@ -46,11 +46,22 @@ build/layout/%.gds: layout/%.tcl
 test:
 	python3 -m pytest -v tests
 
+# Run the short configurations in the background beside the loop's, and print their logs after it
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(filter-out signoff/numira.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, in the background into build/logs/signoff-$$name.log"; \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "signoff run signoff/numira.toml"; \
+	signoff run signoff/numira.toml || status=1; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 check: test layout signoff
 
