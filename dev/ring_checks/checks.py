@@ -1,0 +1,597 @@
+#!/usr/bin/env python3
+# Ring bias checks on transistors
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import figures  # noqa: E402
+import loop  # noqa: E402
+from model import fit, noise  # noqa: E402
+from numira import measure  # noqa: E402
+from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
+
+T_REF = 1 / 50e6
+EDGE = 100e-12
+RING_NODES = ("n1", "n2", "n3")
+FILTERED_PORTS = ("pbias_ring", "nbias_ring", "vmid")
+BIAS_LINES = ("nbias_cp", "nbias_ring", "pbias_ring", "vmid")
+SEARCH_BAND = 8
+FIXED_VCTRL = 1.025
+
+# Sequencer timing in reference cycles after the enable pin rises
+BIAS_CYCLES = 100
+PRESET_CYCLES = 50
+SETTLE_CYCLES = 8
+WINDOW_CYCLES = 64
+ENABLE_AT = 2 * T_REF
+RUN_AFTER = BIAS_CYCLES
+BAND_AFTER = BIAS_CYCLES + PRESET_CYCLES + 1
+COUNT_AFTER = BAND_AFTER + SETTLE_CYCLES - 0.5
+COUNT_END_AFTER = COUNT_AFTER + WINDOW_CYCLES
+
+# Limits of the checks
+CURRENT_TOLERANCE = 1e-3
+NODE_TOLERANCE = 1e-3
+STEP_LIMIT_PPM = 100
+LOCK_LIMIT = 100e-12
+
+# Bypass step and pushing transients
+RING_STEP_POINTS = 50
+OPEN_AT = 600e-9
+WINDOW = 200e-9
+GUARD = 5e-9
+PUSH_STEP = 20e-3
+PUSH_AT = 300e-9
+PUSH_SETTLE = 800e-9
+PUSH_WINDOW = 200e-9
+
+# Supply step in the loop
+SUPPLY_STEP = 90e-3
+SUPPLY_EDGE = 10e-9
+AC_SWEEP = "dec 10 1e3 1e8"
+LOOP_BAND = 2.2e6
+
+
+class CheckError(Exception):
+    pass
+
+
+def child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def own_cpu():
+    times = os.times()
+    return times.user + times.system
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def settled_figure(name, settled, origin):
+    if settled is None:
+        print(f"{name}: not settled by the end of the run", flush=True)
+    else:
+        show(name, (settled - origin) * 1e6)
+
+
+# Deck pieces
+
+def driver(name, points, vdd):
+    """A logic pin through the reference driver, from a PWL of (time, level) steps with 100 ps edges."""
+    wave = ["0", "0" if points[0][0] > 0 else f"{points[0][1] * vdd:.4f}"]
+    level = float(wave[1])
+    for when, high in points:
+        target = high * vdd
+        if when > 0:
+            wave += [f"{when:.6e}", f"{level:.4f}", f"{when + EDGE:.6e}", f"{target:.4f}"]
+        level = target
+    return [f"v{name}src {name}src 0 PWL({' '.join(wave)})",
+            f"x{name}drv vdriver 0 {name}src {name} numira_refdriver"]
+
+
+def band_nets(band, high="vdd"):
+    return {f"band{bit}": high if band >> bit & 1 else "0" for bit in range(4)}
+
+
+def ring_cells(cells, vco_nets, bias_supply="vdd"):
+    """Bias, ring and the divide-by-2 as its load."""
+    nets = {"vdd": "vdd", "vss": "0", "run": "run", "filter_enable": "filter_enable", "vctrl": "vctrl",
+            "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring", "vmid": "vmid", "out": "clkvco"}
+    nets.update(vco_nets)
+    return [
+        cells.instance("xbias", "numira_bias", {"vdd": bias_supply, "vss": "0", "enable": nets.pop("enable", "vdd"),
+                       "nbias_cp": "nbias_cp", "nbias_ring": "nbias_ring", "pbias_ring": "pbias_ring",
+                       "vmid": "vmid"}),
+        cells.instance("xvco", "numira_vco", nets),
+        cells.instance("xdiv2", "numira_div2", {"vdd": "vdd", "vss": "0", "clk": "clkvco", "out": "clkdiv",
+                       "outb": "clkdivb"}),
+        "* divn clock input and 100 um of route",
+        "cwdiv clkdiv 0 12f",
+    ]
+
+
+def head(env, title):
+    return [f"* {title}", f".include {env['header']}", f".include {env['netlist']}", fit.REF_DRIVER,
+            f"vdriver vdriver 0 {env['vdd']}"]
+
+
+def batch_control(lines):
+    return [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "set numdgt=15", *lines, ".endc", ".end", ""]
+
+
+def run_batch(env, name, lines):
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    start = child_cpu()
+    try:
+        text = fit.run_ngspice(deck, env["dir"] / f"{name}.log")
+    except fit.FitError as error:
+        raise CheckError(str(error)) from None
+    cpu = child_cpu() - start
+    env["cpu"] += cpu
+    print(f"{name}: {cpu:.0f} s of CPU", flush=True)
+    return text
+
+
+def vco_structure(env):
+    """The vco's filtered gate nodes by port, and the probes of the ring's source current."""
+    ports, devices = figures.subckt_devices(env["netlist"], "numira_vco")
+    missing = [port for port in ("filter_enable", *FILTERED_PORTS) if port not in ports]
+    if missing:
+        raise CheckError(f"numira_vco has no ports {', '.join(missing)}")
+    nodes = {port: figures.filtered_node(devices, port) for port in FILTERED_PORTS}
+    sources = figures.source_devices(devices, "ringtop", RING_NODES)
+    probes = [(figures.current_probe("xvco", name, model), sign) for name, model, sign in sources]
+    print("filtered nodes: " + ", ".join(f"{port} -> xvco.{node}" for port, node in nodes.items()), flush=True)
+    print(f"ring source current: {len(probes)} transistors into ringtop", flush=True)
+    return nodes, probes
+
+
+def bias_core_node(env):
+    """Top of the bias's one resistor string that ends on vss and starts at no port."""
+    ports, devices = figures.subckt_devices(env["netlist"], "numira_bias")
+    resistors = [nodes[:2] for _, nodes, model in devices if figures.RESISTOR_MODELS.match(model)]
+    degree = {}
+    for pair in resistors:
+        for node in pair:
+            degree[node] = degree.get(node, 0) + 1
+
+    # Walk each string up from vss to its open end
+    tops = []
+    for pair in resistors:
+        if "vss" not in pair:
+            continue
+        previous, node = "vss", pair[0] if pair[1] == "vss" else pair[1]
+        while degree[node] == 2:
+            following = [other for edge in resistors if node in edge for other in edge if other not in (node, previous)]
+            if len(following) != 1:
+                break
+            previous, node = node, following[0]
+        if node not in ports:
+            tops.append(node)
+    if len(tops) != 1:
+        raise CheckError(f"numira_bias has {len(tops)} resistor strings from vss to no port "
+                         f"({', '.join(tops) or 'none'}), one core string expected")
+    print(f"bias core: the string from xbias.{tops[0]} to vss", flush=True)
+    return tops[0]
+
+
+# Cold start
+
+def cold_start(env):
+    vdd = env["vdd"]
+    cells = fit.Cells(env["netlist"])
+    nodes, probes = vco_structure(env)
+    core = bias_core_node(env)
+    enable_at = ENABLE_AT
+    run_at = enable_at + RUN_AFTER * T_REF
+    band_at = enable_at + BAND_AFTER * T_REF
+    count_at = enable_at + COUNT_AFTER * T_REF
+    count_end = enable_at + COUNT_END_AFTER * T_REF
+    stop = count_end + 2 * T_REF
+    print(f"cold start: enable at {enable_at * 1e9:.0f} ns, run and preset {run_at * 1e6:.3f} us, band "
+          f"{SEARCH_BAND} {band_at * 1e6:.3f} us, first count {count_at * 1e6:.3f} to {count_end * 1e6:.3f} us",
+          flush=True)
+
+    # DC values with the bypass closed and open
+    filtered = [f"xvco.{node}" for node in nodes.values()]
+    watched = [*filtered, *BIAS_LINES]
+    fixed = {"enable": "vdd", "run": "vdd", "filter_enable": "filter_enable", **band_nets(SEARCH_BAND)}
+    dc_lines = head(env, "Numira cold start DC values") + [
+        f"vsupply vdd 0 {vdd}", "vfilter filter_enable 0 0",
+        *ring_cells(cells, fixed),
+        *pump_and_filter(cells, "vdd", "vdd"),
+    ]
+    echo = " ".join(f"$&v({name})" for name in watched)
+    dc_lines += batch_control(["op", f"echo bypassed {echo}", f"alter vfilter dc = {vdd}", "op",
+                               f"echo filtered {echo}"])
+    text = run_batch(env, "cold_dc", dc_lines)
+    try:
+        bypassed = dict(zip(watched, fit.tagged_lines(text, "bypassed")[0]))
+        with_filters = dict(zip(watched, fit.tagged_lines(text, "filtered")[0]))
+    except (IndexError, fit.FitError):
+        raise CheckError("the DC runs printed no node voltages, see cold_dc.log") from None
+
+    # Transient from enable low
+    probe_names = [name for name, _ in probes]
+    saved = [*[f"v({name})" for name in watched], f"v(xbias.{core})", "v(vctrl)", "v(clkvco)", "i(vbiassupply)",
+             *probe_names]
+    lines = head(env, "Numira cold start from enable low") + [
+        f"vsupply vdd 0 {vdd}",
+        f"vbiassupply vddbias 0 {vdd}",
+        f"vdone done 0 PWL(0 0 {stop:.6e} 0 {stop + EDGE:.6e} 1)",
+        *driver("enable", [(enable_at, 1)], vdd),
+        *driver("run", [(run_at, 1)], vdd),
+        *driver("preset", [(run_at, 1)], vdd),
+        *driver("band3", [(band_at, 1)], vdd),
+        *ring_cells(cells, {"enable": "enable", "filter_enable": "0", "band0": "0", "band1": "0", "band2": "0",
+                                "band3": "band3"},
+                    bias_supply="vddbias"),
+        *pump_and_filter(cells, "enable", "preset"),
+        ".ic v(vctrl)=0 v(xfilter.nzero)=0",
+        ".option method=trap",
+        f".tran 1n {stop + 10e-9:.6e}",
+        ".save v(done) " + " ".join(saved),
+        ".end",
+    ]
+    deck = env["dir"] / "cold.sp"
+    deck.write_text("\n".join(lines))
+    time, data = shared_run(env, deck, saved, lambda t: loop.STEP_MAX if t >= run_at - 2e-9 else None)
+
+    # Ring current over each ring period
+    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2)
+    edges = edges[edges > run_at + 20e-9]
+    current = sum(sign * data[name] for name, sign in probes)
+    mids, means = figures.period_means(time, current, edges)
+    final = float(np.mean(means[mids > stop - 40e-9]))
+    window = (mids >= count_at) & (mids <= count_end)
+    error = float(np.max(np.abs(means[window] / final - 1)))
+    settled = figures.last_outside(mids, means, final, CURRENT_TOLERANCE * abs(final), run_at)
+    show("ring_current_ua", final * 1e6)
+    show("ring_current_error_pct", error * 100)
+    settled_figure("ring_current_settled_us", settled, enable_at)
+    show("first_count_us", (count_at - enable_at) * 1e6)
+
+    # Filtered nodes against their DC values
+    worst = 0.0
+    for port, node in nodes.items():
+        name = f"v(xvco.{node})"
+        target = bypassed[f"xvco.{node}"]
+        inside = (time >= count_at) & (time <= count_end)
+        at_count = float(np.max(np.abs(data[name][inside] - target)))
+        settled = figures.last_outside(time, data[name], target, NODE_TOLERANCE, enable_at)
+        worst = max(worst, at_count)
+        show(f"{port}_filtered_error_mv", at_count * 1e3)
+        show(f"{port}_filtered_end_mv", (data[name][-1] - target) * 1e3)
+        settled_figure(f"{port}_filtered_settled_us", settled, enable_at)
+        show(f"{port}_filter_offset_mv", (with_filters[f"xvco.{node}"] - target) * 1e3)
+    show("filtered_error_mv", worst * 1e3)
+
+    # Bias core and lines against their final values
+    core_wave = data[f"v(xbias.{core})"]
+    show("core_overshoot_pct", figures.overshoot_pct(time, core_wave, enable_at, core_wave[-1]))
+    supply = -data["i(vbiassupply)"]
+    show("bias_supply_overshoot_pct", figures.overshoot_pct(time, supply, enable_at, supply[-1]))
+    for line in BIAS_LINES:
+        wave = data[f"v({line})"]
+        rising = line != "pbias_ring"
+        peak = wave[time >= enable_at].max() if rising else wave[time >= enable_at].min()
+        show(f"{line}_peak_mv", (peak - wave[-1]) * 1e3 * (1 if rising else -1))
+        show(f"{line}_dc_mismatch_mv", (wave[-1] - bypassed[line]) * 1e3)
+    write_columns(env["dir"] / "cold_ring_current.csv", ["time_s", "current_a"], [mids, means])
+
+
+def pump_and_filter(cells, enable, preset):
+    """The pump with the PFD held in reset, as before the loop closes, and the loop filter."""
+    return [
+        cells.instance("xcp", "numira_cp", {"vdd": "vdd", "vss": "0", "enable": enable, "up": "0", "upb": "vdd",
+                       "dn": "0", "dnb": "vdd", "nbias_cp": "nbias_cp", "preset": preset, "vmid": "vmid",
+                       "out": "vctrl"}),
+        cells.instance("xfilter", "numira_filter", {"vctrl": "vctrl", "vss": "0"}),
+    ]
+
+
+def shared_run(env, deck, saved, step_limit):
+    """Run a deck in the shared library up to its done source, with a step ceiling."""
+    spice = SharedNgspice(env["dir"] / f"{deck.stem}.log", step_limit=step_limit)
+    spice.command("set num_threads=1")
+    home = Path.cwd()
+    os.chdir(env["dir"])
+    start = own_cpu()
+    try:
+        spice.command(f"source {deck}")
+        spice.command("stop when v(done) > 0.5")
+        spice.command("run")
+    finally:
+        os.chdir(home)
+    cpu = own_cpu() - start
+    env["cpu"] += cpu
+    spice.check()
+    time = spice.vector("time")
+    data = {name: spice.vector(vector_name(name)) for name in saved}
+    spice.close()
+    print(f"{deck.stem}: {cpu:.0f} s of CPU, {len(time)} time points to {time[-1] * 1e6:.3f} us", flush=True)
+    return time, data
+
+
+def vector_name(saved):
+    """The shared library's name of a saved expression."""
+    if saved.startswith("v(") and saved.endswith(")"):
+        return saved[2:-1]
+    if saved.startswith("i(") and saved.endswith(")"):
+        return saved[2:-1] + "#branch"
+    return saved
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as table:
+        table.write(",".join(names) + "\n")
+        for row in zip(*columns):
+            table.write(",".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# Frequency step when the bypass opens
+
+def ring_frequency_guess(env, cells, band, vctrl):
+    """Ring frequency from a short run, to set the step ceiling of the longer ones."""
+    vdd = env["vdd"]
+    lines = head(env, "Numira ring frequency") + [
+        f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}",
+        *driver("run", [(1e-9, 1)], vdd),
+        *ring_cells(cells, {"filter_enable": "0", **band_nets(band)}),
+    ]
+    lines += batch_control(["tran 5p 40n 0 10p", "wrdata guess.dat v(clkvco)"])
+    run_batch(env, "guess", lines)
+    time, data = measure.read_wrdata(env["dir"] / "guess.dat", ["v(clkvco)"])
+    return figures.frequency(measure.crossings(time, data["v(clkvco)"], vdd / 2), 15e-9, 40e-9, least=4)
+
+
+def bypass_step(env):
+    vdd = env["vdd"]
+    cells = fit.Cells(env["netlist"])
+    vco_structure(env)
+    guess = ring_frequency_guess(env, cells, SEARCH_BAND, FIXED_VCTRL)
+    step = 1 / guess / RING_STEP_POINTS
+    stop = OPEN_AT + GUARD + WINDOW + 5e-9
+    print(f"bypass step: band {SEARCH_BAND}, vctrl {FIXED_VCTRL} V, ring near {guess / 1e6:.0f} MHz, "
+          f"filters in at {OPEN_AT * 1e9:.0f} ns", flush=True)
+    lines = head(env, "Numira ring frequency step when the bypass opens") + [
+        f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {FIXED_VCTRL:.5f}",
+        *driver("run", [(1e-9, 1)], vdd),
+        *driver("filter_enable", [(OPEN_AT, 1)], vdd),
+        *ring_cells(cells, band_nets(SEARCH_BAND)),
+    ]
+    lines += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", "wrdata bypass.dat v(clkvco)"])
+    run_batch(env, "bypass", lines)
+    time, data = measure.read_wrdata(env["dir"] / "bypass.dat", ["v(clkvco)"])
+    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2)
+    start = OPEN_AT - WINDOW
+    before = figures.frequency(edges, start, OPEN_AT)
+    after = figures.frequency(edges, OPEN_AT + GUARD, OPEN_AT + GUARD + WINDOW)
+    at_open = figures.frequency_at(edges, start, OPEN_AT, OPEN_AT)
+    after_open = figures.frequency_at(edges, OPEN_AT + GUARD, OPEN_AT + GUARD + WINDOW, OPEN_AT)
+    show("frequency_before_mhz", before / 1e6)
+    show("frequency_after_mhz", after / 1e6)
+    show("bypass_step_ppm", figures.ppm(after_open, at_open))
+    show("window_step_ppm", figures.ppm(after, before))
+    show("drift_before_ppm", figures.ppm(at_open, figures.frequency_at(edges, start, OPEN_AT, start)))
+
+
+# Supply pushing by AC and by a small step
+
+def ac_currents(env, name, lines):
+    """Held ringtop and ringbot currents from an AC sweep, as source and sink currents."""
+    body = [f"ac {AC_SWEEP}", "let top_re = real(i(vhold0))", "let top_im = imag(i(vhold0))",
+            "let bottom_re = -real(i(vhold1))", "let bottom_im = -imag(i(vhold1))",
+            f"wrdata {name}.dat top_re top_im bottom_re bottom_im"]
+    run_batch(env, name, lines + [".option sparse"] + batch_control(body))
+    frequency, data = measure.read_wrdata(env["dir"] / f"{name}.dat", ["top_re", "top_im", "bottom_re", "bottom_im"])
+    return frequency, data["top_re"] + 1j * data["top_im"], data["bottom_re"] + 1j * data["bottom_im"]
+
+
+def held_ring(env, cells, band, vctrl, means, supply, vctrl_line):
+    """The ring held at its balance, ringtop and ringbot at their cycle means, filters in.
+
+    run stays high, because with run low the first stage's pull-up feeds ringtop from vdd
+    through the stage's reversed pfet and would count as source current.
+    """
+    return head(env, "Numira held ring for AC") + [
+        supply, vctrl_line,
+        *ring_cells(cells, {"run": "vdd", "filter_enable": "vdd", **band_nets(band)}),
+        *noise.hold(noise.RING_TOP, means[noise.RING_TOP], 0),
+        *noise.hold(noise.RING_BOTTOM, means[noise.RING_BOTTOM], 1),
+    ]
+
+
+def at_frequency(frequency, values, at):
+    return complex(np.interp(np.log(at), np.log(frequency), values.real),
+                   np.interp(np.log(at), np.log(frequency), values.imag))
+
+
+def supply_pushing(env):
+    vdd = env["vdd"]
+    cells = fit.Cells(env["netlist"])
+    vco_structure(env)
+    band, vctrl = SEARCH_BAND, FIXED_VCTRL
+    guess = ring_frequency_guess(env, cells, band, vctrl)
+    step = 1 / guess / RING_STEP_POINTS
+
+    # Small supply step with the bypass closed, so the lines settle within the window
+    # A filter passes DC, so the settled change is the pushing with the filters in as well.
+    stop = PUSH_AT + PUSH_SETTLE + PUSH_WINDOW
+    lines = head(env, "Numira ring supply step") + [
+        f"vsupply vdd 0 PWL(0 {vdd} {PUSH_AT:.4e} {vdd} {PUSH_AT + 1e-9:.4e} {vdd + PUSH_STEP})",
+        f"vctrl vctrl 0 {vctrl:.5f}",
+        *driver("run", [(1e-9, 1)], vdd),
+        *ring_cells(cells, {"filter_enable": "0", **band_nets(band)}),
+    ]
+    lines += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", "wrdata push_step.dat v(clkvco)"])
+    run_batch(env, "push_step", lines)
+    time, data = measure.read_wrdata(env["dir"] / "push_step.dat", ["v(clkvco)"])
+    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2)
+    before = figures.frequency(edges, PUSH_AT - PUSH_WINDOW, PUSH_AT)
+    after = figures.frequency(edges, PUSH_AT + PUSH_SETTLE, stop)
+    late = figures.frequency(edges, stop - PUSH_WINDOW / 2, stop)
+    step_push = (after - before) / PUSH_STEP
+
+    # Sensitivities and cycle means from the kick transient, filters in
+    start = child_cpu()
+    run = noise.ring_transient(env, band, vctrl, 1 / before, env["dir"])
+    _, period, slow = noise.sensitivities(env, run, 1 / before)
+    _, means = noise.bias_points(env, run["t"], run["waves"], period)
+    env["cpu"] += child_cpu() - start
+    print(f"kick transient: {child_cpu() - start:.0f} s of CPU, ring at {1 / period / 1e6:.1f} MHz, slow "
+          f"sensitivities {slow['top'] / 2 / math.pi * 1e-6:.4g} and {slow['bottom'] / 2 / math.pi * 1e-6:.4g} "
+          "MHz/uA", flush=True)
+
+    # Source and sink currents from vdd
+    lines = held_ring(env, cells, band, vctrl, means, f"vsupply vdd 0 dc {vdd} ac 1", f"vctrl vctrl 0 {vctrl:.5f}")
+    frequency, top, bottom = ac_currents(env, "push_ac", lines)
+    pushing = figures.pushing_hz_per_volt(top, bottom, slow["top"], slow["bottom"])
+    low = at_frequency(frequency, pushing, frequency[0]).real
+    show("frequency_mhz", before / 1e6)
+    show("pushing_ac_mhz_per_v", low / 1e6)
+    show("pushing_ac_pct_per_v", 100 * low / before)
+    show("pushing_ac_1mhz_mhz_per_v", abs(at_frequency(frequency, pushing, 1e6)) / 1e6)
+    show("pushing_step_mhz_per_v", step_push / 1e6)
+    show("pushing_step_pct_per_v", 100 * step_push / before)
+    show("step_window_drift_ppm", figures.ppm(late, after))
+    show("source_from_vdd_ua_per_v", at_frequency(frequency, top, frequency[0]).real * 1e6)
+    show("sink_from_vdd_ua_per_v", at_frequency(frequency, bottom, frequency[0]).real * 1e6)
+    write_columns(env["dir"] / "push_ac.csv", ["frequency_hz", "pushing_re_hz_per_v", "pushing_im_hz_per_v"],
+                  [frequency, pushing.real, pushing.imag])
+
+
+# Supply step while locked
+
+def locked_step(env, settle_us, after_us):
+    vdd = env["vdd"]
+    vco_structure(env)
+    params = loop.fitted(env)
+    code, vlock = loop.mid_band(params)
+    first, release, enable, _ = loop.loop_timing(params)
+    step_at = enable + round(settle_us * 1e-6 / T_REF) * T_REF + T_REF / 4
+    stop = step_at + after_us * 1e-6
+    # Step toward the middle of the supply range, up from the typical corner
+    target = vdd - SUPPLY_STEP if vdd > 1.85 else vdd + SUPPLY_STEP
+    print(f"locked step: N = {loop.N}, band {code}, preset vctrl {vlock:.4f} V, pump closes at "
+          f"{enable * 1e9:.0f} ns, vdd {vdd:.2f} to {target:.2f} V at {step_at * 1e6:.3f} us, stop at "
+          f"{stop * 1e6:.3f} us", flush=True)
+    text = loop.loop_deck(env, code, vlock, (first, release, enable, stop))
+    supply = f"vsupply vdd 0 {vdd}"
+    if text.count(supply + "\n") != 1:
+        raise CheckError("the loop deck's supply line is not where the check expects it")
+    text = text.replace(supply + "\n", f"vsupply vdd 0 PWL(0 {vdd} {step_at:.6e} {vdd} "
+                                       f"{step_at + SUPPLY_EDGE:.6e} {target:.4f})\n")
+    deck = env["dir"] / "loop.sp"
+    deck.write_text(text)
+    start = child_cpu()
+    try:
+        fit.run_ngspice(deck, env["dir"] / "loop.log")
+    except fit.FitError as error:
+        raise CheckError(str(error)) from None
+    env["cpu"] += child_cpu() - start
+    names = ["v(ref)", "v(fb)", "v(vctrl)"]
+    time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
+    print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+
+    ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(ref_edges, fb_edges, T_REF, record=(enable, time[-1]))
+    write_columns(env["dir"] / "phase_error.csv", ["time_s", "phase_error_s"], [times, errors])
+    result = figures.step_response(times, errors, step_at, LOCK_LIMIT)
+    show("vdd_after_v", target)
+    show("initial_error_ps", errors[0] * 1e12)
+    show("error_before_ps", result["baseline"] * 1e12)
+    show("excursion_ps", result["excursion"] * 1e12)
+    show("peak_error_ps", result["peak"] * 1e12)
+    show("last_error_ps", result["last"] * 1e12)
+    if result["recovery"] is None:
+        print("phase error still over 100 ps at the end of the run", flush=True)
+    else:
+        show("recovery_ns", result["recovery"] * 1e9)
+    show("lock_held", float(result["recovery"] is not None and result["last"] < LOCK_LIMIT))
+    show("vctrl_shift_mv", (np.interp(stop, time, data["v(vctrl)"]) - np.interp(step_at, time, data["v(vctrl)"])) * 1e3)
+
+
+# Control gain
+
+def vctrl_gain(env):
+    vdd = env["vdd"]
+    cells = fit.Cells(env["netlist"])
+    vco_structure(env)
+    band, vctrl = SEARCH_BAND, FIXED_VCTRL
+    guess = ring_frequency_guess(env, cells, band, vctrl)
+    step = 1 / guess / RING_STEP_POINTS
+
+    # Cycle means of ringtop and ringbot, filters in
+    stop = 30e-9 + 4 / guess
+    probes = [f"v(xvco.{net})" for net in (*noise.RING_NODES, noise.RING_TOP, noise.RING_BOTTOM)]
+    lines = head(env, "Numira ring cycle means") + [
+        f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}",
+        *driver("run", [(1e-9, 1)], vdd),
+        *ring_cells(cells, {"filter_enable": "vdd", **band_nets(band)}),
+    ]
+    lines += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata means.dat {' '.join(probes)}"])
+    run_batch(env, "means", lines)
+    time, waves = measure.read_wrdata(env["dir"] / "means.dat", probes)
+    keep = time > 20e-9
+    time, waves = time[keep] - time[keep][0], {name: wave[keep] for name, wave in waves.items()}
+    _, means = noise.bias_points(env, time, waves, 1 / guess)
+
+    # Source and sink currents from vctrl
+    lines = held_ring(env, cells, band, vctrl, means, f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1")
+    frequency, top, bottom = ac_currents(env, "vctrl_ac", lines)
+    low = at_frequency(frequency, top, frequency[0])
+    show("source_gm_ua_per_v", low.real * 1e6)
+    show("sink_gm_ua_per_v", at_frequency(frequency, bottom, frequency[0]).real * 1e6)
+    show("source_flatness_loop_band_db", figures.flatness_db(frequency, np.abs(top), frequency[0], LOOP_BAND))
+    show("source_flatness_10x_db", figures.flatness_db(frequency, np.abs(top), frequency[0], 10 * LOOP_BAND))
+    phase = np.angle(at_frequency(frequency, top, LOOP_BAND) / low, deg=True)
+    show("source_phase_loop_band_deg", phase)
+    write_columns(env["dir"] / "vctrl_ac.csv", ["frequency_hz", "source_re", "source_im", "sink_re", "sink_im"],
+                  [frequency, top.real, top.imag, bottom.real, bottom.imag])
+
+
+CHECKS = {"cold_start": cold_start, "bypass_step": bypass_step, "supply_pushing": supply_pushing,
+          "locked_step": locked_step, "vctrl_gain": vctrl_gain}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Numira ring bias checks at signoff's corner")
+    parser.add_argument("check", choices=sorted(CHECKS))
+    parser.add_argument("--settle-us", type=float, default=1.0, help="locked_step: loop settling before the step")
+    parser.add_argument("--after-us", type=float, default=0.8, help="locked_step: run after the step")
+    args = parser.parse_args()
+    try:
+        env = fit.environment()
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        env["cpu"] = 0.0
+        print(f"{args.check} at {env['corner']}", flush=True)
+        if args.check == "locked_step":
+            locked_step(env, args.settle_us, args.after_us)
+        else:
+            CHECKS[args.check](env)
+        show("cpu_s", env["cpu"])
+    except (CheckError, fit.FitError, loop.BenchError, noise.NoiseError, measure.MeasurementError,
+            SharedNgspiceError, OSError) as error:
+        print(f"{args.check} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,10 @@
+* Ring bias string case
+.subckt numira_bias vdd vss enable nbias_cp nbias_ring pbias_ring vmid
+xvgs drive reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=2
+xrref1 reference ref1 vss sky130_fd_pr__res_high_po w=0.69 l=26.3
+xrref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.69 l=26.3
+xrref3 ref2 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.3
+xrmid1 spare mid1 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
+xrmid2 mid1 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.75
+cwreference reference vss 5f
+.ends
