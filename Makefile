@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BENCHES := loop model standby vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 
-.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings ring_checks plots clean
+.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings plots clean
 
 all: loop
 
@@ -55,6 +55,7 @@ crossings:
 	done
 
 # Ring bias checks on transistors, outside CI; RING_CHECKS passes options such as -j 2 or --only cold_start
+.PHONY: ring_checks
 ring_checks: layout
 	python3 dev/ring_checks/run.py $(RING_CHECKS)
 

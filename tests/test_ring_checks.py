@@ -183,8 +183,8 @@ def test_a_resistor_chain_that_branches_fails():
 def test_the_ring_source_leaves_out_the_stage_devices():
     _, devices = figures.subckt_devices(CASES / "ring_vco_filters.spice", "numira_vco")
     found = figures.source_devices(devices, "ringtop", ("n1", "n2", "n3"))
-    assert found == [("xfixcas", "sky130_fd_pr__pfet_01v8_lvt", -1.0),
-                     ("xsrccas", "sky130_fd_pr__pfet_01v8_lvt", -1.0)]
+    assert found == [("xfixcas", "sky130_fd_pr__pfet_01v8_lvt", 1.0),
+                     ("xsrccas", "sky130_fd_pr__pfet_01v8_lvt", 1.0)]
     assert figures.current_probe("xvco", "xfixcas", found[0][1]) == \
         "@m.xvco.xfixcas.msky130_fd_pr__pfet_01v8_lvt[id]"
 

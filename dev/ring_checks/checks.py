@@ -37,6 +37,9 @@ RUN_AFTER = BIAS_CYCLES
 BAND_AFTER = BIAS_CYCLES + PRESET_CYCLES + 1
 COUNT_AFTER = BAND_AFTER + SETTLE_CYCLES - 0.5
 COUNT_END_AFTER = COUNT_AFTER + WINDOW_CYCLES
+# Five counts of 74 cycles each from the search's first edge, then FINISH, ALIGN and the pin register
+SEARCH_STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES + 2
+CLOSE_AFTER = BIAS_CYCLES + PRESET_CYCLES + 1 + 5 * SEARCH_STEP_CYCLES + 4
 
 # Limits of the checks
 CURRENT_TOLERANCE = 1e-3
@@ -201,10 +204,11 @@ def cold_start(env):
     band_at = enable_at + BAND_AFTER * T_REF
     count_at = enable_at + COUNT_AFTER * T_REF
     count_end = enable_at + COUNT_END_AFTER * T_REF
-    stop = count_end + 2 * T_REF
+    close_at = enable_at + CLOSE_AFTER * T_REF
+    stop = close_at + 2 * T_REF
     print(f"cold start: enable at {enable_at * 1e9:.0f} ns, run and preset {run_at * 1e6:.3f} us, band "
-          f"{SEARCH_BAND} {band_at * 1e6:.3f} us, first count {count_at * 1e6:.3f} to {count_end * 1e6:.3f} us",
-          flush=True)
+          f"{SEARCH_BAND} {band_at * 1e6:.3f} us, first count {count_at * 1e6:.3f} to {count_end * 1e6:.3f} us, "
+          f"loop closes at {close_at * 1e6:.3f} us; the band stays {SEARCH_BAND} after the first count", flush=True)
 
     # DC values with the bypass closed and open
     filtered = [f"xvco.{node}" for node in nodes.values()]
@@ -250,6 +254,7 @@ def cold_start(env):
     deck = env["dir"] / "cold.sp"
     deck.write_text("\n".join(lines))
     time, data = shared_run(env, deck, saved, lambda t: loop.STEP_MAX if t >= run_at - 2e-9 else None)
+    np.savez_compressed(env["dir"] / "cold.npz", time=time, **{name: wave for name, wave in data.items()})
 
     # Ring current over each ring period
     edges = measure.crossings(time, data["v(clkvco)"], vdd / 2)
@@ -273,12 +278,16 @@ def cold_start(env):
         inside = (time >= count_at) & (time <= count_end)
         at_count = float(np.max(np.abs(data[name][inside] - target)))
         settled = figures.last_outside(time, data[name], target, NODE_TOLERANCE, enable_at)
-        worst = max(worst, at_count)
-        show(f"{port}_filtered_error_mv", at_count * 1e3)
-        show(f"{port}_filtered_end_mv", (data[name][-1] - target) * 1e3)
+        to_line = float(np.max(np.abs(data[name][inside] - data[f"v({port})"][inside])))
+        at_close = figures.value_at(time, data[name], close_at - T_REF) - target
+        worst = max(worst, abs(at_close))
+        show(f"{port}_count_error_mv", at_count * 1e3)
+        show(f"{port}_count_to_line_mv", to_line * 1e3)
+        show(f"{port}_close_error_mv", at_close * 1e3)
         settled_figure(f"{port}_filtered_settled_us", settled, enable_at)
         show(f"{port}_filter_offset_mv", (with_filters[f"xvco.{node}"] - target) * 1e3)
-    show("filtered_error_mv", worst * 1e3)
+    show("close_error_mv", worst * 1e3)
+    show("loop_close_us", (close_at - enable_at) * 1e6)
 
     # Bias core and lines against their final values
     core_wave = data[f"v(xbias.{core})"]
@@ -394,10 +403,15 @@ def bypass_step(env):
 
 def ac_currents(env, name, lines):
     """Held ringtop and ringbot currents from an AC sweep, as source and sink currents."""
-    body = [f"ac {AC_SWEEP}", "let top_re = real(i(vhold0))", "let top_im = imag(i(vhold0))",
+    body = ["op", "echo held $&i(vhold0) $&i(vhold1)", f"ac {AC_SWEEP}", "let top_re = real(i(vhold0))", "let top_im = imag(i(vhold0))",
             "let bottom_re = -real(i(vhold1))", "let bottom_im = -imag(i(vhold1))",
             f"wrdata {name}.dat top_re top_im bottom_re bottom_im"]
-    run_batch(env, name, lines + [".option sparse"] + batch_control(body))
+    text = run_batch(env, name, lines + [".option sparse"] + batch_control(body))
+    held = fit.tagged_lines(text, "held")
+    if len(held) != 1 or len(held[0]) != 2:
+        raise CheckError(f"the held currents were not printed, see {name}.log")
+    show("source_current_ua", held[0][0] * 1e6)
+    show("sink_current_ua", -held[0][1] * 1e6)
     frequency, data = measure.read_wrdata(env["dir"] / f"{name}.dat", ["top_re", "top_im", "bottom_re", "bottom_im"])
     return frequency, data["top_re"] + 1j * data["top_im"], data["bottom_re"] + 1j * data["bottom_im"]
 
@@ -554,6 +568,7 @@ def vctrl_gain(env):
 
     # Source and sink currents from vctrl
     lines = held_ring(env, cells, band, vctrl, means, f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1")
+    show("frequency_mhz", guess / 1e6)
     frequency, top, bottom = ac_currents(env, "vctrl_ac", lines)
     low = at_frequency(frequency, top, frequency[0])
     show("source_gm_ua_per_v", low.real * 1e6)

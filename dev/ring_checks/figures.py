@@ -247,8 +247,8 @@ def filtered_node(devices, port):
 def source_devices(devices, node, ring_nodes):
     """Transistors that feed node, other than those whose gate is a ring node, with the sign of id.
 
-    A device's drain current id flows into its drain, so a drain on node counts as minus id
-    and a source on node as plus id.
+    ngspice gives an nfet's id as the current into its drain and a pfet's as the current out
+    of it, so the sign that turns id into current into node depends on the type and terminal.
     """
     found = []
     for name, nodes, model in devices:
@@ -257,10 +257,11 @@ def source_devices(devices, node, ring_nodes):
         drain, gate, source, _ = nodes
         if gate in ring_nodes or gate == node:
             continue
+        polarity = 1.0 if "pfet" in model else -1.0
         if drain == node:
-            found.append((name, model, -1.0))
+            found.append((name, model, polarity))
         elif source == node:
-            found.append((name, model, 1.0))
+            found.append((name, model, -polarity))
     if not found:
         raise MeasurementError(f"no transistor feeds {node}")
     return found
