@@ -69,6 +69,14 @@ def test_frequency_at_follows_a_slow_chirp_from_either_side():
     assert figures.frequency_at(edges, 400e-9, 600e-9, 400e-9) == pytest.approx(expected, rel=1e-8)
 
 
+def test_frequency_settle_finds_where_a_decaying_offset_enters_its_band():
+    # 1 % offset decaying with 200 ns reaches 100 ppm after 200 ns ln(100), about 0.92 us
+    time = np.linspace(0, 2e-6, 400001)
+    phase = 1e9 * (time + 0.01 * 200e-9 * (1 - np.exp(-time / 200e-9)))
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    assert figures.frequency_settle(edges, 2e-6, 100) == pytest.approx(200e-9 * math.log(100), abs=15e-9)
+
+
 def test_a_frequency_step_reads_in_ppm_with_its_sign():
     assert figures.ppm(1.0001e9, 1e9) == pytest.approx(100.0)
     assert figures.ppm(0.9999e9, 1e9) == pytest.approx(-100.0)

@@ -48,14 +48,17 @@ STEP_LIMIT_PPM = 100
 LOCK_LIMIT = 100e-12
 
 # Bypass step and pushing transients
+# The ring's bias lines take about a microsecond to recover from the ring's start, because the
+# fixed units' gate charge changes as they enter saturation, so every window opens after that.
 RING_STEP_POINTS = 50
-OPEN_AT = 600e-9
+SETTLE_RUN = 2e-6
+OPEN_AT = SETTLE_RUN
 WINDOW = 200e-9
 GUARD = 5e-9
+INJECTED = 5e-6
 PUSH_STEP = 20e-3
-PUSH_AT = 300e-9
-PUSH_SETTLE = 800e-9
-PUSH_WINDOW = 200e-9
+PUSH_SETTLE = 1e-6
+PUSH_WINDOW = 100e-9
 
 # Supply step in the loop
 SUPPLY_STEP = 90e-3
@@ -352,7 +355,7 @@ def write_columns(path, names, columns):
             table.write(",".join(f"{value:.9e}" for value in row) + "\n")
 
 
-# Frequency step when the bypass opens
+# Free-running ring
 
 def ring_frequency_guess(env, cells, band, vctrl):
     """Ring frequency from a short run, to set the step ceiling of the longer ones."""
@@ -368,25 +371,45 @@ def ring_frequency_guess(env, cells, band, vctrl):
     return figures.frequency(measure.crossings(time, data["v(clkvco)"], vdd / 2), 15e-9, 40e-9, least=4)
 
 
-def bypass_step(env):
-    vdd = env["vdd"]
+def free_run(env, name, title, stop, lines, probes=("v(clkvco)",)):
+    """A free-running ring transient at the step that its frequency needs, with the given probes."""
     cells = fit.Cells(env["netlist"])
-    vco_structure(env)
     guess = ring_frequency_guess(env, cells, SEARCH_BAND, FIXED_VCTRL)
     step = 1 / guess / RING_STEP_POINTS
+    deck = head(env, title) + lines(cells)
+    deck += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.dat {' '.join(probes)}"])
+    run_batch(env, name, deck)
+    time, data = measure.read_wrdata(env["dir"] / f"{name}.dat", list(probes))
+    edges = measure.crossings(time, data["v(clkvco)"], env["vdd"] / 2)
+    return time, data, edges, guess
+
+
+def cycle_means(env, time, data, start, stop, period):
+    """Cycle means of ringtop and ringbot over one settled cycle inside start to stop."""
+    keep = (time >= start) & (time <= stop)
+    waves = {name: wave[keep] for name, wave in data.items()}
+    _, means = noise.bias_points(env, time[keep] - time[keep][0], waves, period)
+    return means
+
+
+RING_PROBES = ("v(clkvco)", *[f"v(xvco.{net})" for net in (*noise.RING_NODES, noise.RING_TOP, noise.RING_BOTTOM)])
+
+
+# Frequency step when the bypass opens
+
+def bypass_step(env):
+    vdd = env["vdd"]
+    vco_structure(env)
     stop = OPEN_AT + GUARD + WINDOW + 5e-9
-    print(f"bypass step: band {SEARCH_BAND}, vctrl {FIXED_VCTRL} V, ring near {guess / 1e6:.0f} MHz, "
-          f"filters in at {OPEN_AT * 1e9:.0f} ns", flush=True)
-    lines = head(env, "Numira ring frequency step when the bypass opens") + [
-        f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {FIXED_VCTRL:.5f}",
-        *driver("run", [(1e-9, 1)], vdd),
-        *driver("filter_enable", [(OPEN_AT, 1)], vdd),
-        *ring_cells(cells, band_nets(SEARCH_BAND)),
-    ]
-    lines += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", "wrdata bypass.dat v(clkvco)"])
-    run_batch(env, "bypass", lines)
-    time, data = measure.read_wrdata(env["dir"] / "bypass.dat", ["v(clkvco)"])
-    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2)
+    print(f"bypass step: band {SEARCH_BAND}, vctrl {FIXED_VCTRL} V, filters in at {OPEN_AT * 1e6:.2f} us", flush=True)
+
+    def lines(cells):
+        return [f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {FIXED_VCTRL:.5f}",
+                *driver("run", [(1e-9, 1)], vdd),
+                *driver("filter_enable", [(OPEN_AT, 1)], vdd),
+                *ring_cells(cells, band_nets(SEARCH_BAND))]
+
+    _, _, edges, _ = free_run(env, "bypass", "Numira ring frequency step when the bypass opens", stop, lines)
     start = OPEN_AT - WINDOW
     before = figures.frequency(edges, start, OPEN_AT)
     after = figures.frequency(edges, OPEN_AT + GUARD, OPEN_AT + GUARD + WINDOW)
@@ -397,14 +420,15 @@ def bypass_step(env):
     show("bypass_step_ppm", figures.ppm(after_open, at_open))
     show("window_step_ppm", figures.ppm(after, before))
     show("drift_before_ppm", figures.ppm(at_open, figures.frequency_at(edges, start, OPEN_AT, start)))
+    show("settle_from_run_us", (figures.frequency_settle(edges, OPEN_AT, STEP_LIMIT_PPM) - edges[0]) * 1e6)
 
 
 # Supply pushing by AC and by a small step
 
 def ac_currents(env, name, lines):
     """Held ringtop and ringbot currents from an AC sweep, as source and sink currents."""
-    body = ["op", "echo held $&i(vhold0) $&i(vhold1)", f"ac {AC_SWEEP}", "let top_re = real(i(vhold0))", "let top_im = imag(i(vhold0))",
-            "let bottom_re = -real(i(vhold1))", "let bottom_im = -imag(i(vhold1))",
+    body = ["op", "echo held $&i(vhold0) $&i(vhold1)", f"ac {AC_SWEEP}", "let top_re = real(i(vhold0))",
+            "let top_im = imag(i(vhold0))", "let bottom_re = -real(i(vhold1))", "let bottom_im = -imag(i(vhold1))",
             f"wrdata {name}.dat top_re top_im bottom_re bottom_im"]
     text = run_batch(env, name, lines + [".option sparse"] + batch_control(body))
     held = fit.tagged_lines(text, "held")
@@ -416,7 +440,7 @@ def ac_currents(env, name, lines):
     return frequency, data["top_re"] + 1j * data["top_im"], data["bottom_re"] + 1j * data["bottom_im"]
 
 
-def held_ring(env, cells, band, vctrl, means, supply, vctrl_line):
+def held_ring(env, cells, band, means, supply, vctrl_line):
     """The ring held at its balance, ringtop and ringbot at their cycle means, filters in.
 
     run stays high, because with run low the first stage's pull-up feeds ringtop from vdd
@@ -437,52 +461,55 @@ def at_frequency(frequency, values, at):
 
 def supply_pushing(env):
     vdd = env["vdd"]
-    cells = fit.Cells(env["netlist"])
     vco_structure(env)
     band, vctrl = SEARCH_BAND, FIXED_VCTRL
-    guess = ring_frequency_guess(env, cells, band, vctrl)
-    step = 1 / guess / RING_STEP_POINTS
+    top_at = SETTLE_RUN
+    bottom_at = top_at + 2 * PUSH_WINDOW
+    push_at = bottom_at + 2 * PUSH_WINDOW
+    stop = push_at + PUSH_SETTLE + PUSH_WINDOW
+    print(f"supply pushing: band {band}, vctrl {vctrl} V, {INJECTED * 1e6:.0f} uA into ringtop at "
+          f"{top_at * 1e6:.2f} us and into ringbot at {bottom_at * 1e6:.2f} us, vdd up {PUSH_STEP * 1e3:.0f} mV at "
+          f"{push_at * 1e6:.2f} us", flush=True)
 
-    # Small supply step with the bypass closed, so the lines settle within the window
-    # A filter passes DC, so the settled change is the pushing with the filters in as well.
-    stop = PUSH_AT + PUSH_SETTLE + PUSH_WINDOW
-    lines = head(env, "Numira ring supply step") + [
-        f"vsupply vdd 0 PWL(0 {vdd} {PUSH_AT:.4e} {vdd} {PUSH_AT + 1e-9:.4e} {vdd + PUSH_STEP})",
-        f"vctrl vctrl 0 {vctrl:.5f}",
-        *driver("run", [(1e-9, 1)], vdd),
-        *ring_cells(cells, {"filter_enable": "0", **band_nets(band)}),
-    ]
-    lines += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", "wrdata push_step.dat v(clkvco)"])
-    run_batch(env, "push_step", lines)
-    time, data = measure.read_wrdata(env["dir"] / "push_step.dat", ["v(clkvco)"])
-    edges = measure.crossings(time, data["v(clkvco)"], vdd / 2)
-    before = figures.frequency(edges, PUSH_AT - PUSH_WINDOW, PUSH_AT)
-    after = figures.frequency(edges, PUSH_AT + PUSH_SETTLE, stop)
-    late = figures.frequency(edges, stop - PUSH_WINDOW / 2, stop)
-    step_push = (after - before) / PUSH_STEP
+    # Settled ring, current steps into ringtop and ringbot, then a small supply step
+    # The bypass stays closed, so the lines settle within the window. A filter passes DC, so
+    # the settled change is the pushing with the filters in as well.
+    def lines(cells):
+        return [f"vsupply vdd 0 PWL(0 {vdd} {push_at:.4e} {vdd} {push_at + 1e-9:.4e} {vdd + PUSH_STEP})",
+                f"vctrl vctrl 0 {vctrl:.5f}",
+                f"iintop 0 xvco.{noise.RING_TOP} PWL(0 0 {top_at:.4e} 0 {top_at + 1e-9:.4e} {INJECTED})",
+                f"iinbottom 0 xvco.{noise.RING_BOTTOM} PWL(0 0 {bottom_at:.4e} 0 {bottom_at + 1e-9:.4e} {INJECTED})",
+                *driver("run", [(1e-9, 1)], vdd),
+                *ring_cells(cells, {"filter_enable": "0", **band_nets(band)})]
 
-    # Sensitivities and cycle means from the kick transient, filters in
-    start = child_cpu()
-    run = noise.ring_transient(env, band, vctrl, 1 / before, env["dir"])
-    _, period, slow = noise.sensitivities(env, run, 1 / before)
-    _, means = noise.bias_points(env, run["t"], run["waves"], period)
-    env["cpu"] += child_cpu() - start
-    print(f"kick transient: {child_cpu() - start:.0f} s of CPU, ring at {1 / period / 1e6:.1f} MHz, slow "
-          f"sensitivities {slow['top'] / 2 / math.pi * 1e-6:.4g} and {slow['bottom'] / 2 / math.pi * 1e-6:.4g} "
-          "MHz/uA", flush=True)
+    time, data, edges, guess = free_run(env, "push_step", "Numira ring supply pushing", stop, lines, RING_PROBES)
 
-    # Source and sink currents from vdd
-    lines = held_ring(env, cells, band, vctrl, means, f"vsupply vdd 0 dc {vdd} ac 1", f"vctrl vctrl 0 {vctrl:.5f}")
-    frequency, top, bottom = ac_currents(env, "push_ac", lines)
-    pushing = figures.pushing_hz_per_volt(top, bottom, slow["top"], slow["bottom"])
-    low = at_frequency(frequency, pushing, frequency[0]).real
-    show("frequency_mhz", before / 1e6)
-    show("pushing_ac_mhz_per_v", low / 1e6)
-    show("pushing_ac_pct_per_v", 100 * low / before)
-    show("pushing_ac_1mhz_mhz_per_v", abs(at_frequency(frequency, pushing, 1e6)) / 1e6)
+    def settled(at):
+        return figures.frequency(edges, at - PUSH_WINDOW, at)
+
+    base, with_top, with_both = settled(top_at), settled(bottom_at), settled(push_at)
+    after = settled(stop)
+    slow_top = 2 * math.pi * (with_top - base) / INJECTED
+    slow_bottom = 2 * math.pi * (with_both - with_top) / INJECTED
+    step_push = (after - with_both) / PUSH_STEP
+    show("frequency_mhz", base / 1e6)
+    show("drift_before_ppm", figures.ppm(base, figures.frequency(edges, top_at - 2 * PUSH_WINDOW, top_at - PUSH_WINDOW)))
+    show("top_sensitivity_mhz_per_ua", slow_top / 2 / math.pi * 1e-12)
+    show("bottom_sensitivity_mhz_per_ua", slow_bottom / 2 / math.pi * 1e-12)
     show("pushing_step_mhz_per_v", step_push / 1e6)
-    show("pushing_step_pct_per_v", 100 * step_push / before)
-    show("step_window_drift_ppm", figures.ppm(late, after))
+    show("pushing_step_pct_per_v", 100 * step_push / with_both)
+    show("step_window_drift_ppm", figures.ppm(after, figures.frequency(edges, stop - 2 * PUSH_WINDOW, stop - PUSH_WINDOW)))
+
+    # Source and sink currents from vdd at the settled cycle means
+    means = cycle_means(env, time, data, top_at - PUSH_WINDOW, top_at, 1 / base)
+    cells = fit.Cells(env["netlist"])
+    lines = held_ring(env, cells, band, means, f"vsupply vdd 0 dc {vdd} ac 1", f"vctrl vctrl 0 {vctrl:.5f}")
+    frequency, top, bottom = ac_currents(env, "push_ac", lines)
+    pushing = figures.pushing_hz_per_volt(top, bottom, slow_top, slow_bottom)
+    low = at_frequency(frequency, pushing, frequency[0]).real
+    show("pushing_ac_mhz_per_v", low / 1e6)
+    show("pushing_ac_pct_per_v", 100 * low / base)
+    show("pushing_ac_1mhz_mhz_per_v", abs(at_frequency(frequency, pushing, 1e6)) / 1e6)
     show("source_from_vdd_ua_per_v", at_frequency(frequency, top, frequency[0]).real * 1e6)
     show("sink_from_vdd_ua_per_v", at_frequency(frequency, bottom, frequency[0]).real * 1e6)
     write_columns(env["dir"] / "push_ac.csv", ["frequency_hz", "pushing_re_hz_per_v", "pushing_im_hz_per_v"],
@@ -545,30 +572,23 @@ def locked_step(env, settle_us, after_us):
 
 def vctrl_gain(env):
     vdd = env["vdd"]
-    cells = fit.Cells(env["netlist"])
     vco_structure(env)
     band, vctrl = SEARCH_BAND, FIXED_VCTRL
-    guess = ring_frequency_guess(env, cells, band, vctrl)
-    step = 1 / guess / RING_STEP_POINTS
 
-    # Cycle means of ringtop and ringbot, filters in
-    stop = 30e-9 + 4 / guess
-    probes = [f"v(xvco.{net})" for net in (*noise.RING_NODES, noise.RING_TOP, noise.RING_BOTTOM)]
-    lines = head(env, "Numira ring cycle means") + [
-        f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}",
-        *driver("run", [(1e-9, 1)], vdd),
-        *ring_cells(cells, {"filter_enable": "vdd", **band_nets(band)}),
-    ]
-    lines += batch_control([f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata means.dat {' '.join(probes)}"])
-    run_batch(env, "means", lines)
-    time, waves = measure.read_wrdata(env["dir"] / "means.dat", probes)
-    keep = time > 20e-9
-    time, waves = time[keep] - time[keep][0], {name: wave[keep] for name, wave in waves.items()}
-    _, means = noise.bias_points(env, time, waves, 1 / guess)
+    # Cycle means of ringtop and ringbot once the ring has settled, filters in
+    def lines(cells):
+        return [f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}",
+                *driver("run", [(1e-9, 1)], vdd),
+                *ring_cells(cells, {"filter_enable": "vdd", **band_nets(band)})]
+
+    time, data, edges, _ = free_run(env, "means", "Numira ring cycle means", SETTLE_RUN, lines, RING_PROBES)
+    frequency_settled = figures.frequency(edges, SETTLE_RUN - PUSH_WINDOW, SETTLE_RUN)
+    show("frequency_mhz", frequency_settled / 1e6)
+    means = cycle_means(env, time, data, SETTLE_RUN - PUSH_WINDOW, SETTLE_RUN, 1 / frequency_settled)
 
     # Source and sink currents from vctrl
-    lines = held_ring(env, cells, band, vctrl, means, f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1")
-    show("frequency_mhz", guess / 1e6)
+    cells = fit.Cells(env["netlist"])
+    lines = held_ring(env, cells, band, means, f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1")
     frequency, top, bottom = ac_currents(env, "vctrl_ac", lines)
     low = at_frequency(frequency, top, frequency[0])
     show("source_gm_ua_per_v", low.real * 1e6)

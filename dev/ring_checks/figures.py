@@ -78,6 +78,16 @@ def frequency_at(edges, start, stop, at, least=16):
     return 1 / (np.polyval(np.polyder(curve), index) * scale)
 
 
+def frequency_settle(edges, until, limit_ppm, span=20e-9):
+    """Time from which the frequency over span stays within limit_ppm of its value over 100 ns before until."""
+    edges = _times(edges, "edges")
+    final = frequency(edges, until - 100e-9, until)
+    stamps = np.arange(edges[0] + span, until - span, span / 2)
+    outside = [stamp for stamp in stamps
+               if abs(ppm(frequency(edges, stamp - span / 2, stamp + span / 2, least=4), final)) > limit_ppm]
+    return float(outside[-1]) if outside else float(edges[0])
+
+
 def ppm(after, before):
     if not (before > 0 and after > 0):
         raise MeasurementError(f"frequencies {before:g} and {after:g} Hz must be positive")
