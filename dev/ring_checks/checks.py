@@ -303,6 +303,9 @@ def cold_start(env):
         peak = wave[time >= enable_at].max() if rising else wave[time >= enable_at].min()
         show(f"{line}_peak_mv", (peak - wave[-1]) * 1e3 * (1 if rising else -1))
         show(f"{line}_dc_mismatch_mv", (wave[-1] - bypassed[line]) * 1e3)
+    # vmid is the mirror's copy into a resistor, so its peak reads the mirror current's overshoot
+    vmid = data["v(vmid)"]
+    show("mirror_overshoot_pct", figures.overshoot_pct(time, vmid, enable_at, vmid[-1]))
     write_columns(env["dir"] / "cold_ring_current.csv", ["time_s", "current_a"], [mids, means])
 
 
@@ -518,12 +521,26 @@ def supply_pushing(env):
 
 # Supply step while locked
 
-def locked_step(env, settle_us, after_us):
+def closing(params, ring_settle_us):
+    """Reference start, divider release and pump enable, as loop.loop_timing places them.
+
+    loop.loop_timing waits twice the bias's settling from enable low, but the loop deck starts
+    with the bias enabled at its operating point. Only the ring's own start must pass, so the
+    pump closes after ring_settle_us instead.
+    """
+    cycles = math.ceil(max(loop.SETTLE_MIN, ring_settle_us * 1e-6) / T_REF)
+    first = T_REF
+    print(f"the bias settles in {params['bias_settle'] * 1e6:.2f} us from enable low, which the loop deck "
+          f"does not replay; the pump closes {cycles} cycles after the first reference edge", flush=True)
+    return first, first + (cycles - 1) * T_REF + 3e-9, first + (cycles - 1) * T_REF + T_REF / 2
+
+
+def locked_step(env, settle_us, after_us, ring_settle_us):
     vdd = env["vdd"]
     vco_structure(env)
     params = loop.fitted(env)
     code, vlock = loop.mid_band(params)
-    first, release, enable, _ = loop.loop_timing(params)
+    first, release, enable = closing(params, ring_settle_us)
     step_at = enable + round(settle_us * 1e-6 / T_REF) * T_REF + T_REF / 4
     stop = step_at + after_us * 1e-6
     # Step toward the middle of the supply range, up from the typical corner
@@ -610,6 +627,8 @@ def main():
     parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("--settle-us", type=float, default=1.0, help="locked_step: loop settling before the step")
     parser.add_argument("--after-us", type=float, default=0.8, help="locked_step: run after the step")
+    parser.add_argument("--ring-settle-us", type=float, default=1.2,
+                        help="locked_step: ring running at the preset vctrl before the pump closes")
     args = parser.parse_args()
     try:
         env = fit.environment()
@@ -617,7 +636,7 @@ def main():
         env["cpu"] = 0.0
         print(f"{args.check} at {env['corner']}", flush=True)
         if args.check == "locked_step":
-            locked_step(env, args.settle_us, args.after_us)
+            locked_step(env, args.settle_us, args.after_us, args.ring_settle_us)
         else:
             CHECKS[args.check](env)
         show("cpu_s", env["cpu"])
