@@ -627,7 +627,7 @@ def main():
     parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("--settle-us", type=float, default=1.0, help="locked_step: loop settling before the step")
     parser.add_argument("--after-us", type=float, default=0.8, help="locked_step: run after the step")
-    parser.add_argument("--ring-settle-us", type=float, default=1.2,
+    parser.add_argument("--ring-settle-us", type=float, default=0.3,
                         help="locked_step: ring running at the preset vctrl before the pump closes")
     args = parser.parse_args()
     try:
