@@ -592,11 +592,13 @@ def vctrl_gain(env):
     vco_structure(env)
     band, vctrl = SEARCH_BAND, FIXED_VCTRL
 
-    # Cycle means of ringtop and ringbot once the ring has settled, filters in
+    # Cycle means of ringtop and ringbot once the ring has settled
+    # The bypass stays closed, because with the filters in the ring's start decays with the
+    # filters' own time constant. The filters pass DC, so the means are those of the locked ring.
     def lines(cells):
         return [f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}",
                 *driver("run", [(1e-9, 1)], vdd),
-                *ring_cells(cells, {"filter_enable": "vdd", **band_nets(band)})]
+                *ring_cells(cells, {"filter_enable": "0", **band_nets(band)})]
 
     time, data, edges, _ = free_run(env, "means", "Numira ring cycle means", SETTLE_RUN, lines, RING_PROBES)
     frequency_settled = figures.frequency(edges, SETTLE_RUN - PUSH_WINDOW, SETTLE_RUN)
