@@ -7,7 +7,7 @@ BENCHES := loop model standby vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 NOISE_CORNERS := tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89,$(CROSSINGS)
 
-.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings noise_split noise_check plots clean
+.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings noise_split noise_check ring_checks plots clean
 
 all: loop
 
@@ -32,7 +32,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_GDS)
 
 # Build the drawn blocks before any bench that simulates them
-$(BENCHES) logic crossings noise_split noise_check: $(LAYOUT_GDS)
+$(BENCHES) logic crossings noise_split noise_check ring_checks: $(LAYOUT_GDS)
 
 # Run each layout script in build/layout, where Magic leaves its generated cells
 build/layout/%.gds: layout/%.tcl
@@ -77,6 +77,10 @@ noise_split:
 # Check the estimate's mapping with injected noise, outside CI
 noise_check:
 	signoff sim dev/noise.toml noise_check --corner $(CORNER) --out build/noise/check-$(CORNER)
+
+# Ring bias checks on transistors, outside CI; RING_CHECKS passes options such as -j 2 or --only cold_start
+ring_checks:
+	python3 dev/ring_checks/run.py $(RING_CHECKS)
 
 # RESULTS names another sign-off results folder, for example a copy of a CI run's spec folder
 plots: layout
