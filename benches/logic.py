@@ -32,6 +32,7 @@ CASES = [
     ("n_change_running", []),
     ("n_change_standby", []),
     ("standby_mid_search", []),
+    ("n_change_restart", []),
     ("feedback_late", ["+pfd_offset_ps=-100"]),
     ("feedback_early", ["+pfd_offset_ps=100"]),
     ("feedback_alternate", ["+fb_alternate_ps=5"]),

@@ -50,9 +50,11 @@ First review
      - serious
      - Sample the count on the falling reference edge, lock on 64 ± 1, and flag loss of lock
        at an error of 2 or more.
-     - Logic bench cases feedback_late and feedback_early (feedback edge 88 to 101 ps after and
-       99 to 110 ps before the reference at the logic's pins) and feedback_alternate (±5 ps),
-       at tt.
+     - Logic bench cases cold_n12, cold_n24, feedback_alternate (feedback edge moving by
+       ±5 ps), window_slow and window_fast at tt, each of which loses lock within its hold time
+       when the count is sampled on the rising edge with lock on exactly 64. feedback_late and
+       feedback_early (±100 ps) pass either way, because the zero-delay bench never samples the
+       count while it changes.
    * - 5
      - A TSPC toggle's output falls one stage after the clock and rises two stages after, so
        its duty cycle is 50 % − d/T, about 46 to 47 % at the slow corner before any mismatch.
@@ -176,7 +178,10 @@ of the first release's netlists, and the others were found by reading the change
      - serious
      - A search-pending bit, set by reset and by a write of N and cleared only when a search
        finishes, reruns the search on exit from standby.
-     - Logic bench case standby_mid_search.
+     - Logic bench cases n_change_standby (N written while parked) and n_change_restart (N
+       written during the restart after exit), which fail when the bit no longer sends the
+       sequencer back to PRESET. standby_mid_search locks either way, because the band search
+       starts its trials afresh whenever the hold ends.
    * - 16
      - Tapping up and dn for the lock detector adds about 13 fF to one side of each switch
        pair, about 30 ps of static phase error.

@@ -193,7 +193,11 @@ is then released and the pump closed on the same reference edge, and the lock de
 starts again.
 
 If a search is pending when standby ends, because a search was cut short or N was written
-during standby, the sequencer goes back to PRESET and runs the whole search again.
+during standby, the sequencer goes back to PRESET and runs the whole search again. The
+sequencer ignores a write of N while its hold is up, which lasts from standby entry to the
+end of the restart, so the search-pending bit is the only record of such a write. A search
+that standby cuts short would start its trials again without the bit, because the band
+search starts afresh whenever the hold ends, but it would skip the preset step.
 
 Registers
 ---------
@@ -431,6 +435,10 @@ every case but the two window cases runs with the routed window of the bench's c
    * - standby_mid_search
      -
      - standby during the search that follows a new N, the search reruns on exit and locks
+   * - n_change_restart
+     -
+     - N written during the restart that follows standby exit, so that the sequencer's hold
+       hides the write, then a search and lock at N = 14 within the cold-lock time
    * - feedback_late, feedback_early
      - pfd_offset_ps=−100, +100
      - lock held for 10 µs, with the feedback edge at the logic's pins measured within 50 to
@@ -450,8 +458,8 @@ every case but the two window cases runs with the routed window of the bench's c
 
 The table gives the lock times that the bench printed around the model, fitted to the
 schematic blocks at each corner (``signoff sim signoff/numira.toml logic --corner C``), with
-the routed lock window of that corner (0.7319 ns at tt, 0.4346 ns at ff). The slow corner was
-not run with the logic bench. Its rows are judged at tt, and the model bench runs the cold
+the routed lock window of that corner (0.7319 ns at tt, 0.4346 ns at ff). The ff run came
+before n_change_restart was added, and the slow corner was not run with the logic bench. Its rows are judged at tt, and the model bench runs the cold
 start, relock and search cases at every corner.
 
 .. list-table::
@@ -469,7 +477,7 @@ start, relock and search cases at every corner.
      - 11.95 µs
      - 1.63 µs
      - 0
-     - 16
+     - 17
    * - ff_n40C_1v89
      - 10.45 µs
      - 11.93 µs

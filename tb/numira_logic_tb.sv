@@ -422,6 +422,42 @@ module numira_logic_tb;
     check(value >= 8'd63 && value <= 8'd65, $sformatf("window count %0d at N = 16", value));
   endtask
 
+  task automatic case_n_change_restart;
+    bit         locked;
+    bit         reached;
+    bit         restarting;
+    logic [7:0] value;
+    real        exit_time;
+    cold_start(24, "cold start at N = 24", locked);
+
+    // Park, release the pin, then write N while the ring restarts
+    @(negedge ref_clk);
+    standby = 1'b1;
+    #2000;
+    @(negedge ref_clk);
+    standby = 1'b0;
+    exit_time = $realtime;
+    repeat (4) @(negedge ref_clk);
+    addr  = ADDR_DIVIDE;
+    wdata = 8'd14;
+    we    = 1'b1;
+    restarting = dut.ctrl.hold && !dut.ctrl.parked;
+    @(negedge ref_clk);
+    we = 1'b0;
+    check(restarting, "the write of N lands during the restart after exit");
+
+    // Search once the restart ends
+    wait_state(STATE_SEARCH, 2.0, reached);
+    check(reached, "a search follows the restart");
+    while ((!lock && !cal_fail) && ($realtime - exit_time) < COLD_LOCK_US * 1000.0)
+      @(posedge ref_clk);
+    check(lock && !cal_fail, "locks at N = 14 within the cold-lock time");
+    if (lock)
+      $display("  lock at the new N after %0.2f us", ($realtime - exit_time) / 1000.0);
+    read_register(ADDR_COUNT, value);
+    check(value >= 8'd63 && value <= 8'd65, $sformatf("window count %0d at N = 14", value));
+  endtask
+
   task automatic case_next_band;
     bit         locked;
     integer     expected;
@@ -500,6 +536,8 @@ module numira_logic_tb;
       case_n_change_standby();
     else if (case_name == "standby_mid_search")
       case_standby_mid_search();
+    else if (case_name == "n_change_restart")
+      case_n_change_restart();
     else if (case_name == "feedback_late")
       case_edge("the feedback edge 100 ps after the reference", 50.0, 150.0);
     else if (case_name == "feedback_early")
