@@ -744,7 +744,8 @@ These items stand in the pending list beside the open rows above.
 * At the slow, cold crossing (ss, −40 °C, 1.71 V), which CI does not run, the static phase
   error over 30 mismatch samples is −66.2 ps (mean −19.5 ps, σ 15.6 ps), beyond ±60 ps, on the
   drawn PFD and pump (``make crossings``).
-* vmid is 0.956 V at ff, 125 °C and 1.71 V, and there the cal_fail window of 58 to 71 accepts
-  counts of 70 and 71 whose bands would need 0.788 and 0.763 V, below the control range. The
-  drift bench holds the reach at that extreme, but the window is not yet set from the worst
-  corner's reach.
+* At ss with low RC, vmid is 1.07 to 1.11 V at three of the four extremes of temperature and
+  supply, and band 0 reaches only 59.3 to 60.2 counts at 1.25 V, so the cal_fail window of 58
+  to 71 passes band-0 searches that cannot lock, for targets of about 1590 MHz and above. The
+  window holds at every other corner and crossing, and its low end cannot rise without
+  flagging N = 24 at ss, −40 °C and 1.71 V.

@@ -242,12 +242,199 @@ lock window, and the pump's preset follower.
      - serious (cal_fail window minor)
      - The drift bench includes that extreme. The cal_fail window follows the plan and is
        listed for the next release.
-     - drift bench (+3.91 % of reach at ff). ``review-calfail-window`` in the pending list.
+     - drift bench (+3.91 % of reach at ff). The window's reach at every corner and crossing,
+       below. ``review-calfail-window`` in the pending list for ss with low RC.
 
 The same review worked the bandwidth and phase margin at Kvco/f of 0.51 to 0.65 /V with each
 corner's R1 and C1 (2.4 to 3.2 MHz, at least 53.7°), standby exit (about 2.3 us), the tie
 rule, the five counts, the lock window against the longest pulse in lock (0.47 ns against
 320 ps) and the cold-lock budget (about 17 us), and found them within their limits.
+
+The cal_fail window against the band reach
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The search keeps the nearer of two adjacent bands, and the steps are at most 16.4 %, so a band
+between 1 and 14 is kept only with a count of 59 to 69. Only band 15 can be kept above that,
+when the target lies near or below its floor, and only band 0 below it. The window's high end
+therefore has to be judged against band 15's count at 0.80 V, and its low end against band
+0's count at 1.25 V. A count reads one of the two whole numbers around its exact value, so a
+reading of 71 means an exact count under 72, and a reading of 58 one above 57.
+
+``dev/calfail_window.py`` measures every band at 0.80, 0.85, 0.90, 1.10, 1.175 and 1.25 V and
+at vmid, with numira_bias and numira_div2 as in the drift bench, at the four extremes of
+temperature and supply. It then runs the drift bench's model of the search for N = 12 to 24,
+and for targets in 0.1 % steps from below band 15's floor to above band 0's ceiling, and
+counts the outcomes that lock but are flagged and those that pass but cannot
+lock. The figures below were printed by ``signoff sim dev/calfail_window.toml calfail
+--corner C`` at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89 and ss_125C_1v71_rclow, and by the
+bench ``calfail_own`` at ff_n40C_1v89_rchigh (its own point only, because at 125 °C and
+1.89 V with high RC the ring did not start within 80 ns on bands 0 to 2). They are from the
+schematic ring of commit 5748e06, which feeds I0 from a filtered pbias line. ss, −40 °C,
+1.71 V and ff, 125 °C, 1.71 V are the crossings ss_n40C_1v71 and ff_125C_1v71. A band's count
+at a vctrl is the count that the search reads for a target equal to the band's frequency
+there, 64 f(vmid)/f(vctrl).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 14 13 13 12 12
+
+   * - Process, temperature, supply
+     - vmid
+     - Kvco/f
+     - Band 0, count at 1.25 V
+     - Band 15, count at 0.80 V
+     - Counts kept, N = 12 to 24
+     - vctrl at lock, N = 12 to 24
+   * - tt, −40 °C, 1.71 V
+     - 1.016 V
+     - 0.64 to 0.66 /V
+     - 55.95
+     - 75.29
+     - 61 to 68
+     - 0.943 to 1.075 V
+   * - tt, −40 °C, 1.89 V
+     - 1.035 V
+     - 0.64 to 0.66 /V
+     - 56.44
+     - 75.99
+     - 61 to 68
+     - 0.952 to 1.113 V
+   * - tt, 25 °C, 1.80 V
+     - 1.023 V
+     - 0.60 to 0.63 /V
+     - 56.52
+     - 74.71
+     - 61 to 68
+     - 0.942 to 1.112 V
+   * - tt, 125 °C, 1.71 V
+     - 0.999 V
+     - 0.55 to 0.58 /V
+     - 56.55
+     - 72.63
+     - 61 to 68
+     - 0.899 to 1.099 V
+   * - tt, 125 °C, 1.89 V
+     - 1.014 V
+     - 0.55 to 0.58 /V
+     - 56.82
+     - 73.25
+     - 61 to 67
+     - 0.913 to 1.087 V
+   * - ss, −40 °C, 1.71 V
+     - 1.018 V
+     - 0.65 to 0.67 /V
+     - 55.91
+     - 75.84
+     - 58 to 68
+     - 0.934 to 1.155 V
+   * - ss, −40 °C, 1.89 V
+     - 1.046 V
+     - 0.66 to 0.67 /V
+     - 56.68
+     - 77.02
+     - 60 to 67
+     - 0.982 to 1.133 V
+   * - ss, 125 °C, 1.71 V
+     - 1.005 V
+     - 0.56 to 0.59 /V
+     - 56.59
+     - 73.15
+     - 59 to 68
+     - 0.892 to 1.147 V
+   * - ss, 125 °C, 1.89 V
+     - 1.020 V
+     - 0.56 to 0.59 /V
+     - 56.85
+     - 73.80
+     - 60 to 67
+     - 0.968 to 1.123 V
+   * - ss, low RC, −40 °C, 1.71 V
+     - 0.992 V
+     - 0.62 to 0.64 /V
+     - 55.69
+     - 74.00
+     - 62 to 67
+     - 0.941 to 1.054 V
+   * - ss, low RC, −40 °C, 1.89 V
+     - 1.104 V
+     - 0.60 to 0.62 /V
+     - 59.06
+     - 79.09
+     - 62 to 67
+     - 1.041 to 1.169 V
+   * - ss, low RC, 125 °C, 1.71 V
+     - 1.072 V
+     - 0.49 to 0.52 /V
+     - 59.24
+     - 75.05
+     - 62 to 66
+     - 0.991 to 1.141 V
+   * - ss, low RC, 125 °C, 1.89 V
+     - 1.112 V
+     - 0.50 to 0.52 /V
+     - 60.03
+     - 76.74
+     - 62 to 67
+     - 1.029 to 1.209 V
+   * - ff, −40 °C, 1.71 V
+     - 1.012 V
+     - 0.62 to 0.64 /V
+     - 56.05
+     - 74.54
+     - 63 to 66
+     - 0.972 to 1.062 V
+   * - ff, −40 °C, 1.89 V
+     - 1.029 V
+     - 0.62 to 0.64 /V
+     - 56.53
+     - 75.19
+     - 62 to 67
+     - 0.967 to 1.071 V
+   * - ff, 125 °C, 1.71 V
+     - 1.002 V
+     - 0.52 to 0.55 /V
+     - 56.96
+     - 72.38
+     - 62 to 67
+     - 0.931 to 1.064 V
+   * - ff, 125 °C, 1.89 V
+     - 1.019 V
+     - 0.52 to 0.55 /V
+     - 57.28
+     - 73.03
+     - 61 to 67
+     - 0.936 to 1.109 V
+   * - ff, high RC, −40 °C, 1.89 V
+     - 0.974 V
+     - 0.67 to 0.69 /V
+     - 54.27
+     - 73.12
+     - 60 to 69
+     - 0.882 to 1.053 V
+
+Every search at the specification's N keeps a count of 58 to 69 and locks at 0.882 to
+1.209 V, so the window flags no part at these points. The high end holds everywhere. Band
+15's count at 0.80 V is at least 72.38 (ff, 125 °C, 1.71 V, where counts of 71 and 72 need
+0.830 and 0.808 V), so every reading of 71 or less locks. The high end cannot come down to
+68, because N = 24 at ff with high RC keeps a count of 69.
+
+The low end cannot rise, because N = 24 at ss, −40 °C, 1.71 V keeps band 0 with a reading of
+58 and locks at 1.155 V. Band 0's count at 1.25 V lies below 57 at every point of tt and ss
+and at ff but one, so a reading of 58 locks there. At ff, 125 °C, 1.89 V it is 57.28, where
+an exact count between 57 and 57.28 can read 58 and needs up to 1.26 V. At ss with low RC,
+vmid is 0.99 V at −40 °C and 1.71 V but 1.07 to 1.11 V at the other three extremes, band 0
+reaches only 59.06 to 60.03 counts there, and band-0 readings of 58 to 60 cannot lock (198
+outcomes of the sweep, for targets of 1581 to 1706 MHz, at least 31 % above N = 24's). No
+window can flag those and still pass the ss case above, so the mend lies in vmid, and the
+item stays in the pending list.
+
+On the ring of this release (commit d58fcca) the same bench gave the same vmid at every
+point of ff_n40C_1v89 and ss_125C_1v71_rclow, and 1.002 V at ff, 125 °C, 1.71 V rather than
+0.956 V. Band 15's count at 0.80 V was 71.90 there, counts of 70 and 71 need 0.844 and
+0.820 V, and an exact count between 71.90 and 72 can read 71 and needs 0.798 V (one outcome
+of the sweep). N = 12 at 125 °C and 1.89 V keeps band 15 with a count of 70 and locks at
+0.859 V, so on that ring the high end cannot come below 70. At ss with low RC band 0 reaches
+59.29 to 60.24 counts, and 227 outcomes pass without lock, for targets of 1588 to 1760 MHz.
 
 Review of the pump enable and the pump and PFD sizes
 ----------------------------------------------------

@@ -114,7 +114,7 @@ stands open.
 | Open item | Best figure | Reason |
 |---|---|---|
 | jitter (specification row) | 46.6, 54.0 and 41.8 ps at tt, ss and ff against 12 ps (model estimate) | The ring's current source, from the bias block's diode and the ring's mirrored units, dominates. Four attempts are recorded in `doc/attempts/jitter.rst`. The best brought the estimate to 12.1, 16.0 and 10.1 ps but added 120 devices that the transistor loop cannot afford in CI time. The row lies in the locked limits, so it cannot be marked out of reach there, and it stays unmet |
-| review-calfail-window (own) | cal_fail window 58 to 71 | Counts of 70 and 71 at ff, 125 °C, 1.71 V would need 0.788 and 0.763 V, below the control range. The window is not yet set from the worst corner's reach |
+| review-calfail-window (own) | cal_fail window 58 to 71 | At ss with low RC, vmid reaches 1.07 to 1.11 V and band 0 only 59.3 to 60.2 counts at 1.25 V, so band-0 searches that cannot lock pass for targets of about 1590 MHz and above. The window holds at every other corner and crossing, and its low end cannot rise without flagging N = 24 at ss, −40 °C, 1.71 V |
 | crossing-pfdcp-cold (own) | −66.2 ps against ±60 ps | Static phase error at ss, −40 °C, 1.71 V on the drawn PFD and pump, a crossing that CI does not run |
 | ci-wall (own) | 40.6 minutes of spec check | The standby bench is one 33-minute run, past CI's 30-minute aim |
 | tool-netlist-label (tool) | | `signoff` labels rows "schematic" where the PFD and pump are extracted |
