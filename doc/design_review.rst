@@ -436,6 +436,15 @@ of the sweep). N = 12 at 125 °C and 1.89 V keeps band 15 with a count of 70 and
 0.859 V, so on that ring the high end cannot come below 70. At ss with low RC band 0 reaches
 59.29 to 60.24 counts, and 227 outcomes pass without lock, for targets of 1588 to 1760 MHz.
 
+The ring of commit 1f60900, with Kvco/f back near 0.45 to 0.65 /V, was run with
+``calfail_own`` at its three binding crossings only. At ff, 125 °C, 1.71 V band 15's count
+at 0.80 V falls to 71.65 (Kvco/f 0.48 to 0.50 /V), so a reading of 71 can need 0.793 to
+0.799 V (14 outcomes of the sweep, targets of 543 to 545 MHz), while a window ending at 70
+would pass only parts that lock there. At ss, −40 °C, 1.71 V N = 24 now keeps band 0 with a
+count of 61 or 62, and at ss with low RC, 125 °C, 1.71 V band 0 reaches 59.67 counts, so
+readings of 58 to 60 still pass without lock (75 outcomes, targets of 1692 to 1770 MHz). The
+specification's N keep counts of 61 to 67 at these three points.
+
 Review of the pump enable and the pump and PFD sizes
 ----------------------------------------------------
 
