@@ -523,3 +523,208 @@ divider bench clocked by a driver. The reviewer ran short decks of its own and r
 The reviewer found no fault in the sequencer's order, the lock detector's sense lines, the
 planted faults or the model's assertions, and found the slow falls on dn and dnb sound at
 both ends of a pulse.
+
+Review of the release candidate
+-------------------------------
+
+This review came after the flow, standby and datasheet landed. It reran a clean-clone CI and
+read the netlists, benches, logic, flow and noise code, checking each finding in the files or
+in a rerun of the project's benches at one corner. Its findings keep their own numbers (V1 to
+V17). V5 to V8 belong to the static phase, lock window and logic work that follows this
+release, and stand in the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The whole ring current was a 30-fold copy of one 10 uA diode through three mirror
+       steps, so that diode's flicker noise reached the ring unfiltered. The jitter estimate
+       read 46.6, 54.0 and 41.8 ps at tt, ss and ff.
+     - serious
+     - RC-filtered bias lines inside numira_vco, bypassed while the loop is not running. I0
+       from one long, cascoded pfet mirror step on a pbias line of its own. About 2.5 times
+       the ring current by device width.
+     - jitter and jitter_stretch at every corner (model bench). The source's ``.noise`` split
+       by device at the corners and crossings (``make noise_split``).
+   * - V2
+     - vmid was an undecoupled 105 kohm node at the pair's gate, so filtering nbias_ring
+       alone left vmid's noise uncancelled.
+     - serious
+     - vmid is filtered at the pair's gate with the nbias line's time constant.
+     - jitter at every corner.
+   * - V3
+     - The own row dead_zone named no corners, so CI judged its 30 samples at tt alone.
+     - serious
+     - The row names the three corners and shares the static phase row's samples. The
+       changed locked file of the drawn PFD and pump was copied, and the project's own copies
+       of its static phase row at ss and ff were dropped.
+     - dead_zone and static_phase at every corner.
+   * - V4
+     - The pending row tool-netlist-label called signoff's "on the schematic" label a tool
+       fault. signoff gives that label whenever any cell of a bench has no layout.
+     - serious
+     - The row is deleted and the README says what the label means.
+     - The pending list.
+   * - V9
+     - The table cited cases that pass without their fix (findings 4 and 15).
+     - minor
+     - The cells of findings 4 and 15 cite the cases that fail without the fix.
+     - Logic bench, run at tt with each fix removed on a copy.
+   * - V10
+     - The estimate read the pump's wideband noise at 1 GHz, where the loop passes 1 to
+       10 MHz, so the pump's term was about 3.5 times low in power.
+     - minor
+     - The level is read over 1 to 10 MHz.
+     - jitter by source at every corner.
+   * - V11
+     - The standby bench was one 33-minute run, and ``.ci/run`` took 48 minutes on 8 cores.
+     - minor
+     - The standby bench reaches lock faster from its own fit.
+     - Wall time of ``.ci/run``.
+   * - V12
+     - A bypassed filter still carries its capacitor, which a 10 uA line charges too slowly
+       for the first band count.
+     - serious
+     - Each line carries enough current to settle within the bias step, and vmid's filter
+       capacitor is small and sits at the pair's gate.
+     - Cold start from enable low (``make ring_checks``).
+   * - V13
+     - The filters' own resistors were missing from the jitter budget.
+     - serious
+     - They have a line of their own in the estimate and the filters are sized from it.
+     - jitter by source at every corner.
+   * - V14
+     - A restart after standby stepped the filtered I0 line through the units' gate charge.
+     - serious
+     - The bypass is closed from standby entry until the restart has ended.
+     - standby bench with the filters in.
+   * - V15
+     - A pbias capacitor returned to vss turns a supply step into lost gate drive.
+     - serious
+     - A pfet line's capacitor and switch return to vdd.
+     - Supply pushing by AC and by a 90 mV step (``make ring_checks``).
+   * - V16
+     - The plan's CPU figures were out of date, and repeated instances would lengthen every
+       transistor run.
+     - minor
+     - The ring grows by width. The plan's CPU figures are current.
+     - Wall and CPU time of ``.ci/run``.
+   * - V17
+     - ``make`` on a clean clone stopped on a missing layout, because the bench targets did not
+       build the layouts they simulate.
+     - serious
+     - Every bench target depends on the layouts it needs.
+     - ``make`` and ``make check`` on a clean clone with an empty HOME.
+
+Review of the ring's filtered bias
+----------------------------------
+
+The build of the ring's filtered bias (the ports below, the filters inside numira_vco, their
+bypass from cp_enable, I0 from a pbias line) was reviewed against the specification before
+it was committed. The reviewer read the RTL cycle by cycle and ran small stand-in decks of
+its own on the schematic, because the new ring was not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Ports before
+     - Ports after
+   * - numira_bias
+     - vdd vss enable nbias_cp nbias_ring vmid
+     - vdd vss enable nbias_cp nbias_ring pbias_ring vmid
+   * - numira_vco
+     - vdd vss run vctrl nbias_ring vmid band0 to band3 out
+     - vdd vss run filter_enable vctrl nbias_ring pbias_ring vmid band0 to band3 out
+
+The loop top wires filter_enable to the logic's cp_enable. cp_enable is low in every state but
+RUN, and from standby entry until one reference edge after the restart ends, so the filters are
+bypassed whenever the loop is not running. No logic rule changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - A pbias bypass made of one pfet with its body at vdd does not conduct at ss, −40 °C,
+       1.71 V, where pbias is 0.767 V (22 Mohm). The I0 gate is then 14 mV off at the first
+       band count, about 12 % of I0. An nfet alone on vmid fails in the same place (9.2 Mohm).
+     - serious
+     - Transmission gates of lvt devices on pbias and vmid, sized at ss, −40 °C, 1.71 V. The
+       nbias line keeps an nfet.
+     - Cold start from enable low at ss and ff (``make ring_checks``): the filtered pbias, nbias and
+       vmid nodes lie within 0.10, 0.10 and 0.92 mV of their DC values when the loop closes.
+   * - 31
+     - While run is low the I0 units leave saturation, and at restart their channel charge
+       steps the filtered gate line. Even with the bypass closed the kick dies in 0.24 to
+       0.47 us, so a restart after standby carries about 1.4 % of I0 into the relock, and
+       every short ring run from run low reads the ring about 1.5 % fast.
+     - serious
+     - While the ring is stopped and its filters are bypassed, I0 is steered into a dummy load
+       near ringtop's running voltage, so the units stay saturated.
+     - ``make ring_checks``: the ring is back within 100 ppm 20 to 50 ns after run rises at tt, ss
+       and ff. Standby bench at tt with the filters in (standby_exit 1.61 us).
+   * - 32
+     - A line large enough for its resistor's budget (about 45 pF) needs about 40 uA to settle
+       within the bias step, and a bypass switch large enough for that moves I0 by up to
+       500 ppm when it opens.
+     - serious
+     - Each line carries enough current, the switches are sized at ss and −40 °C, and
+       half-size dummies take back most of the opening charge.
+     - ``make ring_checks``: the ring steps +37, +20 and +21 ppm at tt, ss and ff when the bypass
+       opens, and the first band count sees the ring current within 0.041 % at ss. The pbias and
+       nbias lines carry 40 uA each.
+   * - 33
+     - A planted fault that holds the bypass closed still leaves a corner at 340 to 660 kHz,
+       so its jitter may stay under 12 ps.
+     - serious
+     - The fault is kept as the slip it names, and its figure is recorded at every corner.
+       Where it does not fail the jitter row it stands as a listed miss.
+     - Fault ``vco_filter_bypass``: jitter 14.00, 15.96 and 12.19 ps at tt, ss and ff (model
+       bench, one corner at a time), so it fails the jitter row at each corner, by 0.19 ps at ff.
+   * - 34
+     - A 100 kHz corner alone leaves the ring source near 7 ps if the lines are as noisy as
+       release 1.0's.
+     - minor
+     - The lines' own noise is lowered by area and current, and the corners sit lower.
+     - jitter by source at every corner; ``make noise_split``.
+   * - 35
+     - A pfet_01v8 capacitor on pbias sits in depletion and gives 0.18 to 0.32 pF per
+       100 um², varying 1.8 times over the corners.
+     - minor
+     - MIM or lvt capacitors on pbias.
+     - A pfet_01v8_lvt capacitor on pbias and an nfet_01v8_lvt capacitor on nbias, both in
+       inversion, and MIM on vmid. The filter corners (24 to 27 kHz) follow from the model
+       bench's ``.noise`` at every corner.
+   * - 36
+     - The bias core overshoots at enable (vmid 13.5 % above its final value at tt, 37 % at
+       ff, −40 °C).
+     - minor
+     - Not mended in this release. The cold start reads 2.46 % on the core at ff and 1.74
+       and 2.13 % on vmid at ss and ff, and the row stands in the pending list.
+     - Cold start from enable low (``make ring_checks``).
+   * - 37
+     - "About 2.5 times the ring current" could be read from 300 uA or from the sum's 110 uA.
+     - note
+     - The target is about 750 uA at vmid and tt.
+     - vco bench.
+   * - 38
+     - A locked 90 mV supply step needs about 8 us after the step, an hour of CPU a corner
+       on the loop deck, and each 2 us seed of the injection check about 20 minutes.
+     - note
+     - The locked step runs short on the loop deck, with the ring and bias alone under the
+       same step for the settling. The injection check compares each seed with a noiseless
+       run and stays outside CI.
+     - ``make ring_checks``, ``make noise_check``.
