@@ -318,6 +318,21 @@ Drift windows closing early
    expected frequency closed before its last edge, and the bench stopped. Each window now
    keeps 0.6 cycles of slack. The bench's CPU time at ff rose from 60 to 64 s.
 
+Supply pushing read from a held ring
+   Holding ringtop and ringbot at their cycle means and taking the AC current from vdd gave
+   1.7 times the pushing of a 20 mV supply step at tt and 4.3 times at ss, while the two agree
+   at ff. With run low the first stage's pull-up also fed ringtop from vdd, so the held ring
+   now runs with run high. The step is the figure kept in the ring checks, and the cause of the
+   remaining gap is not found.
+
+Loop operating point lost at ff
+   Under signoff's start-up file (ngbehavior set to hsa) the loop deck's operating point at
+   ff, -40 C failed dynamic gmin, true gmin and source stepping, and ngspice fell back on a
+   transient operating point that drops the .ic on vctrl. The ring then started at 0.625 V and
+   the loop bench found no feedback edge near the reference. A 1 Tohm shunt on every node
+   (rshunt) lets true gmin stepping finish. It adds 1.8 pA a node at most, below the junction
+   leakage of the devices on those nodes.
+
 Charge pump and PFD, second release
 -----------------------------------
 
@@ -442,6 +457,42 @@ Logic path folded to lower case under d_cosim
    card's strings to lower case, and the run folder's name holds capitals. The bench runs
    ngspice from its own run folder and names the image without a folder.
 
+Zero-delay bench hides the Gray race
+   Feedback edges 100 ps either side of the reference never race in the zero-delay logic
+   bench, so feedback_late and feedback_early pass with the count sampled on the rising edge.
+   Only cases whose edges fall within the simulator's resolution of the reference (cold_n12,
+   cold_n24, feedback_alternate, window_slow, window_fast) catch that fault.
+
+Search rerun without the pending bit
+   The band search starts its trials afresh whenever the hold ends, so a search cut short by
+   standby reruns even without the search-pending bit, only without its preset step. The bit
+   matters for a write of N that lands while the hold is up, in park or in the restart, which
+   the cases n_change_standby and n_change_restart cover.
+
+Band pins changed on the park edge
+   With standby raised on the reference edge that ends a trial after a write of N, the trial's
+   band change lands on the same edge as run falls, and the model's band-kept assertion fires,
+   with or without the search-pending bit. Freezing the band while parked is left for the
+   logic's next release.
+
+Standby bench's preset kick
+   With the filter started at vmid and a 5-cycle preset step, the pump closed with its replica
+   21.6 mV off vctrl, because the preset follower's start pulls vctrl from 1.021 V down to
+   0.652 V and back over about 230 ns (tt). The bench's preset step is twice the fitted preset
+   settle, and the replica is checked before the loop first closes.
+
+Time step tolerance lowered by code models
+   ngspice sets trtol to 1 for the whole circuit once the deck holds a code model, which cost
+   the standby bench 2400 time points a microsecond in standby against 1735. The bench sets
+   xtrtol to 7, the value of the loop bench, which moves the free-running ring period by
+   0.012 %. Device bypass (bypass=1) was tried too and dropped, because it moved the ring
+   period by 0.19 %.
+
+Bench targets without their layouts
+   The bench targets did not depend on the drawn blocks' GDS, so make on a clean clone stopped
+   on a missing numira_pfd.gds, while CI's make check built the layouts first. Every bench
+   target now depends on them.
+
 Model and noise estimate
 ------------------------
 
@@ -472,6 +523,27 @@ Source noise counted twice
    With only the stage nets held, the ring source's noise reached the stage holds as well as
    ringtop. The stage runs now also hold ringtop and ringbot, and the source and sink are
    measured once, with the ring stopped.
+
+Pump noise read at 1 GHz
+   The pump's output noise rolls off above about 100 MHz (8.0 pA/rtHz at 100 MHz and 5.6 at
+   1 GHz, against 10 to 11 over 1 to 10 MHz), so reading its wideband level at 1 GHz put the
+   pump's line about three times low in power. The level is now the mean over 1 to 10 MHz.
+
+Undefined noise of an off band switch
+   At ff, -40 C the kit's nfet gives an undefined drain-noise generator for an off band switch,
+   which ngspice leaves out of the device's sum and of the total. The split reads each
+   device's own vector only.
+
+Injected noise as a long PWL
+   ngspice's PWL cost grows with points times steps (60,000 points took 59 s on a plain RC).
+   The injection check's samples are 50 ps apart, about 15 s a run, and end 1 ns before the
+   stop time, because a breakpoint one sample short of the stop gave "timestep too small".
+
+Kicks on a ring still settling from its start
+   The kick transient started the ring from rest with the filters in, so the park switch was
+   off, the pbias line stepped about 2 %, and the ring was still settling when the kicks began.
+   The transient now starts on the bypassed lines, as a restart does, while the .noise decks
+   keep the filters in. The estimate moved from 4.40 to 4.71 ps at tt.
 
 Divider and duty benches
 ------------------------
