@@ -55,15 +55,18 @@ xrmid7 mid6 mid7 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
 xrmid8 mid7 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.75
 
 * Start-up
-* While the core is off, startup sits high and xkick draws the mirror down. Once the
-* core runs, xsense (a copy of xvgs) sinks far more than the pull-up and releases it.
+* While the core is off, the pull-up's current runs into xkick_diode and xkick mirrors three
+* times it out of the mirror gate. The kick stays well under the core's 10 uA, so the mirror
+* can't be driven past its final current. As the core comes up, xsense (a copy of xvgs) takes
+* the pull-up's current and the kick fades out before the core reaches its final value.
 * 2 x 0.42/8: 0.7 uA pull-up, only on while enable is high
 xpullup1 pullup disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpullup2 startup disable pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2/2 lvt: sinks up to about 12 uA from the core voltage
 xsense startup reference vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.42/8: a weak kick keeps the overshoot at enable near 20 %
-xkick mirror startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/8 diode and 1.26/8 kick: 2 to 3 uA while the core is off, nothing once it runs
+xkick_diode startup startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick mirror startup vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=8 ad=0.3654 as=0.3654 pd=3.78 ps=3.78
 * minimum size, holds startup low while disabled
 xstartup_off startup disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
