@@ -32,6 +32,7 @@ LOCK_CYCLES = 16
 AFTER_STEP = 1.2e-6
 SETTLE_MIN = 300e-9
 RUN_AT = 2e-9
+EDGE_MIDDLE = 50e-12
 REPLICA_LIMIT = 20e-3
 
 # Model runs
@@ -369,11 +370,25 @@ def loop_timing(params):
     return first, release, enable, enable + AFTER_STEP
 
 
+def judged_record(ref_edges, timing, stop):
+    """Record whose first judged edge is the first reference edge after the pump closes.
+
+    A record that starts at the closing skips a reference edge less than half a period after
+    it. The model's moved edges can fall there, and its errors would then start one pulse
+    ahead of the transistors'.
+    """
+    closed = timing[2] + EDGE_MIDDLE
+    after = ref_edges[ref_edges > closed]
+    if after.size == 0:
+        raise BenchError(f"no reference edge after the pump closes at {closed * 1e9:.2f} ns")
+    return after[0] - T_REF / 2 - 1e-12, stop
+
+
 def step_plusargs(code, vctrl, timing, ref_edge, run_at):
     first, release, enable, stop = timing
     return ["+case=step", f"+band={code}", f"+m={M}", f"+vctrl_start={vctrl:.6f}",
             f"+ref_first_ns={ref_edge * 1e9:.6f}", f"+run_ns={run_at * 1e9:.6f}",
-            f"+release_ns={(release + 50e-12) * 1e9:.6f}", f"+enable_ns={(enable + 50e-12) * 1e9:.6f}",
+            f"+release_ns={(release + EDGE_MIDDLE) * 1e9:.6f}", f"+enable_ns={(enable + EDGE_MIDDLE) * 1e9:.6f}",
             f"+stop_ns={stop * 1e9:.6f}"]
 
 
@@ -381,17 +396,17 @@ def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
     """Model phase errors from the transistor run's start, matched on the first error.
 
     The model's ring does not start in the transistors' phase, so its first error differs.
-    Each further run moves the reference edges by the difference, and leaves the pump closing
-    between the same two reference edges. The first pulse speeds the ring up while it lasts,
-    so the error follows the move to 75 to 97 % and several runs are needed.
+    Each further run moves the reference edges by the difference, and both runs are judged
+    from the first reference edge after the pump closes. The first pulse speeds the ring up
+    while it lasts, so the error follows the move to 75 to 97 % and several runs are needed.
     """
-    record = (timing[2], timing[3])
     for attempt in range(STEP_MATCH_RUNS):
         log = env["dir"] / f"step_{attempt}.log"
         text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"]
                         + step_plusargs(code, vctrl, timing, ref_edge, RUN_AT), log)
         refs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("ref ")])
         fbs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("fb ")])
+        record = judged_record(refs, timing, timing[3])
         times, errors = measure.phase_errors(refs, fbs, T_REF, record=record)
         if times.size == 0:
             raise BenchError(f"the model step run gave no phase errors, see {log}")
@@ -437,7 +452,7 @@ def loop_mode(env):
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2, rising=True)
     out_edges = measure.crossings(time, data["v(clkout)"], vdd / 2, rising=True)
-    record = (timing[2], time[-1])
+    record = judged_record(ref_edges, timing, time[-1])
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges, T_REF, record=record)
     with open(env["dir"] / "phase_error.csv", "w") as table:
         table.write("time_s,phase_error_s\n")
