@@ -31,7 +31,7 @@ STEP_MAX = 1 / F_TARGET / 50
 LOCK_CYCLES = 16
 AFTER_STEP = 1.2e-6
 SETTLE_MIN = 300e-9
-RUN_AT = 2e-9
+RING_LEAD = 300e-9
 EDGE_MIDDLE = 50e-12
 REPLICA_LIMIT = 20e-3
 
@@ -313,11 +313,12 @@ def loop_instance():
 def loop_deck(env, code, vlock, timing):
     vdd = env["vdd"]
     first, release, enable, stop = timing
+    run_at = ring_start(timing)
     return "\n".join([
         "* Numira loop on transistors",
         *loop_supplies(env, first),
         f"venable enable 0 {vdd}",
-        f"vrun run 0 PWL(0 0 {RUN_AT:.4e} 0 {RUN_AT + 100e-12:.4e} {vdd})",
+        f"vrun run 0 PWL(0 0 {run_at:.6e} 0 {run_at + 100e-12:.6e} {vdd})",
         f"vrstb rstb 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})",
         f"vcpen cp_enable 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})",
         "vpreset preset 0 0",
@@ -358,9 +359,9 @@ def loop_timing(params):
     """Reference start, divider release, pump enable and stop of the transistor run.
 
     The pump closes only after the bias has settled twice over and the ring has run at the
-    preset vctrl, so the phase step starts from a quiet loop. The divider's first edge comes
-    M divided edges after release, so a release 3 ns after a reference edge puts the first
-    feedback edge 1.6 to 3.3 ns behind the next one.
+    preset vctrl for RING_LEAD, so the phase step starts from a quiet loop. The divider's
+    first edge comes M divided edges after release, so a release 3 ns after a reference edge
+    puts the first feedback edge 1.6 to 3.3 ns behind the next one.
     """
     settle = max(SETTLE_MIN, 2 * params["bias_settle"])
     cycles = math.ceil(settle / T_REF)
@@ -368,6 +369,15 @@ def loop_timing(params):
     release = first + (cycles - 1) * T_REF + 3e-9
     enable = first + (cycles - 1) * T_REF + T_REF / 2
     return first, release, enable, enable + AFTER_STEP
+
+
+def ring_start(timing):
+    """Start of the ring, RING_LEAD before the pump closes.
+
+    The stopped ring is parked while its filters are bypassed, so it recovers within about
+    50 ns of a start, and the running ring takes most of the run's CPU.
+    """
+    return timing[2] - RING_LEAD
 
 
 def judged_record(ref_edges, timing, stop):
@@ -403,7 +413,7 @@ def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
     for attempt in range(STEP_MATCH_RUNS):
         log = env["dir"] / f"step_{attempt}.log"
         text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"]
-                        + step_plusargs(code, vctrl, timing, ref_edge, RUN_AT), log)
+                        + step_plusargs(code, vctrl, timing, ref_edge, ring_start(timing)), log)
         refs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("ref ")])
         fbs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("fb ")])
         record = judged_record(refs, timing, timing[3])
@@ -428,8 +438,8 @@ def loop_mode(env):
 
     code, vlock = mid_band(params)
     timing = loop_timing(params)
-    print(f"loop: N = {N}, band {code}, preset vctrl {vlock:.4f} V, pump closes at {timing[2] * 1e9:.0f} ns",
-          flush=True)
+    print(f"loop: N = {N}, band {code}, preset vctrl {vlock:.4f} V, ring starts at "
+          f"{ring_start(timing) * 1e9:.0f} ns, pump closes at {timing[2] * 1e9:.0f} ns", flush=True)
 
     # Transistor run
     print(f"running the transistor loop to {timing[3] * 1e6:.2f} us", flush=True)
