@@ -34,6 +34,7 @@ SETTLE_MIN = 300e-9
 RING_LEAD = 300e-9
 EDGE_MIDDLE = 50e-12
 REPLICA_LIMIT = 20e-3
+PRESET_HOLD = 1e-3
 
 # Model runs
 COLD_TIMEOUT_US = 40.0
@@ -314,6 +315,8 @@ def loop_deck(env, code, vlock, timing):
     vdd = env["vdd"]
     first, release, enable, stop = timing
     run_at = ring_start(timing)
+    params = env["params"]
+    guide = " ".join(f"v(xpll.{line})={params[f'bias_{line}']:.5f}" for line in fit.BIAS_LINES)
     return "\n".join([
         "* Numira loop on transistors",
         *loop_supplies(env, first),
@@ -326,6 +329,9 @@ def loop_deck(env, code, vlock, timing):
         *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(M, vdd))],
         *loop_instance(),
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",
+        "* Guide the operating point to the fitted bias lines. Without it gmin and source stepping",
+        "* failed at ff, and the transient op that ngspice falls back on dropped the .ic on vctrl.",
+        f".nodeset {guide} v(xpll.vmid)={params['vmid']:.5f}",
         ".option method=trap",
         f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",
         ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
@@ -450,6 +456,12 @@ def loop_mode(env):
     names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
     time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
     print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+
+    # Check that the run started from the preset vctrl
+    start_offset = float(data["v(vctrl)"][0]) - vlock
+    if abs(start_offset) > PRESET_HOLD:
+        raise BenchError(f"the run started with vctrl {start_offset * 1e3:+.1f} mV from the preset "
+                         f"{vlock:.4f} V, so its operating point lost the .ic, see {env['dir'] / 'loop.log'}")
 
     # Check that the pump's replica loop holds its balance before the loop closes
     # The run starts from the operating point, which can also be an unstable balance.

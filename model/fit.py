@@ -43,6 +43,7 @@ DIVIDER_M = 6
 STARTUP_STOP = 4e-6
 BIAS_ENABLE = 10e-9
 PRESET_ON = 10e-9
+BIAS_LINES = ("nbias_cp", "nbias_ring", "pbias_ring")
 STARTUP_NODES = ("v(vmid_start)", "v(nbias_cp_start)", "v(nbias_ring_start)", "v(pbias_ring_start)",
                  "v(xvco_start.pfilt)", "v(xvco_start.nfilt)", "v(xvco_start.mfilt)")
 
@@ -279,6 +280,8 @@ def static_deck(env, cells, path):
         "op",
         "let vmid_dc = v(vmid)",
         'echo "vmid $&vmid_dc"',
+        *[f"let {line}_dc = v({line})" for line in BIAS_LINES],
+        'echo "lines ' + " ".join(f"$&{line}_dc" for line in BIAS_LINES) + '"',
     ]
     for vctrl in PUMP_LEVELS:
         lines += [f"alter vout_{state} dc = {vctrl}" for state in PUMP_STATES]
@@ -584,6 +587,11 @@ def fit(env, out_dir):
     if len(vmid_rows) != 1 or len(vmid_rows[0]) != 1:
         raise FitError("vmid not printed by the static bench")
     params["vmid"] = vmid_rows[0][0]
+    line_rows = tagged_lines(texts["static"], "lines")
+    if len(line_rows) != 1 or len(line_rows[0]) != len(BIAS_LINES):
+        raise FitError("bias lines not printed by the static bench")
+    for line, value in zip(BIAS_LINES, line_rows[0]):
+        params[f"bias_{line}"] = value
 
     # Pump currents
     pump_rows = tagged_lines(texts["static"], "pump")
