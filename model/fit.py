@@ -280,8 +280,6 @@ def static_deck(env, cells, path):
         "op",
         "let vmid_dc = v(vmid)",
         'echo "vmid $&vmid_dc"',
-        *[f"let {line}_dc = v({line})" for line in BIAS_LINES],
-        'echo "lines ' + " ".join(f"$&{line}_dc" for line in BIAS_LINES) + '"',
     ]
     for vctrl in PUMP_LEVELS:
         lines += [f"alter vout_{state} dc = {vctrl}" for state in PUMP_STATES]
@@ -587,11 +585,6 @@ def fit(env, out_dir):
     if len(vmid_rows) != 1 or len(vmid_rows[0]) != 1:
         raise FitError("vmid not printed by the static bench")
     params["vmid"] = vmid_rows[0][0]
-    line_rows = tagged_lines(texts["static"], "lines")
-    if len(line_rows) != 1 or len(line_rows[0]) != len(BIAS_LINES):
-        raise FitError("bias lines not printed by the static bench")
-    for line, value in zip(BIAS_LINES, line_rows[0]):
-        params[f"bias_{line}"] = value
 
     # Pump currents
     pump_rows = tagged_lines(texts["static"], "pump")
@@ -632,6 +625,8 @@ def fit(env, out_dir):
         settled, _ = settle_time(time, data[node], BIAS_ENABLE, SETTLE_SHARE * abs(final))
         settles.append(settled)
     params["bias_settle"] = max(settles)
+    for line in BIAS_LINES:
+        params[f"bias_{line}"] = float(data[f"v({line}_start)"][-1])
     settled, final = settle_time(time, data["v(vctrl)"], PRESET_ON, PRESET_TOLERANCE)
     params["preset_settle"] = settled
     params["preset_final"] = final
