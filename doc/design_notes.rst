@@ -308,9 +308,36 @@ vmid slowed by its bypassed filter
 Loop bench twice as long
    The fit's bias settle now includes the ring's bypassed filter nodes, 1.03 us at tt against
    0.15 us before, and the loop bench closes the pump after twice that, so its transistor run
-   grew from about 1.5 to 3.27 us: 1247 s of CPU and 198478 time points at tt. The loop deck
-   starts from its operating point with enable high, so the bias needs no such wait there, and
-   a fixed settle before the step would bring the run back near 1.5 us. That change is not made.
+   grew from about 1.5 to 3.27 us. With the ring running from 2 ns it took 1247 s of CPU at tt
+   and 1147 s at ss (loop bench, PFD and pump extracted, the rest on schematics). The stopped ring is parked while its filters are bypassed and recovers
+   within about 50 ns of a start, so the bench now starts it 300 ns before the pump closes.
+   The run then took 834 s at tt and 937 s at ss for about the same number of time points,
+   because the maximum step still sets them and a stopped ring costs less a point. The lock
+   error, spur and power came out no worse (26.88 ps, -71.80 dBc and 6.283 mW at tt, against
+   31.06 ps, -69.20 dBc and 6.282 mW).
+
+Model step compared one pulse late
+   model_agreement read 19.42 % at tt and 14.72 % at ss on the filtered ring bias, against
+   6.6 % on the first release's ring. The ring was not late. A 67 mV vctrl step on the ring
+   with its bias and the divide-by-2 (``dev/ring_step.sh`` at tt, band 1 from 0.9395 V)
+   reached 90 % of its frequency change in 2.3 ns, against 5.8 ns on the first release's ring,
+   and in the loop run the ring followed its fitted curve at the running vctrl cycle by cycle.
+   The fault was in the comparison. The bench moves the model's reference edges until its
+   first phase error matches the transistors', but it judged only edges at least half a
+   period after the pump closed, and the transistors' first edge lies 0.1 ns past that point.
+   Every move to an earlier edge dropped the model's first pulse from the record, and the
+   match settled on its second pulse, which followed a first one of 3.88 ns. Both runs are
+   now judged from the first reference edge after the pump closes, which gives 5.20 % at tt
+   and 5.88 % at ss on the same transistor runs.
+
+Operating point lost at ff
+   At ff the loop run's operating point failed gmin and source stepping, and the transient op
+   that ngspice falls back on dropped the .ic on vctrl. The run started at 0.625 V instead of
+   the preset 1.000 V, with the ring at 880 MHz, and slipped a cycle after the step. The loop
+   deck now gives the bias lines' settled values from the fit's start-up run as .nodeset, and
+   source stepping then converges at ff, where the run locks to 16.65 ps and model_agreement
+   reads 4.09 %. At tt and ss the operating point is unchanged (within 1e-14 V). A run whose
+   first vctrl lies more than 1 mV from the preset now fails.
 
 Drift windows closing early
    With the wider ring the drift bench lost some bands' frequencies at ff, 125 C, 1.89 V

@@ -133,9 +133,11 @@ The search cases are these:
 - The cold start from vctrl = 0 V at N = 14, which is the cold-lock run at that N.
 
 The transistor loop closes the pump only after the bias has settled twice over (at least
-300 ns), with the ring running at the preset vctrl, so the phase step starts from a quiet
-loop. The model then runs from the same band, vctrl and release times, with the ring's start
-moved until its first phase error matches the transistors' within 1 ps.
+300 ns). The ring starts 300 ns before that, while its filters are still bypassed, and runs
+at the preset vctrl, so the phase step starts from a quiet loop. The model then runs from the
+same band, vctrl, ring start and release times, with its reference edges moved until its
+first phase error matches the transistors' within 1 ps. Both runs are judged from the first
+reference edge after the pump closes.
 
 Limits of the model
 -------------------
