@@ -31,8 +31,10 @@ STEP_MAX = 1 / F_TARGET / 50
 LOCK_CYCLES = 16
 AFTER_STEP = 1.2e-6
 SETTLE_MIN = 300e-9
-RUN_AT = 2e-9
+RING_LEAD = 300e-9
+EDGE_MIDDLE = 50e-12
 REPLICA_LIMIT = 20e-3
+PRESET_HOLD = 1e-3
 
 # Model runs
 COLD_TIMEOUT_US = 40.0
@@ -312,11 +314,14 @@ def loop_instance():
 def loop_deck(env, code, vlock, timing):
     vdd = env["vdd"]
     first, release, enable, stop = timing
+    run_at = ring_start(timing)
+    params = env["params"]
+    guide = " ".join(f"v(xpll.{line})={params[f'bias_{line}']:.5f}" for line in fit.BIAS_LINES)
     return "\n".join([
         "* Numira loop on transistors",
         *loop_supplies(env, first),
         f"venable enable 0 {vdd}",
-        f"vrun run 0 PWL(0 0 {RUN_AT:.4e} 0 {RUN_AT + 100e-12:.4e} {vdd})",
+        f"vrun run 0 PWL(0 0 {run_at:.6e} 0 {run_at + 100e-12:.6e} {vdd})",
         f"vrstb rstb 0 PWL(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})",
         f"vcpen cp_enable 0 PWL(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})",
         "vpreset preset 0 0",
@@ -324,6 +329,9 @@ def loop_deck(env, code, vlock, timing):
         *[f"vm{bit} m{bit} 0 {level}" for bit, level in enumerate(fit.bit_levels(M, vdd))],
         *loop_instance(),
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.nzero)={vlock:.5f}",
+        "* Guide the operating point to the fitted bias lines. Without it gmin and source stepping",
+        "* failed at ff, and the transient op that ngspice falls back on dropped the .ic on vctrl.",
+        f".nodeset {guide} v(xpll.vmid)={params['vmid']:.5f}",
         ".option method=trap",
         f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",
         ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
@@ -357,9 +365,9 @@ def loop_timing(params):
     """Reference start, divider release, pump enable and stop of the transistor run.
 
     The pump closes only after the bias has settled twice over and the ring has run at the
-    preset vctrl, so the phase step starts from a quiet loop. The divider's first edge comes
-    M divided edges after release, so a release 3 ns after a reference edge puts the first
-    feedback edge 1.6 to 3.3 ns behind the next one.
+    preset vctrl for RING_LEAD, so the phase step starts from a quiet loop. The divider's
+    first edge comes M divided edges after release, so a release 3 ns after a reference edge
+    puts the first feedback edge 1.6 to 3.3 ns behind the next one.
     """
     settle = max(SETTLE_MIN, 2 * params["bias_settle"])
     cycles = math.ceil(settle / T_REF)
@@ -369,11 +377,34 @@ def loop_timing(params):
     return first, release, enable, enable + AFTER_STEP
 
 
+def ring_start(timing):
+    """Start of the ring, RING_LEAD before the pump closes.
+
+    The stopped ring is parked while its filters are bypassed, so it recovers within about
+    50 ns of a start, and the running ring takes most of the run's CPU.
+    """
+    return timing[2] - RING_LEAD
+
+
+def judged_record(ref_edges, timing, stop):
+    """Record whose first judged edge is the first reference edge after the pump closes.
+
+    A record that starts at the closing skips a reference edge less than half a period after
+    it. The model's moved edges can fall there, and its errors would then start one pulse
+    ahead of the transistors'.
+    """
+    closed = timing[2] + EDGE_MIDDLE
+    after = ref_edges[ref_edges > closed]
+    if after.size == 0:
+        raise BenchError(f"no reference edge after the pump closes at {closed * 1e9:.2f} ns")
+    return after[0] - T_REF / 2 - 1e-12, stop
+
+
 def step_plusargs(code, vctrl, timing, ref_edge, run_at):
     first, release, enable, stop = timing
     return ["+case=step", f"+band={code}", f"+m={M}", f"+vctrl_start={vctrl:.6f}",
             f"+ref_first_ns={ref_edge * 1e9:.6f}", f"+run_ns={run_at * 1e9:.6f}",
-            f"+release_ns={(release + 50e-12) * 1e9:.6f}", f"+enable_ns={(enable + 50e-12) * 1e9:.6f}",
+            f"+release_ns={(release + EDGE_MIDDLE) * 1e9:.6f}", f"+enable_ns={(enable + EDGE_MIDDLE) * 1e9:.6f}",
             f"+stop_ns={stop * 1e9:.6f}"]
 
 
@@ -381,17 +412,17 @@ def model_step(env, image, code, vctrl, timing, ref_edge, transistor):
     """Model phase errors from the transistor run's start, matched on the first error.
 
     The model's ring does not start in the transistors' phase, so its first error differs.
-    Each further run moves the reference edges by the difference, and leaves the pump closing
-    between the same two reference edges. The first pulse speeds the ring up while it lasts,
-    so the error follows the move to 75 to 97 % and several runs are needed.
+    Each further run moves the reference edges by the difference, and both runs are judged
+    from the first reference edge after the pump closes. The first pulse speeds the ring up
+    while it lasts, so the error follows the move to 75 to 97 % and several runs are needed.
     """
-    record = (timing[2], timing[3])
     for attempt in range(STEP_MATCH_RUNS):
         log = env["dir"] / f"step_{attempt}.log"
         text = run_tool(["vvp", "-n", str(image), f"+numira_params={env['params_file']}"]
-                        + step_plusargs(code, vctrl, timing, ref_edge, RUN_AT), log)
+                        + step_plusargs(code, vctrl, timing, ref_edge, ring_start(timing)), log)
         refs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("ref ")])
         fbs = np.array([float(line.split()[1]) * 1e-9 for line in text.splitlines() if line.startswith("fb ")])
+        record = judged_record(refs, timing, timing[3])
         times, errors = measure.phase_errors(refs, fbs, T_REF, record=record)
         if times.size == 0:
             raise BenchError(f"the model step run gave no phase errors, see {log}")
@@ -413,8 +444,8 @@ def loop_mode(env):
 
     code, vlock = mid_band(params)
     timing = loop_timing(params)
-    print(f"loop: N = {N}, band {code}, preset vctrl {vlock:.4f} V, pump closes at {timing[2] * 1e9:.0f} ns",
-          flush=True)
+    print(f"loop: N = {N}, band {code}, preset vctrl {vlock:.4f} V, ring starts at "
+          f"{ring_start(timing) * 1e9:.0f} ns, pump closes at {timing[2] * 1e9:.0f} ns", flush=True)
 
     # Transistor run
     print(f"running the transistor loop to {timing[3] * 1e6:.2f} us", flush=True)
@@ -425,6 +456,12 @@ def loop_mode(env):
     names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
     time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
     print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+
+    # Check that the run started from the preset vctrl
+    start_offset = float(data["v(vctrl)"][0]) - vlock
+    if abs(start_offset) > PRESET_HOLD:
+        raise BenchError(f"the run started with vctrl {start_offset * 1e3:+.1f} mV from the preset "
+                         f"{vlock:.4f} V, so its operating point lost the .ic, see {env['dir'] / 'loop.log'}")
 
     # Check that the pump's replica loop holds its balance before the loop closes
     # The run starts from the operating point, which can also be an unstable balance.
@@ -437,7 +474,7 @@ def loop_mode(env):
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2, rising=True)
     out_edges = measure.crossings(time, data["v(clkout)"], vdd / 2, rising=True)
-    record = (timing[2], time[-1])
+    record = judged_record(ref_edges, timing, time[-1])
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges, T_REF, record=record)
     with open(env["dir"] / "phase_error.csv", "w") as table:
         table.write("time_s,phase_error_s\n")

@@ -43,6 +43,7 @@ DIVIDER_M = 6
 STARTUP_STOP = 4e-6
 BIAS_ENABLE = 10e-9
 PRESET_ON = 10e-9
+BIAS_LINES = ("nbias_cp", "nbias_ring", "pbias_ring")
 STARTUP_NODES = ("v(vmid_start)", "v(nbias_cp_start)", "v(nbias_ring_start)", "v(pbias_ring_start)",
                  "v(xvco_start.pfilt)", "v(xvco_start.nfilt)", "v(xvco_start.mfilt)")
 
@@ -624,6 +625,8 @@ def fit(env, out_dir):
         settled, _ = settle_time(time, data[node], BIAS_ENABLE, SETTLE_SHARE * abs(final))
         settles.append(settled)
     params["bias_settle"] = max(settles)
+    for line in BIAS_LINES:
+        params[f"bias_{line}"] = float(data[f"v({line}_start)"][-1])
     settled, final = settle_time(time, data["v(vctrl)"], PRESET_ON, PRESET_TOLERANCE)
     params["preset_settle"] = settled
     params["preset_final"] = final
