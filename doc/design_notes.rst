@@ -331,7 +331,8 @@ Model step compared one pulse late
    and 5.88 % at ss on the same transistor runs.
 
 Operating point lost at ff
-   At ff the loop run's operating point failed gmin and source stepping, and the transient op
+   Under signoff's start-up file (ngbehavior set to hsa), the loop run's operating point at ff
+   failed gmin and source stepping, and the transient op
    that ngspice falls back on dropped the .ic on vctrl. The run started at 0.625 V instead of
    the preset 1.000 V, with the ring at 880 MHz, and slipped a cycle after the step. The loop
    deck now gives the bias lines' settled values from the fit's start-up run as .nodeset, and
@@ -351,14 +352,6 @@ Supply pushing read from a held ring
    at ff. With run low the first stage's pull-up also fed ringtop from vdd, so the held ring
    now runs with run high. The step is the figure kept in the ring checks, and the cause of the
    remaining gap is not found.
-
-Loop operating point lost at ff
-   Under signoff's start-up file (ngbehavior set to hsa) the loop deck's operating point at
-   ff, -40 C failed dynamic gmin, true gmin and source stepping, and ngspice fell back on a
-   transient operating point that drops the .ic on vctrl. The ring then started at 0.625 V and
-   the loop bench found no feedback edge near the reference. A 1 Tohm shunt on every node
-   (rshunt) lets true gmin stepping finish. It adds 1.8 pA a node at most, below the junction
-   leakage of the devices on those nodes.
 
 Charge pump and PFD, second release
 -----------------------------------
