@@ -4,6 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON_EXE ?= python3
 BENCHES := loop model standby vco drift pfdcp preset duty divn
+CROSSING_BENCHES ?= vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 NOISE_CORNERS := tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89,$(CROSSINGS)
 
@@ -66,7 +67,7 @@ signoff:
 check: test layout signoff
 
 crossings:
-	@for bench in vco pfdcp preset duty divn; do \
+	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
 	done
 

@@ -539,6 +539,7 @@ def locked_step(env, settle_us, after_us, ring_settle_us):
     vdd = env["vdd"]
     vco_structure(env)
     params = loop.fitted(env)
+    env["params"] = params
     code, vlock = loop.mid_band(params)
     first, release, enable = closing(params, ring_settle_us)
     step_at = enable + round(settle_us * 1e-6 / T_REF) * T_REF + T_REF / 4
