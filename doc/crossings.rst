@@ -144,3 +144,65 @@ last release, both mended, and one open:
 
 The duty bench was also run with 30 mismatch samples at ss_n40C_1v71: the mean less three
 sigma is 47.45 %, inside 47 % by 0.45 points. The divider bench was not run at the crossings.
+
+Ring on its filtered bias
+-------------------------
+
+The ring and its bias were rebuilt for noise after the runs above, so the ring's benches were
+run again at the crossings on the filtered bias (``make crossings CROSSING_BENCHES="vco drift
+preset"`` at 6027347, schematic ring and bias, extracted PFD and pump where the bench holds
+them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 13 13 13 13 12
+
+   * - Bench
+     - Figure
+     - ss_n40C_1v71
+     - ff_125C_1v71
+     - ss_125C_1v71_rclow
+     - ff_n40C_1v89_rchigh
+     - Limit
+   * - vco
+     - lowest frequency (MHz)
+     - 275.3
+     - 545.5
+     - 470.7
+     - 332.8
+     - ≤ 600
+   * - vco
+     - highest frequency (MHz)
+     - 1304.2
+     - 2014.5
+     - 1685.8
+     - 1597.7
+     - ≥ 1200
+   * - vco
+     - least band overlap (%)
+     - 51.3
+     - 50.2
+     - 50.8
+     - 47.0
+     - ≥ 10
+   * - drift
+     - least band reach left (%)
+     - 2.01
+     - 6.14
+     - **−0.60**
+     - failed
+     - ≥ 0
+   * - preset
+     - settle from 0 V (ns)
+     - 224
+     - 115
+     - 161
+     - 190
+     - ≤ 500
+
+The ring keeps its range at every crossing. The drift bench misses at ss_125C_1v71_rclow,
+where a band searched at one extreme of temperature and supply is 0.60 % of the target short
+of reach at another. At ff_n40C_1v89_rchigh the drift bench stops, because it reads no
+frequency for band 0 at vctrl = vmid, 125 °C and 1.89 V within its measurement window. That
+crossing was not analysed further in this release. Both stand in the pending list. The pfdcp,
+duty and divider benches were not rerun at the crossings on the filtered bias.
