@@ -417,51 +417,52 @@ because the deck starts with the bias enabled at its operating point.
    * - supply after the step (V)
      - 1.89
      - 1.80
-     - failed
+     - 1.80
      - 
    * - first phase error after closing (ps)
      - 2689
      - 2989
-     - failed
+     - 1559
      - 
    * - mean error over 16 cycles before the step (ps)
      - −34.2
      - −83.4
-     - failed
+     - −16.7
      - 
    * - excursion from that mean (ps)
      - −138.6
      - −151.3
-     - failed
+     - +191.0
      - 
    * - largest error after the step (ps)
      - 172.8
      - 234.7
-     - failed
+     - 174.3
      - 
    * - error under 100 ps from (ns after the step)
      - 185
      - 305
-     - failed
+     - 205
      - 
    * - largest error over the last 16 cycles (ps)
      - 31.7
      - 63.2
-     - failed
+     - 9.0
      - < 100
    * - vctrl change over the run after the step (mV)
      - −5.01
      - −5.86
-     - failed
+     - +7.44
      - 
 
 At tt and ss the step moves the phase error by 139 to 151 ps, and the error is back under
-100 ps within 0.31 µs, so lock holds. The run at ff failed and gives no figure. Its operating
-point did not converge (gmin and source stepping both failed), and ngspice's transient
-operating point, which it fell back on, dropped the ``.ic`` on vctrl, so the ring started at
-vctrl = 0.625 V instead of the preset 1.0002 V. The first feedback edge then came 10.4 ns
-after its reference edge, outside the half period in which a phase error is read. The same
-deck is that of the ``loop`` bench, which was not run here.
+100 ps within 0.31 µs, so lock holds. The first run at ff gave no figure, because its
+operating point did not converge (gmin and source stepping both failed) and ngspice's
+transient operating point, which it fell back on, dropped the ``.ic`` on vctrl. The loop
+deck now guides the operating point with the fitted bias lines (see the design notes), and
+the rerun at ff (``make ring_checks RING_CHECKS="--only locked_step --corner ff_n40C_1v89"``
+at 6027347, 777 s of CPU) steps the supply down to 1.80 V, moves the error by 191 ps and is
+back under 100 ps 205 ns after the step, so lock holds at every corner.
 
 Control gain
 ~~~~~~~~~~~~

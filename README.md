@@ -14,10 +14,13 @@ Every part of the specification is built. Every analog block is a transistor cir
 PFD and charge pump are laid out by Magic Tcl scripts from the kit's device generators. Their
 extracted netlists replace their schematics in every bench. The control logic goes through the
 stock OpenROAD flow for sky130hd, its lock window is timed on the routed netlist, and standby
-exit is shown on transistors with the logic running in ngspice's d_cosim. No release is cut,
-because the jitter row is still open (see Release below). The rows that are not met stand with
-their reasons in `signoff/pending`, which CI prints. The user guide is the datasheet
-(`doc/datasheet.rst`).
+exit is shown on transistors with the logic running in ngspice's d_cosim. The ring's bias is
+built for noise: the fixed part of the ring current comes from long, cascoded pfet units on a
+filtered pbias line, the control pair sits on filtered nbias and vmid lines, and each filter is
+bypassed whenever the loop is not running, so start-up, search and standby exit see settled
+lines. Every specification row is met at every corner. No release is cut, because the
+items in Release below stand open. They stand with their reasons in `signoff/pending`, which
+CI prints. The user guide is the datasheet (`doc/datasheet.rst`).
 
 ```
 ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
