@@ -579,48 +579,46 @@ bench that instantiates the PFD or the pump simulates their extracted layouts.
    :header: "Row", "Limit", "tt", "ss", "ff", "Margin", "Source", "Run"
    :widths: 24, 9, 8, 8, 8, 10, 10, 23
 
-   "Lowest ring frequency (osc_low)", "≤ 600 MHz", "386.2", "288.2", "545.2", "54.8 MHz (ff)", "schematic", "CI bd145da, vco"
-   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1564.8", "1285.2", "1966.3", "85.2 MHz (ss)", "schematic", "CI bd145da, vco"
-   "Least band overlap (osc_overlap)", "≥ 10 %", "55.8", "44.0", "64.9", "34.0 % (ss)", "schematic", "CI bd145da, vco"
-   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1292.8", "", "92.8 MHz (ss)", "schematic", "CI bd145da, vco"
-   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "567.8", "32.2 MHz (ff)", "schematic", "CI bd145da, vco"
-   "Band reach after temperature and supply drift (band_drift, own)", "≥ 0 %", "5.35", "1.39", "3.91", "1.39 % (ss)", "schematic", "CI bd145da, drift"
-   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.352", "2.140", "2.502", "0.940 MHz (ss)", "model of layout", "CI bd145da, model"
-   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.026", "2.766", "3.276", "0.724 MHz (ff)", "model of layout", "CI bd145da, model"
-   "Phase margin, least (loop_pm)", "≥ 50°", "55.9", "54.1", "56.5", "4.1° (ss)", "model of layout", "CI bd145da, model"
-   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "48.8", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI bd145da, pfdcp, 30 samples a corner"
-   "Static phase error, stretch (static_phase_stretch)", "±30 ps", "48.8", "51.5", "43.2", "−21.5 ps (ss)", "layout", "CI bd145da, pfdcp, 30 samples a corner"
-   "Static phase error at ss and ff (static_phase_corners, own)", "±60 ps", "", "51.5", "43.2", "8.5 ps (ss)", "layout", "CI bd145da, numira_pfdcp, pfdcp, 30 samples a corner"
-   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+11.5", "+8.1", "+15.5", "44.5 ps (ff)", "layout", "CI bd145da, pfdcp"
-   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "7.7", "7.2", "9.2", "0.8 % (ff)", "layout", "CI bd145da, pfdcp, 30 samples, ss and ff from numira_pfdcp"
-   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "158", "186", "135", "314 ns (ss)", "layout", "CI bd145da, preset"
-   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 % (ss)", "schematic", "CI bd145da, duty, 30 samples a corner"
-   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.80 % (ff)", "schematic", "CI bd145da, duty"
-   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0 (1566 MHz)", "0 (1285 MHz)", "0 (1965 MHz)", "met", "schematic", "CI bd145da, divn"
-   "Reference spur (ref_spur)", "≤ −32 dBc", "−79.3", "−71.6", "−81.7", "39.6 dB (ss)", "layout", "CI bd145da, loop"
-   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "4.38", "", "", "9.62 mW (tt)", "layout", "CI bd145da, loop"
-   "Lock error at tt, last 16 cycles (lock_typical)", "≤ 100 ps", "19.9", "", "", "80.1 ps (tt)", "layout", "CI bd145da, loop"
-   "Lock error, last 16 cycles (lock_corners)", "≤ 100 ps", "19.9", "40.7", "17.8", "59.3 ps (ss)", "layout", "CI bd145da, loop"
-   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "6.6", "3.6", "3.0", "13.4 % (tt)", "model and layout", "CI bd145da, loop"
-   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.61", "", "", "2.39 µs (tt)", "layout and RTL", "CI bd145da, standby (model: 1.63 µs at the same corner)"
-   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI bd145da, standby"
-   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.009", "", "", "4.99 mV (tt)", "layout and RTL", "CI bd145da, standby"
-   "Integrated jitter, 10 kHz to 25 MHz, estimate (jitter)", "≤ 12 ps", "**46.6**", "**54.0**", "**41.8**", "−42.0 ps (ss)", "model of layout, estimate", "CI bd145da, model"
-   "Integrated jitter, stretch, estimate (jitter_stretch)", "≤ 9 ps", "46.6", "54.0", "41.8", "−45.0 ps (ss)", "model of layout, estimate", "CI bd145da, model"
-   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.65", "1.63", "1.65", "2.35 µs (tt, ff)", "model of layout", "CI bd145da, model at 125 °C"
-   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.95", "11.93", "11.93", "13.05 µs (tt)", "model of layout", "CI bd145da, model"
-   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI bd145da, model"
-   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI bd145da, logic"
-   "Logic bench cases (logic_cases)", "≥ 7", "16", "", "", "9 cases (tt)", "model of layout and RTL", "CI bd145da, logic"
-   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI bd145da, logic"
-   "Setup slack, slow library corner, 5 % derate (flow_setup_slow)", "≥ 0 ns", "2.156", "", "", "2.156 ns", "routed logic", "CI bd145da, flow, ss_100C_1v60 library"
-   "Hold slack, slow library corner, 5 % derate (flow_hold_slow)", "≥ 0 ns", "0.309", "", "", "0.309 ns", "routed logic", "CI bd145da, flow, ss_100C_1v60 library"
-   "Setup slack, fast library corner, 5 % derate (flow_setup_fast)", "≥ 0 ns", "3.642", "", "", "3.642 ns", "routed logic", "CI bd145da, flow, ff_n40C_1v95 library"
-   "Hold slack, fast library corner, 5 % derate (flow_hold_fast)", "≥ 0 ns", "0.122", "", "", "0.122 ns", "routed logic", "CI bd145da, flow, ff_n40C_1v95 library"
-   "Derate applied in the flow's timing (flow_derate)", "≥ 5 %", "5.00", "", "", "0 %", "routed logic", "CI bd145da, flow, early and late"
-   "Detailed route violations (flow_route)", "0", "0", "", "", "met", "routed logic", "CI bd145da, flow"
-   "Lock window at the fast library corner, short end (lock_window_fast, own)", "≥ 0.433 ns", "0.4346", "", "", "0.0016 ns", "routed logic", "CI bd145da, flow, ff_n40C_1v95 library, shorter of up and dn"
-   "Lock window at the slow library corner, long end (lock_window_slow, own)", "≤ 2 ns", "1.6117", "", "", "0.388 ns", "routed logic", "CI bd145da, flow, ss_100C_1v60 library, longer of up and dn"
+"Lowest ring frequency (osc_low)", "≤ 600 MHz", "380.8", "294.8", "529.5", "70.5 MHz (ff)", "schematic", "CI 6027347, vco"
+   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1625.9", "1300.7", "2115.5", "101 MHz (ss)", "schematic", "CI 6027347, vco"
+   "Least band overlap (osc_overlap)", "≥ 10 %", "52.1", "41.2", "59.0", "31.2 points (ss)", "schematic", "CI 6027347, vco"
+   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1304.2", "", "104 MHz (ss)", "schematic", "CI 6027347, vco"
+   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "545.5", "54.5 MHz (ff)", "schematic", "CI 6027347, vco"
+   "Band reach after drift (band_drift, own)", "≥ 0 %", "3.10", "2.01", "6.14", "2.01 points (ss)", "schematic", "CI 6027347, drift"
+   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.367", "2.136", "2.434", "0.936 MHz (ss)", "model of layout", "CI 6027347, model"
+   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.077", "2.773", "3.221", "0.779 MHz (ff)", "model of layout", "CI 6027347, model"
+   "Phase margin, least (loop_pm)", "≥ 50°", "55.7", "54.1", "56.6", "4.1° (ss)", "model of layout", "CI 6027347, model"
+   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "56.4", "**62.6**", "50.4", "−2.64 ps (ss)", "layout", "CI 6027347, pfdcp, 30 samples"
+   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+11.6", "+8.1", "+15.5", "44.5 ps (ff)", "layout", "CI 6027347, pfdcp"
+   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "8.2", "8.7", "9.2", "0.791 points (ff)", "layout", "CI 6027347, pfdcp, 30 samples"
+   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 points (ss)", "schematic", "CI 6027347, duty, 30 samples"
+   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.8 points (ff)", "schematic", "CI 6027347, duty"
+   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0", "0", "0", "met", "schematic", "CI 6027347, divn"
+   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "158", "186", "135", "314 ns (ss)", "layout", "CI 6027347, preset"
+   "Reference spur (ref_spur)", "≤ −32 dBc", "−76.4", "−64.1", "−86.3", "32.1 dBc (ss)", "layout", "CI 6027347, loop"
+   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "6.28", "", "", "7.72 mW (tt)", "layout", "CI 6027347, loop"
+   "Lock error, last 16 cycles (lock_typical, lock_corners)", "≤ 100 ps", "20.5", "67.8", "16.6", "32.2 ps (ss)", "layout", "CI 6027347, loop"
+   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "8.0", "6.0", "5.2", "12 points (tt)", "model and layout", "CI 6027347, loop"
+   "Integrated jitter, 10 kHz to 25 MHz (jitter)", "≤ 12 ps", "4.71", "5.71", "4.06", "6.29 ps (ss)", "model of layout, estimate", "CI 6027347, model"
+   "Integrated jitter, stretch (jitter_stretch)", "≤ 9 ps", "4.71", "5.71", "4.06", "3.29 ps (ss)", "model of layout, estimate", "CI 6027347, model"
+   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.65", "1.63", "1.65", "2.35 µs (tt)", "model of layout", "CI 6027347, model"
+   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.97", "11.93", "11.93", "13 µs (tt)", "model of layout", "CI 6027347, model"
+   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.61", "", "", "2.39 µs (tt)", "layout and RTL", "CI 6027347, standby"
+   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI 6027347, standby"
+   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.008", "", "", "4.99 mV (tt)", "layout and RTL", "CI 6027347, standby"
+   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI 6027347, model"
+   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI 6027347, logic"
+   "Logic bench cases (logic_cases)", "≥ 7", "17", "", "", "10 7 (tt)", "model of layout and RTL", "CI 6027347, logic"
+   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI 6027347, logic"
+   "Setup slack, slow library, 5 % derate (flow_setup_slow)", "≥ 0 ns", "2.156", "", "", "2.16 ns (tt)", "routed logic", "CI 6027347, flow"
+   "Hold slack, slow library, 5 % derate (flow_hold_slow)", "≥ 0 ns", "0.309", "", "", "0.309 ns (tt)", "routed logic", "CI 6027347, flow"
+   "Setup slack, fast library, 5 % derate (flow_setup_fast)", "≥ 0 ns", "3.642", "", "", "3.64 ns (tt)", "routed logic", "CI 6027347, flow"
+   "Hold slack, fast library, 5 % derate (flow_hold_fast)", "≥ 0 ns", "0.122", "", "", "0.122 ns (tt)", "routed logic", "CI 6027347, flow"
+   "Derate, early and late (flow_derate)", "≥ 5 %", "5.00", "", "", "0 points (tt)", "routed logic", "CI 6027347, flow"
+   "Detailed route violations (flow_route)", "0", "0", "", "", "met", "routed logic", "CI 6027347, flow"
+   "Lock window, fast library, short end (lock_window_fast, own)", "≥ 0.433 ns", "0.4346", "", "", "0.0016 ns (tt)", "routed logic", "CI 6027347, flow"
+   "Lock window, slow library, long end (lock_window_slow, own)", "≤ 2 ns", "1.6117", "", "", "0.388 ns (tt)", "routed logic", "CI 6027347, flow"
+   "Static phase error of the drawn blocks (numira_pfdcp static_phase)", "≤ 60 ps", "56.4", "**62.6**", "50.4", "−2.64 ps (ss)", "layout", "CI 6027347, numira_pfdcp, pfdcp, 30 samples"
 
 Figures in bold miss their limit and stand in the pending list. Stretch rows are printed and
 gate nothing. The jitter figures are estimates from simulated sensitivities and device noise:

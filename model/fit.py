@@ -28,7 +28,7 @@ SETTLE_SHARE = 0.01
 # Ring timing, per band
 RING_START = 12e-9
 RING_WINDOW = 4e-9
-RING_WINDOW_PER_BAND = 0.27e-9
+RING_WINDOW_PER_BAND = 0.45e-9
 RING_STEP = 20e-12
 
 # Pulse bench timing
@@ -162,8 +162,9 @@ def tagged_lines(text, tag):
 def ring_window(band):
     """Start and stop of the measure window of a band, from the start of its transient.
 
-    The window grows with the band code so that it holds two periods of the slowest band
-    at 0.80 V and the slow corner (about 290 MHz).
+    The window grows with the band code so that it holds two periods of a ring a third slower
+    than the slowest band at 0.80 V and the slow corner (about 290 MHz), so a slow ring is
+    measured rather than lost.
     """
     return RING_START, RING_START + RING_WINDOW + RING_WINDOW_PER_BAND * band
 

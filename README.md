@@ -18,9 +18,9 @@ exit is shown on transistors with the logic running in ngspice's d_cosim. The ri
 built for noise: the fixed part of the ring current comes from long, cascoded pfet units on a
 filtered pbias line, the control pair sits on filtered nbias and vmid lines, and each filter is
 bypassed whenever the loop is not running, so start-up, search and standby exit see settled
-lines. Every specification row is met at every corner. No release is cut, because the
-items in Release below stand open. They stand with their reasons in `signoff/pending`, which
-CI prints. The user guide is the datasheet (`doc/datasheet.rst`).
+lines. The jitter estimate now meets its row at every corner, and every other row is met
+but static phase at ss on the latest mismatch draw. No release is cut, because the items in
+Release below stand open. They stand with their reasons in `signoff/pending`, which CI prints. The user guide is the datasheet (`doc/datasheet.rst`).
 
 ```
 ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
@@ -36,10 +36,10 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on bd145da (2026-12-23, `signoff run
-signoff/numira.toml` and `signoff/numira_pfdcp.toml`). The dead zone's worst sample at ss and
-ff comes from the offset bench's samples in the second of these, because the own dead_zone row
-runs its samples at tt only. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
+The figures come from the clean-clone run of `.ci/run` on 6027347 (2026-12-23, `signoff run
+signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI 6027347). The commits after it widen
+the tuning fit's measuring window and list the static phase row as pending, and their CI run
+is not recorded here. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
 ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
@@ -54,74 +54,83 @@ the tt column.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (osc_low) | ≤ 600 MHz | 386.2 | 288.2 | 545.2 | vco | schematic |
-| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1564.8 | 1285.2 | 1966.3 | vco | schematic |
-| Least band overlap (osc_overlap) | ≥ 10 % | 55.8 | 44.0 | 64.9 | vco | schematic |
-| Highest frequency at ss, −40 °C (osc_high_cold, own) | ≥ 1200 MHz | | 1292.8 | | vco | schematic |
-| Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz | | | 567.8 | vco | schematic |
-| Band reach after drift (band_drift, own) | ≥ 0 % | 5.35 | 1.39 | 3.91 | drift | schematic |
-| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.352 | 2.140 | 2.502 | model | model of layout |
-| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.026 | 2.766 | 3.276 | model | model of layout |
-| Phase margin, least (loop_pm) | ≥ 50° | 55.9 | 54.1 | 56.5 | model | model of layout |
-| Static phase error, \|mean\| + 3σ (static_phase) | ≤ 60 ps | 48.8 | 51.5 | 43.2 | pfdcp, 30 samples | layout |
-| Static phase error before mismatch (static_phase_nominal, own) | ≤ 60 ps | +11.5 | +8.1 | +15.5 | pfdcp | layout |
-| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 7.7 | 7.2 | 9.2 | pfdcp, 30 samples | layout |
+| Lowest ring frequency (osc_low) | ≤ 600 MHz | 380.8 | 294.8 | 529.5 | vco | schematic |
+| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1625.9 | 1300.7 | 2115.5 | vco | schematic |
+| Least band overlap (osc_overlap) | ≥ 10 % | 52.1 | 41.2 | 59.0 | vco | schematic |
+| Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own) | ≥ 1200 MHz |  | 1304.2 |  | vco | schematic |
+| Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz |  |  | 545.5 | vco | schematic |
+| Band reach after drift (band_drift, own) | ≥ 0 % | 3.10 | 2.01 | 6.14 | drift | schematic |
+| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.367 | 2.136 | 2.434 | model | model of layout |
+| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.077 | 2.773 | 3.221 | model | model of layout |
+| Phase margin, least (loop_pm) | ≥ 50° | 55.7 | 54.1 | 56.6 | model | model of layout |
+| Static phase error, \|mean\| + 3σ (static_phase) | ±60 ps | 56.4 | **62.6** | 50.4 | pfdcp, 30 samples | layout |
+| Static phase error before mismatch (static_phase_nominal, own) | ±60 ps | +11.6 | +8.1 | +15.5 | pfdcp | layout |
+| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 8.2 | 8.7 | 9.2 | pfdcp, 30 samples | layout |
 | Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
 | Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
-| Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 (1566 MHz) | 0 (1285 MHz) | 0 (1965 MHz) | divn | schematic |
+| Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 | 0 | 0 | divn | schematic |
 | Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 158 | 186 | 135 | preset | layout |
-| Reference spur (ref_spur) | ≤ −32 dBc | −79.3 | −71.6 | −81.7 | loop | layout |
-| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 4.38 | | | loop | layout |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 19.9 | 40.7 | 17.8 | loop | layout |
-| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 6.6 | 3.6 | 3.0 | loop | model and layout |
-| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | **46.6** | **54.0** | **41.8** | model | model of layout, estimate |
+| Reference spur (ref_spur) | ≤ −32 dBc | −76.4 | −64.1 | −86.3 | loop | layout |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 6.28 |  |  | loop | layout |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 20.5 | 67.8 | 16.6 | loop | layout |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 8.0 | 6.0 | 5.2 | loop | model and layout |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | 4.71 | 5.71 | 4.06 | model | model of layout, estimate |
+| Integrated jitter, stretch (jitter_stretch) | ≤ 9 ps | 4.71 | 5.71 | 4.06 | model | model of layout, estimate |
 | Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.63 | 1.65 | model | model of layout |
-| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.95 | 11.93 | 11.93 | model | model of layout |
-| Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 | | | standby | layout and RTL |
-| Band pins changed across standby (standby_band_kept, own) | 0 | 0 | | | standby | layout and RTL |
-| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.009 | | | standby | layout and RTL |
+| Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 11.93 | 11.93 | model | model of layout |
+| Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 |  |  | standby | layout and RTL |
+| Band pins changed across standby (standby_band_kept, own) | 0 | 0 |  |  | standby | layout and RTL |
+| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.008 |  |  | standby | layout and RTL |
 | Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model of layout |
-| Logic bench failures (logic_bench) | 0 | 0 | | | logic | model of layout and RTL |
-| Logic bench cases (logic_cases) | ≥ 7 | 16 | | | logic | model of layout and RTL |
-| Unknown output bits after reset (logic_reset) | 0 | 0 | | | logic | RTL |
-| Setup slack, slow library, 5 % derate (flow_setup_slow) | ≥ 0 ns | 2.156 | | | flow | routed logic |
-| Hold slack, slow library, 5 % derate (flow_hold_slow) | ≥ 0 ns | 0.309 | | | flow | routed logic |
-| Setup slack, fast library, 5 % derate (flow_setup_fast) | ≥ 0 ns | 3.642 | | | flow | routed logic |
-| Hold slack, fast library, 5 % derate (flow_hold_fast) | ≥ 0 ns | 0.122 | | | flow | routed logic |
-| Derate, early and late (flow_derate) | ≥ 5 % | 5.00 | | | flow | routed logic |
-| Detailed route violations (flow_route) | 0 | 0 | | | flow | routed logic |
-| Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 | | | flow | routed logic |
-| Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 | | | flow | routed logic |
+| Logic bench failures (logic_bench) | 0 | 0 |  |  | logic | model of layout and RTL |
+| Logic bench cases (logic_cases) | ≥ 7 | 17 |  |  | logic | model of layout and RTL |
+| Unknown output bits after reset (logic_reset) | 0 | 0 |  |  | logic | RTL |
+| Setup slack, slow library, 5 % derate (flow_setup_slow) | ≥ 0 ns | 2.156 |  |  | flow | routed logic |
+| Hold slack, slow library, 5 % derate (flow_hold_slow) | ≥ 0 ns | 0.309 |  |  | flow | routed logic |
+| Setup slack, fast library, 5 % derate (flow_setup_fast) | ≥ 0 ns | 3.642 |  |  | flow | routed logic |
+| Hold slack, fast library, 5 % derate (flow_hold_fast) | ≥ 0 ns | 0.122 |  |  | flow | routed logic |
+| Derate, early and late (flow_derate) | ≥ 5 % | 5.00 |  |  | flow | routed logic |
+| Detailed route violations (flow_route) | 0 | 0 |  |  | flow | routed logic |
+| Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 |  |  | flow | routed logic |
+| Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 |  |  | flow | routed logic |
+| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ≤ 60 ps | 56.4 | **62.6** | 50.4 | pfdcp, 30 samples | layout |
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
-the jitter of a noiseless run. The relock figures are from the model bench run at 125 °C at
-each corner's process and supply. The standby rows run the transistor loop with the control
-logic in ngspice's d_cosim (see `doc/logic.rst`), and the model's relock at the same corner and
-temperature reads 1.63 µs. The lock window must lie between the longest PFD pulse in
-lock, 367 ps of reset plus 66 ps of offset at the slow, cold crossing, and 2 ns. Its fast row
-holds the shortest window against that pulse, although on one die both come from the same
-process. The stretch rows (static phase 30 ps, jitter 9 ps) are missed at every corner: static phase
-reaches 51.5 ps at ss, and the jitter 54.0 ps.
+the jitter of a noiseless run. By source at ss it reads 2.9 ps from the ring stages, 4.4 ps
+from the ring's source and bias devices, 2.3 ps from the bias filters' resistors, 1.2 ps from
+the pump and 1.0 ps from R1 (model bench, CI 6027347), against 54.0 ps before the ring's bias
+was filtered. The relock figures are from the model bench run at 125 °C at each corner's
+process and supply. The standby rows run the transistor loop with the control logic in
+ngspice's d_cosim (see `doc/logic.rst`). The lock window must lie between the longest PFD
+pulse in lock, 367 ps of reset plus 66 ps of offset at the slow, cold crossing, and 2 ns. The
+stretch rows hold for the jitter (9 ps) and miss for the static phase (30 ps) at every corner.
+
+The static phase row reads 62.6 ps at ss on this run's mismatch draw, against 51.5 ps on the
+release candidate's. The offset before mismatch did not move (8.1 ps at ss), but the bias
+block's new devices changed every sample's draw, and the two draws together give about 57 ps,
+so the drawn PFD and pump keep too little margin for a 30-sample row. The row stands in the
+pending list until the PFD and pump are designed down, which is the next piece of work.
 
 The drawn block has a configuration of its own, `signoff/numira_pfdcp.toml`, which runs DRC
 (Magic's full rules and the kit's KLayout deck), LVS, extraction, and the static phase row on
-the extracted PFD and pump. The locked row runs its 30 samples at tt, and an own row holds the
-same limit at ss and ff.
+the extracted PFD and pump at the three corners.
 
 ## Release
 
-No release is cut, and v1.0 is not tagged. `signoff run --release` was run on each
-configuration at bd145da, on a clean clone beside the CI run above. `signoff/numira_pfdcp.toml`
-ended in SIGNOFF PASS. `signoff/numira.toml` ended in SIGNOFF FAIL, because one binding row
-stands open.
+No release is cut, and v1.0 is not tagged. `signoff run --release` was not run on this change,
+because the rows below stand open. The static phase error over the whole operating range, the
+lock window's margin, the crossings of every block and the release follow next.
 
 | Open item | Best figure | Reason |
 |---|---|---|
-| jitter (specification row) | 46.6, 54.0 and 41.8 ps at tt, ss and ff against 12 ps (model estimate) | The ring's current source, from the bias block's diode and the ring's mirrored units, dominates. Four attempts are recorded in `doc/attempts/jitter.rst`. The best brought the estimate to 12.1, 16.0 and 10.1 ps but added 120 devices that the transistor loop cannot afford in CI time. The row lies in the locked limits, so it cannot be marked out of reach there, and it stays unmet |
-| review-calfail-window (own) | cal_fail window 58 to 71 | At ss with low RC, vmid reaches 1.07 to 1.11 V and band 0 only 59.3 to 60.2 counts at 1.25 V, so band-0 searches that cannot lock pass for targets of about 1590 MHz and above. The window holds at every other corner and crossing, and its low end cannot rise without flagging N = 24 at ss, −40 °C, 1.71 V |
+| static_phase (specification row, both configurations) | 62.6 ps at ss against 60 ps (CI 6027347), 51.5 ps on the release candidate's draw | The bias block's new devices changed every mismatch sample's draw, and the drawn PFD and pump keep too little margin for a 30-sample row |
+| review-calfail-window (own) | cal_fail window 58 to 71 | At ss with low RC, band-0 readings of 58 to 60 pass without lock for targets of about 1580 MHz and above. The mend lies in vmid, and a window of 58 to 70 is proposed but not yet reviewed |
 | crossing-pfdcp-cold (own) | −66.2 ps against ±60 ps | Static phase error at ss, −40 °C, 1.71 V on the drawn PFD and pump, a crossing that CI does not run |
-| ci-wall (own) | 40.6 minutes of spec check | The standby bench is one 33-minute run, past CI's 30-minute aim |
+| crossing-drift-rclow, crossing-drift-rchigh (own) | band_drift −0.60 % at ss with low RC; no figure at ff with high RC | The drift bench misses at one crossing and stops at another on the filtered ring bias (`make crossings`) |
+| standby-exit-offset (own) | vctrl 1.4 mV above its value before standby | Part of the restart is frozen into the filtered lines when the bypass opens, and its cause is not found |
+| review-crossings, review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
+| ci-wall (own) | 32 min 7 s of wall time | `.ci/run` on a clean clone with other jobs on the machine, against the 30-minute aim |
 
 ## Getting started
 
@@ -321,39 +330,34 @@ project's CI machine, an earlier run took 1802 to 1922 s for the same transistor
 ### Sign-off time
 
 Each bench runs one single-threaded ngspice or Icarus process a corner (or a sample). The
-figures below come from the clean-clone run of `.ci/run` on c9deeb4 with an empty HOME, on an
-8-core machine of the chip kind, with the benches running side by side, before the PFD and
-pump were drawn. The loop row is from the clean-clone run on 8fdeaa3, with the extracted PFD
-and pump, while another sign-off run shared the machine. The standby and flow rows are from the
-clean-clone run on bd145da. The command benches
-print their own CPU time. The deck figures are the wall time of each single-threaded run under
-that load (from its files' times), which is close to its CPU time.
+model, loop, standby, drift, logic and flow rows come from the clean-clone run of `.ci/run` on
+6027347 (CI 6027347), where the command benches print their own CPU time. The deck rows (vco,
+pfdcp, duty, divn, preset) come from the clean-clone run on c9deeb4, before the PFD and pump
+were drawn and before the ring's bias was filtered, and were not measured again.
 
 | Bench | tt | ss | ff | Runs in one sign-off |
 |---|---|---|---|---|
 | vco | 44 s | 51 s | 55 s | one a corner, and two crossing runs (41 and 48 s) |
-| drift | 66 s | 60 s | 80 s | one a corner |
-| model (fit, model runs, noise) | 81, 21, 21 s | 89, 21, 21 s | 108, 20, 23 s | one a corner, again at 125 °C for relock, again for the degeneration fault |
-| loop (fit, transistor run) | 100, 769 s | 95, 691 s | 115, 724 s | one a corner |
-| standby (fit, transistor run) | 86, 1885 s | | | one, at tt |
-| flow (three threads) | 259 s of CPU, 168 s of wall time | | | one, with no corner |
-| logic (fit, bench) | 95, 17 s | | | one, again for the band search fault |
-| pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs, and 3 for the replica fault |
+| drift | 51 s | 46 s | 55 s | one a corner |
+| model (fit, model runs, noise) | 70, 18, 15 s | 70, 18, 15 s | 83, 19, 16 s | one a corner, again at 125 °C for relock, again for each of the two ring faults |
+| loop (fit, transistor run) | 61, 863 s | 61, 947 s | 73, 818 s | one a corner |
+| standby (fit, transistor run) | 61, 1120 s | | | one, at tt |
+| flow (three threads) | 275 s of CPU, 236 s of wall time | | | one, with no corner |
+| logic (fit, bench) | 62, 18 s | | | one, again for the band search fault |
+| pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs in each configuration, and 3 for the replica fault |
 | duty, 30 samples and the nominal run | 137 s | 121 s | 120 s | 93 runs |
 | divn | 201 s | 220 s | 198 s | one a corner |
 | preset | 2 s | 2 s | 2 s | one a corner |
 
-The clean-clone `.ci/run` on bd145da, with an empty HOME, took 47 min 43 s of wall time and
-146.9 min of CPU (8708 s user and 109 s system) on an 8-core machine of the chip kind, while
-the two release runs below shared the machine for most of it. It exited 0:
-`signoff/numira.toml` ended in SIGNOFF OPEN with only the jitter row open and its three faults
-caught, and `signoff/numira_pfdcp.toml` in SIGNOFF PASS with the layout fault caught. The spec
-check of `signoff/numira.toml` took 40.6 minutes, and the standby bench set that length: one
-single-threaded run of about 33 minutes, which no number of cores shortens. The whole run
-therefore passes the 30-minute aim, though it stays inside the two-hour limit and the
-200-minute CPU budget. The project's CI machine ran the previous release's `.ci/run` in 21.5
-minutes, about the 21 minutes that it took here. The pending list's ci-wall row says how the
-standby run could be shortened.
+The clean-clone `.ci/run` on 6027347, with an empty HOME, took 32 min 7 s of wall time and
+143.1 min of CPU (8486 s user and 100 s system) on an 8-core machine of the chip kind. A
+`make` on a second clean clone and runs of about 30 minutes of CPU outside CI shared the
+machine for part of it. The spec check of `signoff/numira.toml` took 28.5 minutes, and the
+standby bench's single run of 1226 s of wall time is its longest item, so the whole run stays
+a little over the 30-minute aim, inside the two-hour limit and the 200-minute CPU budget. On a
+2-core machine the same CPU time needs about 72 minutes. That run exited 2, because the static
+phase row missed at ss and the degeneration fault's model bench lost band 15 at ss, and both
+are answered by the commits after it (see Release).
 
 ## Plots
 
@@ -361,7 +365,7 @@ standby run could be shortened.
 `--standby`, the standby exit from a sign-off results folder. `doc/plot_noise.py` draws the
 phase noise by source from the model bench, and `doc/plot_layout.py` draws the layouts from
 the GDS that `make layout` builds. The images below were drawn from the clean-clone run on
-bd145da, and they are committed as generated files. The datasheet shows the rest.
+6027347, and they are committed as generated files. The datasheet shows the rest.
 
 ![Ring tuning by band at typical](doc/img/tuning_tt.png)
 
