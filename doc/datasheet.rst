@@ -29,13 +29,21 @@ spine, and a programmable divide-by-M (M = 6 to 12) returns the feedback clock, 
 from 12 to 24. A constant-current bias on res_high_po feeds the pump and the ring and sets
 vmid, the middle of the control range.
 
+The ring's current is a fixed part from long, cascoded pfet units plus a degenerated
+transconductance of vctrl − vmid, so its fractional gain is the same in every band. Every bias
+line that the ring's current uses (its pbias and nbias lines and vmid at the pair's gate)
+passes an RC low-pass near 25 kHz inside the ring, far below the loop bandwidth, which keeps
+the bias's own noise out of the ring. A switch shorts each filter while cp_enable is low,
+that is from enable through the band search and from standby entry until the loop closes
+again, so the search and the restart after standby see settled lines.
+
 The IP has two parts. numira_pll is the analog loop, a SPICE subcircuit whose PFD and pump are
 drawn by Magic Tcl scripts and whose other blocks are schematics. numira_ctrl is the control
 logic, synthesisable SystemVerilog for sky130_fd_sc_hd clocked by the reference. It starts the
 loop, chooses the band, detects lock and loss of lock, parks the loop in standby and holds the
 registers.
 
-The loop bench's fit gives the loop's main parameters at each corner (CI bd145da, with the
+The loop bench's fit gives the loop's main parameters at each corner (CI 6027347, with the
 extracted PFD and pump).
 
 .. list-table::
@@ -63,13 +71,13 @@ extracted PFD and pump).
      - 363 ps
      - 229 ps
    * - Band 0, vctrl 0.80 to 1.25 V
-     - 1208 to 1567 MHz
-     - 1013 to 1286 MHz
-     - 1501 to 1964 MHz
+     - 1252 to 1624 MHz
+     - 1024 to 1299 MHz
+     - 1621 to 2111 MHz
    * - Band 15, vctrl 0.80 to 1.25 V
-     - 386 to 505 MHz
-     - 288 to 370 MHz
-     - 544 to 717 MHz
+     - 381 to 498 MHz
+     - 295 to 378 MHz
+     - 530 to 694 MHz
 
 Pins
 ----
@@ -111,7 +119,7 @@ sees rst_n, standby, the register bus, lock, lol, cal_fail and clkout.
      - in
      - ref_clk
      - closes the loop. Low holds the PFD in reset, which steers both pump currents to the
-       dump node and tristates the pump's output.
+       dump node and tristates the pump's output, and bypasses the ring's bias filters.
    * - rstb
      - in
      - ref_clk
@@ -558,8 +566,8 @@ transistors.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit bd145da on 2026-12-23 (CI
-bd145da), which ran ``signoff run signoff/numira.toml`` and ``signoff run
+Every figure below comes from the clean-clone CI run of commit 6027347 on 2026-12-23 (CI
+6027347), which ran ``signoff run signoff/numira.toml`` and ``signoff run
 signoff/numira_pfdcp.toml``. The Run column names that run and the bench that printed the
 figure, and it names numira_pfdcp where the figure comes from the second configuration. An
 empty cell is a corner at which the row is not judged. The flow rows have no corner of the
@@ -624,16 +632,18 @@ Figures in bold miss their limit and stand in the pending list. Stretch rows are
 gate nothing. The jitter figures are estimates from simulated sensitivities and device noise:
 the ring's impulse sensitivity from charge kicks and the ``.noise`` of the ring, bias, pump and
 R1 at their bias points, taken through the loop's transfer functions with the reference taken
-as noiseless. They are not the jitter of a noiseless run. The ring's current source and the
-bias contribute almost all of it (46.5 of 46.6 ps at tt). A bias with 32 long diode units and
-eight vmid strings brought the estimate to 12.1, 16.0 and 10.1 ps, but it adds 120 devices that
-the transistor loop cannot afford in CI time, so it is not in this release.
+as noiseless. They are not the jitter of a noiseless run. At ss the estimate splits into
+2.9 ps from the ring stages, 4.4 ps from the ring's source and bias devices, 2.3 ps from the
+bias filters' resistors, 1.2 ps from the pump and 1.0 ps from R1. The filtered bias took the
+estimate from 46.6, 54.0 and 41.8 ps (CI bd145da) to the figures above.
 
-The static phase row at tt is also the locked row of numira_pfdcp, which gave the same
-48.8 ps. The dead_zone row judges its 30 samples at tt, and its ss and ff figures are the worst
-samples of the offset bench in numira_pfdcp's run. The relock figures come from the model bench
-run at 125 °C at each corner's process and supply. The power row is judged at tt only, and the
-loop bench printed 3.89 mW at ss and 5.05 mW at ff.
+The static phase row reads 62.6 ps at ss on this run's mismatch draw, and 51.5 ps on the draw
+of CI bd145da. The offset before mismatch did not move (8.1 ps at ss), but the bias block's
+new devices changed every sample's draw, so the drawn PFD and pump keep too little margin for
+a 30-sample row, and the row stands in the pending list. The numira_pfdcp configuration runs
+the same bench, netlist and draw, and reads the same figures. The dead_zone row now judges its
+30 samples at every corner. The relock figures come from the model bench run at 125 °C at each
+corner's process and supply. The power row is judged at tt only.
 
 Characteristics
 ---------------
@@ -642,7 +652,8 @@ Ring tuning
 ~~~~~~~~~~~
 
 The curves are the loop bench's fit of the ring with its bias and the divide-by-2 as load, one
-transient for each band at each of 0.80, 1.025 and 1.25 V (CI bd145da, schematic). The shaded
+transient for each band at each of 0.80, 1.025 and 1.25 V (CI 6027347, schematic), with the
+bias filters bypassed as in the search. The shaded
 band is the 600 to 1200 MHz that the ring must cover.
 
 .. figure:: img/tuning_tt.png
@@ -661,9 +672,10 @@ Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
 The loop bench picks the band whose lock point at N = 24 lies nearest vmid, presets the filter
-there and closes the loop with a phase step once the bias has settled. It then runs 1.2 µs on
-transistors, and the model runs from the same start. At tt the band is 1, the preset 0.977 V and the first phase error 1764 ps (CI
-bd145da, loop, extracted PFD and pump).
+there, starts the ring 300 ns before it closes the loop with a phase step once the bias has
+settled, and then runs 1.2 µs on transistors, while the model runs from the same start. At tt
+the band is 1, the preset 0.9395 V and the first phase error 1549 ps (CI 6027347, loop,
+extracted PFD and pump).
 
 .. figure:: img/lock_tt.png
 
@@ -672,10 +684,11 @@ bd145da, loop, extracted PFD and pump).
 Phase noise
 ~~~~~~~~~~~
 
-The phase noise below is an estimate, made as the jitter rows' figures are (CI bd145da, model
+The phase noise below is an estimate, made as the jitter rows' figures are (CI 6027347, model
 bench at tt, with the extracted pump). It is drawn at the N and band with the most jitter at
-tt, N = 16 on band 7, from the ring simulated at N = 22 on band 1 with its frequency noise
-scaled by the square of the ring frequency.
+tt, N = 20 on band 4, from the ring simulated at N = 22 on band 1 with its frequency noise
+scaled by the square of the ring frequency. The bias filters' resistors lead below about
+300 kHz, and the ring's source and bias devices from there to the loop bandwidth.
 
 .. figure:: img/phase_noise_tt.png
 
@@ -685,11 +698,14 @@ Standby exit
 ~~~~~~~~~~~~
 
 The standby bench runs the whole transistor loop, with the extracted PFD and pump, and the
-control RTL in ngspice's d_cosim under Icarus. The logic runs its own start-up with the band
-override written during the bias step, locks at 4.50 µs, and the standby pin is raised shortly
-after. After 20 µs with the ring stopped, the pin is released, and lock returns 1.61 µs later
-(the model gives 1.63 µs at the same corner). Band 1 is kept, and vctrl moves by 9 µV over
-the hold (CI bd145da, standby, tt).
+control RTL in ngspice's d_cosim under Icarus. To reach lock quickly, the filter starts at
+vmid and the logic is built with a preset step of twice the fitted preset settle, while the
+bias step, entry, hold, exit and relock run the RTL as it is. The logic locks at 3.90 µs,
+and the standby pin is raised shortly after. After 20 µs with the ring stopped and the bias
+filters bypassed, the pin is released, and lock returns 1.61 µs later (the model gives 1.63 µs
+at the same corner). Band 1 is kept, and vctrl moves by 8 µV over the hold. After exit vctrl
+settles 1.4 mV above its value before standby, which stands in the pending list (CI 6027347,
+standby, tt).
 
 .. figure:: img/standby_tt.png
 
@@ -700,7 +716,7 @@ Layout
 
 The PFD and the charge pump set the static phase error, so they are drawn for matching first
 and area second, each by one Magic Tcl script from the kit's device generators. DRC uses
-Magic's full rules and the kit's KLayout deck, and LVS uses Netgen (CI bd145da,
+Magic's full rules and the kit's KLayout deck, and LVS uses Netgen (CI 6027347,
 numira_pfdcp).
 
 .. list-table::

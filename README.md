@@ -180,7 +180,7 @@ Magic Tcl script in `layout/` (see Layout below).
 |---|---|---|
 | ref | in | 50 MHz reference |
 | enable | in | starts the bias and the pump's currents (active high) |
-| cp_enable | in | closes the loop; low holds the PFD in reset, so both pump currents flow to the dump node and the output is tristated |
+| cp_enable | in | closes the loop; low holds the PFD in reset, so both pump currents flow to the dump node and the output is tristated, and bypasses the ring's bias filters |
 | preset | in | drives vctrl to vmid through the pump's preset follower |
 | run | in | starts the ring; low stops it in a known state |
 | rstb | in | releases the divider, on a reference edge |
