@@ -564,7 +564,8 @@ release, and stand in the pending list until then.
      - The row names the three corners and shares the static phase row's samples. The
        changed locked file of the drawn PFD and pump was copied, and the project's own copies
        of its static phase row at ss and ff were dropped.
-     - dead_zone and static_phase at every corner.
+     - dead_zone and static_phase at every corner. On the mismatch draw of the filtered ring
+       bias, static_phase reads 62.6 ps at ss and stands in the pending list.
    * - V4
      - The pending row tool-netlist-label called signoff's "on the schematic" label a tool
        fault. signoff gives that label whenever any cell of a bench has no layout.
@@ -585,8 +586,11 @@ release, and stand in the pending list until then.
    * - V11
      - The standby bench was one 33-minute run, and ``.ci/run`` took 48 minutes on 8 cores.
      - minor
-     - The standby bench reaches lock faster from its own fit.
-     - Wall time of ``.ci/run``.
+     - The standby bench starts its filter at vmid from its own fit, with a preset step of
+       twice the fitted settle, and lists first. The loop bench starts its ring 300 ns before
+       the loop closes. The drawn blocks' configuration runs beside the loop's.
+     - The clean-clone ``.ci/run`` of 6027347 took 32 min 7 s with other runs on the machine.
+       The 30-minute aim stands in the pending list.
    * - V12
      - A bypassed filter still carries its capacitor, which a 10 uA line charges too slowly
        for the first band count.
@@ -712,9 +716,13 @@ bypassed whenever the loop is not running. No logic rule changed.
      - The bias core overshoots at enable (vmid 13.5 % above its final value at tt, 37 % at
        ff, −40 °C).
      - minor
-     - Not mended in this release. The cold start reads 2.46 % on the core at ff and 1.74
-       and 2.13 % on vmid at ss and ff, and the row stands in the pending list.
-     - Cold start from enable low (``make ring_checks``).
+     - The start-up kick is now mirrored from the 0.7 uA pull-up at three times its current,
+       so it stays under the core's current and fades as the core comes up. The core and the
+       mirror outputs peak within 0.011 % of their final values at enable at every corner and
+       crossing. At the later start of the ring and the preset the lines move by up to 2.2 %
+       of vmid, a load step and not an overshoot of the core.
+     - Bias start-up runs in ``dev/bias_start/`` at the corners and crossings, and the cold
+       start from enable low at ss and ff (``make ring_checks``).
    * - 37
      - "About 2.5 times the ring current" could be read from 300 uA or from the sum's 110 uA.
      - note
