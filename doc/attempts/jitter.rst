@@ -244,3 +244,9 @@ With the planted fault that holds the bypass switches closed while the loop runs
 bench reads 14.00, 15.96 and 12.19 ps at tt, ss and ff on attempt 15. The closed switches
 leave each capacitor behind the switch and the line's diode, so some filtering remains, and
 the margin over 12 ps is small at ff.
+
+The kick transient now starts on the bypassed lines, as a restart does, and the bias start-up
+kick is mirrored from the pull-up. With both, the clean-clone ``.ci/run`` of 6027347 gives
+4.71, 5.71 and 4.06 ps at tt, ss and ff (model bench, extracted PFD and pump, schematic ring
+and bias), and 5.00 and 4.46 ps for the 125 C runs of tt and ff, so the row is met at every
+corner and the stretch row too. The same run caught the bypass fault on the jitter row.
