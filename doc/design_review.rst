@@ -696,8 +696,8 @@ bypassed whenever the loop is not running. No logic rule changed.
      - serious
      - The fault is kept as the slip it names, and its figure is recorded at every corner.
        Where it does not fail the jitter row it stands as a listed miss.
-     - Fault ``vco_filter_bypass``: jitter 14.00, 15.96 and 12.19 ps at tt, ss and ff (model
-       bench, one corner at a time), so it fails the jitter row at each corner, by 0.19 ps at ff.
+     - Fault ``vco_filter_bypass``: jitter 14.99, 16.65 and 13.81 ps at tt, ss and ff in the
+       clean-clone ``.ci/run`` of 6027347, so it fails the jitter row at each corner.
    * - 34
      - A 100 kHz corner alone leaves the ring source near 7 ps if the lines are as noisy as
        release 1.0's.

@@ -249,4 +249,5 @@ The kick transient now starts on the bypassed lines, as a restart does, and the 
 kick is mirrored from the pull-up. With both, the clean-clone ``.ci/run`` of 6027347 gives
 4.71, 5.71 and 4.06 ps at tt, ss and ff (model bench, extracted PFD and pump, schematic ring
 and bias), and 5.00 and 4.46 ps for the 125 C runs of tt and ff, so the row is met at every
-corner and the stretch row too. The same run caught the bypass fault on the jitter row.
+corner and the stretch row too. In the same run the bypass fault read 14.99, 16.65 and
+13.81 ps, so the jitter row caught it at every corner.
