@@ -694,6 +694,45 @@ scaled by the square of the ring frequency. The bias filters' resistors lead bel
 
    Phase noise of the output clock by source at tt, an estimate
 
+Ring current and bias filters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring carries 758, 641 and 899 µA at vctrl = vmid at tt, ss and ff, about 2.5 times
+release 1.0's, and Kvco/f lies between 0.50 and 0.61 /V over the bands and corners (ring
+branch runs of the vco bench, schematic). numira_vco holds 87 transistors and numira_bias 25,
+against 147 and 21 before, because repeated units became single wide devices. The filters sit
+inside numira_vco.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 26 14 26
+
+   * - Line
+     - R
+     - C
+     - Corner
+     - Line current
+   * - pbias
+     - 400 kΩ
+     - about 17 pF to vdd (pfet_01v8_lvt and the fixed units' gates)
+     - 24 kHz
+     - 40 µA
+   * - nbias
+     - 135 kΩ
+     - about 44 pF to vss (nfet_01v8_lvt and the tails' gates)
+     - 27 kHz
+     - 40 µA
+   * - vmid
+     - 4.1 MΩ
+     - about 1.5 pF (MIM and the pair's gate)
+     - 26 kHz
+     - 10 µA into the 105 kΩ string
+
+Opening the bypass moves the ring by +37, +20 and +21 ppm at tt, ss and ff, and a 20 mV supply
+step pushes the ring by 5.2, 3.6 and 7.0 %/V. A 90 mV supply step while locked moves the phase
+error by 139, 151 and 191 ps, and the error is back under 100 ps within 0.31 µs at every corner
+(``make ring_checks``, schematic ring and bias, see ``doc/ring_checks.rst``).
+
 Standby exit
 ~~~~~~~~~~~~
 
