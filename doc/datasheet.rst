@@ -626,7 +626,7 @@ bench that instantiates the PFD or the pump simulates their extracted layouts.
    "Detailed route violations (flow_route)", "0", "0", "", "", "met", "routed logic", "CI 6027347, flow"
    "Lock window, fast library, short end (lock_window_fast, own)", "≥ 0.433 ns", "0.4346", "", "", "0.0016 ns (tt)", "routed logic", "CI 6027347, flow"
    "Lock window, slow library, long end (lock_window_slow, own)", "≤ 2 ns", "1.6117", "", "", "0.388 ns (tt)", "routed logic", "CI 6027347, flow"
-   "Static phase error of the drawn blocks (numira_pfdcp static_phase)", "≤ 60 ps", "56.4", "**62.6**", "50.4", "−2.64 ps (ss)", "layout", "CI 6027347, numira_pfdcp, pfdcp, 30 samples"
+   "Static phase error of the drawn blocks (numira_pfdcp static_phase)", "±60 ps", "56.4", "**62.6**", "50.4", "−2.64 ps (ss)", "layout", "CI 6027347, numira_pfdcp, pfdcp, 30 samples"
 
 Figures in bold miss their limit and stand in the pending list. Stretch rows are printed and
 gate nothing. The jitter figures are estimates from simulated sensitivities and device noise:

@@ -93,7 +93,7 @@ the tt column.
 | Detailed route violations (flow_route) | 0 | 0 |  |  | flow | routed logic |
 | Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 |  |  | flow | routed logic |
 | Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 |  |  | flow | routed logic |
-| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ≤ 60 ps | 56.4 | **62.6** | 50.4 | pfdcp, 30 samples | layout |
+| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ±60 ps | 56.4 | **62.6** | 50.4 | pfdcp, 30 samples | layout |
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
