@@ -356,8 +356,11 @@ machine for part of it. The spec check of `signoff/numira.toml` took 28.5 minute
 standby bench's single run of 1226 s of wall time is its longest item, so the whole run stays
 a little over the 30-minute aim, inside the two-hour limit and the 200-minute CPU budget. On a
 2-core machine the same CPU time needs about 72 minutes. That run exited 2, because the static
-phase row missed at ss and the degeneration fault's model bench lost band 15 at ss, and both
-are answered by the commits after it (see Release).
+phase row missed at ss and the degeneration fault's model bench lost band 15 at ss. The
+clean-clone run of f507291, which widens the fit's window and lists the static phase row as
+pending, took 32 min 24 s and 160.7 min of CPU (9523 s user and 119 s system) on an otherwise
+idle machine, and exited 0: both configurations ended in SIGNOFF OPEN on the static phase row
+alone, and all five planted faults were caught.
 
 ## Plots
 
