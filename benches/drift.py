@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 # Numira band drift bench
-import itertools
-import math
 import os
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from numira import search as search_rule  # noqa: E402
+
 F_REF = 50e6
-WINDOW = 64
+WINDOW = search_rule.WINDOW
 COUNT_LOW, COUNT_HIGH = 58, 71
 RATIOS = range(12, 25, 2)
 EXTREMES = [(-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89)]
@@ -202,38 +204,9 @@ class Ring:
                 self.freq[extreme, code, vctrl] = found[index, code]
 
 
-def whole_counts(exact):
-    return sorted({math.floor(exact), math.ceil(exact)})
-
-
 def search(ring, extreme, target):
-    """Every (band, kept count) that the band search can end on, given whole counts that read
-    either way."""
-    outcomes = set()
-
-    def count(code):
-        return WINDOW * ring.get(extreme, code, "mid") / target
-
-    def finish(code):
-        candidates = [code] + ([code + 1] if code < 15 else [])
-        choices = [[(candidate, read) for read in whole_counts(count(candidate))] for candidate in candidates]
-        for combination in itertools.product(*choices):
-            kept = combination[0]
-            for candidate, read in combination[1:]:
-                if abs(read - WINDOW) < abs(kept[1] - WINDOW):
-                    kept = (candidate, read)
-            outcomes.add(kept)
-
-    def approximate(code, bit):
-        if bit < 0:
-            finish(code)
-            return
-        trial = code | 1 << bit
-        for keep in sorted({read > WINDOW for read in whole_counts(count(trial))}):
-            approximate(trial if keep else code, bit - 1)
-
-    approximate(0, 3)
-    return outcomes
+    """Every (band, kept count) that the band search can end on at one extreme and target."""
+    return search_rule.outcomes(lambda code: WINDOW * ring.get(extreme, code, "mid") / target)
 
 
 def main():

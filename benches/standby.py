@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Numira standby bench
 import argparse
-import itertools
 import math
 import os
 import resource
@@ -18,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from model import budget, fit  # noqa: E402
 from numira import measure  # noqa: E402
+from numira import search as search_rule  # noqa: E402
 from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
 T_REF = loop.T_REF
@@ -36,7 +36,7 @@ STEP_STOPPED = T_REF / 4
 RUN_LEVEL = 0.1
 DROOP_SETTLE = 200e-9
 TRTOL = 7
-WINDOW = 64
+WINDOW = search_rule.WINDOW
 REACH_LOW, REACH_HIGH = 58, 71
 CSV_ROWS = 4000
 PROGRESS_EVERY = 1e-6
@@ -53,36 +53,9 @@ class BenchError(Exception):
     pass
 
 
-def whole_counts(exact):
-    return sorted({math.floor(exact), math.ceil(exact)})
-
-
 def search_outcomes(params, n):
-    """Every (band, kept count) that the logic's band search can end on with vctrl at vmid, taking
-    each fitted count as either whole number next to it."""
-    outcomes = set()
-
-    def finish(code):
-        candidates = [code] + ([code + 1] if code < 15 else [])
-        choices = [[(candidate, read) for read in whole_counts(loop.count(params, candidate, n))]
-                   for candidate in candidates]
-        for combination in itertools.product(*choices):
-            kept = combination[0]
-            for candidate, read in combination[1:]:
-                if abs(read - WINDOW) < abs(kept[1] - WINDOW):
-                    kept = (candidate, read)
-            outcomes.add(kept)
-
-    def approximate(code, bit):
-        if bit < 0:
-            finish(code)
-            return
-        trial = code | 1 << bit
-        for keep in sorted({read > WINDOW for read in whole_counts(loop.count(params, trial, n))}):
-            approximate(trial if keep else code, bit - 1)
-
-    approximate(0, 3)
-    return sorted(outcomes)
+    """Every (band, kept count) that the logic's band search can end on with vctrl at vmid."""
+    return sorted(search_rule.outcomes(lambda code: loop.count(params, code, n)))
 
 
 def searched_band(params, n):
