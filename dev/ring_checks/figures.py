@@ -6,28 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from numira.measure import MeasurementError
+from numira.measure import _as_edges as _times
+from numira.measure import _as_vector as _vector
 
 FET_MODELS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 RESISTOR_MODELS = re.compile(r"^sky130_fd_pr__res_\w+$")
 
-
-def _vector(values, name):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise MeasurementError(f"{name} is not a vector")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds a value that is not finite")
-    return array
-
-
-def _times(values, name):
-    array = _vector(values, name)
-    if array.size and np.any(np.diff(array) <= 0):
-        raise MeasurementError(f"{name} does not increase")
-    return array
-
-
-# Cycle means and frequency
 
 def period_means(time, values, edges):
     """Mean of values over each period between successive edges, and each period's midpoint."""
