@@ -353,6 +353,21 @@ Supply pushing read from a held ring
    now runs with run high. The step is the figure kept in the ring checks, and the cause of the
    remaining gap is not found.
 
+Degeneration fault lost in the fit at ss
+   With the degeneration resistor left out, band 15 at 0.80 V ran slower than the fit's ring
+   window allowed at ss (1 edge in 8.1 ns), so the model bench stopped and the fault's row read
+   as unmeasured instead of failing (clean-clone .ci/run of 6027347). The window now holds two
+   periods of a ring a third slower than the slowest band, and the fault reads 6.37 MHz against
+   4 MHz at ss, while the unpatched loop_bw_high at ss moved from 2.773 to 2.774 MHz.
+
+Static phase moved by a new mismatch draw
+   After the bias gained its ring lines, static_phase at ss read 62.6 ps against 60 ps, where
+   the release candidate read 51.5 ps (pfdcp bench, 30 samples, extracted PFD and pump). The
+   offset before mismatch stayed at 8.1 ps, and the two runs' offsets are uncorrelated sample
+   by sample, so the change of the bias block changed every sample's draw rather than the
+   offset. The two draws together give about 57 ps, which leaves the PFD and pump too little
+   margin. Not mended here, and the row stands in the pending list.
+
 Charge pump and PFD, second release
 -----------------------------------
 
