@@ -19,6 +19,7 @@ LEVELS = (0.80, 0.85, 0.90, "mid", 1.10, 1.175, 1.25)
 RATIOS = range(12, 25, 2)
 TARGET_STEP = 0.001
 TARGET_MARGIN = 0.1
+TARGET_LOW, TARGET_HIGH = RATIOS[0] * F_REF, RATIOS[-1] * F_REF
 
 
 def parse_window(text):
@@ -137,7 +138,12 @@ def main():
     args = parser.parse_args()
     windows = args.window or [(drift.COUNT_LOW, drift.COUNT_HIGH)]
 
-    env = drift.environment()
+    # Judge stored curves without a netlist
+    if args.curves:
+        env = {"dir": Path(os.environ.get("SIGNOFF_DIR", "build/calfail_rejudge")),
+               "corner": os.environ.get("SIGNOFF_CORNER", args.curves.parent.name)}
+    else:
+        env = drift.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     ring = drift.Ring(env)
     if args.curves:
@@ -187,14 +193,29 @@ def main():
     # Search outcomes at the specification's N
     for point in points:
         name = drift.extreme_name(point)
+        reads = []
+        needs = []
         for ratio in RATIOS:
             target = ratio * F_REF
             for code, read in sorted(drift.search(ring, point, target)):
                 need = vctrl_for(curve(ring, point, code), target)
+                reads.append(read)
+                needs.append(need)
                 verdicts = " ".join(f"{'pass' if low <= read <= high else 'cal_fail'} ({low}:{high})"
                                     for low, high in windows)
-                print(f"  N {ratio:2d} at {name}: band {code:2d}, count {read}, needs {need:.3f} V, "
+                exact = WINDOW * ring.get(point, code, "mid") / target
+                print(f"  N {ratio:2d} at {name}: band {code:2d}, count {read} ({exact:.2f}), needs {need:.3f} V, "
                       f"{verdicts}", flush=True)
+
+        # Print one line for the table
+        gains = [(ring.get(point, code, VCTRL_HIGH) - ring.get(point, code, VCTRL_LOW))
+                 / (VCTRL_HIGH - VCTRL_LOW) / ring.get(point, code, "mid") for code in range(16)]
+        band0_low = WINDOW * ring.get(point, 0, "mid") / ring.get(point, 0, VCTRL_HIGH)
+        band15_high = WINDOW * ring.get(point, 15, "mid") / ring.get(point, 15, VCTRL_LOW)
+        print(f"table {name}: vmid {ring.vmid[point]:.3f} V, Kvco/f {min(gains):.2f} to {max(gains):.2f} /V, "
+              f"band 0 count at 1.25 V {band0_low:.2f}, band 15 count at 0.80 V {band15_high:.2f}, "
+              f"counts kept at N {min(reads)} to {max(reads)}, vctrl at lock {min(needs):.3f} to "
+              f"{max(needs):.3f} V", flush=True)
 
     # Kept counts of every target that its kept band can reach
     kept = {}
@@ -226,6 +247,36 @@ def main():
                         silent.append((point, target, code, read, need))
         print(f"window {low} to {high}: {len(false_alarms)} flagged outcomes that lock, "
               f"{len(silent)} passed outcomes that cannot lock", flush=True)
+
+        # Split the sweep at the N range, and judge the specification's N alone
+        in_range = {label: sum(TARGET_LOW <= case[1] <= TARGET_HIGH for case in cases)
+                    for label, cases in (("false_alarms", false_alarms), ("silent", silent))}
+        at_ratio = {"false_alarms": 0, "silent": 0}
+        for point in points:
+            for ratio in RATIOS:
+                target = ratio * F_REF
+                for code, read in drift.search(ring, point, target):
+                    need = vctrl_for(curve(ring, point, code), target)
+                    locks = VCTRL_LOW <= need <= VCTRL_HIGH
+                    flagged = not low <= read <= high
+                    at_ratio["false_alarms"] += locks and flagged
+                    at_ratio["silent"] += not locks and not flagged
+        print(f"  targets of {TARGET_LOW / 1e6:.0f} to {TARGET_HIGH / 1e6:.0f} MHz: "
+              f"{in_range['false_alarms']} flagged that lock, {in_range['silent']} passed that cannot lock; "
+              f"outside: {len(false_alarms) - in_range['false_alarms']} and {len(silent) - in_range['silent']}; "
+              f"at N = {RATIOS[0]} to {RATIOS[-1]}: {at_ratio['false_alarms']} and {at_ratio['silent']}",
+              flush=True)
+
+        # Find the wrong verdicts nearest the N range
+        for label, cases in (("flagged that lock", false_alarms), ("passed that cannot lock", silent)):
+            below = [case[1] for case in cases if case[1] < TARGET_LOW]
+            above = [case[1] for case in cases if case[1] > TARGET_HIGH]
+            nearest = []
+            if below:
+                nearest.append(f"{max(below) / 1e6:.1f} MHz ({100 * (max(below) / TARGET_LOW - 1):+.1f} %)")
+            if above:
+                nearest.append(f"{min(above) / 1e6:.1f} MHz ({100 * (min(above) / TARGET_HIGH - 1):+.1f} %)")
+            print(f"  {label}, nearest the N range: {', '.join(nearest) or 'none'}", flush=True)
         for label, cases in (("flagged but locks", false_alarms), ("passed, cannot lock", silent)):
             by_key = {}
             for point, target, code, read, need in cases:
@@ -240,6 +291,10 @@ def main():
         tag = f"{low}_{high}"
         print(f"false_alarms_{tag} = {len(false_alarms)}")
         print(f"silent_{tag} = {len(silent)}")
+        print(f"false_alarms_in_range_{tag} = {in_range['false_alarms']}")
+        print(f"silent_in_range_{tag} = {in_range['silent']}")
+        print(f"false_alarms_at_n_{tag} = {at_ratio['false_alarms']}")
+        print(f"silent_at_n_{tag} = {at_ratio['silent']}")
 
     worst_high = min(summary.values(), key=lambda item: item[2][0])
     worst_low = max(summary.values(), key=lambda item: item[1][0])
