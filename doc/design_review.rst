@@ -254,26 +254,34 @@ rule, the five counts, the lock window against the longest pulse in lock (0.47 n
 The cal_fail window against the band reach
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The search keeps the nearer of two adjacent bands, and the steps are at most 16.4 %, so a band
-between 1 and 14 is kept only with a count of 59 to 69. Only band 15 can be kept above that,
-when the target lies near or below its floor, and only band 0 below it. The window's high end
-therefore has to be judged against band 15's count at 0.80 V, and its low end against band
-0's count at 1.25 V. A count reads one of the two whole numbers around its exact value, so a
-reading of 71 means an exact count under 72, and a reading of 58 one above 57.
+The search keeps the nearer of two adjacent bands. With band steps of at most 16.95 %, a band
+between 1 and 14 is kept only with a reading of 59 to 69, and band 0 or band 15 is kept
+outside that only when the target lies beyond its frequency at vmid. The window's low end is
+therefore judged against band 0's count at 1.25 V, and its high end against band 15's count
+at 0.80 V. A count reads either whole number next to its exact value, so a reading of 71 can
+come from any exact count between 70 and 72. Near each end of the reach there is a zone two
+counts wide (about 3 % of the target) in which every window gives some wrong verdicts. The
+window's ends only choose which kind falls there, a flagged part that can lock or a passed part
+that cannot. The second kind is the worse, because the sequencer then runs the loop and
+neither lock nor cal_fail is ever asserted.
 
 ``dev/calfail_window.py`` measures every band at 0.80, 0.85, 0.90, 1.10, 1.175 and 1.25 V and
 at vmid, with numira_bias and numira_div2 as in the drift bench, at the four extremes of
-temperature and supply. It then runs the drift bench's model of the search for N = 12 to 24,
-and for targets in 0.1 % steps from below band 15's floor to above band 0's ceiling, and
-counts the outcomes that lock but are flagged and those that pass but cannot
-lock. The figures below were printed by ``signoff sim dev/calfail_window.toml calfail
---corner C`` at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89 and ss_125C_1v71_rclow, and by the
-bench ``calfail_own`` at ff_n40C_1v89_rchigh (its own point only, because at 125 °C and
-1.89 V with high RC the ring did not start within 80 ns on bands 0 to 2). They are from the
-schematic ring of commit 5748e06, which feeds I0 from a filtered pbias line. ss, −40 °C,
-1.71 V and ff, 125 °C, 1.71 V are the crossings ss_n40C_1v71 and ff_125C_1v71. A band's count
-at a vctrl is the count that the search reads for a target equal to the band's frequency
-there, 64 f(vmid)/f(vctrl).
+temperature and supply, and at the corner's own point where that is not one of them. It then
+applies the search rule of ``numira/search.py`` to N = 12 to 24 and to targets in 0.1 % steps
+from 10 % below band 15's floor to 10 % above band 0's ceiling. For each window it counts the
+outcomes that lock but are flagged and those that pass but cannot lock, split into targets of
+600 to 1200 MHz (the range of the specification's N) and targets outside it. A target inside
+that range but between two N stands for the same N on a ring slightly faster or slower than the
+corner's.
+
+The figures below are from the schematic ring and bias of commit 5be2a08 (filtered ring bias).
+They were printed by the bench of commit c4d69d1 with ``signoff sim dev/calfail_window.toml
+calfail --corner C`` at tt_025C_1v80, ss_125C_1v71, ss_125C_1v71_rclow and ff_n40C_1v89, and
+with the bench ``calfail_own`` at ff_n40C_1v89_rchigh. ss, −40 °C, 1.71 V and ff, 125 °C,
+1.71 V are the crossings ss_n40C_1v71 and ff_125C_1v71. Each ``calfail`` run took 692 to
+876 s of CPU, and ``calfail_own`` 202 s. A band's count at a vctrl is the count that the
+search reads for a target equal to the band's frequency there, which is 64 f(vmid)/f(vctrl).
 
 .. list-table::
    :header-rows: 1
@@ -284,167 +292,271 @@ there, 64 f(vmid)/f(vctrl).
      - Kvco/f
      - Band 0, count at 1.25 V
      - Band 15, count at 0.80 V
-     - Counts kept, N = 12 to 24
+     - Readings kept, N = 12 to 24
      - vctrl at lock, N = 12 to 24
    * - tt, −40 °C, 1.71 V
      - 1.016 V
-     - 0.64 to 0.66 /V
-     - 55.95
-     - 75.29
-     - 61 to 68
-     - 0.943 to 1.075 V
+     - 0.62 to 0.63 /V
+     - 56.32
+     - 74.84
+     - 62 to 67
+     - 0.964 to 1.043 V
    * - tt, −40 °C, 1.89 V
      - 1.035 V
-     - 0.64 to 0.66 /V
-     - 56.44
-     - 75.99
-     - 61 to 68
-     - 0.952 to 1.113 V
+     - 0.62 /V
+     - 56.78
+     - 75.37
+     - 60 to 68
+     - 0.940 to 1.143 V
    * - tt, 25 °C, 1.80 V
      - 1.023 V
-     - 0.60 to 0.63 /V
-     - 56.52
-     - 74.71
-     - 61 to 68
-     - 0.942 to 1.112 V
+     - 0.57 to 0.59 /V
+     - 56.87
+     - 74.06
+     - 64 to 68
+     - 0.937 to 1.015 V
    * - tt, 125 °C, 1.71 V
      - 0.999 V
-     - 0.55 to 0.58 /V
-     - 56.55
-     - 72.63
-     - 61 to 68
-     - 0.899 to 1.099 V
+     - 0.51 to 0.53 /V
+     - 57.00
+     - 71.98
+     - 63 to 67
+     - 0.936 to 1.015 V
    * - tt, 125 °C, 1.89 V
      - 1.014 V
-     - 0.55 to 0.58 /V
-     - 56.82
-     - 73.25
-     - 61 to 67
-     - 0.913 to 1.087 V
+     - 0.51 to 0.53 /V
+     - 57.29
+     - 72.53
+     - 62 to 68
+     - 0.917 to 1.095 V
    * - ss, −40 °C, 1.71 V
      - 1.018 V
-     - 0.65 to 0.67 /V
-     - 55.91
-     - 75.84
-     - 58 to 68
-     - 0.934 to 1.155 V
+     - 0.64 to 0.65 /V
+     - 56.20
+     - 75.65
+     - 61 to 67
+     - 0.952 to 1.095 V
    * - ss, −40 °C, 1.89 V
      - 1.046 V
-     - 0.66 to 0.67 /V
-     - 56.68
-     - 77.02
-     - 60 to 67
-     - 0.982 to 1.133 V
+     - 0.64 /V
+     - 56.95
+     - 76.48
+     - 59 to 69
+     - 0.929 to 1.174 V
    * - ss, 125 °C, 1.71 V
      - 1.005 V
-     - 0.56 to 0.59 /V
-     - 56.59
-     - 73.15
-     - 59 to 68
-     - 0.892 to 1.147 V
+     - 0.53 to 0.55 /V
+     - 56.93
+     - 72.57
+     - 61 to 68
+     - 0.914 to 1.075 V
    * - ss, 125 °C, 1.89 V
      - 1.020 V
-     - 0.56 to 0.59 /V
-     - 56.85
-     - 73.80
-     - 60 to 67
-     - 0.968 to 1.123 V
+     - 0.53 to 0.55 /V
+     - 57.23
+     - 73.18
+     - 60 to 69
+     - 0.899 to 1.179 V
    * - ss, low RC, −40 °C, 1.71 V
      - 0.992 V
-     - 0.62 to 0.64 /V
-     - 55.69
-     - 74.00
-     - 62 to 67
-     - 0.941 to 1.054 V
+     - 0.59 to 0.61 /V
+     - 56.23
+     - 74.09
+     - 62 to 66
+     - 0.946 to 1.042 V
    * - ss, low RC, −40 °C, 1.89 V
      - 1.104 V
-     - 0.60 to 0.62 /V
-     - 59.06
-     - 79.09
+     - 0.59 to 0.60 /V
+     - 59.29
+     - 78.76
      - 62 to 67
-     - 1.041 to 1.169 V
+     - 1.048 to 1.166 V
    * - ss, low RC, 125 °C, 1.71 V
      - 1.072 V
-     - 0.49 to 0.52 /V
-     - 59.24
-     - 75.05
-     - 62 to 66
-     - 0.991 to 1.141 V
+     - 0.45 to 0.47 /V
+     - 59.65
+     - 74.11
+     - 61 to 67
+     - 0.960 to 1.195 V
    * - ss, low RC, 125 °C, 1.89 V
      - 1.112 V
-     - 0.50 to 0.52 /V
-     - 60.03
-     - 76.74
-     - 62 to 67
-     - 1.029 to 1.209 V
+     - 0.47 to 0.49 /V
+     - 60.33
+     - 75.82
+     - 62 to 66
+     - 1.023 to 1.160 V
    * - ff, −40 °C, 1.71 V
-     - 1.012 V
-     - 0.62 to 0.64 /V
-     - 56.05
-     - 74.54
-     - 63 to 66
-     - 0.972 to 1.062 V
+     - 1.011 V
+     - 0.58 to 0.60 /V
+     - 56.50
+     - 73.86
+     - 62 to 66
+     - 0.967 to 1.065 V
    * - ff, −40 °C, 1.89 V
      - 1.029 V
-     - 0.62 to 0.64 /V
-     - 56.53
-     - 75.19
-     - 62 to 67
-     - 0.967 to 1.071 V
+     - 0.58 to 0.59 /V
+     - 56.96
+     - 74.44
+     - 62 to 66
+     - 0.962 to 1.077 V
    * - ff, 125 °C, 1.71 V
      - 1.002 V
-     - 0.52 to 0.55 /V
-     - 56.96
-     - 72.38
-     - 62 to 67
-     - 0.931 to 1.064 V
+     - 0.48 to 0.50 /V
+     - 57.50
+     - 71.65
+     - 62 to 66
+     - 0.927 to 1.043 V
    * - ff, 125 °C, 1.89 V
      - 1.019 V
-     - 0.52 to 0.55 /V
-     - 57.28
-     - 73.03
-     - 61 to 67
-     - 0.936 to 1.109 V
+     - 0.48 to 0.51 /V
+     - 57.80
+     - 72.24
+     - 62 to 67
+     - 0.939 to 1.077 V
    * - ff, high RC, −40 °C, 1.89 V
      - 0.974 V
-     - 0.67 to 0.69 /V
-     - 54.27
-     - 73.12
+     - 0.63 to 0.64 /V
+     - 54.77
+     - 72.47
      - 60 to 69
-     - 0.882 to 1.053 V
+     - 0.883 to 1.102 V
 
-Every search at the specification's N keeps a count of 58 to 69 and locks at 0.882 to
-1.209 V, so the window flags no part at these points. The high end holds everywhere. Band
-15's count at 0.80 V is at least 72.38 (ff, 125 °C, 1.71 V, where counts of 71 and 72 need
-0.830 and 0.808 V), so every reading of 71 or less locks. The high end cannot come down to
-68, because N = 24 at ff with high RC keeps a count of 69.
+The specification's N keep readings of 59 to 69 at every point and lock at 0.883 to 1.195 V.
+Both ends come from N = 22 at ss, −40 °C, 1.89 V, which keeps band 0 at an exact count of
+69.21 (reading 69, 0.929 V) or band 1 at 59.30 (reading 59 or 60, 1.174 V). N = 22 also keeps
+69 at ss, 125 °C, 1.89 V and at ff with high RC. The drift bench (``signoff sim
+signoff/numira.toml drift``) reads the same counts at ss_125C_1v71 from its own runs, and the
+model bench at ss_125C_1v71 runs the RTL search on the fitted model and ends on the bands of
+the row for ss, 125 °C, 1.71 V at every N (bands 6, 4, 3, 2, 1, 0 and 0) without cal_fail.
 
-The low end cannot rise, because N = 24 at ss, −40 °C, 1.71 V keeps band 0 with a reading of
-58 and locks at 1.155 V. Band 0's count at 1.25 V lies below 57 at every point of tt and ss
-and at ff but one, so a reading of 58 locks there. At ff, 125 °C, 1.89 V it is 57.28, where
-an exact count between 57 and 57.28 can read 58 and needs up to 1.26 V. At ss with low RC,
-vmid is 0.99 V at −40 °C and 1.71 V but 1.07 to 1.11 V at the other three extremes, band 0
-reaches only 59.06 to 60.03 counts there, and band-0 readings of 58 to 60 cannot lock (198
-outcomes of the sweep, for targets of 1581 to 1706 MHz, at least 31 % above N = 24's). No
-window can flag those and still pass the ss case above, so the mend lies in vmid, and the
-item stays in the pending list.
+The table below adds up the sweep over all 17 points. Outcomes are counted for every reading
+that the search can make, so one target can count twice. The nearest wrong verdicts are given
+as the distance below 600 MHz or above 1200 MHz on the ring of the point named. Steps held is
+the largest step between the two bands of the final pair for which every reading that the
+search can keep lies inside the window, from the search rule alone.
 
-On the ring of this release (commit d58fcca) the same bench gave the same vmid at every
-point of ff_n40C_1v89 and ss_125C_1v71_rclow, and 1.002 V at ff, 125 °C, 1.71 V rather than
-0.956 V. Band 15's count at 0.80 V was 71.90 there, counts of 70 and 71 need 0.844 and
-0.820 V, and an exact count between 71.90 and 72 can read 71 and needs 0.798 V (one outcome
-of the sweep). N = 12 at 125 °C and 1.89 V keeps band 15 with a count of 70 and locks at
-0.859 V, so on that ring the high end cannot come below 70. At ss with low RC band 0 reaches
-59.29 to 60.24 counts, and 227 outcomes pass without lock, for targets of 1588 to 1760 MHz.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 14 14 16 16 10
 
-The ring of commit 1f60900, with Kvco/f back near 0.45 to 0.65 /V, was run with
-``calfail_own`` at its three binding crossings only. At ff, 125 °C, 1.71 V band 15's count
-at 0.80 V falls to 71.65 (Kvco/f 0.48 to 0.50 /V), so a reading of 71 can need 0.793 to
-0.799 V (14 outcomes of the sweep, targets of 543 to 545 MHz), while a window ending at 70
-would pass only parts that lock there. At ss, −40 °C, 1.71 V N = 24 now keeps band 0 with a
-count of 61 or 62, and at ss with low RC, 125 °C, 1.71 V band 0 reaches 59.67 counts, so
-readings of 58 to 60 still pass without lock (75 outcomes, targets of 1692 to 1770 MHz). The
-specification's N keep counts of 61 to 67 at these three points.
+   * - Window
+     - Margin of the specification's N, low and high end
+     - Flagged at N = 12 to 24
+     - Flagged that lock, 600 to 1200 MHz and outside
+     - Passed that cannot lock, 600 to 1200 MHz and outside
+     - Nearest flagged target that locks
+     - Nearest passed target that cannot lock
+     - Steps held
+   * - 58 to 71
+     - 1 and 2
+     - 0
+     - 0 and 1712
+     - 0 and 275
+     - −6.8 % (ff), +5.7 % (ss)
+     - −9.1 % (ff), +9.8 % (ss)
+     - 22.5 %
+   * - 58 to 70
+     - 1 and 1
+     - 0
+     - 0 and 2215
+     - 0 and 270
+     - −5.5 % (ff), +5.7 % (ss)
+     - +9.8 % (ss)
+     - 20.7 %
+   * - 59 to 71
+     - 0 and 2
+     - 0
+     - 0 and 2196
+     - 0 and 140
+     - −6.8 % (ff), +4.0 % (ss)
+     - −9.1 % (ff), +17.1 % (ss, low RC)
+     - 18.7 %
+   * - 59 to 70
+     - 0 and 1
+     - 0
+     - 0 and 2699
+     - 0 and 135
+     - −5.5 % (ff), +4.0 % (ss)
+     - +17.1 % (ss, low RC)
+     - 18.7 %
+   * - 58 to 69
+     - 1 and 0
+     - 0
+     - 0 and 2730
+     - 0 and 270
+     - −4.1 % (ff), +5.7 % (ss)
+     - +9.8 % (ss)
+     - 17.0 %
+   * - 60 to 70
+     - −1 and 1
+     - 1
+     - 47 and 3242
+     - 0 and 51
+     - inside the range (ss)
+     - +17.1 % (ss, low RC)
+     - 15.1 %
+   * - 61 to 70
+     - −2 and 1
+     - 5
+     - 430 and 4039
+     - 0 and 12
+     - inside the range (tt, ss, ff with high RC)
+     - +17.1 % (ss, low RC)
+     - 11.5 %
+
+No window from 58 to 71 down to 59 to 70 gives a wrong verdict for any target of 600 to
+1200 MHz at any point, so the choice among them rests on the margins and on the targets just
+outside the range. A low end of 60 flags N = 22 at ss, −40 °C, 1.89 V, and 61 also flags
+N = 22 at ss, 125 °C, 1.89 V, N = 24 at tt, −40 °C, 1.89 V and N = 22 at ff with high RC, all
+of which lock.
+
+At the high end, band 15's count at 0.80 V is lowest at ff, 125 °C, 1.71 V. It is 71.65 there
+(Kvco/f 0.48 to 0.50 /V), as on the ring of commit 1f60900. Every reading of 70 or less is an
+exact count under 71 and locks at every point. A reading of 71 can come from 71.65 to 72 and
+then needs 0.793 to 0.799 V, which happens for targets of 543.1 to 545.3 MHz (9.1 % below
+N = 12). A window ending at 70 flags those, and moves the nearest flagged target that locks
+from 559.0 to 566.9 MHz (ff, 125 °C, 1.89 V, 6.8 and 5.5 % below N = 12). A band between 1 and
+14 is kept with a reading of 70 only when the step between the final pair exceeds 17.0 %, and
+with 71 only above 20.7 %. The largest step measured is 16.95 % (ff with high RC).
+
+At the low end, band 0's count at 1.25 V is at most 57.80 (ff, 125 °C, 1.89 V) at every point
+but ss with low RC. A reading of 59 or more therefore locks at those points, while a reading
+of 58 can come from 57 to 57.80 and fail. That happens for 31 outcomes, the nearest at
+1317.5 MHz (ss, 125 °C, 1.89 V, 9.8 % above N = 24), and at tt and ff only 34 % and more above
+it. A low end of 59 passes none of them, but it leaves the reading of 59 at N = 22 on the edge
+of the window, and it flags interior readings of 58 that lock once a step exceeds 18.7 %,
+against 22.5 % for readings of 57 with the low end at 58.
+
+At ss with low RC no window helps. vmid is 0.992 V at −40 °C and 1.71 V but 1.072 to 1.112 V
+at the other three extremes, so every band reaches only 59.2 to 60.5 counts at 1.25 V. Band-0
+readings of 58 to 61 then pass without lock, and on this ring so do readings of 61 on bands 1
+and 2 (239 outcomes with the window 58 to 71). The nearest is at 125 °C and 1.89 V, where
+band 2 is kept with a reading of 61 at 1404.9 MHz (17.1 % above N = 24) and needs 1.252 V,
+although band 1 would lock at 1.015 V. A low end of 62 would pass no such case, but it would
+flag N = 22 and N = 24 at 125 °C and 1.71 V, which keep a reading of 61 and lock at 1.195 and
+1.151 V. The mend lies in vmid, as before, and the item stays in the pending list.
+
+At ff with high RC the bench ``calfail`` stops, because it reads no frequency for bands 0 to 2
+at vmid, 125 °C and 1.89 V, so ``calfail_own`` covers −40 °C and 1.89 V alone. Transients of
+60 to 400 ns of the deck that the stopped run wrote, one band at a time at vmid (0.931 V),
+show why. The ring runs (1.33 GHz on band 0), but its node n3 tops out at 1.04 V against
+1.12 V at −40 °C, and the first output inverter barely switches. numira_vco's out then carries
+narrow pulses that peak at 0.71, 0.83, 0.96, 1.11, 1.26 and 1.42 V on bands 0 to 5, and
+numira_div2 toggles only from band 5 on. At −40 °C out swings from rail to rail on every band.
+The drift bench stops at this crossing for the same reason (Crossings, Results). It is a fault
+of the ring's output stage, not of the window.
+
+The window should become 58 to 70. The high end then follows band 15's reach at the worst
+point, and no band-15 reading that passes can fail to lock at any point run. The low end stays
+at 58, because the only cases that 59 would add lie 9.8 % or more above N = 24, while 59 would
+leave the specification's N no margin. With 58 to 70 the specification's N keep a margin of
+one count at each end at the worst point (ss, −40 °C, 1.89 V, N = 22, readings 59 and 69),
+and a kept band between 1 and 14 stays inside the window for steps up to 20.7 %.
+
+On the ring of commit 5748e06, N = 24 at ss, −40 °C, 1.71 V kept band 0 with a reading of 58,
+which then held the low end. On the present ring it keeps 61 or 62. The figures above are from
+the schematic. The extracted ring, the four extremes at ff with high RC and mismatch were not
+run.
 
 Review of the pump enable and the pump and PFD sizes
 ----------------------------------------------------
