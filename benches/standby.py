@@ -24,14 +24,16 @@ T_REF = loop.T_REF
 REF_FIRST = T_REF
 RESET_RELEASE = 5.25 * T_REF
 START_TIMEOUT = 1e-6
-LOCK_HOLD = 0.1e-6
-AFTER_RELOCK = 0.05e-6
+LOCK_HOLD = T_REF
+AFTER_RELOCK = T_REF
 LOCK_TIMEOUT = 8e-6
 RELOCK_TIMEOUT = 8e-6
 PIN_EDGE = 100e-12
 PIN_DELAY = 50e-12
 LOGIC_DELAY = 300e-12
 STEP_RUNNING = loop.STEP_MAX
+ACQUIRE_CEILING = 3
+ACQUIRE_TIME = 0.6e-6
 STEP_STOPPED = T_REF / 4
 RUN_LEVEL = 0.1
 DROOP_SETTLE = 200e-9
@@ -47,6 +49,11 @@ LOGIC_OUTPUTS = ["enable", "run", "cp_enable", "preset", "rstb", "band0", "band1
                  "m0", "m1", "m2", "m3", "lock"]
 SAVED = ["vctrl", "standby", "lock", "run", "cp_enable", "preset", "rstb", "enable", "band0", "band1", "band2",
          "band3", "rst_n", "ref", "fb", "done", "xpll.xcp.replica"]
+
+# Ring bias lines, each as it leaves the bias and behind its filter in the ring
+LINES = {"pbias": ("xpll.pbias_ring", "xpll.xvco.pfilt"), "nbias": ("xpll.nbias_ring", "xpll.xvco.nfilt"),
+         "vmid": ("xpll.vmid", "xpll.xvco.mfilt")}
+SAVED += [node for pair in LINES.values() for node in pair]
 
 
 class BenchError(Exception):
@@ -96,7 +103,7 @@ def compile_logic(env, code, preset_length):
     return image
 
 
-def standby_deck(env, image, stop, vstart):
+def standby_deck(env, image, stop, vstart, solver):
     vdd = env["vdd"]
     inputs = " ".join(f"{name}_pin" for name in LOGIC_INPUTS)
     outputs = " ".join(f"{name}_pin" for name in LOGIC_OUTPUTS)
@@ -119,7 +126,8 @@ def standby_deck(env, image, stop, vstart):
         *loop.loop_instance(),
         "* filter at the preset's target, where a whole preset step would leave it",
         f".ic v(vctrl)={vstart:.5f} v(xpll.xfilter.nzero)={vstart:.5f}",
-        ".option method=trap",
+        # KLU gives the figures of Sparse 1.3 to the printed digits here, in about 13 % less time
+        ".option method=trap" + (" klu" if solver == "klu" else ""),
         f".tran 20p {stop:.6e} 0 {STEP_STOPPED:.4g}",
         ".save " + " ".join(f"v({name})" for name in SAVED),
         ".end",
@@ -139,10 +147,12 @@ def ramp(time):
 class Schedule:
     """Standby pin, step limit and end of the run, decided from the logic's lock flag."""
 
-    def __init__(self, vdd, hold, ceiling):
+    def __init__(self, vdd, hold, ceiling, acquire=1):
         self.vdd = vdd
         self.hold = hold
         self.ceiling = ceiling
+        self.acquire = acquire
+        self.closed = None
         self.spice = None
         self.phase = "start"
         self.running = False
@@ -171,6 +181,8 @@ class Schedule:
     def watch(self, time, point):
         self.running = point["run"] > RUN_LEVEL
         self.started = self.started or point["enable"] > self.vdd / 2
+        if self.closed is None and point["cp_enable"] > self.vdd / 2:
+            self.closed = time
         locked = point["lock"] > self.vdd / 2
         rising = locked and not self.locked
         self.points += 1
@@ -214,7 +226,13 @@ class Schedule:
             self.finish(time)
 
     def step_limit(self, time):
-        return STEP_RUNNING if self.running or self.ceiling == "always" else None
+        if self.ceiling == "always":
+            return STEP_RUNNING
+        if not self.running:
+            return None
+        if self.phase == "start" and (self.closed is None or time < self.closed + ACQUIRE_TIME):
+            return STEP_RUNNING * self.acquire
+        return STEP_RUNNING
 
     def external(self, name, time):
         if "standby" in name:
@@ -224,19 +242,24 @@ class Schedule:
         raise BenchError(f"no value for the external source {name}")
 
 
-def run_transistors(env, image, hold, ceiling, vstart, trtol):
+def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, solver):
     """Run the deck in ngspice's shared library and return the saved vectors and the CPU time."""
     vdd = env["vdd"]
     stop = RESET_RELEASE + LOCK_TIMEOUT + LOCK_HOLD + hold + RELOCK_TIMEOUT + 1e-6
     deck = env["dir"] / "standby.sp"
-    deck.write_text(standby_deck(env, image, stop, vstart))
+    deck.write_text(standby_deck(env, image, stop, vstart, solver))
 
     # Hold the loop bench's step ceiling only while the ring runs
     # A .tran ceiling would hold for the whole run and spend over a million points on the 20 us
     # of standby. The shared library's synchronisation callback lowers each next step instead,
     # from the run pin at the last accepted point.
-    schedule = Schedule(vdd, hold, ceiling)
-    spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable"], watch=schedule.watch,
+    # Raise the ceiling before the first lock
+    # Nothing is measured from the ring's start until the loop has acquired, so the ceiling is
+    # raised by the acquire factor until ACQUIRE_TIME after the first loop close. The loop then
+    # settles at the fine ceiling for about 0.8 us before standby entry.
+    schedule = Schedule(vdd, hold, ceiling, acquire)
+    spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable", "cp_enable"],
+                          watch=schedule.watch,
                           step_limit=schedule.step_limit, external=schedule.external)
     schedule.spice = spice
     spice.command("set num_threads=1")
@@ -342,6 +365,47 @@ def standby_figures(time, data, vdd):
     }
 
 
+def cycle_mean(time, values, end):
+    """Mean of a waveform over the reference cycle that ends at end."""
+    grid = np.linspace(end - T_REF, end, 401)
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / T_REF)
+
+
+def line_report(time, data, vdd):
+    """Print the ring's bias lines and vctrl where the filters open and close."""
+    def edges(rising):
+        return measure.crossings(time, data["cp_enable"], vdd / 2, rising=rising)
+
+    closed_first = first_after(edges(True), 0.0, "first pump closing")
+    opened = first_after(edges(False), closed_first, "pump tristate")
+    closed = first_after(edges(True), opened, "pump closing")
+    instants = [("first close, bypassed", closed_first), ("standby entry, filtered", opened),
+                ("restart close, bypassed", closed), ("end of run, filtered", time[-1])]
+    for label, when in instants:
+        before = when - 1e-9
+        parts = []
+        for name, (line, filtered) in LINES.items():
+            bias = float(np.interp(before, time, data[line]))
+            held = float(np.interp(before, time, data[filtered]))
+            parts.append(f"{name} {held:.5f} V ({(held - bias) * 1e3:+.3f} mV)")
+        vctrl = cycle_mean(time, data["vctrl"], before)
+        print(f"lines at {label} ({before * 1e6:.3f} us): {', '.join(parts)}, vctrl {vctrl:.5f} V over a cycle",
+              flush=True)
+    shift = cycle_mean(time, data["vctrl"], time[-1]) - cycle_mean(time, data["vctrl"], opened - 1e-9)
+    print(f"vctrl at the end less vctrl at standby entry: {shift * 1e3:+.3f} mV, cycle means", flush=True)
+
+
+def write_lines(path, time, data):
+    """Write vctrl and the filtered lines as reference-cycle means, in microvolt steps."""
+    ends = np.arange(time[0] + T_REF, time[-1], T_REF)
+    names = ["vctrl"] + [node for pair in LINES.values() for node in pair]
+    with open(path, "w") as table:
+        table.write("time_s," + ",".join(name.replace("xpll.", "") for name in names) + "\n")
+        for end in ends:
+            table.write(f"{end:.6e}," + ",".join(f"{cycle_mean(time, data[name], end):.6f}" for name in names)
+                        + "\n")
+
+
 def write_csv(path, time, data, vdd):
     grid = np.linspace(time[0], time[-1], CSV_ROWS)
     vctrl = np.interp(grid, time, data["vctrl"])
@@ -372,6 +436,11 @@ def main():
                              "tmax would")
     parser.add_argument("--trtol", type=float, default=TRTOL,
                         help="ngspice's truncation tolerance with the logic's code models in the circuit")
+    parser.add_argument("--acquire-ceiling", type=float, default=ACQUIRE_CEILING,
+                        help="factor on the step ceiling from the ring's start until ACQUIRE_TIME after the "
+                             "first loop close")
+    parser.add_argument("--solver", choices=["klu", "sparse"], default="klu",
+                        help="ngspice's direct linear solver")
     args = parser.parse_args()
     hold = args.standby_us * 1e-6
     try:
@@ -398,10 +467,14 @@ def main():
         print(f"filter at {vstart:.4f} V (vmid), preset step of {cycles} cycles", flush=True)
 
         # Run the transistor loop
-        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}, trtol {args.trtol:g}", flush=True)
-        time, data, cpu_s = run_transistors(env, image, hold, args.ceiling, vstart, args.trtol)
+        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}, trtol {args.trtol:g}, "
+              f"{args.acquire_ceiling:g} times the ceiling in acquisition, {args.solver} solver", flush=True)
+        time, data, cpu_s = run_transistors(env, image, hold, args.ceiling, vstart, args.trtol,
+                                            args.acquire_ceiling, args.solver)
         write_csv(env["dir"] / "standby.csv", time, data, vdd)
+        write_lines(env["dir"] / "standby_lines.csv", time, data)
         figures = standby_figures(time, data, vdd)
+        line_report(time, data, vdd)
         if figures["band_before"] != code:
             raise BenchError(f"band {figures['band_before']} at the pins before standby, {code} was written")
     except (BenchError, loop.BenchError, fit.FitError, budget.BudgetError, measure.MeasurementError,

@@ -35,9 +35,9 @@ def schedule(ceiling="running"):
     return plan
 
 
-def feed(plan, start, stop, step, run=0.0, lock=0.0):
+def feed(plan, start, stop, step, run=0.0, lock=0.0, closed=0.0):
     for time in np.arange(start, stop, step):
-        plan.watch(time, {"run": run, "lock": lock, "enable": VDD})
+        plan.watch(time, {"run": run, "lock": lock, "enable": VDD, "cp_enable": closed})
 
 
 # Standby pin and end of the run
@@ -89,7 +89,7 @@ def test_run_ends_with_a_failure_when_lock_never_comes():
 def test_run_ends_with_a_failure_when_the_logic_never_starts():
     plan = schedule()
     for time in np.arange(0.0, standby.RESET_RELEASE + standby.START_TIMEOUT + 20e-9, 10e-9):
-        plan.watch(time, {"run": 0.0, "lock": 0.0, "enable": 0.0})
+        plan.watch(time, {"run": 0.0, "lock": 0.0, "enable": 0.0, "cp_enable": 0.0})
     assert plan.failure and "did not enable" in plan.failure
 
 
@@ -97,16 +97,39 @@ def test_run_ends_with_a_failure_when_the_logic_never_starts():
 
 def test_step_ceiling_holds_only_while_the_ring_runs():
     plan = schedule()
-    plan.watch(1e-6, {"run": 0.0, "lock": 0.0, "enable": VDD})
+    plan.watch(1e-6, {"run": 0.0, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
     assert plan.step_limit(1e-6) is None
-    plan.watch(3e-6, {"run": VDD, "lock": 0.0, "enable": VDD})
+    plan.watch(3e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
     assert plan.step_limit(3e-6) == standby.STEP_RUNNING
+
+
+def test_step_ceiling_is_raised_only_until_the_acquisition_ends():
+    plan = standby.Schedule(VDD, HOLD, "running", acquire=3)
+    plan.spice = Breakpoints()
+    plan.watch(2.2e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
+    assert plan.step_limit(2.2e-6) == pytest.approx(3 * standby.STEP_RUNNING)
+    plan.watch(2.7e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": VDD})
+    assert plan.closed == 2.7e-6
+    assert plan.step_limit(2.7e-6 + standby.ACQUIRE_TIME / 2) == pytest.approx(3 * standby.STEP_RUNNING)
+    assert plan.step_limit(2.7e-6 + standby.ACQUIRE_TIME) == standby.STEP_RUNNING
+
+    # Hold the fine ceiling through standby exit and relock
+    plan.phase = "relock"
+    plan.watch(25e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
+    assert plan.step_limit(25e-6) == standby.STEP_RUNNING
 
 
 def test_fixed_step_ceiling_holds_through_the_whole_run():
     plan = schedule("always")
-    plan.watch(1e-6, {"run": 0.0, "lock": 0.0, "enable": VDD})
+    plan.watch(1e-6, {"run": 0.0, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
     assert plan.step_limit(1e-6) == standby.STEP_RUNNING
+
+
+def test_deck_names_the_chosen_solver():
+    env = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    image = Path("numira_standby_wrap.vvp")
+    assert ".option method=trap klu" in standby.standby_deck(env, image, 30e-6, 1.02, "klu").splitlines()
+    assert ".option method=trap" in standby.standby_deck(env, image, 30e-6, 1.02, "sparse").splitlines()
 
 
 # Shared library
@@ -248,3 +271,45 @@ def test_logic_closes_the_loop_after_the_shortened_preset(tmp_path):
     assert whole["preset_cycles"] - short["preset_cycles"] == 50 - cycles
     assert short["running_cycles"] == short["preset_cycles"]
     assert whole["close_ns"] - short["close_ns"] == pytest.approx((50 - cycles) * 20, abs=0.1)
+
+
+# Bias lines and vctrl as reference-cycle means
+
+def ripple_waveforms():
+    time = np.arange(0.0, 2e-6, 0.5e-9)
+    ripple = 2e-3 * np.sin(2 * np.pi * time / standby.T_REF)
+    data = {"vctrl": 0.935 + ripple}
+    for name, (line, filtered) in standby.LINES.items():
+        data[line] = np.full_like(time, 1.0)
+        data[filtered] = 1.0 - 2e-3 * np.exp(-time / 4e-6) + ripple / 10
+    return time, data
+
+
+def test_cycle_mean_removes_the_reference_ripple():
+    time, data = ripple_waveforms()
+    assert standby.cycle_mean(time, data["vctrl"], 1e-6) == pytest.approx(0.935, abs=1e-7)
+
+
+def test_lines_table_holds_one_row_a_reference_cycle(tmp_path):
+    time, data = ripple_waveforms()
+    path = tmp_path / "lines.csv"
+    standby.write_lines(path, time, data)
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    print(table.dtype.names)
+    assert len(table) == int(round((time[-1] - time[0]) / standby.T_REF)) - 1
+    assert np.diff(table["time_s"]) == pytest.approx(standby.T_REF, rel=1e-6)
+    assert table["vctrl"] == pytest.approx(0.935, abs=2e-6)
+    expected = 1.0 - 2e-3 * np.exp(-(table["time_s"] - standby.T_REF / 2) / 4e-6)
+    assert table["xvcomfilt"] == pytest.approx(expected, abs=2e-6)
+
+
+def test_line_report_reads_the_lines_where_the_filters_switch(capsys):
+    time, data = ripple_waveforms()
+    data["cp_enable"] = np.where((time > 0.4e-6) & (time < 1.0e-6) | (time > 1.6e-6), VDD, 0.0)
+    standby.line_report(time, data, VDD)
+    text = capsys.readouterr().out
+    print(text)
+    assert "lines at first close, bypassed (0.399 us)" in text
+    assert "lines at standby entry, filtered (0.999 us)" in text
+    assert "lines at restart close, bypassed (1.599 us)" in text
+    assert re.search(r"vctrl at the end less vctrl at standby entry: [+-]0\.000 mV", text)
