@@ -256,7 +256,8 @@ def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, solver):
     # Raise the ceiling before the first lock
     # Nothing is measured from the ring's start until the loop has acquired, so the ceiling is
     # raised by the acquire factor until ACQUIRE_TIME after the first loop close. The loop then
-    # settles at the fine ceiling for about 0.8 us before standby entry.
+    # settles at the fine ceiling for about 0.8 us, which leaves vctrl at standby entry within
+    # 0.1 mV of a run at the fine ceiling throughout.
     schedule = Schedule(vdd, hold, ceiling, acquire)
     spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable", "cp_enable"],
                           watch=schedule.watch,
