@@ -368,6 +368,18 @@ Static phase moved by a new mismatch draw
    offset. The two draws together give about 57 ps, which leaves the PFD and pump too little
    margin. Not mended here, and the row stands in the pending list.
 
+First lock's swing in vmid's filter
+   After standby exit vctrl settled 1.4 mV away from its value at entry. The restart was not
+   the cause: the lines sit within 0.003 mV of their DC values when the bypass opens. The
+   first lock was. Its 87.6 mV swing of vctrl couples about 3.7 % into vmid's filter node
+   through the pair, and that offset, with smaller ones on nbias and pbias, decays with 4.1 to
+   4.7 us. Standby entered 1.44 us after the first close froze vctrl 1.37 mV off its settled
+   value, and the relock then landed on the true one (standby bench at tt with the filtered
+   lines probed, and a deck of the ring and bias alone; injection of the bypass with vctrl
+   held gave 0.066 mV). The loop tracks the decay, so no phase step results. A 2.9 pF
+   capacitor with about 1.7 Mohm would cut the coupled offset by about 60 % (deck only, not
+   built).
+
 Charge pump and PFD, second release
 -----------------------------------
 

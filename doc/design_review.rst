@@ -546,12 +546,39 @@ numira_div2 toggles only from band 5 on. At −40 °C out swings from rail to ra
 The drift bench stops at this crossing for the same reason (Crossings, Results). It is a fault
 of the ring's output stage, not of the window.
 
-The window should become 58 to 70. The high end then follows band 15's reach at the worst
-point, and no band-15 reading that passes can fail to lock at any point run. The low end stays
-at 58, because the only cases that 59 would add lie 9.8 % or more above N = 24, while 59 would
-leave the specification's N no margin. With 58 to 70 the specification's N keep a margin of
-one count at each end at the worst point (ss, −40 °C, 1.89 V, N = 22, readings 59 and 69),
-and a kept band between 1 and 14 stays inside the window for steps up to 20.7 %.
+A window of 58 to 70 was proposed from these figures and reviewed before it was built. The
+review ran the ring, numira_bias and numira_div2 from the stored netlists of the runs above at
+the three extremes of ff with high RC that the bench did not cover, timing the ring on its own
+node n3 (its decks were scratch files and are not kept). At −40 °C and 1.71 V, vmid is 0.961 V
+and band 15's count at 0.80 V is 71.9. At 125 °C, vmid falls to 0.921 V (1.71 V) and 0.931 V
+(1.89 V), and every band's count at 0.80 V is only 68.78 to 68.99 and 69.14 to 69.36. Readings
+of 69 and 70 there pass and can never lock, and a reading of 68 can fail too. A high end of 67
+would flag N = 22 at ss, −40 °C, 1.89 V, which reads 69 and locks at 0.929 V, so no window
+closes this end.
+
+The specification's N keep readings of 60 to 67 at those two points and lock. Targets between
+them can fail silently. At 125 °C and 1.71 V the search keeps band 1 with a reading of 68 for
+targets of 1044.4 to 1046.5 MHz (N = 22 on a ring 5 % slower), and band 1 runs at 1046.6 MHz at
+0.80 V, so vctrl rails and neither lock nor cal_fail is asserted. N = 24 keeps band 1 (exact
+count 60.04) over band 0 (69.92) there by a margin of 0.11 % of ring frequency. A ring 0.11 %
+slower can read 69 and 59, which the tie rule settles on band 0, whose floor at 0.80 V is
+1219.9 MHz. Today numira_div2 does not divide band 0 at that point (the output stage fault
+above), so the case is hidden until that stage is mended.
+
+Both ends therefore fail for one cause. vmid is a fixed resistor ratio (about 1.36) times an
+lvt gate-source voltage, and over the points run it moves from 0.921 to 1.112 V while the
+control range stays 0.80 to 1.25 V, so the band's reach in counts moves with it. A reading of
+70 locks only where every band falls by 9.9 % from vmid to 0.80 V, which at the measured gain
+of about 0.5 /V needs vmid of about 0.99 V or more. A reading of 59 locks only where every band
+rises by 10.3 % from vmid to 1.25 V, which needs vmid of about 1.04 V or less.
+
+The window stays 58 to 71, as the plan has it. It flags no outcome of the specification's N
+at any of the 21 points, and 58 to 70 would close none of the silent outcomes that the review
+found. The mend lies in vmid, which must hold about 0.99 to 1.04 V at every corner, crossing
+and extreme of temperature and supply, and ``review-calfail-window`` stays in the pending list
+until then. The review also found that no test pinned either end of the window, so the logic
+bench's cases reach_high_pass, reach_high_fail, reach_low_pass and reach_low_fail now hold the
+kept band's count half a count inside and outside each end (Logic, Cases).
 
 On the ring of commit 5748e06, N = 24 at ss, −40 °C, 1.71 V kept band 0 with a reading of 58,
 which then held the low end. On the present ring it keeps 61 or 62. The figures above are from
