@@ -3,14 +3,18 @@
 import os
 import re
 import resource
+import math
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from numira import window  # noqa: E402
+import loop  # noqa: E402
+from model import budget  # noqa: E402
+from numira import search, window  # noqa: E402
 
 CASE_TIMEOUT_S = 900
 
@@ -39,9 +43,24 @@ CASES = [
     ("window_slow", ["+window_ns={slow}"]),
     ("window_fast", ["+window_ns={fast}"]),
     ("search_next_band", None),
+    ("reach_high_inside", None),
+    ("reach_high_outside", None),
+    ("reach_low_inside", None),
+    ("reach_low_outside", None),
 ]
 NEXT_BAND_N = 20
 NEXT_BAND_MARGIN = 0.01
+
+# Ends of the cal_fail window, as N, kept band and exact count at vmid
+# A count reads as either whole number next to it, so each count lies half a count from an end
+# and both readings fall on one side. The counts are set here rather than read from the RTL,
+# so that a moved end fails a case.
+REACH_CASES = {
+    "reach_high_inside": (12, 15, 70.5),
+    "reach_high_outside": (12, 15, 72.5),
+    "reach_low_inside": (24, 0, 58.5),
+    "reach_low_outside": (24, 0, 56.5),
+}
 
 
 class BenchError(Exception):
@@ -127,6 +146,30 @@ def next_band_plusargs(params):
     return [f"+ring_scale={scale:.6f}", f"+expect_band={code}"]
 
 
+def reach_plusargs(params, name):
+    """Scale the ring so that the search keeps one band on an exact count at vmid."""
+    n, band, exact = REACH_CASES[name]
+    try:
+        scale = exact / loop.count(params, band, n)
+        outcomes = search.outcomes(lambda code: loop.count(params, code, n, scale))
+    except (KeyError, budget.BudgetError) as error:
+        raise BenchError(f"the fit gave no tuning curves for {name} ({error})")
+    readings = {(band, read) for read in search.whole_counts(exact)}
+    if outcomes != readings:
+        raise BenchError(f"at N = {n} with the ring scaled by {scale:.4f} the search can end on "
+                         f"{sorted(outcomes)}, not only band {band}")
+    print(f"  {name}: band {band} counts {exact / scale:.3f} at vmid for N = {n}, scaled by "
+          f"{scale:.4f} to {exact}", flush=True)
+    return [f"+ring_scale={scale:.6f}", f"+n={n}", f"+expect_band={band}",
+            f"+count_low={math.floor(exact)}", f"+count_high={math.ceil(exact)}"]
+
+
+def computed_plusargs(name, params):
+    if name in REACH_CASES:
+        return reach_plusargs(params, name)
+    return next_band_plusargs(params)
+
+
 def lock_windows():
     """Measured windows for the window cases and for the bench's own corner."""
     process = os.environ.get("SIGNOFF_PROCESS")
@@ -198,7 +241,7 @@ def main():
         print(f"case {name}", flush=True)
         try:
             if plusargs is None:
-                plusargs = next_band_plusargs(read_params(params))
+                plusargs = computed_plusargs(name, read_params(params))
         except BenchError as error:
             print(f"  {name}: did not run ({error})", flush=True)
             failures += 1

@@ -473,6 +473,58 @@ module numira_logic_tb;
     check(value >= 8'd63 && value <= 8'd65, $sformatf("window count %0d at N = 20", value));
   endtask
 
+  // Count that the band search kept on its last pass
+  integer searched_count = -1;
+
+  always @(posedge dut.ctrl.band_search.done)
+    searched_count = dut.ctrl.band_search.kept_count;
+
+  task automatic case_reach(input bit in_window);
+    bit         locked;
+    bit         held;
+    bit         reached;
+    integer     n;
+    integer     expected;
+    integer     count_low;
+    integer     count_high;
+    logic [3:0] band;
+    real        start;
+    if (!$value$plusargs("n=%d", n))
+      n = 24;
+    if (!$value$plusargs("expect_band=%d", expected))
+      expected = -1;
+    if (!$value$plusargs("count_low=%d", count_low))
+      count_low = -1;
+    if (!$value$plusargs("count_high=%d", count_high))
+      count_high = -1;
+
+    // Search once at N, then judge lock or cal_fail
+    if (in_window) begin
+      cold_start(n, $sformatf("cold start at N = %0d", n), locked);
+      check(!cal_fail && !lol, "cal_fail and lol stay low");
+      hold_lock(5.0, held);
+      check(held, "lock holds for 5 us");
+    end else begin
+      release_reset();
+      if (n != 24)
+        set_divide(n);
+      start = $realtime;
+      while (!cal_fail && ($realtime - start) < COLD_LOCK_US * 1000.0)
+        @(posedge ref_clk);
+      check(cal_fail, $sformatf("cal_fail rises at N = %0d", n));
+      wait_state(STATE_FAIL, 1.0, reached);
+      check(reached, "sequencer parks in its fail state");
+      #5000;
+      check(!lock, "lock stays low");
+    end
+
+    // Kept band and count
+    read_band(band);
+    check(band == expected, $sformatf("search keeps band %0d (band %0d)", expected, band));
+    check(searched_count >= count_low && searched_count <= count_high,
+          $sformatf("kept count %0d lies within %0d to %0d", searched_count, count_low, count_high));
+  endtask
+
   // Feedback edge against the reference at the logic's pins
   real last_reference;
   real edge_earliest;
@@ -550,6 +602,14 @@ module numira_logic_tb;
       case_next_band();
     else if (case_name == "window_fast")
       case_edge("the pulse window at its fast-corner length", -20.0, 20.0);
+    else if (case_name == "reach_high_inside")
+      case_reach(1'b1);
+    else if (case_name == "reach_high_outside")
+      case_reach(1'b0);
+    else if (case_name == "reach_low_inside")
+      case_reach(1'b1);
+    else if (case_name == "reach_low_outside")
+      case_reach(1'b0);
     else
       check(1'b0, $sformatf("known case name '%s'", case_name));
     $display("case %s checks = %0d failures = %0d", case_name, checks, failures);
