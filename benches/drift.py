@@ -12,7 +12,6 @@ from numira import search as search_rule  # noqa: E402
 
 F_REF = 50e6
 WINDOW = search_rule.WINDOW
-COUNT_LOW, COUNT_HIGH = 58, 71
 RATIOS = range(12, 25, 2)
 EXTREMES = [(-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89)]
 VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
@@ -212,8 +211,10 @@ def search(ring, extreme, target):
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
+    count_low, count_high = search_rule.reach_window()
     print(f"drift bench at {env['corner']}: N = {RATIOS[0]} to {RATIOS[-1]}, "
-          f"extremes {', '.join(extreme_name(extreme) for extreme in EXTREMES)}", flush=True)
+          f"extremes {', '.join(extreme_name(extreme) for extreme in EXTREMES)}, "
+          f"kept counts {count_low} to {count_high} pass the search", flush=True)
     ring = Ring(env)
 
     # Find the fastest and slowest bands at the first extreme
@@ -251,7 +252,7 @@ def main():
     for (searched, ratio), outcomes in sorted(choices.items()):
         target = ratio * F_REF
         for code, read in sorted(outcomes):
-            failed = not COUNT_LOW <= read <= COUNT_HIGH
+            failed = not count_low <= read <= count_high
             for second in EXTREMES:
                 low = ring.get(second, code, VCTRL_LOW)
                 high = ring.get(second, code, VCTRL_HIGH)
@@ -268,9 +269,9 @@ def main():
                       f"at {extreme_name(second)} needs {where}, reach {reach:+.2f} %")
             if failed:
                 # A search that ends in cal_fail gives no lock anywhere, so its reach counts as negative.
-                shortfall = 100 * max(COUNT_LOW - read, read - COUNT_HIGH) / WINDOW
+                shortfall = 100 * max(count_low - read, read - count_high) / WINDOW
                 print(f"N {ratio:2d}, searched at {extreme_name(searched)}: cal_fail, count {read} "
-                      f"outside {COUNT_LOW} to {COUNT_HIGH}")
+                      f"outside {count_low} to {count_high}")
                 case = (-shortfall, searched, searched, ratio, code)
                 if case < worst:
                     worst = case
@@ -285,6 +286,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, search_rule.SearchError, OSError) as error:
         print(f"drift bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,39 @@
 # Band search outcomes
 import itertools
 import math
+import re
+from pathlib import Path
 
 WINDOW = 64
 BANDS = 16
+BAND_SEARCH_RTL = Path(__file__).resolve().parent.parent / "rtl" / "numira_band_search.sv"
+
+
+class SearchError(Exception):
+    pass
+
+
+def reach_window(path=BAND_SEARCH_RTL):
+    """REACH_LOW and REACH_HIGH, the whole counts outside which the search raises cal_fail.
+
+    They are read from the band search's localparams, so the benches judge the window that the
+    logic has.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SearchError(f"cannot read the cal_fail window from {path}: {error}")
+    ends = []
+    for name in ("REACH_LOW", "REACH_HIGH"):
+        found = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
+        if len(found) != 1:
+            raise SearchError(f"{path}: expected one 'localparam int {name} = <count>;', "
+                              f"found {len(found)}")
+        ends.append(int(found[0]))
+    low, high = ends
+    if not 0 < low <= WINDOW <= high:
+        raise SearchError(f"{path}: REACH_LOW {low} and REACH_HIGH {high} do not enclose {WINDOW}")
+    return low, high
 
 
 def whole_counts(exact):
