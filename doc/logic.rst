@@ -148,7 +148,9 @@ keeps c. One of the two counts is always the last trial's, so the search takes f
 (about 7.4 µs). cal_fail is asserted when the kept count lies outside 58 to 71, which is the
 reach of a band, and the sequencer then stops in FAIL. That reach must cover half the
 largest band step plus the ring's drift at fixed band and vctrl over temperature and supply,
-because standby keeps the band while both can move.
+because standby keeps the band while both can move. The window is set by the REACH_LOW and
+REACH_HIGH localparams of numira_band_search, and the Python benches that predict a search
+read it from there through ``numira.search.reach_window()``.
 
 With the override bit set, the search step loads the override code instead and counts as a
 finished search.
@@ -455,12 +457,31 @@ every case but the two window cases runs with the routed window of the bench's c
    * - window_slow, window_fast
      - window_ns from the slow and fast lines of ``flow/lock_window.txt``
      - lock held for 10 µs with the pulse window at its routed slow and fast lengths
+   * - reach_high_inside, reach_high_outside
+     - n=12, ring_scale from the fit
+     - band 15 kept on an exact count of 70.5, which must lock with cal_fail low and hold lock
+       for 5 µs, or of 72.5, which must raise cal_fail and stop in FAIL with lock low
+   * - reach_low_inside, reach_low_outside
+     - n=24, ring_scale from the fit
+     - band 0 kept on an exact count of 58.5, which must lock, or of 56.5, which must raise
+       cal_fail
+
+The four reach cases pin the ends of the cal_fail window. The bench scales the ring so that
+the kept band's count at vmid, taken from the fitted tuning curves, lies half a count inside or
+outside an end. A count can read as either whole number next to it, and both readings then
+fall on the same side. Before a case runs, the bench applies the search rule to the scaled
+counts and fails the case if the search could end on any other band, and the testbench checks
+the band and the count that the search kept. The counts are fixed in the bench rather than
+read from the RTL, so that a moved end fails a case. On a copy of the RTL with the ends moved
+out to 56 and 73, both outside cases failed, and with the ends moved in to 60 and 69, both
+inside cases failed.
 
 The table gives the lock times that the bench printed around the model, fitted to the
 schematic blocks at each corner (``signoff sim signoff/numira.toml logic --corner C``), with
-the routed lock window of that corner (0.7319 ns at tt, 0.4346 ns at ff). The ff run came
-before n_change_restart was added, and the slow corner was not run with the logic bench. Its rows are judged at tt, and the model bench runs the cold
-start, relock and search cases at every corner.
+the routed lock window of that corner (0.7319 ns at tt, 0.4346 ns at ff). The tt row is from
+a run with the four reach cases, and the ff run came before n_change_restart and the reach
+cases were added. The slow corner was not run with the logic bench. Its rows are judged at tt,
+and the model bench runs the cold start, relock and search cases at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -474,10 +495,10 @@ start, relock and search cases at every corner.
      - Cases
    * - tt_025C_1v80
      - 11.93 µs
-     - 11.95 µs
+     - 11.97 µs
      - 1.63 µs
      - 0
-     - 17
+     - 21
    * - ff_n40C_1v89
      - 10.45 µs
      - 11.93 µs
