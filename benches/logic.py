@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # Numira logic bench
+import math
 import os
 import re
 import resource
-import math
 import subprocess
 import sys
 from pathlib import Path
