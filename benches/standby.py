@@ -39,7 +39,6 @@ RUN_LEVEL = 0.1
 DROOP_SETTLE = 200e-9
 TRTOL = 7
 WINDOW = search_rule.WINDOW
-REACH_LOW, REACH_HIGH = 58, 71
 CSV_ROWS = 4000
 PROGRESS_EVERY = 1e-6
 
@@ -70,7 +69,11 @@ def searched_band(params, n):
     outcomes = search_outcomes(params, n)
     for band, read in outcomes:
         print(f"band search at N = {n} on the fitted counts can keep band {band} on a count of {read}", flush=True)
-    failing = [(band, read) for band, read in outcomes if not REACH_LOW <= read <= REACH_HIGH]
+    try:
+        reach_low, reach_high = search_rule.reach_window()
+    except search_rule.SearchError as error:
+        raise BenchError(str(error)) from error
+    failing = [(band, read) for band, read in outcomes if not reach_low <= read <= reach_high]
     if failing:
         band, read = failing[0]
         raise BenchError(f"the search can end on band {band} with a count of {read}, which raises cal_fail")

@@ -577,7 +577,7 @@ at any of the 21 points, and 58 to 70 would close none of the silent outcomes th
 found. The mend lies in vmid, which must hold about 0.99 to 1.04 V at every corner, crossing
 and extreme of temperature and supply, and ``review-calfail-window`` stays in the pending list
 until then. The review also found that no test pinned either end of the window, so the logic
-bench's cases reach_high_pass, reach_high_fail, reach_low_pass and reach_low_fail now hold the
+bench's cases reach_high_inside, reach_high_outside, reach_low_inside and reach_low_outside now hold the
 kept band's count half a count inside and outside each end (Logic, Cases).
 
 On the ring of commit 5748e06, N = 24 at ss, −40 °C, 1.71 V kept band 0 with a reading of 58,
