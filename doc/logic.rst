@@ -568,9 +568,9 @@ two whole numbers is followed both ways, and if that leads to two bands, the one
 point lies nearer vmid is taken. The bench fails if any reading would raise cal_fail.
 
 Before the loop first closes, the bench checks that the pump's replica node lies within
-20 mV of vctrl, as the loop bench does. Once lock has been high for 0.1 µs, the bench raises
-the standby pin on the next falling reference edge, holds it for 20 µs, releases it and ends
-the run 50 ns after lock returns. It fails if lock does not come within 8 µs of reset release
+20 mV of vctrl, as the loop bench does. Once lock has been high for one reference cycle, the
+bench raises the standby pin on the next falling reference edge, holds it for 20 µs, releases
+it and ends the run one reference cycle after lock returns. It fails if lock does not come within 8 µs of reset release
 or does not return within 8 µs of the release.
 
 The step is held at the loop bench's ceiling (1/50 of a 1.2 GHz cycle) only while the run pin
@@ -581,7 +581,14 @@ breakpoints. The standby pin and the end of the run are voltage sources whose va
 bench sets as the run goes. ngspice lowers the truncation tolerance trtol from 7 to 1 for the
 whole circuit as soon as it holds a code model, so the bench sets ``xtrtol`` back to 7, the
 value at which the loop bench runs. The hold then costs about 1735 time points a microsecond
-instead of 2400.
+instead of 2400. Nothing is measured while the loop first acquires, so the ceiling is three
+times higher from the ring's start until 0.6 µs after the first loop close. The loop then
+settles at the fine ceiling for about 0.8 µs, and vctrl at standby entry lies within 0.06 mV
+of a run at the fine ceiling throughout (``standby_fine_acquire`` in
+``dev/standby_steps.toml``). The deck uses the KLU solver, which gave the same figures as the
+default sparse solver to the printed digits in 825 s of CPU against 954 s
+(``standby_sparse``). The first lock cannot come sooner, because the lock detector's count
+restarts when the pump closes.
 
 ``dev/standby_steps.toml`` keeps the comparisons of the step control outside sign-off. Its
 first two benches ran with the bench's earlier start (an empty filter, the whole preset step
@@ -632,10 +639,12 @@ the run below to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 a
      -
 
 The bench also writes ``standby.csv`` (time, vctrl and the standby, lock, run and cp_enable
-levels, 4000 rows) for plots.
+levels, 4000 rows) for plots, and ``standby_lines.csv``, the reference-cycle means of the
+ring's three bias lines on both sides of their filters. It prints the lines at each switch of
+the filters.
 
 The figures below were printed by ``signoff sim signoff/numira.toml standby --corner
-tt_025C_1v80 --samples 0`` (or ``make standby``) at a13985a, on the transistor loop with the
+tt_025C_1v80 --samples 0`` (or ``make standby``) at 38d4057, on the transistor loop with the
 extracted PFD and pump and the other blocks from their schematics. The bench and its rows run
 at the typical corner only, and the model bench's relock row covers the corners.
 
@@ -653,31 +662,35 @@ at the typical corner only, and the model bench's relock row covers the corners.
      - 1, 1, 0
      - no change (standby_band_kept)
    * - vctrl_droop_mv
-     - 0.009
+     - 0.008
      - at most 5 (standby_droop)
    * - lock_us
      - 3.895
      -
    * - ring_running_us
-     - 3.590
+     - 3.480
      -
    * - model_relock_us
      - 1.630
      -
    * - ngspice_cpu_s, time_points
-     - 1716, 256,307
+     - 847, 210,960
      -
 
 The preset step was 20 cycles, and the replica node lay 2.3 mV below vctrl 1 ns before the
 loop first closed. Lock first rose 3.895 µs after reset release: 2 µs of bias, 0.4 µs of
-preset, the override and alignment steps, then one full count window. After 20 µs of standby,
-vctrl had moved from 0.97870 to 0.97871 V, and lock returned 1.610 µs after the pin was
-released, 20 ns ahead of the model's relock at the same corner. That is the 10-cycle restart
-plus one count window, with the two cycles of the pin's synchroniser.
+preset, the override and alignment steps, then one full count window. vctrl was parked at
+0.93544 V, moved by 8 µV over the 20 µs of standby, and lock returned 1.610 µs after the pin
+was released, 20 ns ahead of the model's relock at the same corner. That is the 10-cycle
+restart plus one count window, with the two cycles of the pin's synchroniser. vctrl then
+settles at 0.9371 V, 1.4 mV above its value at entry. The difference is the first lock's own
+error: its swing of vctrl couples into vmid's filter, which decays with about 4.4 µs, and
+standby came 1.44 µs after the first close. The lines sit within 0.003 mV of their DC values
+when the bypass opens after the restart, so the restart itself adds no step (Design notes,
+Ring bias for noise).
 
-The ring runs for about 2.0 µs up to standby and 1.6 µs after it, at roughly 60,000 time
-points a microsecond, and the two count windows that lock needs, 64 cycles each, set the
-shortest run that still shows entry from lock and relock to the flag. On the same 8-core
-machine, under the same shared load, the whole bench took 33 min 17 s of wall time and
-1838 s of CPU, and the earlier start from an empty filter took 40 min 44 s and 2343 s
-(333,794 time points, about 4.2 µs of running ring).
+The ring runs for about 2.0 µs up to standby and 1.5 µs after it, and the two count windows
+that lock needs, 64 cycles each, set the shortest run that still shows entry from lock and
+relock to the flag. On two otherwise idle cores of the 8-core machine the whole bench took
+15 min 23 s of wall time, of which 847 s were the transistor run's CPU and about 70 s the
+fit and the model's relock. The bench of 5be2a08 took 19 min 10 s and 1080 s there.
