@@ -580,6 +580,36 @@ until then. The review also found that no test pinned either end of the window, 
 bench's cases reach_high_inside, reach_high_outside, reach_low_inside and reach_low_outside now hold the
 kept band's count half a count inside and outside each end (Logic, Cases).
 
+The review's findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ff with high RC, 125 °C, 1.71 V every band counts 68.8 to 69.0 at 0.80 V, so
+       readings of 69 and 70 pass and cannot lock. Targets of 1044.4 to 1046.5 MHz keep band 1
+       with a reading of 68 and vctrl rails at 0.80 V without lock or cal_fail. N = 24 keeps
+       the right band by 0.11 % of ring frequency.
+     - serious
+     - The window stays 58 to 71, because no window closes this end. vmid must be held at
+       about 0.99 to 1.04 V at every corner, crossing and extreme.
+     - ``review-calfail-window`` in the pending list. The cal_fail window bench at every
+       extreme of each corner once vmid changes.
+   * - W2
+     - No test pinned either end of the window. The logic bench's readings lay at 46 to 68,
+       so REACH_HIGH could be anything from 69 up and REACH_LOW anything from 48 to 63.
+     - minor
+     - Four logic bench cases half a count inside and outside each end. The drift and standby
+       benches read the window from the RTL.
+     - Logic bench at tt (21 cases, no failures), and on copies with the ends moved out to 56
+       and 73 (7 failures) and in to 60 and 69 (6 failures).
+
 On the ring of commit 5748e06, N = 24 at ss, −40 °C, 1.71 V kept band 0 with a reading of 58,
 which then held the low end. On the present ring it keeps 61 or 62. The figures above are from
 the schematic. The extracted ring, the four extremes at ff with high RC and mismatch were not
