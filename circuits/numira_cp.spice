@@ -14,24 +14,27 @@ xpreset_inv_n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.
 * off leakage at 125 C below a picoampere.
 * 16/0.35: 30 mV at 60 uA, low leakage
 xup_enable up_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 6 x 8/1: 60 uA at 0.15 V overdrive, fits the 0.3 V left at the slow corner
-xup_source0 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xup_source1 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xup_source2 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xup_source3 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xup_source4 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xup_source5 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 x 16/2, each two fingers of 8/2 on a shared drain: four times the area of 8/1, which cuts
+* the main sources' share of the offset spread from 5.2 to 3.0 ps sigma a side at ss (drawn),
+* with the drain junction of one 8 um finger as before. The current stays flat from out = 0.7
+* to 1.35 V at ss and at ss, -40 C, 1.71 V.
+xup_source0 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xup_source1 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xup_source2 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xup_source3 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xup_source4 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xup_source5 up_common pgate up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * down sink
-* 6 x 5.5/2: the current of six 4/1 bias units (55 to 58 uA at tt) with 2.75 times their
-* area. Mismatch against the replica's sinks set most of the static phase spread, and this area
-* cut it from 15.8 to 12.5 ps sigma at ss (30 samples, PFD unchanged).
-xdown_sink0 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xdown_sink1 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xdown_sink2 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xdown_sink3 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xdown_sink4 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xdown_sink5 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* 6 x 9.25/4: the current of six 4/1 bias units (57.4 uA at tt), within -7 to +8 % of what
+* 5.5/2 gave over the corners and crossings, with 3.4 times the area of 5.5/2. Their mismatch
+* against the replica's sinks gave 4.0 ps sigma of offset a side at ss at 5.5/2, now 2.3 ps.
+xdown_sink0 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xdown_sink1 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xdown_sink2 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xdown_sink3 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xdown_sink4 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xdown_sink5 down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
 * 4/0.35: 0.1 V at 60 uA where the sink has 0.6 V to spare, low leakage
 xdown_enable down_common enable down_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -50,21 +53,21 @@ xdown_dump dump dnb down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.
 * replica up source
 * same sizes as the up source
 xreplica_up_enable replica_up_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xreplica_up_source0 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_up_source1 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_up_source2 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_up_source3 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_up_source4 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_up_source5 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_up_source0 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreplica_up_source1 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreplica_up_source2 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreplica_up_source3 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreplica_up_source4 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreplica_up_source5 replica_up_common pgate replica_up_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * replica down sink
 * same sizes as the down sink
-xreplica_down_sink0 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xreplica_down_sink1 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xreplica_down_sink2 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xreplica_down_sink3 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xreplica_down_sink4 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xreplica_down_sink5 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xreplica_down_sink0 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xreplica_down_sink1 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xreplica_down_sink2 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xreplica_down_sink3 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xreplica_down_sink4 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
+xreplica_down_sink5 replica_down_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=9.25 l=4 ad=2.6825 as=2.6825 pd=19.08 ps=19.08
 xreplica_down_enable replica_down_common enable replica_down_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica switches
@@ -75,8 +78,14 @@ xreplica_down_switch replica enable replica_down_common vss sky130_fd_pr__nfet_0
 * replica amplifier input pair
 * The amplifier raises pgate when the replica node is above out, which lowers
 * both up currents until the replica node equals out.
-* 4/1: one bias unit, 10 uA tail
+* 2 x 4/1: two bias units, 20 uA tail. The amplifier slews the replica node at its output
+* current over the 2 pF, and with one unit (5 uA out) the loop took 0.33 us at ss to settle from
+* enable and over 0.5 us in one mismatch sample, against the larger up sources. With two it
+* settles within 2 mV in 0.19 us at ss. A 20 mV step on out then overshoots by at most 17 %
+* (ff, 1.25 V) and 10 % at tt. Halving the capacitor instead was as fast, but the pulses then
+* moved pgate and the spread grew (doc/attempts/static_phase.rst).
 xamp_tail0 amp_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_tail1 amp_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2/0.15: a few millivolts at 10 uA
 xamp_tail_enable amp_tail enable amp_tail_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4/1 lvt: leaves 0.16 V for the tail at 0.8 V input at the slow and cold crossing
@@ -86,19 +95,21 @@ xamp_in_out amp_right out amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.
 * replica amplifier mirrors
 * The output is folded through two mirrors because pgate sits near 0.4 to
 * 0.6 V, below the source of the input pair at out = 1.25 V.
-* 8/1 lvt: 5 uA, drains stay 0.35 V above the pair sources at 1.25 V input
+* 8/1 lvt: 10 uA, drains 20 to 30 mV lower than at 5 uA, still 0.55 V above the pair sources
+* at 1.25 V input at ss, -40 C, 1.71 V
 xamp_load_left amp_left amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xamp_load_right amp_right amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xamp_source pgate amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xamp_fold_p amp_fold amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2/1: 5 uA, saturated with pgate down to 0.2 V
-xamp_fold_diode amp_fold amp_fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamp_sink pgate amp_fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/1: 10 uA, saturated with pgate down to 0.2 V (twice the width for twice the current)
+xamp_fold_diode amp_fold amp_fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_sink pgate amp_fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica amplifier compensation
 * The replica source is a second gain stage, so a Miller capacitor from pgate
 * to the replica node splits the poles.
-* 30 x 33: 2 pF, 5 to 9 MHz crossover with 74 degrees of margin
+* 30 x 33: 2 pF. It also holds pgate against the pulses that reach it through the up sources'
+* drain overlap; at 1 pF the spread at ss grew from 11.6 to 15.6 ps sigma at 1.25 V.
 xamp_comp pgate replica sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
 * dump buffer
@@ -113,9 +124,12 @@ xbuffer_tail_enable buffer_tail enable buffer_tail_drain vss sky130_fd_pr__nfet_
 * 4/1 lvt: same input range as the amplifier
 xbuffer_in_out buffer_left out buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuffer_in_dump dump dump buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8/1 lvt: 10 uA with 0.46 V across at dump = 1.25 V and 1.71 V
-xbuffer_load_left buffer_left buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbuffer_load_dump dump buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16/2 lvt, two fingers of 8/2: 10 uA with 0.46 V across at dump = 1.25 V and 1.71 V. The
+* follower's offset moves the dump node off out, and the switches' common nodes then share
+* charge at every change. Four times the area of 8/1 halves the loads' part of that offset and
+* their systematic part (dump - out +3.7 and -1.8 mV at tt at the two ends, was +6.6 and -2.7).
+xbuffer_load_left buffer_left buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbuffer_load_dump dump buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * 30 x 33: 2 pF, a 60 fC pulse moves the dump node by 30 mV
 xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 

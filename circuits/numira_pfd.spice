@@ -13,9 +13,9 @@ xup_keep_p up_arm up_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.121
 xup_keep_n up_arm up_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to the precharge stack; at l=1 it held the node near 0.7 V at ss, -40 C in half the mismatch samples
 
 * up flop, trigger node
-xup_trig_p up_trig up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ restores the node after reset and so sets most of the pulse; at 6 the pulse at ff was too short for the dead zone, at 3 too long for the offset spread at ss
-xup_trig_clk_n up_trig ref up_trig_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the node to within a few mV before reset comes, so the reset-to-output delay hardly depends on how long ago the flop fired (dead zone)
-xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as its series partner
+xup_trig_p up_trig up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restores the node after reset and so sets most of the pulse; at 5 against the 8 um stacks the reset reads 372 ps at ss, -40 C, 1.71 V (367 ps before) and 210 ps at ff (doc/attempts/static_phase.rst)
+xup_trig_clk_n up_trig ref up_trig_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the node to within a few mV before reset comes, so the reset-to-output delay hardly depends on how long ago the flop fired (dead zone); 8 rather than 4 took back the dead zone that the larger pump devices cost
+xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as its series partner
 
 * up reset tap and complement output
 xup_tap_p up_int up_trig vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives upb inverter and reset gate, sets upb to up skew
@@ -58,9 +58,9 @@ xdn_keep_p dn_arm dn_arm_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.121
 xdn_keep_n dn_arm dn_arm_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of up half
 
 * dn flop, trigger node
-xdn_trig_p dn_trig dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror of up half
-xdn_trig_clk_n dn_trig fb dn_trig_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
-xdn_trig_arm_n dn_trig_n dn_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of up half
+xdn_trig_p dn_trig dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of up half
+xdn_trig_clk_n dn_trig fb dn_trig_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of up half
+xdn_trig_arm_n dn_trig_n dn_arm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of up half
 
 * dn reset tap and complement output
 * The down switches are nfets whose sources sit near 0.88 V, so each needs its gate above about

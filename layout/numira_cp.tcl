@@ -131,7 +131,7 @@ proc slot_y {zone net} {
 set x0 1.5
 set base(z0g) 2.8
 set yb(nm) 4.8
-set base(z1s) [expr {$yb(nm) + 5.5 + 0.8}]
+set base(z1s) [expr {$yb(nm) + 9.25 + 0.8}]
 set base(z1g) [expr {[zone_top z1s] + 0.9}]
 set tap(no) [expr {[zone_top z1g] + 0.5}]
 set yb(no) [expr {$tap(no) + 1.3}]
@@ -155,12 +155,12 @@ set no_end [row $x0 $yb(no) z2s z1g 0.9 [list \
     [list xreplica_down_switch $nlvt 2 0.15 1 replica replica_down_common enable] \
     [list xdown_enable $nstd 4 0.35 1 down_common down_drain enable 0.6] \
     [list xreplica_down_enable $nstd 4 0.35 1 replica_down_common replica_down_drain enable] \
-    [list xamp_tail0 $nstd 4 1 1 vss amp_tail_drain nbias_cp] \
+    [list xamp_tail $nstd 4 1 2 vss amp_tail_drain nbias_cp] \
     [list xamp_tail_enable $nstd 2 0.15 1 amp_tail_drain amp_tail enable] \
     [list xamp_in_replica $nlvt 4 1 1 amp_left amp_tail replica 0.6] \
     [list xamp_in_out $nlvt 4 1 1 amp_tail amp_right out] \
-    [list xamp_fold_diode $nstd 2 1 1 vss amp_fold amp_fold 0.6] \
-    [list xamp_sink $nstd 2 1 1 pgate vss amp_fold] \
+    [list xamp_fold_diode $nstd 4 1 1 vss amp_fold amp_fold 0.6] \
+    [list xamp_sink $nstd 4 1 1 pgate vss amp_fold] \
     [list xbuffer_tail0 $nstd 4 1 1 vss buffer_tail_drain nbias_cp] \
     [list xbuffer_tail1 $nstd 4 1 1 buffer_tail_drain vss nbias_cp] \
     [list xbuffer_tail_enable $nstd 2 0.15 1 buffer_tail_drain buffer_tail enable] \
@@ -192,8 +192,8 @@ set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
     [list xamp_source $plvt 8 1 1 pgate vdd amp_left] \
     [list xamp_load_right $plvt 8 1 1 vdd amp_right amp_right] \
     [list xamp_fold_p $plvt 8 1 1 amp_fold vdd amp_right] \
-    [list xbuffer_load_left $plvt 8 1 1 vdd buffer_left buffer_left] \
-    [list xbuffer_load_dump $plvt 8 1 1 dump vdd buffer_left] \
+    [list xbuffer_load_left $plvt 8 2 2 vdd buffer_left buffer_left] \
+    [list xbuffer_load_dump $plvt 8 2 2 vdd dump buffer_left] \
     [list xfollower_load_mirror $plvt 8 1 1 vdd follower_mirror follower_mirror] \
     [list xfollower_load_gate $plvt 8 1 1 follower_gate vdd follower_mirror] \
     [list xfollower_source0 $plvt 8 1 1 vdd follower_drive follower_gate] \
@@ -207,22 +207,28 @@ set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
     [list xpreset_inv_p $pstd 1 0.15 1 vdd preset_b preset] \
 ]]
 
+# Centre the matched rows on the nfet row, or further right where the source row (14 units at
+# 5.9 um) would pass the left edge
+set matched_axis [expr {max(($x0 + $no_end) / 2.0, $x0 + 13 * 5.9 / 2.0 + 2.6)}]
+set matched_end [expr {$matched_axis + 13 * 5.9 / 2.0 + 2.6}]
+
 # Interleave the matched rows on one centroid axis
 # Main (a) and replica (b) units alternate as d abba abba abba d, so both sets share one
 # centroid and a linear gradient moves them alike.
-set axis [expr {($x0 + $no_end) / 2.0}]
+set axis $matched_axis
 set order {d a b b a a b b a a b b a d}
 set unit(a) 0
 set unit(b) 0
 set dummy 0
 
-set pitch_nm 3.3
+set pitch_nm 5.3
+# 9.25/4 sinks, 4.58 um of device and 0.72 um between
 set x [expr {$axis - ([llength $order] - 1) * $pitch_nm / 2.0}]
 foreach kind $order {
     switch $kind {
-        a {fet xdown_sink$unit(a) $nstd 5.5 2 1 $x $yb(nm) vss down_drain nbias_cp z1s z0g; incr unit(a)}
-        b {fet xreplica_down_sink$unit(b) $nstd 5.5 2 1 $x $yb(nm) vss replica_down_drain nbias_cp z1s z0g; incr unit(b)}
-        d {fet xsink_dummy$dummy $nstd 5.5 2 1 $x $yb(nm) vss vss tie z1s z0g; incr dummy}
+        a {fet xdown_sink$unit(a) $nstd 9.25 4 1 $x $yb(nm) vss down_drain nbias_cp z1s z0g; incr unit(a)}
+        b {fet xreplica_down_sink$unit(b) $nstd 9.25 4 1 $x $yb(nm) vss replica_down_drain nbias_cp z1s z0g; incr unit(b)}
+        d {fet xsink_dummy$dummy $nstd 9.25 4 1 $x $yb(nm) vss vss tie z1s z0g; incr dummy}
     }
     set x [expr {$x + $pitch_nm}]
 }
@@ -230,19 +236,20 @@ foreach kind $order {
 set unit(a) 0
 set unit(b) 0
 set dummy 0
-set pitch_pm 2.6
+set pitch_pm 5.9
+# 16/2 sources as two 8/2 fingers on a shared drain, 5.23 um of device and 0.67 um between
 set x [expr {$axis - ([llength $order] - 1) * $pitch_pm / 2.0}]
 foreach kind $order {
     switch $kind {
-        a {fet xup_source$unit(a) $pstd 8 1 1 $x $yb(pm) up_supply up_common pgate z4s z3g; incr unit(a)}
-        b {fet xreplica_up_source$unit(b) $pstd 8 1 1 $x $yb(pm) replica_up_supply replica_up_common pgate z4s z3g; incr unit(b)}
-        d {fet xsource_dummy$dummy $pstd 8 1 1 $x $yb(pm) vdd vdd tie z4s z3g; incr dummy}
+        a {fet xup_source$unit(a) $pstd 8 2 2 $x $yb(pm) up_supply up_common pgate z4s z3g; incr unit(a)}
+        b {fet xreplica_up_source$unit(b) $pstd 8 2 2 $x $yb(pm) replica_up_supply replica_up_common pgate z4s z3g; incr unit(b)}
+        d {fet xsource_dummy$dummy $pstd 8 2 2 $x $yb(pm) vdd vdd tie z4s z3g; incr dummy}
     }
     set x [expr {$x + $pitch_pm}]
 }
 
 # Set the block edge and supply straps
-set right [expr {max($no_end, $po_end) + 1.4}]
+set right [expr {max($no_end, $po_end, $matched_end) + 1.4}]
 set width [expr {$right + 4.6}]
 set strap(vss) [expr {$right + 3.6}]
 set strap(vdd) [expr {$right + 1.0}]
@@ -266,16 +273,16 @@ set risers {
     {amp_right 21.0 {z2s z2g z3s}}
     {amp_fold 22.9 {z1g z2s z3s}}
     {buffer_left 28.7 {z2s z2g z3s}}
-    {follower_mirror 34.4 {z2s z2g z3s}}
-    {dump 37.5 {z1g z2s z3s}}
-    {follower_gate 40.0 {z2s z2g z3s}}
-    {follower_drive 51.4 {z2s z3s}}
-    {enable 57.7 {z1g z2g}}
-    {enable_b 58.5 {z2s z2g z3s}}
-    {preset 59.8 {z1g z2g}}
-    {preset_b 61.1 {z1g z2s z2g z3s}}
-    {dump 62.3 {z3s}}
-    {vss 63.3 {z2s}}
+    {follower_mirror 41.0 {z2s z2g z3s}}
+    {dump 44.1 {z1g z2s z3s}}
+    {follower_gate 46.6 {z2s z2g z3s}}
+    {follower_drive 58.0 {z2s z3s}}
+    {enable 64.3 {z1g z2g}}
+    {enable_b 65.1 {z2s z2g z3s}}
+    {preset 66.4 {z1g z2g}}
+    {preset_b 67.7 {z1g z2s z2g z3s}}
+    {dump 68.9 {z3s}}
+    {vss 69.9 {z2s}}
 }
 foreach riser $risers {
     lassign $riser net x zones
@@ -377,10 +384,10 @@ mim xfollower_comp 22 22 $cap_x(follower) $cap_base
 
 bottom_riser replica 6.0 $cap_base
 top_riser pgate 20.1 $cap_base
-bottom_riser follower_drive 51.4 $cap_base
-top_riser follower_gate 40.0 $cap_base
-top_riser dump 62.3 $cap_base
-bottom_riser vss 63.3 $cap_base
+bottom_riser follower_drive 58.0 $cap_base
+top_riser follower_gate 46.6 $cap_base
+top_riser dump 68.9 $cap_base
+bottom_riser vss 69.9 $cap_base
 
 foreach name [array names y_low] {
     lassign [split $name ,] net x

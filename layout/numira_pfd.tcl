@@ -4,14 +4,16 @@ cellname rename (UNNAMED) numira_pfd
 load numira_pfd
 
 # Set the floorplan in um
+# Each flop half sits 4 um further from the centre than at first, room for the 8 um trigger
+# pull-down stacks between the half's edge and its vss strap.
 # The dn half mirrors the up half about y = 0. The centre row pair's channel sits on that
 # line, so up_int and dn_int arrive over equal lengths and the reset trunk is tapped there.
 set width 21.8
-set top 24.8
-set vdd_strap 24.0
+set top 28.8
+set vdd_strap 28.0
 set vss_strap 8.5
-set half_pedge 17.0
-set half_nedge 13.4
+set half_pedge 21.0
+set half_nedge 17.4
 set centre_edge 1.8
 set centre_vss 6.8
 set centre_vdd -6.8
@@ -158,18 +160,18 @@ proc half {s name clock comp_n_w true_n_w} {
     gate $c $ppad $npad
     set c1 [lindex $x 1]
     device x${name}_arm_clk_p pfet 1 0.15 $c1 $pe $pf
-    device x${name}_trig_clk_n nfet 4 0.15 $c1 $ne $nf
+    device x${name}_trig_clk_n nfet 8 0.15 $c1 $ne $nf
     gate $c1 $ppad $npad
     set c2 [lindex $x 2]
-    device x${name}_trig_p pfet 3.5 0.15 $c2 $pe $pf
-    device x${name}_trig_arm_n nfet 4 0.15 $c2 $ne $nf
+    device x${name}_trig_p pfet 5 0.15 $c2 $pe $pf
+    device x${name}_trig_arm_n nfet 8 0.15 $c2 $ne $nf
     source $c2 0.15 L $pe $pf $vdd
     source $c2 0.15 R $ne $nf $vss
     gate $c2 $ppad $npad
 
     # Bridge the series stacks
     rect metal1 [expr {$c + 0.105}] $pe [expr {$c1 - 0.105}] [expr {$pe - $pf * 1.0}]
-    rect metal1 [expr {$c1 + 0.105}] $ne [expr {$c2 - 0.105}] [expr {$ne - $nf * 4.0}]
+    rect metal1 [expr {$c1 + 0.105}] $ne [expr {$c2 - 0.105}] [expr {$ne - $nf * 8.0}]
 
     # Hold the armed node
     set c3 [lindex $x 3]
