@@ -256,6 +256,14 @@ Area: numira_cp 9990.7 to 10336 um2, numira_pfd 1081.3 to 1255.7 um2. Extracted 
 out 32.8 to 35.3 fF, pgate 122.5 to 160.0 fF, replica 125.4 to 126.2 fF (most of it the
 capacitor's bottom plate), up_common 24.2 to 29.5 fF, sink drains 21.4 to 30.0 fF.
 
+The whole loop
+--------------
+
+The loop bench at tt (``signoff sim signoff/numira.toml loop --corner tt_025C_1v80 --samples 0``,
+965 s of CPU) with both blocks drawn and extracted: lock error over the last 16 cycles 31.5 ps
+(20.5 ps in the README's table), reference spur -71.8 dBc (-76.4), power 6.33 mW (6.28),
+model agreement 6.0 % (8.0). The replica node stood 2.6 mV from vctrl before the loop closed.
+
 What stays open
 ---------------
 
