@@ -84,11 +84,11 @@ set pitch 0.6
 
 # Assign the wiring slots of each zone, bottom to top
 # z*g zones take the gates of the row above, z*s zones the sources and drains of the row below.
-# Empty slots keep dn, dnb, up, upb and up_common away from their neighbours. Coupling on
+# Empty slots keep dn, dnb, up, upb, up_common and down_drain away from their neighbours. Coupling on
 # the PFD lines raised the dead zone of the first drawing to 9.5 % at tt.
 array set slots {
     z0g {nbias_cp 0}
-    z1s {vss 0 down_drain 1 replica_down_drain 2}
+    z1s {vss 0 replica_down_drain 1 down_drain 3}
     z1g {enable 0 nbias_cp 1 replica 2 out 3 amp_fold 4 dump 5 preset 6 vmid 7 preset_b 8 dnb 10 dn 12}
     z2s {vss 0
          down_common 1 amp_tail_drain 1 buffer_tail_drain 1 follower_tail_drain 1 enable_b 1
@@ -212,11 +212,12 @@ set po_end [row $x0 $yb(po) z3s z2g 0.9 [list \
 set matched_axis [expr {max(($x0 + $no_end) / 2.0, $x0 + 13 * 5.9 / 2.0 + 2.6)}]
 set matched_end [expr {$matched_axis + 13 * 5.9 / 2.0 + 2.6}]
 
-# Interleave the matched rows on one centroid axis
-# Main (a) and replica (b) units alternate as d abba abba abba d, so both sets share one
-# centroid and a linear gradient moves them alike.
+# Group the main units on the matched axis with the replica units either side
+# Both sets still share one centroid, so a linear gradient moves them alike. Keeping the six
+# main units together shortens the up_common and down_drain tracks by a quarter, because
+# their charge is shared at every switching edge while the replica's nodes stay still.
 set axis $matched_axis
-set order {d a b b a a b b a a b b a d}
+set order {d b b b a a a a a a b b b d}
 set unit(a) 0
 set unit(b) 0
 set dummy 0
