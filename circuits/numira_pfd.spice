@@ -20,16 +20,19 @@ xup_trig_arm_n up_trig_n up_arm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.
 * up reset tap and complement output
 xup_tap_p up_int up_trig vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives upb inverter and reset gate, sets upb to up skew
 xup_tap_n up_int up_trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 with its pfet
-xup_comp_p upb up_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump switch gate plus wire, 46 ps rise
+xup_comp_p upb up_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ slow rise, so the out switch is still on while up turns the dump switch on; 2.1 sets the offset halfway between ss at 125 C and at -40 C
 xup_comp_n upb up_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 33 ps fall
 
 * up true output through pass gate
-* The pass gate stands in for the tap inverter, so up and upb come from equal inverters with
-* equal loads and their edges mirror each other. Any skew between them cuts the down pulse
-* into out and shifts the locked phase by about twice the skew.
+* The pass gate stands in for the tap inverter, so up and upb come from inverters with equal
+* loads and equal falling edges. Their rising edges are slowed, because the up switches' sources
+* sit near 1.0 V at out = 0.80 V, and edges that cross at mid-supply leave both switches off at
+* every change. up_common then rises about 40 mV, and its charge reaches out as a tail that the
+* bench reads as 5 to 10 % more up current (dead zone). Slow rises move both crossings low, so
+* one switch is on before the other turns off.
 xup_pass_p up_pass vss up_trig vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of the loaded tap inverter, sets up to upb skew
 xup_pass_n up_pass vdd up_trig vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half its partner, same delay ratio as the tap
-xup_true_p up up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the upb inverter
+xup_true_p up up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the dn side's: up rises late, so the out switch is on before the dump switch turns off
 xup_true_n up up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the upb inverter
 
 * up sense buffer

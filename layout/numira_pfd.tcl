@@ -136,7 +136,7 @@ proc track {y x1 x2} {
 }
 
 # Draw one flop half. s is +1 for the up half and -1 for the dn half.
-proc half {s name clock comp_n_w true_n_w} {
+proc half {s name clock comp_p_w comp_n_w true_p_w true_n_w} {
     global half_pedge half_nedge vdd_strap vss_strap width
     set pe [expr {$s * $half_pedge}]
     set ne [expr {$s * $half_nedge}]
@@ -217,7 +217,7 @@ proc half {s name clock comp_n_w true_n_w} {
     set int [strip $c5 0.15 R $pe $pf $ne]
     strip $c5 0.15 R $ne $nf $pe
     set comp_x [lindex $x 8]
-    device x${name}_comp_p pfet 3 0.15 $comp_x $pe $pf
+    device x${name}_comp_p pfet $comp_p_w 0.15 $comp_x $pe $pf
     device x${name}_comp_n nfet $comp_n_w 0.15 $comp_x $ne $nf
     source $comp_x 0.15 L $pe $pf $vdd
     source $comp_x 0.15 L $ne $nf $vss
@@ -254,7 +254,7 @@ proc half {s name clock comp_n_w true_n_w} {
 
     # Drive the true output next to the pass gate, so the pass node stays short
     set true_x [lindex $x 7]
-    device x${name}_true_p pfet 3 0.15 $true_x $pe $pf
+    device x${name}_true_p pfet $true_p_w 0.15 $true_x $pe $pf
     device x${name}_true_n nfet $true_n_w 0.15 $true_x $ne $nf
     source $true_x 0.15 L $pe $pf $vdd
     source $true_x 0.15 L $ne $nf $vss
@@ -333,8 +333,8 @@ strap -$vss_strap p
 strap $centre_vss p
 rect nwell 0 [expr {$centre_vdd - 0.8}] $width [expr {1.0 - $centre_edge}]
 
-half 1 up ref 1.5 1.5
-half -1 dn fb 0.75 0.75
+half 1 up ref 2.1 1.5 1.5 1.5
+half -1 dn fb 3 0.75 3 0.75
 
 # Join the straps on the left
 rect metal3 0.25 -$vdd_strap 0.55 $vdd_strap
