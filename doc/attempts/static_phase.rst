@@ -141,10 +141,40 @@ the worst dead-zone sample, and the reset pulse (mean) where the PFD changed.
        at ff rose from 7.3 to 8.1 % and the cold crossing would move to about -12 ps mean.
        Not kept.
 
+   * - 7
+     - As 5, with the six main sources and sinks grouped on the matched axis between the
+       replica units (d bbb aaaaaa bbb d, still one centroid) and down_drain moved two slots
+       off the vss track. Wiring on up_common 29.5 to 27.1 fF, down_drain 30.0 to 23.2 fF,
+       down_common 3.7 fF unchanged.
+     - ss 62.7 (+17.6, 15.0), dead zone at most 9.9 %; nominal +17.2 against +17.7 and dead
+       zone 3.1 against 3.4 %. The new device order redraws every sample, so the spread moved
+       more than the wiring. Kept as the layout for 8.
+   * - 8
+     - As 7, with the PFD's up true pfet 3 to 1.5 um and upb pfet 3 to 2.1 um (slower rising
+       edges on both switch lines). PFD redrawn.
+     - kept; figures below. Dead zone at most 6.8 % at ss and 8.5 % at ff.
+
+Attempt 8 comes from the cause of the failing sample. In sample 29 of attempt 5 at ss the
+sources, sinks and replicas agree within 0.5 % at DC (45.98 uA up, 45.81 uA down, 45.73 uA
+replica), and the replica node stands 7.7 mV below out with pgate steady, so neither a
+current draw nor the replica loop made the 9 %. The bench reads the up current 0.4 to 0.9 ns
+into a long pulse, and there the switch to out still carried 48.5 uA against the sources'
+45.9 uA. At every change up and upb cross near mid-supply, while the up switches' sources sit
+near 1.0 V at out = 0.80 V, so both switches are off for a moment and up_common rises by about
+40 mV (1.00 to 1.04 V). That charge then drains into out over several hundred picoseconds
+and inflates the up current that the dead zone is referred to. In sample 29 the two up
+switches' thresholds differ by 30 mV (the switch to out -1.9 sigma, the one to dump +1.4 sigma)
+and dump stands 11.7 mV above out, which makes the tail larger. The down current read 1.5 uA
+low for the mirror reason. Slowing both rising edges puts the crossing low enough that one up
+switch is on before the other turns off. The split of 1.5 and 2.1 um sets the nominal offset
+about halfway between ss at 125 C and at -40 C, which stay about 25 ps apart.
+
 Other knobs tried on the nominal deck only: down switches of 3/0.2 or 4/0.15 (1.2 and 1.4 %
 more dead zone at ff, offsets 4 to 5 ps lower), a dump follower trimmed 5 to 9 mV low (offsets
-6 to 12 ps lower, dead zone at ff 1.1 to 1.7 % higher), and each group of the pump's wiring
-removed in turn from the extracted netlist. The last showed where the means come from: the
+6 to 12 ps lower, dead zone at ff 1.1 to 1.7 % higher), each group of the pump's wiring
+removed in turn from the extracted netlist, and with attempt 8 the dn and dnb nfets at 0.5 or
+1.0 um (30 samples at ss on scratch copies of attempt 8's netlists: 61.0 ps with 18.1 ps sigma,
+and 55.2 ps with the worst dead zone at 8.7 %, so neither was kept). The last showed where the means come from: the
 wiring on up_common holds side 0 down by 7 ps and costs 2 % of dead zone at tt, and the wiring
 on down_common and the sink drains lifts side 1 by 7 ps. The larger devices added 5 fF and
 9 fF there, partly the longer rows and partly the drain strips beside the larger gates
@@ -153,66 +183,68 @@ on down_common and the sink drains lifts side 1 by 7 ps. The larger devices adde
 Results
 -------
 
-The kept design (attempt 5) against the release candidate, both drawn and extracted, same
-seeds (the new devices change every sample's draw). |mean| + 3 sigma of the worse end, in ps,
-with mean and sigma, the worst dead-zone sample of 30, and the offset without mismatch
-(static_phase_nominal, worse end):
+The kept design (attempt 8) against attempt 5, both drawn and extracted, 30 samples with the
+same seeds (the new device order changes every sample's draw). The corners come from
+``signoff sim signoff/numira.toml pfdcp --corner C --samples 30`` and the crossings from the
+same command on ``dev/crossings.toml``. |mean| + 3 sigma of the worse end, in ps, with mean and
+sigma, the worst dead-zone sample of 30 (attempt 5 / attempt 8), and attempt 8's offset
+without mismatch (worse end; at the crossings from the same deck run on its own):
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 13 13
+   :widths: 22 24 24 16 14
 
    * - Corner
-     - Before
-     - After
-     - Dead zone after
-     - Nominal after
+     - Attempt 5
+     - Attempt 8
+     - Dead zone
+     - Nominal
    * - tt_025C_1v80
-     - 56.4 (+11.3, 15.0)
      - 50.0 (+17.9, 10.7)
-     - 6.2 %
-     - +17.6
+     - 45.9 (+13.6, 10.8)
+     - 6.2 / 6.9 %
+     - +12.3
    * - ss_125C_1v71
-     - 62.6 (+7.3, 18.5)
      - 58.3 (+17.2, 13.7)
-     - 11.2 %
-     - +17.7
+     - 56.4 (+12.7, 14.6)
+     - 11.2 / 6.8 %
+     - +12.6
    * - ff_n40C_1v89
-     - 50.4 (+15.6, 11.6)
      - 40.0 (+19.4, 6.9)
-     - 8.8 %
-     - +18.9
+     - 38.2 (+13.1, 8.4)
+     - 8.8 / 8.5 %
+     - +12.5
    * - ss_n40C_1v71
-     - 69.9 (-14.7, 18.4)
      - 48.5 (-5.2, 14.4)
-     - 9.2 %
-     - -6.6
+     - 53.4 (-8.8, 14.9)
+     - 9.2 / 7.0 %
+     - -11.9
    * - ff_125C_1v71
-     - 50.1 (+18.4, 10.6)
      - 46.6 (+22.6, 8.0)
-     - 5.9 %
-     - +22.7
+     - 40.9 (+14.7, 8.7)
+     - 5.9 / 8.4 %
+     - +13.7
    * - ss_125C_1v71_rclow
-     - 44.6 (+0.6, 14.7)
      - 48.4 (+8.7, 13.2)
-     - 8.7 %
-     - +9.5
+     - 44.3 (+5.7, 12.9)
+     - 8.7 / 6.6 %
+     - +5.5
    * - ff_n40C_1v89_rchigh
-     - 60.6 (+18.7, 14.0)
      - 44.5 (+21.8, 7.6)
-     - 9.0 %
-     - +21.7
+     - 46.4 (+15.3, 10.4)
+     - 9.0 / 9.1 %
+     - +15.2
 
-The spread fell by a quarter to two fifths at every point, and static_phase now holds at the
-three corners. The aim of 40 ps is met at ff only: the means rose by 4 to 10 ps at the warm
-points, and at ss one sample's dead zone reads 11.2 % (sample 29, side 0: its up and down
-currents differ by 9 %, and the bench takes the up current as the reference on the late
-side), so the own row dead_zone no longer holds at ss.
+Every dead-zone sample now reads 8.5 % or less at the three corners, and static_phase holds at
+every corner and crossing. The means fell by 5 to 8 ps at the warm points, but the spread did
+not change, so ss keeps 3.6 ps of margin and the cold crossing moved from 48.5 to 53.4 ps. The
+ff, 1.89 V, -40 C crossing with high resistance reads 9.1 % at its worst sample (the dead_zone
+row holds at the three corners only).
 
-The reset pulse (reset_ps, nominal) is 372 ps at ss, -40 C, 1.71 V (367 ps before) and 210 ps
-at ff (208 ps); the dn pulse, which starts 25 ps before up, is 416 and 241 ps (411 and 240 ps
-before). With the cold crossing at 48.5 ps, reset plus offset is 421 ps, within the 433 ps
-that lock_window_fast assumes.
+The reset pulse (reset_ps, nominal) reads 319 ps at ss, -40 C, 1.71 V and 171 ps at ff (372 and
+210 ps in attempt 5). The bench times it from the up and dn edges at mid-supply, and up now rises
+later while the PFD's own reset is unchanged. With the cold crossing at 53.4 ps, reset plus
+offset is 373 ps, within the 433 ps that lock_window_fast assumes.
 
 Sizes, area and wiring
 ----------------------
@@ -245,6 +277,9 @@ Sizes, area and wiring
    * - PFD trigger pfets
      - 3.5/0.15
      - 5/0.15
+   * - PFD up true and upb pfets (attempt 8)
+     - 3/0.15 each
+     - 1.5/0.15 and 2.1/0.15
 
 The pump's current (DC, out = 0.80 V) moves by +0.1 % at tt (57.4 uA), -4.1 % at ss, +3.3 % at
 ff and -7.1 to +8.1 % at the crossings, because the 9.25/4 sinks follow the 4/1 bias units less
@@ -254,7 +289,11 @@ and at ss, -40 C, 1.71 V. A 20 mV step on out overshoots the replica node by at 
 
 Area: numira_cp 9990.7 to 10336 um2, numira_pfd 1081.3 to 1255.7 um2. Extracted wiring on
 out 32.8 to 35.3 fF, pgate 122.5 to 160.0 fF, replica 125.4 to 126.2 fF (most of it the
-capacitor's bottom plate), up_common 24.2 to 29.5 fF, sink drains 21.4 to 30.0 fF.
+capacitor's bottom plate), up_common 24.2 to 29.5 fF, sink drains 21.4 to 30.0 fF. Attempt 7
+took up_common to 27.1 fF and the sink drains to 23.2 fF, left down_common at 3.7 fF, and
+grew numira_cp to 10391 um2. Most of what is left on up_common lies inside the source fingers
+(8.1 fF to pgate beside the gates) or on the 55 um between the switches at the left of their
+row and the main sources on the axis. The pump's currents do not change in attempts 7 and 8.
 
 The whole loop
 --------------
@@ -267,11 +306,14 @@ model agreement 6.0 % (8.0). The replica node stood 2.6 mV from vctrl before the
 What stays open
 ---------------
 
-- dead_zone at ss: one of 30 samples at 11.2 %.
-- The 40 ps aim at tt, ss and all crossings but ff. What is left is charge sharing: the
-  down switches (2/0.15 lvt, 9 ps of the 12 ps sigma at side 1), the dump follower's input
-  pair (4/1 lvt, 5 ps) and the up switches (4/0.35 lvt, 4 ps at side 0). Larger switches and
-  a larger follower pair each cost dead zone at ff, which has about 1 % left, so the next step
-  needs common nodes with less capacitance or a dead-zone margin from elsewhere first.
-- The means of +18 to +23 ps at the warm points come from the wiring on the switches' common
-  nodes (above). Centring them alone does not help the worse-end statistic (attempt 6).
+- The 50 ps aim at ss and at ss, -40 C, 1.71 V (56.4 and 53.4 ps). The nominal offset at ss
+  stands about 25 ps above the cold crossing's for every edge split tried, so centring leaves
+  about 12 ps of mean at both, and the spread of 14.6 to 14.9 ps must fall to about 12.5 ps.
+- What is left of the spread is charge sharing: the down switches (2/0.15 lvt, 9 ps of the
+  12 ps sigma at side 1 in attempt 5), the dump follower's input pair (4/1 lvt, 5 ps) and the
+  up switches (4/0.35 lvt). Slower falls on dn and dnb raised the spread, faster ones raised
+  the dead zone (attempt 8 notes).
+- Dead zone at ff has 1.5 % left (8.5 %), at the crossing ff, -40 C, 1.89 V, high resistance
+  0.9 % over the row's 10 % at 9.1 %.
+- The bench reads each current 0.4 to 0.9 ns into a long pulse, where the switches' common
+  nodes are still settling, so its dead-zone reference carries part of the charge-sharing tail.
