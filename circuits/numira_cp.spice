@@ -46,9 +46,11 @@ xdown_enable down_common enable down_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.3
 * 4/0.35 lvt: on with out at 0.8 V at the slow and cold crossing (lvt pfet minimum length)
 xup_out out upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xup_dump dump up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/0.15 lvt: small injection, 0.9 V of gate drive as a cascode at out = 1.25 V
-xdown_out out dn down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown_dump dump dnb down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3/0.15 lvt: 0.9 V of gate drive as a cascode at out = 1.25 V. Their threshold mismatch sets most
+* of the offset spread at that end, and 3 rather than 2 um cut it there from 14.0 to 12.0 ps sigma
+* at ss for 0.1 % more dead zone at ff, once the up switches make before they break.
+xdown_out out dn down_common vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdown_dump dump dnb down_common vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * replica up source
 * same sizes as the up source
@@ -73,7 +75,7 @@ xreplica_down_enable replica_down_common enable replica_down_drain vss sky130_fd
 * replica switches
 * copies of the switches to out, held on while enabled
 xreplica_up_switch replica enable_b replica_up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_down_switch replica enable replica_down_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica_down_switch replica enable replica_down_common vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * replica amplifier input pair
 * The amplifier raises pgate when the replica node is above out, which lowers

@@ -150,9 +150,9 @@ set tap(nm) [expr {$yb(nm) - 1.3}]
 
 # Place the steering, amplifier, buffer, follower and inverter nfets
 set no_end [row $x0 $yb(no) z2s z1g 0.9 [list \
-    [list xdown_out $nlvt 2 0.15 1 out down_common dn] \
-    [list xdown_dump $nlvt 2 0.15 1 down_common dump dnb] \
-    [list xreplica_down_switch $nlvt 2 0.15 1 replica replica_down_common enable] \
+    [list xdown_out $nlvt 3 0.15 1 out down_common dn] \
+    [list xdown_dump $nlvt 3 0.15 1 down_common dump dnb] \
+    [list xreplica_down_switch $nlvt 3 0.15 1 replica replica_down_common enable] \
     [list xdown_enable $nstd 4 0.35 1 down_common down_drain enable 0.6] \
     [list xreplica_down_enable $nstd 4 0.35 1 replica_down_common replica_down_drain enable] \
     [list xamp_tail $nstd 4 1 2 vss amp_tail_drain nbias_cp] \
