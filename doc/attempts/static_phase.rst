@@ -152,7 +152,12 @@ the worst dead-zone sample, and the reset pulse (mean) where the PFD changed.
    * - 8
      - As 7, with the PFD's up true pfet 3 to 1.5 um and upb pfet 3 to 2.1 um (slower rising
        edges on both switch lines). PFD redrawn.
-     - kept; figures below. Dead zone at most 6.8 % at ss and 8.5 % at ff.
+     - ss 56.4 (+12.7, 14.6), tt 45.9 (+13.6, 10.8), ff 38.2 (+13.1, 8.4), ss -40 C 53.4
+       (-8.8, 14.9). Dead zone at most 6.8 % at ss and 8.5 % at ff.
+   * - 9
+     - As 8, with the down switches and the replica's down switch 2/0.15 to 3/0.15
+     - kept; figures below. The nominal offset at ss falls by 2.2 ps and at the cold crossing
+       not at all, so the two move 2 ps closer.
 
 Attempt 8 comes from the cause of the failing sample. In sample 29 of attempt 5 at ss the
 sources, sinks and replicas agree within 0.5 % at DC (45.98 uA up, 45.81 uA down, 45.73 uA
@@ -174,7 +179,8 @@ more dead zone at ff, offsets 4 to 5 ps lower), a dump follower trimmed 5 to 9 m
 6 to 12 ps lower, dead zone at ff 1.1 to 1.7 % higher), each group of the pump's wiring
 removed in turn from the extracted netlist, and with attempt 8 the dn and dnb nfets at 0.5 or
 1.0 um (30 samples at ss on scratch copies of attempt 8's netlists: 61.0 ps with 18.1 ps sigma,
-and 55.2 ps with the worst dead zone at 8.7 %, so neither was kept). The last showed where the means come from: the
+and 55.2 ps with the worst dead zone at 8.7 %, so neither was kept). The same scratch runs put
+attempt 9 at 51.4 ps at ss and its worst dead zone at 8.6 % at ff before it was drawn. The last showed where the means come from: the
 wiring on up_common holds side 0 down by 7 ps and costs 2 % of dead zone at tt, and the wiring
 on down_common and the sink drains lifts side 1 by 7 ps. The larger devices added 5 fF and
 9 fF there, partly the longer rows and partly the drain strips beside the larger gates
@@ -183,11 +189,11 @@ on down_common and the sink drains lifts side 1 by 7 ps. The larger devices adde
 Results
 -------
 
-The kept design (attempt 8) against attempt 5, both drawn and extracted, 30 samples with the
+The kept design (attempt 9) against attempt 5, both drawn and extracted, 30 samples with the
 same seeds (the new device order changes every sample's draw). The corners come from
 ``signoff sim signoff/numira.toml pfdcp --corner C --samples 30`` and the crossings from the
 same command on ``dev/crossings.toml``. |mean| + 3 sigma of the worse end, in ps, with mean and
-sigma, the worst dead-zone sample of 30 (attempt 5 / attempt 8), and attempt 8's offset
+sigma, the worst dead-zone sample of 30 (attempt 5 / attempt 9), and attempt 9's offset
 without mismatch (worse end; at the crossings from the same deck run on its own):
 
 .. list-table::
@@ -196,55 +202,55 @@ without mismatch (worse end; at the crossings from the same deck run on its own)
 
    * - Corner
      - Attempt 5
-     - Attempt 8
+     - Attempt 9
      - Dead zone
      - Nominal
    * - tt_025C_1v80
      - 50.0 (+17.9, 10.7)
-     - 45.9 (+13.6, 10.8)
-     - 6.2 / 6.9 %
-     - +12.3
+     - 44.4 (+10.2, 11.4)
+     - 6.2 / 6.3 %
+     - +10.5
    * - ss_125C_1v71
      - 58.3 (+17.2, 13.7)
-     - 56.4 (+12.7, 14.6)
-     - 11.2 / 6.8 %
-     - +12.6
+     - 51.6 (+8.7, 14.3)
+     - 11.2 / 6.4 %
+     - +10.4
    * - ff_n40C_1v89
      - 40.0 (+19.4, 6.9)
-     - 38.2 (+13.1, 8.4)
-     - 8.8 / 8.5 %
-     - +12.5
+     - 36.0 (+10.5, 8.5)
+     - 8.8 / 8.7 %
+     - +10.4
    * - ss_n40C_1v71
      - 48.5 (-5.2, 14.4)
-     - 53.4 (-8.8, 14.9)
-     - 9.2 / 7.0 %
-     - -11.9
+     - 48.5 (-9.7, 12.9)
+     - 9.2 / 5.8 %
+     - -11.8
    * - ff_125C_1v71
      - 46.6 (+22.6, 8.0)
-     - 40.9 (+14.7, 8.7)
-     - 5.9 / 8.4 %
-     - +13.7
+     - 36.5 (+11.4, 8.4)
+     - 5.9 / 7.9 %
+     - +10.6
    * - ss_125C_1v71_rclow
      - 48.4 (+8.7, 13.2)
-     - 44.3 (+5.7, 12.9)
-     - 8.7 / 6.6 %
-     - +5.5
+     - 38.9 (+3.2, 11.9)
+     - 8.7 / 6.1 %
+     - +3.6
    * - ff_n40C_1v89_rchigh
      - 44.5 (+21.8, 7.6)
-     - 46.4 (+15.3, 10.4)
+     - 44.9 (+12.2, 10.9)
      - 9.0 / 9.1 %
-     - +15.2
+     - +12.8
 
-Every dead-zone sample now reads 8.5 % or less at the three corners, and static_phase holds at
-every corner and crossing. The means fell by 5 to 8 ps at the warm points, but the spread did
-not change, so ss keeps 3.6 ps of margin and the cold crossing moved from 48.5 to 53.4 ps. The
-ff, 1.89 V, -40 C crossing with high resistance reads 9.1 % at its worst sample (the dead_zone
-row holds at the three corners only).
+Every dead-zone sample now reads 8.7 % or less at the three corners, and static_phase holds at
+every corner and crossing with 8.4 ps of margin or more. The means fell by 7 to 11 ps at the
+warm points, the cold crossing's stayed near -10 ps, and the spread changed little. The ff,
+-40 C, 1.89 V crossing with high resistance reads 9.1 % at its worst sample (the dead_zone row
+holds at the three corners only).
 
-The reset pulse (reset_ps, nominal) reads 319 ps at ss, -40 C, 1.71 V and 171 ps at ff (372 and
+The reset pulse (reset_ps, nominal) reads 318 ps at ss, -40 C, 1.71 V and 171 ps at ff (372 and
 210 ps in attempt 5). The bench times it from the up and dn edges at mid-supply, and up now rises
-later while the PFD's own reset is unchanged. With the cold crossing at 53.4 ps, reset plus
-offset is 373 ps, within the 433 ps that lock_window_fast assumes.
+later while the PFD's own reset is unchanged. With the cold crossing at 48.5 ps, reset plus
+offset is 367 ps, within the 433 ps that lock_window_fast assumes.
 
 Sizes, area and wiring
 ----------------------
@@ -280,6 +286,9 @@ Sizes, area and wiring
    * - PFD up true and upb pfets (attempt 8)
      - 3/0.15 each
      - 1.5/0.15 and 2.1/0.15
+   * - down switches and replica down switch (nfet_01v8_lvt, attempt 9)
+     - 2/0.15
+     - 3/0.15
 
 The pump's current (DC, out = 0.80 V) moves by +0.1 % at tt (57.4 uA), -4.1 % at ss, +3.3 % at
 ff and -7.1 to +8.1 % at the crossings, because the 9.25/4 sinks follow the 4/1 bias units less
@@ -290,10 +299,11 @@ and at ss, -40 C, 1.71 V. A 20 mV step on out overshoots the replica node by at 
 Area: numira_cp 9990.7 to 10336 um2, numira_pfd 1081.3 to 1255.7 um2. Extracted wiring on
 out 32.8 to 35.3 fF, pgate 122.5 to 160.0 fF, replica 125.4 to 126.2 fF (most of it the
 capacitor's bottom plate), up_common 24.2 to 29.5 fF, sink drains 21.4 to 30.0 fF. Attempt 7
-took up_common to 27.1 fF and the sink drains to 23.2 fF, left down_common at 3.7 fF, and
+took up_common to 27.1 fF and the sink drains to 23.2 fF, left down_common at 3.7 fF (3.9 fF
+with attempt 9's switches), and
 grew numira_cp to 10391 um2. Most of what is left on up_common lies inside the source fingers
 (8.1 fF to pgate beside the gates) or on the 55 um between the switches at the left of their
-row and the main sources on the axis. The pump's currents do not change in attempts 7 and 8.
+row and the main sources on the axis. The pump's currents do not change in attempts 7 to 9.
 
 The whole loop
 --------------
@@ -306,14 +316,13 @@ model agreement 6.0 % (8.0). The replica node stood 2.6 mV from vctrl before the
 What stays open
 ---------------
 
-- The 50 ps aim at ss and at ss, -40 C, 1.71 V (56.4 and 53.4 ps). The nominal offset at ss
-  stands about 25 ps above the cold crossing's for every edge split tried, so centring leaves
-  about 12 ps of mean at both, and the spread of 14.6 to 14.9 ps must fall to about 12.5 ps.
-- What is left of the spread is charge sharing: the down switches (2/0.15 lvt, 9 ps of the
-  12 ps sigma at side 1 in attempt 5), the dump follower's input pair (4/1 lvt, 5 ps) and the
-  up switches (4/0.35 lvt). Slower falls on dn and dnb raised the spread, faster ones raised
-  the dead zone (attempt 8 notes).
-- Dead zone at ff has 1.5 % left (8.5 %), at the crossing ff, -40 C, 1.89 V, high resistance
-  0.9 % over the row's 10 % at 9.1 %.
+- The 50 ps aim at ss (51.6 ps). The nominal offset at ss stands about 22 ps above the cold
+  crossing's for every edge split tried, so centring leaves about 11 ps of mean at both, and
+  the spread of 14.3 ps at ss must fall to about 13 ps.
+- What is left of the spread is charge sharing: the down switches, the dump follower's input
+  pair (4/1 lvt) and the up switches (4/0.35 lvt). Slower falls on dn and dnb raised the
+  spread, faster ones raised the dead zone (attempt 8 notes).
+- Dead zone at ff has 1.3 % left to the row (8.7 %), and the crossing ff, -40 C, 1.89 V, high
+  resistance reads 9.1 %.
 - The bench reads each current 0.4 to 0.9 ns into a long pulse, where the switches' common
   nodes are still settling, so its dead-zone reference carries part of the charge-sharing tail.
