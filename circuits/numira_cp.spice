@@ -48,7 +48,7 @@ xup_out out upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 xup_dump dump up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3/0.15 lvt: 0.9 V of gate drive as a cascode at out = 1.25 V. Their threshold mismatch sets most
 * of the offset spread at that end, and 3 rather than 2 um cut it there from 14.0 to 12.0 ps sigma
-* at ss for 0.1 % more dead zone at ff, once the up switches make before they break.
+* at ss for 0.2 % more dead zone at ff, once the up switches make before they break.
 xdown_out out dn down_common vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdown_dump dump dnb down_common vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
