@@ -308,10 +308,41 @@ row and the main sources on the axis. The pump's currents do not change in attem
 The whole loop
 --------------
 
-The loop bench at tt (``signoff sim signoff/numira.toml loop --corner tt_025C_1v80 --samples 0``,
-965 s of CPU) with both blocks drawn and extracted: lock error over the last 16 cycles 31.5 ps
-(20.5 ps in the README's table), reference spur -71.8 dBc (-76.4), power 6.33 mW (6.28),
-model agreement 6.0 % (8.0). The replica node stood 2.6 mV from vctrl before the loop closed.
+The loop bench at tt (``signoff sim signoff/numira.toml loop --corner tt_025C_1v80 --samples 0``)
+with both blocks drawn and extracted. Attempt 5 was run before this work, attempts 8 and 9 with
+it, and the figures in brackets are the README's table:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Attempt 5
+     - Attempt 8
+     - Attempt 9
+     - README
+   * - lock error, last 16 cycles (ps)
+     - 31.5
+     - 22.4
+     - 18.5
+     - 20.5
+   * - reference spur (dBc)
+     - -71.8
+     - -76.0
+     - -75.9
+     - -76.4
+   * - power (mW)
+     - 6.33
+     - 6.32
+     - 6.33
+     - 6.28
+   * - model agreement (%)
+     - 6.0
+     - 7.8
+     - 7.5
+     - 8.0
+
+Attempt 9's run took 892 s of CPU.
 
 What stays open
 ---------------
