@@ -4,14 +4,16 @@ cellname rename (UNNAMED) numira_pfd
 load numira_pfd
 
 # Set the floorplan in um
+# Each flop half sits 4 um further from the centre than at first, room for the 8 um trigger
+# pull-down stacks between the half's edge and its vss strap.
 # The dn half mirrors the up half about y = 0. The centre row pair's channel sits on that
 # line, so up_int and dn_int arrive over equal lengths and the reset trunk is tapped there.
 set width 21.8
-set top 24.8
-set vdd_strap 24.0
+set top 28.8
+set vdd_strap 28.0
 set vss_strap 8.5
-set half_pedge 17.0
-set half_nedge 13.4
+set half_pedge 21.0
+set half_nedge 17.4
 set centre_edge 1.8
 set centre_vss 6.8
 set centre_vdd -6.8
@@ -134,7 +136,7 @@ proc track {y x1 x2} {
 }
 
 # Draw one flop half. s is +1 for the up half and -1 for the dn half.
-proc half {s name clock comp_n_w true_n_w} {
+proc half {s name clock comp_p_w comp_n_w true_p_w true_n_w} {
     global half_pedge half_nedge vdd_strap vss_strap width
     set pe [expr {$s * $half_pedge}]
     set ne [expr {$s * $half_nedge}]
@@ -158,18 +160,18 @@ proc half {s name clock comp_n_w true_n_w} {
     gate $c $ppad $npad
     set c1 [lindex $x 1]
     device x${name}_arm_clk_p pfet 1 0.15 $c1 $pe $pf
-    device x${name}_trig_clk_n nfet 4 0.15 $c1 $ne $nf
+    device x${name}_trig_clk_n nfet 8 0.15 $c1 $ne $nf
     gate $c1 $ppad $npad
     set c2 [lindex $x 2]
-    device x${name}_trig_p pfet 3.5 0.15 $c2 $pe $pf
-    device x${name}_trig_arm_n nfet 4 0.15 $c2 $ne $nf
+    device x${name}_trig_p pfet 5 0.15 $c2 $pe $pf
+    device x${name}_trig_arm_n nfet 8 0.15 $c2 $ne $nf
     source $c2 0.15 L $pe $pf $vdd
     source $c2 0.15 R $ne $nf $vss
     gate $c2 $ppad $npad
 
     # Bridge the series stacks
     rect metal1 [expr {$c + 0.105}] $pe [expr {$c1 - 0.105}] [expr {$pe - $pf * 1.0}]
-    rect metal1 [expr {$c1 + 0.105}] $ne [expr {$c2 - 0.105}] [expr {$ne - $nf * 4.0}]
+    rect metal1 [expr {$c1 + 0.105}] $ne [expr {$c2 - 0.105}] [expr {$ne - $nf * 8.0}]
 
     # Hold the armed node
     set c3 [lindex $x 3]
@@ -215,7 +217,7 @@ proc half {s name clock comp_n_w true_n_w} {
     set int [strip $c5 0.15 R $pe $pf $ne]
     strip $c5 0.15 R $ne $nf $pe
     set comp_x [lindex $x 8]
-    device x${name}_comp_p pfet 3 0.15 $comp_x $pe $pf
+    device x${name}_comp_p pfet $comp_p_w 0.15 $comp_x $pe $pf
     device x${name}_comp_n nfet $comp_n_w 0.15 $comp_x $ne $nf
     source $comp_x 0.15 L $pe $pf $vdd
     source $comp_x 0.15 L $ne $nf $vss
@@ -252,7 +254,7 @@ proc half {s name clock comp_n_w true_n_w} {
 
     # Drive the true output next to the pass gate, so the pass node stays short
     set true_x [lindex $x 7]
-    device x${name}_true_p pfet 3 0.15 $true_x $pe $pf
+    device x${name}_true_p pfet $true_p_w 0.15 $true_x $pe $pf
     device x${name}_true_n nfet $true_n_w 0.15 $true_x $ne $nf
     source $true_x 0.15 L $pe $pf $vdd
     source $true_x 0.15 L $ne $nf $vss
@@ -331,8 +333,8 @@ strap -$vss_strap p
 strap $centre_vss p
 rect nwell 0 [expr {$centre_vdd - 0.8}] $width [expr {1.0 - $centre_edge}]
 
-half 1 up ref 1.5 1.5
-half -1 dn fb 0.75 0.75
+half 1 up ref 2.1 1.5 1.5 1.5
+half -1 dn fb 3 0.75 3 0.75
 
 # Join the straps on the left
 rect metal3 0.25 -$vdd_strap 0.55 $vdd_strap
