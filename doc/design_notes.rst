@@ -368,6 +368,16 @@ Static phase moved by a new mismatch draw
    offset. The two draws together give about 57 ps, which leaves the PFD and pump too little
    margin. Not mended here, and the row stands in the pending list.
 
+Ring output stage at ff, high RC and 125 C
+   The ring's nodes swing from ringbot to ringtop, and at ff with high RC, 125 C, 1.89 V ringtop
+   is only about 1.0 V. The first output inverter (1/0.15 against 0.5/0.15) switched at 0.81 to
+   0.97 V, so out peaked at 0.46 to 1.21 V on band 0, numira_div2 counted only from band 5 on,
+   and the drift and cal_fail benches stopped there. A 0.42/0.15 pfet against a 1/0.15 lvt nfet
+   switches at 0.67 to 0.76 V at every corner, with less gate width than before, and out swings
+   rail to rail on bands 0, 7 and 15 at both ends of the control range at 120 points of
+   process, RC, temperature and supply (own decks, schematic, e8ab5c7). A 0.6 and 1.5 um pair
+   also worked but slowed the ring by up to 0.8 %, which cost drift reach.
+
 First lock's swing in vmid's filter
    After standby exit vctrl settled 1.4 mV away from its value at entry. The restart was not
    the cause: the lines sit within 0.003 mV of their DC values when the bypass opens. The
@@ -660,3 +670,32 @@ Dead zone at ff with both blocks drawn
 Lone metal3 pad in the PFD
    A via stack on the dn sense output left a 0.16 um2 metal3 pad under the minimum area
    (met3.6). That stack is now a via1 alone.
+
+Half the offset spread was not current mismatch
+   Shifting each gate of the extracted PFD and pump by 5 mV and scaling by the kit's
+   threshold sigma put only about half of the 13 ps sigma at ss on the up sources and sinks.
+   The rest came from charge sharing on the switches' common nodes, through the switch
+   thresholds and the dump follower's offset. Larger sources (16/2), sinks (9.25/4) and
+   follower loads (16/2) cut the spread by 26 to 41 % but cost dead zone at ff and raised the
+   warm means, and a 30-sample row then read 58.3 ps at ss with one dead-zone sample of 11.2 %
+   (doc/attempts/static_phase.rst, attempts 1 to 6).
+
+Replica loop slowed by a larger pgate
+   With the larger up sources the replica amplifier's 5 uA slewed 2 pF too slowly, and one ss
+   sample still had its replica node 0.18 V above out 500 ns after enable, so the bench read
+   -170 ps there. A tail of two bias units (20 uA) with a 4/1 fold mirror settles within 2 mV
+   in 0.19 us at ss. Halving the capacitor instead let the pulses move pgate (74.3 ps).
+
+Up switches broke before they made
+   At out = 0.80 V the up switches' sources sit near 1.0 V while up and upb crossed near
+   mid-supply, so both were off for a moment and up_common jumped by 40 mV. Its charge drained
+   into out for several hundred ps, and the bench read it as 5 to 10 % extra up current, which
+   set the 11.2 % dead-zone sample. Slower rising edges on up and upb (PFD pfets 1.5 and
+   2.1 um) make the switches overlap, and down switches of 3/0.15 cut their share of the spread.
+   The worst dead-zone sample is now 6.3, 6.4 and 8.7 % and static_phase 44.4, 51.6 and
+   36.0 ps at tt, ss and ff (pfdcp bench, 30 samples, extracted blocks of 9c2ffd9).
+
+A redraw changes every sample's draw
+   The mismatch draws follow the device order of the extracted netlist, so a layout change that
+   only cut wiring moved static_phase at ss from 58.3 to 62.7 ps on a new draw. Compare layouts
+   by their statistics, or rerun with only widths changed so that the draws stay paired.
