@@ -545,6 +545,12 @@ Time step tolerance lowered by code models
    0.012 %. Device bypass (bypass=1) was tried too and dropped, because it moved the ring
    period by 0.19 %.
 
+Coarser steps that saved nothing
+   A step ceiling six times the loop bench's during the preset needed proportionally more Newton
+   iterations and saved nothing (142 s against 137 s of CPU for 2 to 3 us). A threefold ceiling
+   held until 1.0 us after the first close left vctrl 0.33 mV off at standby entry, so it now
+   ends 0.6 us after the close, where entry lies within 0.06 mV of a fine-step run.
+
 Bench targets without their layouts
    The bench targets did not depend on the drawn blocks' GDS, so make on a clean clone stopped
    on a missing numira_pfd.gds, while CI's make check built the layouts first. Every bench
