@@ -206,3 +206,98 @@ of reach at another. At ff_n40C_1v89_rchigh the drift bench stops, because it re
 frequency for band 0 at vctrl = vmid, 125 °C and 1.89 V within its measurement window. That
 crossing was not analysed further in this release. Both stand in the pending list. The pfdcp,
 duty and divider benches were not rerun at the crossings on the filtered bias.
+
+Redrawn PFD and pump, skewed ring output stage
+----------------------------------------------
+
+After the PFD and pump were redrawn for static phase and the ring's first output inverter was
+skewed, every block's bench was run again at the four crossings: the pfdcp bench with 30
+mismatch samples (``signoff sim dev/crossings.toml pfdcp --samples 30`` at 9c2ffd9, extracted
+PFD and pump), and the vco, drift, preset, duty and divider benches without mismatch
+(``signoff sim dev/crossings.toml BENCH -j 2 --corner`` with the four crossings, at a8c7817,
+schematic ring, bias and dividers, extracted PFD and pump where the bench holds them). The
+divider bench ran at the crossings for the first time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 13 13 13 13 12
+
+   * - Bench
+     - Figure
+     - ss_n40C_1v71
+     - ff_125C_1v71
+     - ss_125C_1v71_rclow
+     - ff_n40C_1v89_rchigh
+     - Limit
+   * - vco
+     - lowest frequency (MHz)
+     - 275.3
+     - 545.5
+     - 470.7
+     - 332.8
+     - ≤ 600
+   * - vco
+     - highest frequency (MHz)
+     - 1304.6
+     - 2014.4
+     - 1686.5
+     - 1597.5
+     - ≥ 1200
+   * - vco
+     - least band overlap (%)
+     - 51.3
+     - 50.2
+     - 50.7
+     - 47.1
+     - ≥ 10
+   * - drift
+     - least band reach left (%)
+     - 1.94
+     - 6.20
+     - **−0.60**
+     - **−2.57**
+     - ≥ 0
+   * - pfdcp
+     - static phase, \|mean\| + 3σ (ps)
+     - 48.5
+     - 36.5
+     - 38.9
+     - 44.9
+     - ±60
+   * - pfdcp
+     - worst dead-zone sample (%)
+     - 5.8
+     - 7.9
+     - 6.1
+     - 9.1
+     - ≤ 10
+   * - preset
+     - settle from 0 V (ns)
+     - 225
+     - 115
+     - 163
+     - 189
+     - ≤ 500
+   * - duty
+     - output duty (%)
+     - 48.94
+     - 50.47
+     - 49.98
+     - 49.80
+     - 47 to 53
+   * - divn
+     - divided periods in error, M = 6 to 12
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every block works at every crossing, and every figure but the drift bench's is met. The drift
+bench now runs at ff_n40C_1v89_rchigh, where the old output stage left numira_div2 without
+edges on bands 0 to 4 at 125 °C. It reads −2.57 % there: at 125 °C, 1.71 V and N = 24, band 0
+counts 69.9 and band 1 about 59.8, readings of 69 and 59 tie, the tie keeps band 0, and band 0
+at 0.80 V still runs above the target because vmid (0.92 V) sits only 0.12 V above the bottom
+of the control range. At ss_125C_1v71_rclow vmid sits high instead (1.07 to 1.11 V), and the
+drift bench reads −0.60 %. Both stand in the pending list, with the cal_fail window, whose
+ends fail at the same two crossings for the same cause.
