@@ -6,27 +6,27 @@ xfilter_p filter_b filter_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xfilter_n filter_b filter_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias line filters
-* Each line the ring current uses is low-passed at about 25 kHz at the devices it feeds, far below
+* Each line the ring current uses is low-passed at about 6 to 13 kHz at the devices it feeds, far below
 * the loop bandwidth. The resistors and capacitors are sized from the resistors' own noise.
 * While filter_enable is low a switch shorts each resistor, so the lines settle within the bias
 * step and a restart after standby sees no slow tail. The pfet line's capacitor returns to vdd
 * and the nfet lines' to vss, so a supply step moves gate and source together.
-xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, 7 us with the line's 17 pF
-xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ MOS capacitor, about 10 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
+xrpbias pbias_ring pfilt vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ about 1.2 Mohm, 26 us with the line's 22 pF, three times the old length because this line's resistor set most of the filters' jitter
+xcpbias vdd pfilt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=20 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ MOS capacitor, about 15 pF beside the 7 pF of the fixed units' gates, small enough to settle in the bias step
 xbypass_p pbias_ring filter_enable pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, with its dummies opens with under 100 ppm of frequency step
 xdummy_p pfilt filter_b pfilt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy, takes up the switch's charge on the filtered side
 * The line sits near mid-supply at ss and -40 C, where a lone pfet barely conducts, so the
 * bypass is an lvt transmission gate.
 xbypass_pn pbias_ring filter_b pfilt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gate with the pfet, 5.4 kohm together at ss and -40 C
 xdummy_pn pfilt filter_enable pfilt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
-xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kohm, 6 us with the line's 44 pF
+xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=270 $ about 270 kohm, 12 us with the line's 44 pF
 xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 29 pF beside the tails' 14 pF, lvt so it stays inverted at 0.7 V
 xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.5 kohm at ss and -40 C, so the 44 pF line settles within the bias step
 xdummy_n nfilt filter_enable nfilt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half-size dummy
 * vmid is a 105 kohm node, so its filter is a small capacitor behind a large resistor, with the
 * nbias line's time constant so that the pair still cancels the bias core's common noise.
-xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=4100 $ about 4.1 Mohm
-xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF beside the pair's 0.5 pF, so the bypassed filter slows vmid little
+xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=3500 $ about 3.5 Mohm, 12 us with the 3.4 pF at mfilt
+xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF beside the pair's 0.5 pF, so the swing of vctrl couples less into mfilt through the pair
 xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt transmission gate, on at 1.02 V at every corner
 xbypass_mp vmid filter_enable mfilt vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xdummy_mn mfilt filter_enable mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummies
