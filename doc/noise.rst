@@ -29,10 +29,10 @@ two source lines. The table is also written to ``noise_split.txt``, and every de
 one corner with ``signoff sim dev/noise.toml noise_split --corner ss_125C_1v71 --out
 build/noise/split``. A corner takes about 2 minutes of CPU, most of it in the fit.
 
-The figures below come from ``make noise_split`` on the ring branch at 30e79d9 merged with the
-noise code at ed6ae88 (schematic ring and bias, extracted PFD and pump). They are model
-estimates from simulated sensitivities and device noise, with the reference taken as
-noiseless.
+The figures below come from ``make noise_split`` on the filter branch at b5c6f4c (schematic
+ring and bias, extracted PFD and pump), after the bias filters were resized for their own
+noise. They are model estimates from simulated sensitivities and device noise, with the
+reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
 
 .. list-table:: Jitter by line, in ps rms
    :header-rows: 1
@@ -48,58 +48,58 @@ noiseless.
      - R1
    * - tt_025C_1v80
      - 20, 4
-     - 4.40
-     - 1.97
-     - 3.15
-     - 1.99
+     - 4.23
+     - 2.16
+     - 3.26
+     - 0.97
      - 0.95
      - 0.86
    * - ss_125C_1v71
      - 22, 1
-     - 5.62
-     - 2.67
-     - 4.05
-     - 2.37
+     - 5.20
+     - 2.70
+     - 4.00
+     - 1.11
      - 1.20
      - 1.02
    * - ff_n40C_1v89
      - 20, 8
-     - 3.86
-     - 1.88
-     - 2.66
-     - 1.79
+     - 3.64
+     - 2.06
+     - 2.68
+     - 0.86
      - 0.75
      - 0.71
    * - ss_n40C_1v71
      - 12, 7
-     - 5.19
-     - 2.33
-     - 3.59
-     - 2.58
+     - 4.71
+     - 2.51
+     - 3.54
+     - 1.19
      - 1.14
      - 0.81
    * - ff_125C_1v71
      - 24, 5
-     - 7.55
-     - 4.39
-     - 5.60
-     - 2.18
+     - 4.23
+     - 2.34
+     - 3.16
+     - 0.89
      - 0.90
      - 0.90
    * - ss_125C_1v71_rclow
      - 18, 7
-     - 9.22
-     - 5.23
-     - 7.36
-     - 1.41
+     - 3.92
+     - 2.04
+     - 2.97
+     - 0.89
      - 0.96
-     - 0.82
+     - 0.83
    * - ff_n40C_1v89_rchigh
      - 14, 7
-     - 4.95
-     - 2.29
-     - 3.51
-     - 2.33
+     - 4.75
+     - 2.73
+     - 3.52
+     - 1.11
      - 0.89
      - 0.85
 
@@ -111,33 +111,62 @@ noiseless.
      - Jitter through the loop (ps)
      - Current into ringtop, 0.3 to 2 MHz (nA)
    * - tt_025C_1v80
-     - xvco.xtaila 2.00, xvco.xrpbias 1.81, xvco.xfix 1.47
-     - xvco.xrpbias 23.6, xvco.xtaila 15.1, xvco.xfix 11.2
+     - xvco.xtaila 2.13, xvco.xfix 1.58, xvco.xsum 1.22
+     - xvco.xtaila 15.0, xvco.xfix 11.2, xvco.xrpbias 9.5
    * - ss_125C_1v71
-     - xvco.xtaila 2.50, xvco.xrpbias 2.17, xvco.xfix 1.89
-     - xvco.xrpbias 19.3, xvco.xtaila 14.9, xvco.xfix 11.4
+     - xvco.xtaila 2.56, xvco.xfix 1.95, xvco.xsum 1.51
+     - xvco.xtaila 14.7, xvco.xfix 11.4, xvco.xsum 8.7
    * - ff_n40C_1v89
-     - xvco.xtaila 1.68, xvco.xrpbias 1.62, xvco.xfix 1.22
-     - xvco.xrpbias 28.5, xvco.xtaila 15.8, xvco.xfix 11.4
+     - xvco.xtaila 1.76, xvco.xfix 1.29, xvco.xsum 0.99
+     - xvco.xtaila 15.6, xvco.xrpbias 11.5, xvco.xfix 11.4
    * - ss_n40C_1v71
-     - xvco.xrpbias 2.41, xvco.xtaila 2.33, xvco.xfix 1.58
-     - xvco.xrpbias 24.9, xvco.xtaila 14.6, xvco.xfix 10.0
+     - xvco.xtaila 2.36, xvco.xfix 1.62, xvco.xsum 1.37
+     - xvco.xtaila 14.5, xvco.xrpbias 10.1, xvco.xfix 10.0
    * - ff_125C_1v71
-     - xvco.xsink 3.28, xvco.xfix 2.25, xvco.xtaila 2.25
-     - xvco.xrpbias 22.9, xvco.xtaila 16.1, xvco.xfix 12.6
+     - xvco.xtaila 1.98, xvco.xfix 1.56, xvco.xsum 1.15
+     - xvco.xtaila 15.8, xvco.xfix 12.6, xvco.xrpbias 9.2
    * - ss_125C_1v71_rclow
-     - xvco.xsink 6.19, xvco.xfix 1.96, xvco.xfixcas 1.49
-     - xvco.xrpbias 26.0, xvco.xtaila 15.9, xvco.xfix 13.0
+     - xvco.xtaila 1.84, xvco.xfix 1.52, xvco.xsum 1.13
+     - xvco.xtaila 15.6, xvco.xfix 13.1, xvco.xrpbias 10.5
    * - ff_n40C_1v89_rchigh
-     - xvco.xtaila 2.30, xvco.xrpbias 2.16, xvco.xfix 1.54
-     - xvco.xrpbias 21.9, xvco.xtaila 14.7, xvco.xfix 9.8
+     - xvco.xtaila 2.38, xvco.xfix 1.61, xvco.xsum 1.31
+     - xvco.xtaila 14.6, xvco.xfix 9.8, xvco.xrpbias 8.9
 
-The pbias filter's resistor gives the most current at every corner, and it or the pair's tail
-(xtaila) gives the most jitter at every corner but two. The filter resistors' line lies at 1.4
-to 2.6 ps against a budget of 1.5 ps. At ff_125C_1v71 and ss_125C_1v71_rclow the ring's sink
-(xsink) gives the most jitter. Its current over 0.3 to 2 MHz is under 1 nA there, so its
-jitter comes from other offsets or from its white noise near the ring's harmonics, which the
-current column leaves out.
+.. list-table:: Bias filters before and after
+   :header-rows: 1
+   :widths: 16 28 28
+
+   * - Line
+     - Before
+     - After
+   * - pbias
+     - 400 kΩ, 10 pF MOS (17 pF in all)
+     - 1.2 MΩ, 15 pF MOS (22 pF in all)
+   * - nbias
+     - 135 kΩ, 29 pF MOS (44 pF in all)
+     - 270 kΩ, 29 pF MOS (44 pF in all)
+   * - vmid
+     - 4.1 MΩ, 1 pF MIM (1.5 pF in all)
+     - 3.5 MΩ, 2.9 pF MIM (3.4 pF in all)
+
+Above a filter's corner its resistor's noise at the filtered node falls as 1/(R C²), so the
+pbias line, whose resistor gave most of the line, got three times the resistance and half
+again its MOS capacitance. The nbias resistor was doubled, and vmid's capacitor was raised
+close to the 3 pF that the architecture allows, with its resistor set so that vmid and nbias
+keep the same time constant (about 12 µs) and the pair still cancels the bias core's common
+noise. The filter resistors' line now lies at 0.86 to 1.19 ps against its budget of 1.5 ps,
+with the worst at ss_n40C_1v71 (pbias 1.02, nbias 0.57, vmid 0.21 ps). The pair's tail
+(xtaila) now gives the most current and the most jitter at every corner.
+
+Before the change, the same target on the ring branch at 30e79d9 merged with the noise code
+at ed6ae88 put the line at 1.41 to 2.58 ps (2.37 ps at ss_125C_1v71), with the pbias resistor
+giving 19 to 28 nA into ringtop at every corner. A rerun on the filter branch before the
+change, at ss_125C_1v71 only (``signoff sim dev/noise.toml noise_split --corner ss_125C_1v71
+--out build/noise/base_ss``, 76 s of CPU), gave 5.71 ps in all and 2.44 ps for the line
+(pbias 2.23, nbias 0.76, vmid 0.62 ps). The earlier run's larger totals at ff_125C_1v71 and
+ss_125C_1v71_rclow (7.55 and 9.22 ps), set there by the ring's sink, are not seen after the
+change. The filter branch was not run at those crossings before the change, so that fall is
+not attributed to the filters.
 
 On the release circuits at tt (model bench), the same split gives 147 nA of the source's
 current from the bias block's nbias_ring diode (xbias.xdiode_ring, 40.9 of the 46.5 ps).

@@ -285,33 +285,37 @@ return of the filtered nodes after the opening does not dilute it.
      - 892.595
      - 
    * - ring frequency after (MHz)
-     - 654.526
-     - 508.997
-     - 892.615
+     - 654.512
+     - 508.989
+     - 892.604
      - 
    * - step at the opening (ppm)
-     - 37.1
-     - 19.6
-     - 21.2
+     - 15.3
+     - 4.5
+     - 9.0
      - within ±100
    * - step of the 200 ns window means (ppm)
-     - 36.5
-     - 24.7
-     - 22.2
+     - 14.3
+     - 8.7
+     - 10.4
      - 
    * - drift over the 200 ns before (ppm)
-     - 0.7
-     - 3.7
+     - −0.4
+     - 4.3
      - 0.2
      - 
    * - within 100 ppm from (µs after run)
-     - 0.04
-     - 0.05
      - 0.02
+     - 0.04
+     - 0.00
      - 
 
-Opening the bypass moves the ring by well under 100 ppm at every corner. With the bypass
-closed, the ring is within 100 ppm of its settled frequency 20 to 50 ns after ``run`` rises.
+These figures are from the filter branch at b5c6f4c (88, 68 and 118 s of CPU at tt, ss and
+ff), after the bias filters were resized for their own noise (noise guide, Noise split). The
+larger pbias and vmid capacitors take up the switches' charge, so the step fell from 37.1,
+19.6 and 21.2 ppm on the circuits of b476f42. Opening the bypass moves the ring by well under
+100 ppm at every corner. With the bypass closed, the ring is within 100 ppm of its settled
+frequency within 40 ns after ``run`` rises.
 
 Supply pushing
 ~~~~~~~~~~~~~~
