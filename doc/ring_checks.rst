@@ -468,6 +468,20 @@ the rerun at ff (``make ring_checks RING_CHECKS="--only locked_step --corner ff_
 at 6027347, 777 s of CPU) steps the supply down to 1.80 V, moves the error by 191 ps and is
 back under 100 ps 205 ns after the step, so lock holds at every corner.
 
+With the bias filters resized for their own noise (pbias 1.2 Mohm with about 22 pF, nbias
+270 kohm, vmid 3.5 Mohm with 2.9 pF; Noise, filter resistors), the supply checks and the cold
+start at ff were run again on commit b5f1872 (``python3 dev/ring_checks/run.py --only
+supply_pushing``, ``--only locked_step --corner ss_125C_1v71,ff_n40C_1v89`` and ``--only
+cold_start --corner ff_n40C_1v89``). The locked 90 mV step moves the error by −179.6 ps at ss
+and +226.1 ps at ff, against −151.3 and +191.0 ps before. It is back under 100 ps after 345
+and 225 ns, lock holds, and the last 16 cycles read 62.6 and 16.5 ps. The 20 mV step pushes
+the ring by 35.4, 21.4 and 63.2 MHz/V at tt, ss and ff, and the AC estimate at 1 MHz rises to
+38.8, 61.6 and 35.8 MHz/V, about 7 to 30 % above the table, because the longer filters pass
+less of the supply to the gates that follow it. At 1 kHz it is unchanged (57.7, 78.4 and
+61.2 MHz/V). The cold start at ff settles the ring current within 0.0012 % by the first
+count, and the filtered lines are within 0.09, 0.10 and 0.89 mV of their DC values as the
+loop closes.
+
 Control gain
 ~~~~~~~~~~~~
 
