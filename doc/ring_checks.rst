@@ -476,8 +476,8 @@ cold_start --corner ff_n40C_1v89``). The locked 90 mV step moves the error by âˆ
 and +226.1 ps at ff, against âˆ’151.3 and +191.0 ps before. It is back under 100 ps after 345
 and 225 ns, lock holds, and the last 16 cycles read 62.6 and 16.5 ps. The 20 mV step pushes
 the ring by 35.4, 21.4 and 63.2 MHz/V at tt, ss and ff, and the AC estimate at 1 MHz rises to
-38.8, 61.6 and 35.8 MHz/V, about 7 to 30 % above the table, because the longer filters pass
-less of the supply to the gates that follow it. At 1 kHz it is unchanged (57.7, 78.4 and
+38.8, 61.6 and 35.8 MHz/V, about 7 to 30 % above the table. Its cause was not analysed, and
+no row limits it. At 1 kHz it is unchanged (57.7, 78.4 and
 61.2 MHz/V). The cold start at ff settles the ring current within 0.0012 % by the first
 count, and the filtered lines are within 0.09, 0.10 and 0.89 mV of their DC values as the
 loop closes.
