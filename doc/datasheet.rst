@@ -32,7 +32,7 @@ vmid, the middle of the control range.
 The ring's current is a fixed part from long, cascoded pfet units plus a degenerated
 transconductance of vctrl − vmid, so its fractional gain is the same in every band. Every bias
 line that the ring's current uses (its pbias and nbias lines and vmid at the pair's gate)
-passes an RC low-pass near 25 kHz inside the ring, far below the loop bandwidth, which keeps
+passes an RC low-pass near 6 to 13 kHz inside the ring, far below the loop bandwidth, which keeps
 the bias's own noise out of the ring. A switch shorts each filter while cp_enable is low,
 that is from enable through the band search and from standby entry until the loop closes
 again, so the search and the restart after standby see settled lines.
@@ -713,25 +713,27 @@ inside numira_vco.
      - Corner
      - Line current
    * - pbias
-     - 400 kΩ
-     - about 17 pF to vdd (pfet_01v8_lvt and the fixed units' gates)
-     - 24 kHz
+     - 1.2 MΩ
+     - about 22 pF to vdd (pfet_01v8_lvt and the fixed units' gates)
+     - 6 kHz
      - 40 µA
    * - nbias
-     - 135 kΩ
+     - 270 kΩ
      - about 44 pF to vss (nfet_01v8_lvt and the tails' gates)
-     - 27 kHz
+     - 13 kHz
      - 40 µA
    * - vmid
-     - 4.1 MΩ
-     - about 1.5 pF (MIM and the pair's gate)
-     - 26 kHz
+     - 3.5 MΩ
+     - about 3.4 pF (MIM and the pair's gate)
+     - 13 kHz
      - 10 µA into the 105 kΩ string
 
-Opening the bypass moves the ring by +37, +20 and +21 ppm at tt, ss and ff, and a 20 mV supply
-step pushes the ring by 5.2, 3.6 and 7.0 %/V. A 90 mV supply step while locked moves the phase
-error by 139, 151 and 191 ps, and the error is back under 100 ps within 0.31 µs at every corner
-(``make ring_checks``, schematic ring and bias, see ``doc/ring_checks.rst``).
+The filters are sized from their resistors' own noise, which reaches the ring above the filter
+corner as 1/(R C²). Opening the bypass moves the ring by 15, 4.5 and 9.0 ppm at tt, ss and ff,
+and a 20 mV supply step pushes the ring by 5.4, 4.2 and 7.0 %/V. A 90 mV supply step while
+locked moves the phase error by 180 ps at ss and 226 ps at ff, and the error is back under
+100 ps within 0.35 µs (``dev/ring_checks/run.py`` at b5f1872, schematic ring and bias, see
+``doc/ring_checks.rst``).
 
 Standby exit
 ~~~~~~~~~~~~
@@ -794,11 +796,11 @@ Known limitations
 
 These items stand in the pending list beside the open rows above.
 
-* At the slow, cold crossing (ss, −40 °C, 1.71 V), which CI does not run, the static phase
-  error over 30 mismatch samples is −66.2 ps (mean −19.5 ps, σ 15.6 ps), beyond ±60 ps, on the
-  drawn PFD and pump (``make crossings``).
-* At ss with low RC, vmid is 1.07 to 1.11 V at three of the four extremes of temperature and
-  supply, and band 0 reaches only 59.3 to 60.2 counts at 1.25 V, so the cal_fail window of 58
-  to 71 passes band-0 searches that cannot lock, for targets of about 1590 MHz and above. The
-  window holds at every other corner and crossing, and its low end cannot rise without
-  flagging N = 24 at ss, −40 °C and 1.71 V.
+* vmid moves from 0.92 V (ff, high RC, 125 °C) to 1.11 V (ss, low RC, 125 °C, 1.89 V), so at
+  those two crossings a band's reach within 0.80 to 1.25 V is lopsided. The band_drift row
+  reads −0.60 % and −2.57 % there, and the cal_fail window of 58 to 71 passes some searches
+  that cannot lock: at ss with low RC for targets 9.8 % and more above 1200 MHz, and at ff with
+  high RC and 125 °C for targets of 1044 to 1047 MHz. There, at 1.71 V, N = 24 counts 69.9 on
+  band 0 and about 59.8 on band 1, so the search can tie and keep band 0, whose floor lies
+  above the target (drift bench, schematic). No fixed window closes both ends, and the mend is
+  a vmid held at about 0.99 to 1.04 V.

@@ -562,8 +562,9 @@ targets of 1044.4 to 1046.5 MHz (N = 22 on a ring 5 % slower), and band 1 runs a
 0.80 V, so vctrl rails and neither lock nor cal_fail is asserted. N = 24 keeps band 1 (exact
 count 60.04) over band 0 (69.92) there by a margin of 0.11 % of ring frequency. A ring 0.11 %
 slower can read 69 and 59, which the tie rule settles on band 0, whose floor at 0.80 V is
-1219.9 MHz. Today numira_div2 does not divide band 0 at that point (the output stage fault
-above), so the case is hidden until that stage is mended.
+1219.9 MHz. With the ring's output stage mended (e8ab5c7), the drift bench reads band 1 at
+about 59.8 there, so the tie happens at N = 24 itself and band_drift reads −2.57 % at
+ff_n40C_1v89_rchigh (Crossings).
 
 Both ends therefore fail for one cause. vmid is a fixed resistor ratio (about 1.36) times an
 lvt gate-source voltage, and over the points run it moves from 0.921 to 1.112 V while the
@@ -594,8 +595,8 @@ The review's findings:
    * - W1
      - At ff with high RC, 125 °C, 1.71 V every band counts 68.8 to 69.0 at 0.80 V, so
        readings of 69 and 70 pass and cannot lock. Targets of 1044.4 to 1046.5 MHz keep band 1
-       with a reading of 68 and vctrl rails at 0.80 V without lock or cal_fail. N = 24 keeps
-       the right band by 0.11 % of ring frequency.
+       with a reading of 68 and vctrl rails at 0.80 V without lock or cal_fail. At N = 24 the
+       search can tie and keep band 0, whose floor lies above the target.
      - serious
      - The window stays 58 to 71, because no window closes this end. vmid must be held at
        about 0.99 to 1.04 V at every corner, crossing and extreme.
