@@ -772,7 +772,9 @@ release, and stand in the pending list until then.
      - The filters' own resistors were missing from the jitter budget.
      - serious
      - They have a line of their own in the estimate and the filters are sized from it.
-     - jitter by source at every corner.
+     - jitter by source at every corner. After the filters were resized (b5c6f4c) the line
+       reads 0.86 to 1.19 ps against its 1.5 ps budget at the corners and crossings
+       (``make noise_split``).
    * - V14
      - A restart after standby stepped the filtered I0 line through the units' gate charge.
      - serious
