@@ -734,8 +734,8 @@ release, and stand in the pending list until then.
      - The row names the three corners and shares the static phase row's samples. The
        changed locked file of the drawn PFD and pump was copied, and the project's own copies
        of its static phase row at ss and ff were dropped.
-     - dead_zone and static_phase at every corner. On the mismatch draw of the filtered ring
-       bias, static_phase reads 62.6 ps at ss and stands in the pending list.
+     - dead_zone and static_phase at every corner. On the redrawn PFD and pump they read 6.3,
+       6.4 and 8.7 % and 44.4, 51.6 and 36.0 ps at tt, ss and ff (CI 9cb01aa).
    * - V4
      - The pending row tool-netlist-label called signoff's "on the schematic" label a tool
        fault. signoff gives that label whenever any cell of a bench has no layout.
@@ -759,8 +759,9 @@ release, and stand in the pending list until then.
      - The standby bench starts its filter at vmid from its own fit, with a preset step of
        twice the fitted settle, and lists first. The loop bench starts its ring 300 ns before
        the loop closes. The drawn blocks' configuration runs beside the loop's.
-     - The clean-clone ``.ci/run`` of 6027347 took 32 min 7 s with other runs on the machine.
-       The 30-minute aim stands in the pending list.
+     - The standby bench now takes about 15 min at tt (KLU, a coarser step before the first
+       lock). The clean-clone ``.ci/run`` of 9cb01aa took 40 min 45 s, led by the loop bench at
+       ss, and the 30-minute aim stands in the pending list.
    * - V12
      - A bypassed filter still carries its capacitor, which a 10 uA line charges too slowly
        for the first band count.

@@ -18,9 +18,8 @@ exit is shown on transistors with the logic running in ngspice's d_cosim. The ri
 built for noise: the fixed part of the ring current comes from long, cascoded pfet units on a
 filtered pbias line, the control pair sits on filtered nbias and vmid lines, and each filter is
 bypassed whenever the loop is not running, so start-up, search and standby exit see settled
-lines. The jitter estimate now meets its row at every corner, and every other row is met
-but static phase at ss on the latest mismatch draw. No release is cut, because the items in
-Release below stand open. They stand with their reasons in `signoff/pending`, which CI prints. The user guide is the datasheet (`doc/datasheet.rst`).
+lines. Every row of the specification is met at every corner. No release is cut, because the
+items in Release below stand open. They stand with their reasons in `signoff/pending`, which CI prints. The user guide is the datasheet (`doc/datasheet.rst`).
 
 ```
 ref ──►┌─────┐ up,dn ┌──────────┐ vctrl  ┌──────────┐ 0.6-1.2 GHz ┌──────┐ 0.3-0.6 GHz ┌────────┐
@@ -36,10 +35,9 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 6027347 (2026-12-23, `signoff run
-signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI 6027347). The commits after it widen
-the tuning fit's measuring window and list the static phase row as pending, and their CI run
-is not recorded here. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
+The figures come from the clean-clone run of `.ci/run` on 9cb01aa (2026-12-23, `signoff run
+signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI 9cb01aa). The commits after it change
+only documents and the pending list. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
 ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
@@ -54,36 +52,36 @@ the tt column.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (osc_low) | ≤ 600 MHz | 380.8 | 294.8 | 529.5 | vco | schematic |
-| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1625.9 | 1300.7 | 2115.5 | vco | schematic |
+| Lowest ring frequency (osc_low) | ≤ 600 MHz | 381.2 | 294.8 | 529.4 | vco | schematic |
+| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1626.4 | 1301.0 | 2115.9 | vco | schematic |
 | Least band overlap (osc_overlap) | ≥ 10 % | 52.1 | 41.2 | 59.0 | vco | schematic |
-| Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own) | ≥ 1200 MHz |  | 1304.2 |  | vco | schematic |
+| Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own) | ≥ 1200 MHz |  | 1304.7 |  | vco | schematic |
 | Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz |  |  | 545.5 | vco | schematic |
-| Band reach after drift (band_drift, own) | ≥ 0 % | 3.10 | 2.01 | 6.14 | drift | schematic |
-| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.367 | 2.136 | 2.434 | model | model of layout |
-| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.077 | 2.773 | 3.221 | model | model of layout |
-| Phase margin, least (loop_pm) | ≥ 50° | 55.7 | 54.1 | 56.6 | model | model of layout |
-| Static phase error, \|mean\| + 3σ (static_phase) | ±60 ps | 56.4 | **62.6** | 50.4 | pfdcp, 30 samples | layout |
-| Static phase error before mismatch (static_phase_nominal, own) | ±60 ps | +11.6 | +8.1 | +15.5 | pfdcp | layout |
-| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 8.2 | 8.7 | 9.2 | pfdcp, 30 samples | layout |
+| Band reach after drift (band_drift, own) | ≥ 0 % | 2.96 | 1.92 | 6.21 | drift | schematic |
+| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.365 | 2.058 | 2.497 | model | model of layout |
+| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.083 | 2.680 | 3.318 | model | model of layout |
+| Phase margin, least (loop_pm) | ≥ 50° | 55.7 | 54.6 | 56.4 | model | model of layout |
+| Static phase error, \|mean\| + 3σ (static_phase) | ±60 ps | 44.4 | 51.6 | 36.0 | pfdcp, 30 samples | layout |
+| Static phase error before mismatch (static_phase_nominal, own) | ±60 ps | +10.5 | +10.4 | +10.4 | pfdcp | layout |
+| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 6.3 | 6.4 | 8.7 | pfdcp, 30 samples | layout |
 | Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
 | Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
 | Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 | 0 | 0 | divn | schematic |
-| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 158 | 186 | 135 | preset | layout |
-| Reference spur (ref_spur) | ≤ −32 dBc | −76.4 | −64.1 | −86.3 | loop | layout |
-| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 6.28 |  |  | loop | layout |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 20.5 | 67.8 | 16.6 | loop | layout |
-| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 8.0 | 6.0 | 5.2 | loop | model and layout |
-| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | 4.71 | 5.71 | 4.06 | model | model of layout, estimate |
-| Integrated jitter, stretch (jitter_stretch) | ≤ 9 ps | 4.71 | 5.71 | 4.06 | model | model of layout, estimate |
+| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 160 | 206 | 135 | preset | layout |
+| Reference spur (ref_spur) | ≤ −32 dBc | −75.3 | −64.3 | −76.2 | loop | layout |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 6.32 |  |  | loop | layout |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 19.1 | 65.2 | 9.7 | loop | layout |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 7.6 | 6.0 | 4.2 | loop | model and layout |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | 4.22 | 5.27 | 3.55 | model | model of layout, estimate |
+| Integrated jitter, stretch (jitter_stretch) | ≤ 9 ps | 4.22 | 5.27 | 3.55 | model | model of layout, estimate |
 | Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.63 | 1.65 | model | model of layout |
 | Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 11.93 | 11.93 | model | model of layout |
 | Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 |  |  | standby | layout and RTL |
 | Band pins changed across standby (standby_band_kept, own) | 0 | 0 |  |  | standby | layout and RTL |
-| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.008 |  |  | standby | layout and RTL |
+| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.010 |  |  | standby | layout and RTL |
 | Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model of layout |
 | Logic bench failures (logic_bench) | 0 | 0 |  |  | logic | model of layout and RTL |
-| Logic bench cases (logic_cases) | ≥ 7 | 17 |  |  | logic | model of layout and RTL |
+| Logic bench cases (logic_cases) | ≥ 7 | 21 |  |  | logic | model of layout and RTL |
 | Unknown output bits after reset (logic_reset) | 0 | 0 |  |  | logic | RTL |
 | Setup slack, slow library, 5 % derate (flow_setup_slow) | ≥ 0 ns | 2.156 |  |  | flow | routed logic |
 | Hold slack, slow library, 5 % derate (flow_hold_slow) | ≥ 0 ns | 0.309 |  |  | flow | routed logic |
@@ -93,24 +91,26 @@ the tt column.
 | Detailed route violations (flow_route) | 0 | 0 |  |  | flow | routed logic |
 | Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 |  |  | flow | routed logic |
 | Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 |  |  | flow | routed logic |
-| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ±60 ps | 56.4 | **62.6** | 50.4 | pfdcp, 30 samples | layout |
+| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ≤ 60 ps | 44.4 | 51.6 | 36.0 | pfdcp, 30 samples | layout |
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
-the jitter of a noiseless run. By source at ss it reads 2.9 ps from the ring stages, 4.4 ps
-from the ring's source and bias devices, 2.3 ps from the bias filters' resistors, 1.2 ps from
-the pump and 1.0 ps from R1 (model bench, CI 6027347), against 54.0 ps before the ring's bias
+the jitter of a noiseless run. By source at ss it reads 2.7 ps from the ring stages, 4.1 ps
+from the ring's source and bias devices, 1.2 ps from the bias filters' resistors, 1.2 ps from
+the pump and 1.1 ps from R1 (model bench, CI 9cb01aa), against 54.0 ps before the ring's bias
 was filtered. The relock figures are from the model bench run at 125 °C at each corner's
 process and supply. The standby rows run the transistor loop with the control logic in
 ngspice's d_cosim (see `doc/logic.rst`). The lock window must lie between the longest PFD
 pulse in lock, 367 ps of reset plus 66 ps of offset at the slow, cold crossing, and 2 ns. The
 stretch rows hold for the jitter (9 ps) and miss for the static phase (30 ps) at every corner.
+Every block's bench also ran at the four crossings of temperature, supply and RC
+(`doc/crossings.rst`), where every figure but band_drift is met.
 
-The static phase row reads 62.6 ps at ss on this run's mismatch draw, against 51.5 ps on the
-release candidate's. The offset before mismatch did not move (8.1 ps at ss), but the bias
-block's new devices changed every sample's draw, and the two draws together give about 57 ps,
-so the drawn PFD and pump keep too little margin for a 30-sample row. The row stands in the
-pending list until the PFD and pump are designed down, which is the next piece of work.
+The PFD and pump were designed down for static phase. Only about half of the spread was
+main-to-replica current mismatch, and the rest was charge sharing on the switches' common
+nodes. The up sources, sinks and dump follower loads have more area, the down switches are
+wider, and the PFD's up and upb rise more slowly so that the up switches make before they
+break (`doc/attempts/static_phase.rst`). Both blocks were redrawn.
 
 The drawn block has a configuration of its own, `signoff/numira_pfdcp.toml`, which runs DRC
 (Magic's full rules and the kit's KLayout deck), LVS, extraction, and the static phase row on
@@ -124,13 +124,10 @@ lock window's margin, the crossings of every block and the release follow next.
 
 | Open item | Best figure | Reason |
 |---|---|---|
-| static_phase (specification row, both configurations) | 62.6 ps at ss against 60 ps (CI 6027347), 51.5 ps on the release candidate's draw | The bias block's new devices changed every mismatch sample's draw, and the drawn PFD and pump keep too little margin for a 30-sample row |
-| review-calfail-window (own) | cal_fail window 58 to 71 | At ss with low RC, band-0 readings of 58 to 60 pass without lock for targets of about 1580 MHz and above. The mend lies in vmid, and a window of 58 to 70 is proposed but not yet reviewed |
-| crossing-pfdcp-cold (own) | −66.2 ps against ±60 ps | Static phase error at ss, −40 °C, 1.71 V on the drawn PFD and pump, a crossing that CI does not run |
-| crossing-drift-rclow, crossing-drift-rchigh (own) | band_drift −0.60 % at ss with low RC; no figure at ff with high RC | The drift bench misses at one crossing and stops at another on the filtered ring bias (`make crossings`) |
-| standby-exit-offset (own) | vctrl 1.4 mV above its value before standby | Part of the restart is frozen into the filtered lines when the bypass opens, and its cause is not found |
-| review-crossings, review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
-| ci-wall (own) | 32 min 7 s of wall time | `.ci/run` on a clean clone with other jobs on the machine, against the 30-minute aim |
+| review-calfail-window (own) | cal_fail window 58 to 71 | vmid moves from 0.92 to 1.11 V between the crossings, so no fixed window closes both ends of the band reach. The mend is a vmid held at about 0.99 to 1.04 V |
+| crossing-drift-rclow, crossing-drift-rchigh (own) | band_drift −0.60 % at ss with low RC, −2.57 % at ff with high RC | The same vmid, at two crossings that CI does not run (`make crossings`) |
+| review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
+| ci-wall (own) | 40 min 45 s of wall time | `.ci/run` on a clean clone (CI 9cb01aa), against the 30-minute aim. The loop bench at ss is the longest item |
 
 ## Getting started
 
@@ -349,18 +346,15 @@ were drawn and before the ring's bias was filtered, and were not measured again.
 | divn | 201 s | 220 s | 198 s | one a corner |
 | preset | 2 s | 2 s | 2 s | one a corner |
 
-The clean-clone `.ci/run` on 6027347, with an empty HOME, took 32 min 7 s of wall time and
-143.1 min of CPU (8486 s user and 100 s system) on an 8-core machine of the chip kind. A
-`make` on a second clean clone and runs of about 30 minutes of CPU outside CI shared the
-machine for part of it. The spec check of `signoff/numira.toml` took 28.5 minutes, and the
-standby bench's single run of 1226 s of wall time is its longest item, so the whole run stays
-a little over the 30-minute aim, inside the two-hour limit and the 200-minute CPU budget. On a
-2-core machine the same CPU time needs about 72 minutes. That run exited 2, because the static
-phase row missed at ss and the degeneration fault's model bench lost band 15 at ss. The
-clean-clone run of f507291, which widens the fit's window and lists the static phase row as
-pending, took 32 min 24 s and 160.7 min of CPU (9523 s user and 119 s system) on an otherwise
-idle machine, and exited 0: both configurations ended in SIGNOFF OPEN on the static phase row
-alone, and all five planted faults were caught.
+The clean-clone `.ci/run` on 9cb01aa, with an empty HOME, took 40 min 45 s of wall time and
+189.6 min of CPU (11251 s user and 127 s system) on an 8-core machine of the chip kind, with a
+`make` on a second clean clone (niced, 37 min 28 s) sharing the machine. Both configurations
+ended in SIGNOFF PASS, with all five planted faults caught. The spec check of
+`signoff/numira.toml` took 36.9 minutes. Its longest item is now the loop bench at ss (1747 s
+of CPU in its transistor run, 375,116 time points), which waits twice the fit's bias settle at
+the fine step ceiling before the ring starts, and the resized bias filters doubled that wait
+at ss. The run is over the 30-minute aim and inside the two-hour limit and the 200-minute CPU
+budget. On a 2-core machine the same CPU time needs about 95 minutes.
 
 ## Plots
 
