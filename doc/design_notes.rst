@@ -390,6 +390,21 @@ First lock's swing in vmid's filter
    capacitor with about 1.7 Mohm would cut the coupled offset by about 60 % (deck only, not
    built).
 
+Resized filters lengthened the loop bench
+   After the ring's bias filters were resized for their own noise (b5c6f4c), the fit's bias
+   settle at ss doubled, and the loop bench, which starts the ring after twice that settle at
+   the fine step ceiling, started it at 4690 ns instead of 2530 ns. Its transistor run at ss
+   took 1747 s of CPU and 375,116 time points against 983 s (clean-clone CI of 9cb01aa), and
+   the whole CI run grew from about 32 to 41 minutes. Not mended: a coarse step before the ring
+   starts, or a wait set from the filtered lines rather than twice the settle, is the fix.
+
+cal_fail window that no fixed window can give
+   A window of 58 to 70 was proposed from the band reach at 17 points, but a review ran the
+   three extremes of ff with high RC that the bench had left out, where every band reaches only
+   68.8 to 69.4 counts at 0.80 V. With vmid moving from 0.92 to 1.11 V between the crossings, no
+   window closes both ends, so the window stays 58 to 71 and the mend is a steadier vmid (The
+   cal_fail window against the band reach, in the design review).
+
 Charge pump and PFD, second release
 -----------------------------------
 
