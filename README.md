@@ -354,7 +354,9 @@ ended in SIGNOFF PASS, with all five planted faults caught. The spec check of
 of CPU in its transistor run, 375,116 time points), which waits twice the fit's bias settle at
 the fine step ceiling before the ring starts, and the resized bias filters doubled that wait
 at ss. The run is over the 30-minute aim and inside the two-hour limit and the 200-minute CPU
-budget. On a 2-core machine the same CPU time needs about 95 minutes.
+budget. On a 2-core machine the same CPU time needs about 95 minutes. A second clean-clone run, of
+2343642 (documents only after 9cb01aa), took 37 min 18 s and 179.5 min of CPU (10647 s user and
+125 s system), with SIGNOFF PASS on both configurations, and `make` beside it exited 0 in 32 min 17 s.
 
 ## Plots
 
