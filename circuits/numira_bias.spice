@@ -27,7 +27,6 @@ xrref6 ref5 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.3
 xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_core drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_cp nbias_cp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_mid vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 32/2, 40 uA: enough to charge the ring's filter capacitors well inside the bias step
 xmirror_ring nbias_ring mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
@@ -43,16 +42,81 @@ xpline pbias_ring nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as
 xdiode_pring pbias_ring pbias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=39 l=0.7 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ one twelfth of the ring's fixed unit, same density
 
 * Mid-range voltage
-* vmid is the core Vgs scaled by the ratio of the two resistor strings, so it holds over the corners.
-* 8 x 0.69/26.75 (13.1 kohm each, 105 kohm): 1.02 V at 9.75 uA, about 105 kohm output resistance
-xrmid1 vmid mid1 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid2 mid1 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid3 mid2 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid4 mid3 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid5 mid4 mid5 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid6 mid5 mid6 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid7 mid6 mid7 vss sky130_fd_pr__res_high_po w=0.69 l=26.75
-xrmid8 mid7 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.75
+* vmid comes from a current-mode bandgap of its own, so it holds near 1.02 V while the core's
+* current follows the lvt threshold. Each branch carries Vbe/R1 + VT ln(24)/R2 and the output
+* copies four branches into Rmid, so vmid rests on resistor ratios and one pnp pair.
+
+* Bandgap mirror
+* 8/4 lvt units at 6 uA, one model bin for every unit so the 4:1 copy holds at every corner
+xbg_mirror_a bg_a bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbg_mirror_b bg_b bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbg_mirror_mid1 vmid bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbg_mirror_mid2 vmid bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbg_mirror_mid3 vmid bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbg_mirror_mid4 vmid bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbg_mirror_tail ota_bias bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the amplifier's tail current, so the bandgap needs nothing from the core
+
+* pnp pair
+* 1 : 24 units of the 0.68 um device: the larger ratio lowers the gain from the amplifier's and
+* the mirror's noise to vmid by about 1.5 against 1 : 8
+xbg_q1 vss vss bg_a sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_1 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_2 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_3 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_4 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_5 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_6 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_7 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_8 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_9 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_10 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_11 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_12 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_13 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_14 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_15 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_16 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_17 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_18 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_19 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_20 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_21 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_22 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_23 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q24_24 vss vss bg_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* Bandgap resistors
+* R2 (38 kohm) sets the PTAT part and R1 (4 x 51 kohm each side) the Vbe part. R1/R2 = 5.33
+* with ln(24) gives near-zero temperature coefficient, and Rmid (2 x 21 kohm) sets the level.
+xbg_r2 bg_b bg_e vss sky130_fd_pr__res_high_po w=0.69 l=80
+xbg_r1a1 bg_a bg_a1 vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1a2 bg_a1 bg_a2 vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1a3 bg_a2 bg_a3 vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1a4 bg_a3 vss vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1b1 bg_b bg_b1 vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1b2 bg_b1 bg_b2 vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1b3 bg_b2 bg_b3 vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_r1b4 bg_b3 vss vss sky130_fd_pr__res_high_po w=0.69 l=107
+xbg_rmid1 vmid bg_mid1 vss sky130_fd_pr__res_high_po w=0.69 l=44.2
+xbg_rmid2 bg_mid1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.2 $ 42.6 kohm in all, so vmid settles with the pair's 3.4 pF in under 1 us
+
+* Bandgap amplifier
+* nfet input at the pnp emitters (0.57 to 0.87 V), pfet load of the mirror's own unit so its
+* balanced output sits where the mirror gate needs it
+xota_load_in ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xota_load_out bg_gate ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xota_in_b ota_mirror bg_b ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20/2 lvt: low Vgs keeps the tail saturated at 125 C and 1.71 V, large area for flicker
+xota_in_a bg_gate bg_a ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xota_bias ota_bias ota_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide so the tail needs under 0.1 V
+xota_tail ota_tail ota_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Bandgap start-up
+* The bandgap also rests with no current. While vmid is low, xbg_pullup holds bg_start high and
+* xbg_kick draws the mirror gate down. vmid above about 0.7 V turns xbg_sense on and the kick off.
+xbg_pullup bg_start disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA, only while enable is high
+xbg_sense bg_start vmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbg_kick bg_gate bg_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the gate is not pulled past its final value and vmid barely overshoots
+xbg_start_off bg_start disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, holds bg_start low while disabled
 
 * Start-up
 * While the core is off, the pull-up's current runs into xkick_diode and xkick mirrors three
@@ -77,6 +141,7 @@ xdrive_off drive disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xcp_off nbias_cp disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring_off nbias_ring disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpring_off pbias_ring enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbg_off bg_gate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates
 * 110 um of met1 along five pfet gates at 0.1 fF/um
@@ -87,6 +152,11 @@ cwreference reference vss 5f
 cwdrive drive vss 2f
 * 30 um of met1 from the resistor array to the port
 cwmid vmid vss 3f
+* 70 um of met1 along seven mirror gates and the amplifier
+cwbg_gate bg_gate vss 7f
+* 40 um of met1 each from the pnp array
+cwbg_a bg_a vss 4f
+cwbg_b bg_b vss 4f
 * 20 um of met1 each to the block edge
 cwcp nbias_cp vss 2f
 cwring nbias_ring vss 2f
