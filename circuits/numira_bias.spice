@@ -11,9 +11,10 @@ xdisable_n disable enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 * 1.7/2 lvt runs close to its zero-TC density at 10 uA, where Vgs (0.75 V) moves
 * less than 1.5 % between the corners, so the current tracks 1/R of res_high_po.
 xvgs drive reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=2 ad=0.493 as=0.493 pd=3.98 ps=3.98
-* 2 x 8/0.5 lvt: low Vgs keeps drive 0.33 V or more under vdd at 1.71 V, so xmirror_core stays saturated
-xfollower1 mirror drive reference vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfollower2 mirror drive reference vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 x 32/0.5 lvt: the source sits at 0.83 V, so body effect raises Vgs. Wide units keep drive
+* 0.2 V or more under vdd at ss, -40 C, 1.71 V with low R, so xmirror_core stays saturated.
+xfollower1 mirror drive reference vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfollower2 mirror drive reference vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 6 x 0.69/26.3 (12.9 kohm each, 77.4 kohm): 0.755 V / 77.4 kohm = 9.75 uA, 10.0 uA at the outputs
 xrref1 reference ref1 vss sky130_fd_pr__res_high_po w=0.69 l=26.3
 xrref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.69 l=26.3
@@ -23,12 +24,14 @@ xrref5 ref4 ref5 vss sky130_fd_pr__res_high_po w=0.69 l=26.3
 xrref6 ref5 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.3
 
 * PMOS mirror
-* 8/2 lvt units, one per 10 uA branch: Vsg 0.8 V leaves room at 1.71 V, L = 2 for output resistance
-xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_core drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_cp nbias_cp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 32/2, 40 uA: enough to charge the ring's filter capacitors well inside the bias step
-xmirror_ring nbias_ring mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 16/2 lvt units, one per 10 uA branch, L = 2 for output resistance. With 8/2 the diode's Vsg
+* (0.98 V at ss, -40 C, low R) left the followers no drain voltage at 1.71 V and the core's
+* current fell 11 % from its value at 1.89 V.
+xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror_core drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror_cp nbias_cp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 64/2, 40 uA: enough to charge the ring's filter capacitors well inside the bias step
+xmirror_ring nbias_ring mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * Output diodes
 * 4/1: the unit device the pump mirrors
@@ -144,8 +147,8 @@ xpring_off pbias_ring enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 xbg_off bg_gate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates
-* 110 um of met1 along five pfet gates at 0.1 fF/um
-cwmirror mirror vss 11f
+* 150 um of met1 along four pfet gates at 0.1 fF/um
+cwmirror mirror vss 15f
 * 50 um of met1 from the resistor array
 cwreference reference vss 5f
 * 20 um of met1
