@@ -118,7 +118,7 @@ xota_tail ota_tail ota_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=
 * xbg_kick draws the mirror gate down. vmid above about 0.7 V turns xbg_sense on and the kick off.
 xbg_pullup bg_start disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA, only while enable is high
 xbg_sense bg_start vmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbg_kick bg_gate bg_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the gate is not pulled past its final value and vmid barely overshoots
+xbg_kick bg_gate bg_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the gate is not pulled past its final value and vmid does not overshoot at ff and -40 C
 xbg_start_off bg_start disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, holds bg_start low while disabled
 
 * Start-up
