@@ -206,9 +206,17 @@ def test_the_bias_core_is_the_string_that_starts_at_no_port():
     assert checks.bias_core_node({"netlist": CASES / "ring_bias_strings.spice"}) == "reference"
 
 
-def test_two_strings_outside_the_ports_fail():
+def test_another_string_outside_the_ports_does_not_hide_the_core():
+    assert checks.bias_core_node({"netlist": CASES / "ring_bias_two_strings.spice"}) == "reference"
+
+
+def test_the_bandgap_strings_do_not_hide_the_core():
+    assert checks.bias_core_node({"netlist": CASES / "ring_bias_bandgap.spice"}) == "reference"
+
+
+def test_a_bias_without_the_core_device_fails():
     with pytest.raises(checks.CheckError):
-        checks.bias_core_node({"netlist": CASES / "ring_bias_two_strings.spice"})
+        checks.bias_core_node({"netlist": CASES / "ring_bias_no_core.spice"})
 
 
 # Deck pieces

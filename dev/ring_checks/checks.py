@@ -167,7 +167,10 @@ def vco_structure(env):
 
 
 def bias_core_node(env):
-    """Top of the bias's one resistor string that ends on vss and starts at no port."""
+    """Top of the core's resistor string, the one that ends on vss at the gate of xvgs.
+
+    The bandgap for vmid adds strings of its own from vss to inner nodes, so the core is
+    picked by the device that forces its voltage rather than by being the only string."""
     ports, devices = figures.subckt_devices(env["netlist"], "numira_bias")
     resistors = [nodes[:2] for _, nodes, model in devices if figures.RESISTOR_MODELS.match(model)]
     degree = {}
@@ -188,11 +191,17 @@ def bias_core_node(env):
             previous, node = node, following[0]
         if node not in ports:
             tops.append(node)
-    if len(tops) != 1:
-        raise CheckError(f"numira_bias has {len(tops)} resistor strings from vss to no port "
-                         f"({', '.join(tops) or 'none'}), one core string expected")
-    print(f"bias core: the string from xbias.{tops[0]} to vss", flush=True)
-    return tops[0]
+
+    # Keep the string at the core device's gate
+    gates = [nodes[1] for name, nodes, _ in devices if name == "xvgs" and len(nodes) >= 2]
+    if len(gates) != 1:
+        raise CheckError(f"numira_bias has {len(gates)} devices named xvgs, one core device expected")
+    core = [top for top in tops if top == gates[0]]
+    if len(core) != 1:
+        raise CheckError(f"numira_bias has {len(core)} resistor strings from vss to the gate of xvgs "
+                         f"(xbias.{gates[0]}); strings from vss to no port end at {', '.join(tops) or 'none'}")
+    print(f"bias core: the string from xbias.{core[0]} to vss", flush=True)
+    return core[0]
 
 
 # Cold start
