@@ -301,3 +301,38 @@ at 0.80 V still runs above the target because vmid (0.92 V) sits only 0.12 V abo
 of the control range. At ss_125C_1v71_rclow vmid sits high instead (1.07 to 1.11 V), and the
 drift bench reads −0.60 %. Both stand in the pending list, with the cal_fail window, whose
 ends fail at the same two crossings for the same cause.
+
+Bandgap vmid
+~~~~~~~~~~~~
+
+With vmid from the bandgap in numira_bias and the core's mirror widened, the drift bench meets
+band_drift at every crossing (drift bench, schematic ring and bias of 7ceda88). vmid holds
+1.0105 to 1.0255 V at the four extremes of every crossing, where it ran from 0.92 to 1.11 V
+before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 10
+
+   * - Figure
+     - ss_n40C_1v71
+     - ff_125C_1v71
+     - ss_125C_1v71_rclow
+     - ff_n40C_1v89_rchigh
+     - Limit
+   * - least band reach left (%)
+     - 2.209
+     - 4.683
+     - 1.251
+     - 2.705
+     - ≥ 0
+   * - vmid at the four extremes (V)
+     - 1.0161 to 1.0176
+     - 1.0161 to 1.0195
+     - 1.0182 to 1.0253
+     - 1.0105 to 1.0157
+     -
+
+The first bandgap build (602260d) read −2.62 % at ss_125C_1v71_rclow. There the core's current
+fell 11 % from 1.89 to 1.71 V at −40 °C, and the old vmid had fallen with it. The other
+benches were not rerun at the crossings for this change.

@@ -26,8 +26,9 @@ three-stage current-starved ring. A 4-bit MIM bank gives the ring 16 overlapping
 cover 600 to 1200 MHz at every corner, and a higher band code adds capacitance and lowers the
 frequency. A TSPC divide-by-2 makes the output clock, which a four-stage buffer drives onto the
 spine, and a programmable divide-by-M (M = 6 to 12) returns the feedback clock, so N = 2M runs
-from 12 to 24. A constant-current bias on res_high_po feeds the pump and the ring and sets
-vmid, the middle of the control range.
+from 12 to 24. A constant-current bias on res_high_po feeds the pump and the ring. A small
+bandgap in the same block sets vmid, the middle of the control range, at 1.01 to 1.03 V over
+every corner and every extreme of temperature and supply.
 
 The ring's current is a fixed part from long, cascoded pfet units plus a degenerated
 transconductance of vctrl − vmid, so its fractional gain is the same in every band. Every bias
@@ -699,7 +700,8 @@ Ring current and bias filters
 The ring carries 758, 641 and 899 µA at vctrl = vmid at tt, ss and ff, about 2.5 times
 release 1.0's, and Kvco/f lies between 0.50 and 0.61 /V over the bands and corners (ring
 branch runs of the vco bench, schematic). numira_vco holds 87 transistors and numira_bias 25,
-against 147 and 21 before, because repeated units became single wide devices. The filters sit
+against 147 and 21 before, because repeated units became single wide devices. The bandgap
+for vmid has since raised numira_bias to 42 MOS transistors and 25 pnp devices. The filters sit
 inside numira_vco.
 
 .. list-table::
@@ -725,7 +727,7 @@ inside numira_vco.
      - 3.5 MΩ
      - about 3.4 pF (MIM and the pair's gate)
      - 13 kHz
-     - 10 µA into the 105 kΩ string
+     - 24 µA from the bandgap into 42.6 kΩ
 
 The filters are sized from their resistors' own noise, which reaches the ring above the filter
 corner as 1/(R C²). Opening the bypass moves the ring by 15, 4.5 and 9.0 ppm at tt, ss and ff,
@@ -797,11 +799,9 @@ Known limitations
 
 These items stand in the pending list beside the open rows above.
 
-* vmid moves from 0.92 V (ff, high RC, 125 °C) to 1.11 V (ss, low RC, 125 °C, 1.89 V), so at
-  those two crossings a band's reach within 0.80 to 1.25 V is lopsided. The band_drift row
-  reads −0.60 % and −2.57 % there, and the cal_fail window of 58 to 71 passes some searches
-  that cannot lock: at ss with low RC for targets 9.8 % and more above 1200 MHz, and at ff with
-  high RC and 125 °C for targets of 1044 to 1047 MHz. There, at 1.71 V, N = 24 counts 69.9 on
-  band 0 and about 59.8 on band 1, so the search can tie and keep band 0, whose floor lies
-  above the target (drift bench, schematic). No fixed window closes both ends, and the mend is
-  a vmid held at about 0.99 to 1.04 V.
+* vmid comes from a bandgap and holds 1.0105 to 1.0255 V at every corner, RC setting and
+  extreme of temperature and supply, so the cal_fail window of 58 to 71 flags no search that
+  locks and passes none that cannot lock for targets of 600 to 1200 MHz at any of the 21 points,
+  and band_drift is met at every crossing (schematic). Mismatch of the bandgap's branch mirrors
+  gives vmid a sigma of 13.6 to 19.6 mV, so a part at three sigma leaves 0.99 to 1.04 V, and the
+  mend is a trim of Rmid or a larger mirror.

@@ -25,6 +25,48 @@ Overshoot at enable
    A 0.42/1 kick device overshot nbias_cp by 49 % at typical and drove vmid to 1.58 V. A 0.42/8
    kick keeps the overshoot under 19 % at every corner, at the cost of about 60 ns of start-up.
 
+Bandgap output copy in another model bin
+   The first bandgap copied its branch current into vmid through one 80/4 pfet against 8/4
+   branch devices. The two widths fall in different model bins, so the copy ratio read 10.12 at
+   ss and 9.92 at ff and vmid spread over 1.009 to 1.045 V. Ten repeated 8/4 units gave 9.91 to
+   9.92 at every corner. The built copy is four 8/4 units, and every mirror unit of the
+   bandgap and its amplifier's load is the same 8/4 device.
+
+Bandgap amplifier waited for the core
+   With its tail mirrored from nbias_cp, the amplifier did nothing until the core was up (0.3 to
+   0.5 us), the start-up kick pulled the mirror gate to 0.5 V meanwhile, and vmid rose to 1.6 V
+   and took 1.2 to 1.7 us to come back within 1 mV. A mirror unit of the bandgap's own now feeds
+   the tail, so the amplifier runs as soon as the bandgap carries current.
+
+Start-up kick against the sense threshold
+   With a 0.42/2 kick and 1 : 24 pnps, the kick and the vmid sense device cycled at ss, −40 °C,
+   1.71 V, where the sense needs about 0.8 V of gate. vmid rang for 1 us and settled within 1 mV
+   only after 1.92 us. A 0.42/4 kick moves the mirror gate slowly enough that the amplifier takes
+   over on the first pass, and vmid settles within 1 mV in 0.8 to 1.2 us at ss and ff.
+
+Start-up kick overshoot with the ring's load
+   In the cold start with the ring and pump on the bias, the 0.42/4 kick still drove vmid 80 mV
+   past its final value 0.11 us after enable at ff, −40 °C (16.7 mV at ss), where the bandgap
+   alone showed 14 mV. A 0.42/8 kick removes the overshoot in the bandgap's own transient and
+   keeps its settling within 1.25 us at ss and ff.
+
+Core current fell at the slow, cold, low-R crossing
+   At ss, −40 °C, 1.71 V with low R the 8/2 mirror diode needed 0.98 V of source-gate voltage,
+   which left the core's followers no drain voltage, and the core's current fell 11 % below its
+   value at 1.89 V. The old vmid was a copy of that current and fell with it, which hid the
+   drop from the ring. With vmid from the bandgap, band_drift read −2.62 % at
+   ss_125C_1v71_rclow (drift bench on 602260d). Mirror units of 16/2 (64/2 for the ring line)
+   and followers of 32/0.5 keep the core regulated. The drop there is now 3.2 % and band_drift
+   reads +1.25 % (drift bench on 7ceda88). Nominal currents rise by about 1.5 %.
+
+Branch mirror mismatch sets vmid's spread
+   In the bandgap 1 % of current mismatch between the two branch mirrors moves vmid by 14 mV,
+   because the error current lands on the PTAT node. With 8/4 units the kit's mismatch gives
+   vmid a sigma of 13.6 to 19.6 mV over the corners and extremes (30 samples a corner, scratch
+   deck), so three sigma leaves 0.99 to 1.04 V. Source degeneration of 25 kohm on every mirror
+   unit and a 40/4 input pair cut the sigma at tt to 11.6 mV in a trial, which is still too
+   wide. This is open (see the review of the bandgap for vmid).
+
 Divide-by-2 and output buffer
 -----------------------------
 

@@ -909,3 +909,206 @@ bypassed whenever the loop is not running. No logic rule changed.
        same step for the settling. The injection check compares each seed with a noiseless
        run and stays outside CI.
      - ``make ring_checks``, ``make noise_check``.
+
+Review of the bandgap for vmid
+------------------------------
+
+vmid now comes from a current-mode bandgap inside numira_bias, while the threshold-referenced
+core keeps making every current. The plan change was reviewed while the bandgap was being
+prototyped. The reviewer ran kit pnps around an ideal amplifier and the old bias on the
+schematic, and its findings keep their own numbers (R1 to R10).
+
+The bandgap has two branches of 6 µA, each a pnp_05v5 (one unit against 24) with R1 (4 × 51 kΩ)
+across it and R2 (38 kΩ) in the large side. An amplifier with an lvt nfet input forces the two
+emitters equal. Four mirror units copy the branch current into Rmid (2 × 21 kΩ), and a start-up
+of its own pulls the mirror gate down while vmid is low. The block draws 161 µA at tt against
+121 µA before, and the pump's and ring's lines carry 1.3 % and 1.1 % more than before (10.00
+and 40.25 µA) because the core is now regulated at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 16 34
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Run
+   * - vmid over every RC setting and extreme (V)
+     - 1.0132 to 1.0233
+     - 1.0161 to 1.0255
+     - 1.0105 to 1.0195
+     - scratch DC deck on 7ceda88, schematic; ss and ff include low and high RC
+   * - vmid within 1 mV of DC after enable (µs)
+     - 1.00
+     - 0.99 to 1.25
+     - 0.80 to 0.98
+     - scratch transient on ac727b2, 3.6 pF on vmid, −40 and 125 °C, 1.71 and 1.89 V
+   * - output noise at 10 kHz, 100 kHz, 1 MHz (nV/√Hz)
+     - 367, 307, 302
+     - 459, 402, 400
+     - 308, 246, 239
+     - scratch ``.noise``, vmid loaded by its 3.5 MΩ and 3.4 pF filter
+   * - the same for the old vmid at 09cf125 (nV/√Hz)
+     - 387, 211, 177
+     - 424, 253, 220
+     - 353, 180, 146
+     - same deck
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mismatch of the amplifier and the mirrors uses up the 0.99 to 1.04 V window.
+     - serious
+     - Not mended. The kit's mismatch gives vmid a sigma of 13.6 to 19.6 mV over the corners
+       and extremes, so three sigma reaches 0.959 and 1.077 V. The two branch mirrors set
+       most of it (1 % between them moves vmid by 14 mV). Source degeneration of 25 kΩ on
+       every mirror unit and a 40/4 input pair cut the sigma at tt to 11.6 mV in a trial, which
+       is still too wide. A trim of Rmid from numira_regs, or a far larger mirror, is needed
+       and stands in the pending list as ``review-vmid-mismatch``.
+     - Monte Carlo of the bandgap alone, 30 samples at each corner and RC setting, at −40 and
+       125 °C, 1.71 and 1.89 V (scratch deck on 7ceda88, the kit's mismatch switch on).
+   * - R2
+     - The kit ties the pnp's spread to other corners and declares an xti statistic that no
+       model uses.
+     - serious
+     - Both pnps are 0.68 µm units, so the ratio is an area ratio. In the kit's combined
+       models the pnp's saturation current follows the resistor corner. Crossing it with the
+       other resistor corner at tt, ss and ff gives vmid 1.0011 to 1.0347 V. The kit's
+       saturation-current and gain mismatch of the 0.68 µm unit is wired and sits in R1's
+       sigma. The kit declares no xti statistic for this unit. If the large unit's declared
+       sigma of 0.3 held, Q1 would move 2.8 mV at 125 °C (1.6 mV at −40 °C), which the
+       bandgap's gain of 5.5 turns into 15 mV and 9 mV of vmid at one sigma. That adds to R1.
+     - Scratch DC deck with the pnp's saturation current of the opposite resistor corner, and
+       a series source on Q1 for the gain (5.5 mV of vmid a mV).
+   * - R3
+     - The amplifier's input common mode fails at one end whatever the input type.
+     - serious
+     - Does not apply to the built amplifier. Its 20/2 lvt nfet pair runs at 3 µA a side from a
+       tail of 12/1, so the tail keeps 0.161 V against 0.100 V of saturation voltage at ss, low
+       R, 125 °C, 1.71 V (0.174 and 0.092 V at ss, high R) and the inputs keep 0.75 V. The
+       nfet loads are unneeded, because the branches run at 6 µA and the pnp emitters sit at
+       0.57 to 0.87 V.
+     - Operating point of the tail and input pair at every corner and extreme (scratch deck).
+   * - R4
+     - The bandgap also rests with no current, and a start-up that leaks moves vmid.
+     - serious
+     - The start-up pulls the mirror gate down through a 0.42/8 kick while vmid is below
+       about 0.7 V. From either initial guess the operating point is the normal one. With
+       ±9 mV of amplifier offset at ss and ff, −40 and 125 °C, vmid starts every time and
+       settles within 1 mV in 0.76 to 1.28 µs. Enable low for 50 ns, 1 µs and 20 µs then high
+       again settles it in 0.97 to 1.08 µs. A 10 µs supply ramp with enable high starts it
+       (7ceda88). The kick's residual current is at most 0.02 nA (ff, 125 °C, 1.71 V).
+     - Scratch DC and transient decks on ac727b2.
+   * - R5
+     - 1 mV inside the 2 µs bias step cannot be met with a 100 kΩ output.
+     - minor
+     - Rmid is 42.6 kΩ with 24 µA, so vmid settles within 1 mV in 1.25 µs or less at ss and ff
+       with the bypassed filter on it. In the cold start the filtered vmid is within 1 mV
+       after 2.53 µs at ss and 2.29 µs at ff, and 0.019 and 0.020 mV from DC as the loop
+       closes. The old 0.9 mV offset between the run and the operating point is
+       gone (0.019 mV at ss), so it came from the old vmid's copy of the core current.
+     - Cold start (ring bias checks) at ss and ff on 7ceda88.
+   * - R6
+     - band_drift moves by up to 4.5 % with a flat vmid and can go negative at ss.
+     - serious
+     - The first build read −2.62 % at ss_125C_1v71_rclow. The cause was the core, whose
+       current fell 11 % at ss, −40 °C, 1.71 V with low R (Design notes, Bias). The old vmid
+       fell with it and hid the drop. With the core regulated, a flat vmid meets band_drift at
+       every corner and crossing. The temperature coefficient is kept near zero.
+     - drift bench on 7ceda88: 3.294, 2.209 and 4.683 % at tt, ss and ff, and 2.209, 4.683,
+       1.251 and 2.705 % at ss_n40C_1v71, ff_125C_1v71, ss_125C_1v71_rclow and
+       ff_n40C_1v89_rchigh.
+   * - R7
+     - 0.99 to 1.04 V is necessary but not sufficient for the cal_fail window.
+     - minor
+     - Accepted on the cal_fail window bench at all 21 points, including the four extremes of
+       ff_n40C_1v89_rchigh (see the window below). vmid lies at 1.0105 to 1.0253 V there, and the
+       least per-band Kvco/f is 0.43 /V (ss with low RC, 125 °C, 1.71 V).
+     - cal_fail window bench at tt, ss, ff, ss_125C_1v71_rclow and ff_n40C_1v89_rchigh on
+       7ceda88.
+   * - R8
+     - Noise is no issue by measurement.
+     - minor
+     - Agreed. The bandgap's white output noise is 240 to 400 nV/√Hz against 150 to 220 before,
+       and at the review's 1.1 ps per µV/√Hz that is under 0.5 ps, which adds to the
+       estimate in power. The noise split and the vco_filter_bypass fault are rerun with the
+       loop benches after this change.
+     - ``make noise_split`` and the fault at every corner, not run here.
+   * - R9
+     - The ring checks find the core as the only resistor string from vss to an inner node,
+       and the bandgap adds two.
+     - minor
+     - The checks take the string at the gate of xvgs. A case with the bandgap's strings and
+       one without xvgs were added.
+     - Ring check tests; the cold start ran on the new bias.
+   * - R10
+     - Supply pushing, standby and the output copy's drain voltage were left out of the plan.
+     - minor
+     - The copy's drain sits 0.2 to 0.5 V from the branches', which the corner sweep covers
+       (spread 1.0105 to 1.0255 V). The sequencer holds its state through standby and enable
+       follows every state but OFF, so an exit does not restart the bandgap. Supply pushing and
+       standby are rerun with the loop benches.
+     - ``make ring_checks`` (supply_pushing) and the standby bench, not run here.
+
+The cold start found vmid 80 mV above its final value 0.11 µs after enable at ff on 7ceda88 (16.7
+mV at ss), a kick of the start-up. The kick device went from 0.42/4 to 0.42/8 (ac727b2), which
+leaves every operating point as it was (the vco bench at tt reads the same to the last digit).
+
+The cal_fail window stays 58 to 71. At every one of the 21 points vmid lies at 1.0105 to
+1.0253 V, bands 1 to 14 lock for every kept count of 59 to 69 and for no other, and the window
+therefore flags no search that locks and passes none that cannot lock for any target of 600 to
+1200 MHz or any of the specification's N. The only wrong verdicts lie outside that range: band 0
+reads 55 to 57 and band 15 reads 72 to 76 for targets they can reach, and band 0 reads 58
+(59 at ss with low RC and 125 °C) for targets 8.8 % and more above 1200 MHz that it cannot
+reach. 59 to 70 and 59 to 71 hold as well
+in range. 60 to 70 flags locking searches in range at ss and 61 to 70 at tt, ss and
+ff_n40C_1v89_rchigh. The logic keeps its window and its four edge cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Corner
+     - −40 °C, 1.71 V
+     - −40 °C, 1.89 V
+     - 125 °C, 1.71 V
+     - 125 °C, 1.89 V
+     - Bands 1 to 14 lock for counts
+   * - tt_025C_1v80 (1.0210 V at 25 °C, 1.80 V)
+     - 1.0163 V
+     - 1.0171 V
+     - 1.0168 V
+     - 1.0185 V
+     - 60 to 68
+   * - ss_125C_1v71
+     - 1.0168 V
+     - 1.0175 V
+     - 1.0161 V
+     - 1.0176 V
+     - 59 to 69
+   * - ff_n40C_1v89
+     - 1.0161 V
+     - 1.0170 V
+     - 1.0173 V
+     - 1.0195 V
+     - 60 to 68
+   * - ss_125C_1v71_rclow
+     - 1.0182 V
+     - 1.0191 V
+     - 1.0232 V
+     - 1.0253 V
+     - 60 to 68
+   * - ff_n40C_1v89_rchigh
+     - 1.0149 V
+     - 1.0157 V
+     - 1.0105 V
+     - 1.0121 V
+     - 59 to 69

@@ -154,7 +154,8 @@ pbias line, whose resistor gave most of the line, got three times the resistance
 again its MOS capacitance. The nbias resistor was doubled, and vmid's capacitor was raised
 close to the 3 pF that the architecture allows, with its resistor set so that vmid and nbias
 keep the same time constant (about 12 µs) and the pair still cancels the bias core's common
-noise. The filter resistors' line now lies at 0.86 to 1.19 ps against its budget of 1.5 ps,
+noise. That cancellation has since gone, because vmid now comes from a bandgap of its own and
+no longer carries the core's noise, and the figures in this section predate that change. The filter resistors' line now lies at 0.86 to 1.19 ps against its budget of 1.5 ps,
 with the worst at ss_n40C_1v71 (pbias 1.02, nbias 0.57, vmid 0.21 ps). The pair's tail
 (xtaila) now gives the most current and the most jitter at every corner.
 

@@ -104,7 +104,7 @@ ngspice's d_cosim (see `doc/logic.rst`). The lock window must lie between the lo
 pulse in lock, 367 ps of reset plus 66 ps of offset at the slow, cold crossing, and 2 ns. The
 stretch rows hold for the jitter (9 ps) and miss for the static phase (30 ps) at every corner.
 Every block's bench also ran at the four crossings of temperature, supply and RC
-(`doc/crossings.rst`), where every figure but band_drift is met.
+(`doc/crossings.rst`), where every figure is met.
 
 The PFD and pump were designed down for static phase. Only about half of the spread was
 main-to-replica current mismatch, and the rest was charge sharing on the switches' common
@@ -124,8 +124,7 @@ lock window's margin, the crossings of every block and the release follow next.
 
 | Open item | Best figure | Reason |
 |---|---|---|
-| review-calfail-window (own) | cal_fail window 58 to 71 | vmid moves from 0.92 to 1.11 V between the crossings, so no fixed window closes both ends of the band reach. The mend is a vmid held at about 0.99 to 1.04 V |
-| crossing-drift-rclow, crossing-drift-rchigh (own) | band_drift −0.60 % at ss with low RC, −2.57 % at ff with high RC | The same vmid, at two crossings that CI does not run (`make crossings`) |
+| review-vmid-mismatch (own) | vmid sigma 13.6 to 19.6 mV | vmid from the bandgap holds 1.01 to 1.03 V at every corner and crossing, but mismatch of its branch mirrors spreads it past 0.99 to 1.04 V at three sigma. The mend is a trim of Rmid or a larger mirror |
 | review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
 | ci-wall (own) | 40 min 45 s of wall time | `.ci/run` on a clean clone (CI 9cb01aa), against the 30-minute aim. The loop bench at ss is the longest item |
 
@@ -162,7 +161,7 @@ Magic Tcl script in `layout/` (see Layout below).
 
 | Block | Ports | Design |
 |---|---|---|
-| numira_bias | vdd vss enable nbias_cp nbias_ring pbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into the pump's 4/1 diode, 40 µA into the ring's nfet diode and a copy into its long pfet diode; vmid = 1.02 V at tt |
+| numira_bias | vdd vss enable nbias_cp nbias_ring pbias_ring vmid | Vgs/R reference on res_high_po with start-up; 10 µA into the pump's 4/1 diode, 40 µA into the ring's nfet diode and a copy into its long pfet diode; vmid from a current-mode bandgap of its own (1 : 24 pnp_05v5, res_high_po ratios), 1.01 to 1.03 V at every corner, RC setting and extreme of temperature and supply |
 | numira_pfd | vdd vss enable ref fb up upb dn dnb up_sense dn_sense | two fast resettable dynamic flops, NAND reset, matched true and complementary outputs; up_sense and dn_sense from buffers of their own, with equal dummies on upb and dnb; reset pulse 268, 335 and 208 ps at tt, ss and ff as drawn (offset bench, mean of 30 samples) |
 | numira_cp | vdd vss enable up upb dn dnb nbias_cp preset vmid out | 58 µA current-steering pump (tt), dump node held by a follower, replica branch held at out by an NMOS-input amplifier; a follower of vmid drives out while preset is high. In the loop it runs from the PLL's enable, and the PFD's reset tristates it |
 | numira_filter | vctrl vss | R1 = 11 kΩ res_high_po in series with C1 = 12 × 2 pF, C2 = 2 pF across, cap_mim_m3_1 |
