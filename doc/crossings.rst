@@ -307,7 +307,7 @@ Bandgap vmid
 
 With vmid from the bandgap in numira_bias and the core's mirror widened, the drift bench meets
 band_drift at every crossing (drift bench, schematic ring and bias of 7ceda88). vmid holds
-1.0105 to 1.0255 V at the four extremes of every crossing, where it ran from 0.92 to 1.11 V
+1.0105 to 1.0253 V at the four extremes of every crossing, where it ran from 0.92 to 1.11 V
 before.
 
 .. list-table::

@@ -799,7 +799,7 @@ Known limitations
 
 These items stand in the pending list beside the open rows above.
 
-* vmid comes from a bandgap and holds 1.0105 to 1.0255 V at every corner, RC setting and
+* vmid comes from a bandgap and holds 1.0105 to 1.0253 V at every corner, RC setting and
   extreme of temperature and supply, so the cal_fail window of 58 to 71 flags no search that
   locks and passes none that cannot lock for targets of 600 to 1200 MHz at any of the 21 points,
   and band_drift is met at every crossing (schematic). Mismatch of the bandgap's branch mirrors

@@ -935,10 +935,10 @@ and 40.25 µA) because the core is now regulated at every corner.
      - ff_n40C_1v89
      - Run
    * - vmid over every RC setting and extreme (V)
-     - 1.0132 to 1.0233
-     - 1.0161 to 1.0255
-     - 1.0105 to 1.0195
-     - scratch DC deck on 7ceda88, schematic; ss and ff include low and high RC
+     - 1.0159 to 1.0233
+     - 1.0161 to 1.0253
+     - 1.0105 to 1.0221
+     - scratch DC deck on 7ceda88 at −40, 25 and 125 °C, 1.71 and 1.89 V, with low and high RC
    * - vmid within 1 mV of DC after enable (µs)
      - 1.00
      - 0.99 to 1.25
@@ -948,7 +948,7 @@ and 40.25 µA) because the core is now regulated at every corner.
      - 367, 307, 302
      - 459, 402, 400
      - 308, 246, 239
-     - scratch ``.noise``, vmid loaded by its 3.5 MΩ and 3.4 pF filter
+     - scratch ``.noise`` on 7ceda88, vmid loaded by its 3.5 MΩ and 3.4 pF filter
    * - the same for the old vmid at 09cf125 (nV/√Hz)
      - 387, 211, 177
      - 424, 253, 220
@@ -1015,7 +1015,9 @@ and 40.25 µA) because the core is now regulated at every corner.
        after 2.53 µs at ss and 2.29 µs at ff, and 0.019 and 0.020 mV from DC as the loop
        closes. The old 0.9 mV offset between the run and the operating point is
        gone (0.019 mV at ss), so it came from the old vmid's copy of the core current.
-     - Cold start (ring bias checks) at ss and ff on 7ceda88.
+     - Cold start (ring bias checks) at ss and ff on ac727b2. The ring current is within
+       0.047 and 0.0016 % over the first count, and no line passes its final value before run
+       rises. vmid's only peaks (16.7 and 20.6 mV) follow the preset's load step at 2.04 µs.
    * - R6
      - band_drift moves by up to 4.5 % with a flat vmid and can go negative at ss.
      - serious
@@ -1053,14 +1055,16 @@ and 40.25 µA) because the core is now regulated at every corner.
      - Supply pushing, standby and the output copy's drain voltage were left out of the plan.
      - minor
      - The copy's drain sits 0.2 to 0.5 V from the branches', which the corner sweep covers
-       (spread 1.0105 to 1.0255 V). The sequencer holds its state through standby and enable
+       (spread 1.0105 to 1.0253 V). The sequencer holds its state through standby and enable
        follows every state but OFF, so an exit does not restart the bandgap. Supply pushing and
        standby are rerun with the loop benches.
      - ``make ring_checks`` (supply_pushing) and the standby bench, not run here.
 
-The cold start found vmid 80 mV above its final value 0.11 µs after enable at ff on 7ceda88 (16.7
-mV at ss), a kick of the start-up. The kick device went from 0.42/4 to 0.42/8 (ac727b2), which
-leaves every operating point as it was (the vco bench at tt reads the same to the last digit).
+The cold start found vmid 80 mV above its final value 0.11 µs after enable at ff on 7ceda88, a
+kick of the start-up. The kick device went from 0.42/4 to 0.42/8 (ac727b2), after which vmid
+no longer passes its final value before run rises at ss or ff. The change leaves every
+operating point as it was (the vco bench at tt reads the same to the last digit), so the
+cal_fail window and drift runs on 7ceda88 stand for ac727b2.
 
 The cal_fail window stays 58 to 71. At every one of the 21 points vmid lies at 1.0105 to
 1.0253 V, bands 1 to 14 lock for every kept count of 59 to 69 and for no other, and the window
