@@ -136,7 +136,7 @@ xbuffer_load_dump dump buffer_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 
 xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
 * preset follower input pair
-* The follower copies vmid onto out without drawing from it, because vmid is a 105 kohm
+* The follower copies vmid onto out without drawing from it, because vmid is a 43 kohm
 * node that the ring references and the filter would pull it down at cold start.
 * 2 x 4/1: two bias units, 20 uA tail
 xfollower_tail0 follower_tail_drain nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

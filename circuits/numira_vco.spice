@@ -23,8 +23,8 @@ xrnbias nbias_ring nfilt vss sky130_fd_pr__res_high_po w=0.35 l=270 $ about 270 
 xcnbias vss nfilt vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ MOS capacitor, about 29 pF beside the tails' 14 pF, lvt so it stays inverted at 0.7 V
 xbypass_n nbias_ring filter_b nfilt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.5 kohm at ss and -40 C, so the 44 pF line settles within the bias step
 xdummy_n nfilt filter_enable nfilt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half-size dummy
-* vmid is a 105 kohm node, so its filter is a small capacitor behind a large resistor, with the
-* nbias line's time constant so that the pair still cancels the bias core's common noise.
+* vmid is a 43 kohm node from the bias's bandgap, so its filter is a small capacitor behind a
+* large resistor, with the nbias line's time constant.
 xrvmid vmid mfilt vss sky130_fd_pr__res_high_po w=0.35 l=3500 $ about 3.5 Mohm, 12 us with the 3.4 pF at mfilt
 xcvmid mfilt vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF beside the pair's 0.5 pF, so the swing of vctrl couples less into mfilt through the pair
 xbypass_mn vmid filter_b mfilt vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt transmission gate, on at 1.02 V at every corner
