@@ -405,6 +405,19 @@ cal_fail window that no fixed window can give
    window closes both ends, so the window stays 58 to 71 and the mend is a steadier vmid (The
    cal_fail window against the band reach, in the design review).
 
+Supply pushing doubled with the bandgap's vmid
+   The old vmid, a copy of the core's current into a resistor, rose with the supply by 0.089,
+   0.130 and 0.067 V/V at tt, ss and ff. Through the pair's gain that took 40 to 50 µA/V off
+   the ring's source current from vdd, an unplanned cancellation. The bandgap's vmid moves by
+   only 0.003 to 0.013 V/V, so the held source current from vdd rose from 80 to 126 µA/V to 123
+   to 176 µA/V, and the 20 mV step pushed the ring by 63.6, 46.9 and 94.7 MHz/V instead of
+   35.4, 21.4 and 63.2 MHz/V (ring checks, supply_pushing, on 602260d against b5f1872; the
+   slopes come from AC decks of that bench with the old and new bias). Above vmid's filter
+   corner the filtered node no longer follows vmid, so the pushing at 1 MHz did not change. No
+   row limits pushing, and the locked 90 mV step is set by the fast part of it. That step
+   moved the phase error by −158.1 and −175.5 ps at tt and ss, against −138.6 ps (b476f42) and
+   −179.6 ps (b5f1872), and lock held (ring checks, locked_step, on 602260d).
+
 Charge pump and PFD, second release
 -----------------------------------
 

@@ -29,16 +29,20 @@ two source lines. The table is also written to ``noise_split.txt``, and every de
 one corner with ``signoff sim dev/noise.toml noise_split --corner ss_125C_1v71 --out
 build/noise/split``. A corner takes about 2 minutes of CPU, most of it in the fit.
 
-The figures below come from ``make noise_split`` on the filter branch at b5c6f4c (schematic
-ring and bias, extracted PFD and pump), after the bias filters were resized for their own
-noise. They are model estimates from simulated sensitivities and device noise, with the
-reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
+The figures below come from ``make noise_split`` on two sets of circuits, each with the
+schematic ring and bias and the extracted PFD and pump. The first is the filter branch at
+b5c6f4c, after the bias filters were resized for their own noise, where vmid was a copy of the
+bias core's current into a resistor. The second is 602260d, where vmid comes from a bandgap of
+its own inside numira_bias. They are model estimates from simulated sensitivities and device
+noise, with the reference taken as noiseless. The seven corners took 562 s of CPU on two cores
+at b5c6f4c and 908 s at 602260d.
 
 .. list-table:: Jitter by line, in ps rms
    :header-rows: 1
-   :widths: 22 10 9 9 11 11 9 8
+   :widths: 20 9 8 8 8 10 10 8 7
 
    * - Corner
+     - Commit
      - N, band
      - Total
      - Ring stages
@@ -47,6 +51,7 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - Charge pump
      - R1
    * - tt_025C_1v80
+     - b5c6f4c
      - 20, 4
      - 4.23
      - 2.16
@@ -54,7 +59,17 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 0.97
      - 0.95
      - 0.86
+   * - tt_025C_1v80
+     - 602260d
+     - 20, 4
+     - 4.22
+     - 2.15
+     - 3.28
+     - 0.97
+     - 0.87
+     - 0.86
    * - ss_125C_1v71
+     - b5c6f4c
      - 22, 1
      - 5.20
      - 2.70
@@ -62,7 +77,17 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 1.11
      - 1.20
      - 1.02
+   * - ss_125C_1v71
+     - 602260d
+     - 22, 1
+     - 5.29
+     - 2.73
+     - 4.08
+     - 1.15
+     - 1.20
+     - 1.05
    * - ff_n40C_1v89
+     - b5c6f4c
      - 20, 8
      - 3.64
      - 2.06
@@ -70,7 +95,17 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 0.86
      - 0.75
      - 0.71
+   * - ff_n40C_1v89
+     - 602260d
+     - 22, 7
+     - 3.55
+     - 1.96
+     - 2.68
+     - 0.84
+     - 0.62
+     - 0.69
    * - ss_n40C_1v71
+     - b5c6f4c
      - 12, 7
      - 4.71
      - 2.51
@@ -78,7 +113,17 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 1.19
      - 1.14
      - 0.81
+   * - ss_n40C_1v71
+     - 602260d
+     - 12, 7
+     - 4.53
+     - 2.39
+     - 3.47
+     - 1.11
+     - 0.99
+     - 0.78
    * - ff_125C_1v71
+     - b5c6f4c
      - 24, 5
      - 4.23
      - 2.34
@@ -86,7 +131,17 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 0.89
      - 0.90
      - 0.90
+   * - ff_125C_1v71
+     - 602260d
+     - 24, 5
+     - 4.36
+     - 2.33
+     - 3.32
+     - 0.95
+     - 0.86
+     - 0.94
    * - ss_125C_1v71_rclow
+     - b5c6f4c
      - 18, 7
      - 3.92
      - 2.04
@@ -94,7 +149,17 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 0.89
      - 0.96
      - 0.83
+   * - ss_125C_1v71_rclow
+     - 602260d
+     - 16, 9
+     - 4.10
+     - 2.19
+     - 3.09
+     - 0.97
+     - 0.90
+     - 0.83
    * - ff_n40C_1v89_rchigh
+     - b5c6f4c
      - 14, 7
      - 4.75
      - 2.73
@@ -102,8 +167,24 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - 1.11
      - 0.89
      - 0.85
+   * - ff_n40C_1v89_rchigh
+     - 602260d
+     - 14, 7
+     - 4.61
+     - 2.53
+     - 3.53
+     - 1.07
+     - 0.78
+     - 0.83
 
-.. list-table:: Largest source devices
+Every total at 602260d is within 0.18 ps of its value at b5c6f4c, and the largest rise is at
+ss_125C_1v71_rclow (3.92 to 4.10 ps), so the estimate stays between 3.55 and 5.29 ps against
+the 12 ps limit and the 9 ps stretch. The PFD and pump were redrawn and the ring's first
+output inverter was skewed after b5c6f4c, so the difference between the two rows is not the
+bandgap's alone (see vmid from the bandgap below). The model bench at 602260d reads the same
+totals at tt, ss and ff (4.22, 5.29 and 3.55 ps).
+
+.. list-table:: Largest source devices at 602260d
    :header-rows: 1
    :widths: 22 39 39
 
@@ -112,25 +193,27 @@ reference taken as noiseless. The seven corners took 562 s of CPU on two cores.
      - Current into ringtop, 0.3 to 2 MHz (nA)
    * - tt_025C_1v80
      - xvco.xtaila 2.13, xvco.xfix 1.58, xvco.xsum 1.22
-     - xvco.xtaila 15.0, xvco.xfix 11.2, xvco.xrpbias 9.5
+     - xvco.xtaila 15.0, xvco.xfix 11.2, xvco.xrpbias 9.6
    * - ss_125C_1v71
-     - xvco.xtaila 2.56, xvco.xfix 1.95, xvco.xsum 1.51
-     - xvco.xtaila 14.7, xvco.xfix 11.4, xvco.xsum 8.7
+     - xvco.xtaila 2.60, xvco.xfix 1.98, xvco.xsum 1.53
+     - xvco.xtaila 14.8, xvco.xfix 11.4, xvco.xsum 8.7
    * - ff_n40C_1v89
-     - xvco.xtaila 1.76, xvco.xfix 1.29, xvco.xsum 0.99
-     - xvco.xtaila 15.6, xvco.xrpbias 11.5, xvco.xfix 11.4
+     - xvco.xtaila 1.76, xvco.xfix 1.26, xvco.xsum 1.00
+     - xvco.xtaila 16.1, xvco.xrpbias 11.5, xvco.xfix 11.4
    * - ss_n40C_1v71
-     - xvco.xtaila 2.36, xvco.xfix 1.62, xvco.xsum 1.37
+     - xvco.xtaila 2.30, xvco.xfix 1.58, xvco.xsum 1.34
      - xvco.xtaila 14.5, xvco.xrpbias 10.1, xvco.xfix 10.0
    * - ff_125C_1v71
-     - xvco.xtaila 1.98, xvco.xfix 1.56, xvco.xsum 1.15
-     - xvco.xtaila 15.8, xvco.xfix 12.6, xvco.xrpbias 9.2
+     - xvco.xtaila 2.05, xvco.xfix 1.62, xvco.xsum 1.18
+     - xvco.xtaila 15.9, xvco.xfix 12.6, xvco.xrpbias 9.2
    * - ss_125C_1v71_rclow
-     - xvco.xtaila 1.84, xvco.xfix 1.52, xvco.xsum 1.13
-     - xvco.xtaila 15.6, xvco.xfix 13.1, xvco.xrpbias 10.5
+     - xvco.xtaila 1.84, xvco.xfix 1.57, xvco.xsum 1.19
+     - xvco.xtaila 15.1, xvco.xfix 13.0, xvco.xrpbias 10.5
    * - ff_n40C_1v89_rchigh
-     - xvco.xtaila 2.38, xvco.xfix 1.61, xvco.xsum 1.31
-     - xvco.xtaila 14.6, xvco.xfix 9.8, xvco.xrpbias 8.9
+     - xvco.xtaila 2.39, xvco.xfix 1.63, xvco.xsum 1.28
+     - xvco.xtaila 14.5, xvco.xfix 9.8, xvco.xrpbias 8.9
+
+The same three devices led at b5c6f4c, each within 0.07 ps and 0.5 nA of the figures above.
 
 .. list-table:: Bias filters before and after
    :header-rows: 1
