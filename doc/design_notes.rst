@@ -457,8 +457,9 @@ Supply pushing doubled with the bandgap's vmid
    slopes come from AC decks of that bench with the old and new bias). Above vmid's filter
    corner the filtered node no longer follows vmid, so the pushing at 1 MHz did not change. No
    row limits pushing, and the locked 90 mV step is set by the fast part of it. That step
-   moved the phase error by −158.1 and −175.5 ps at tt and ss, against −138.6 ps (b476f42) and
-   −179.6 ps (b5f1872), and lock held (ring checks, locked_step, on 602260d).
+   moved the phase error by −158.1, −175.5 and +215.2 ps at tt, ss and ff, against −138.6 ps
+   (b476f42), −179.6 and +226.1 ps (b5f1872), and lock held (ring checks, locked_step, on
+   602260d).
 
 Charge pump and PFD, second release
 -----------------------------------

@@ -237,10 +237,10 @@ pbias line, whose resistor gave most of the line, got three times the resistance
 again its MOS capacitance. The nbias resistor was doubled, and vmid's capacitor was raised
 close to the 3 pF that the architecture allows, with its resistor set so that vmid and nbias
 keep the same time constant (about 12 µs) and the pair still cancels the bias core's common
-noise. That cancellation has since gone, because vmid now comes from a bandgap of its own and
-no longer carries the core's noise, and the figures in this section predate that change. The filter resistors' line now lies at 0.86 to 1.19 ps against its budget of 1.5 ps,
-with the worst at ss_n40C_1v71 (pbias 1.02, nbias 0.57, vmid 0.21 ps). The pair's tail
-(xtaila) now gives the most current and the most jitter at every corner.
+noise. That cancellation has since gone (see vmid from the bandgap below). At b5c6f4c the
+filter resistors' line lay at 0.86 to 1.19 ps against its budget of 1.5 ps, with the worst at
+ss_n40C_1v71 (pbias 1.02, nbias 0.57, vmid 0.21 ps), and at 602260d it lies at 0.84 to
+1.15 ps. The pair's tail (xtaila) gives the most current and the most jitter at every corner.
 
 Before the change, the same target on the ring branch at 30e79d9 merged with the noise code
 at ed6ae88 put the line at 1.41 to 2.58 ps (2.37 ps at ss_125C_1v71), with the pbias resistor
@@ -254,6 +254,113 @@ not attributed to the filters.
 
 On the release circuits at tt (model bench), the same split gives 147 nA of the source's
 current from the bias block's nbias_ring diode (xbias.xdiode_ring, 40.9 of the 46.5 ps).
+
+vmid from the bandgap
+---------------------
+
+Up to 09cf125, vmid was a copy of the bias core's current into a resistor, so the core's noise
+reached both gates of the ring's pair, through nbias and through vmid, with the same filter
+time constant, and the pair rejected it as common mode. From 602260d vmid comes from a
+current-mode bandgap inside numira_bias and carries none of the core's noise. The core's
+devices now reach the pair through the tails alone, and the bandgap's own devices reach it
+through vmid. The table compares ``make noise_split`` at 09cf125 (in a scratch worktree, 763 s
+of wall time on two cores) with the run at 602260d above. Every figure is jitter through the
+loop in ps rms, and the bias block's columns add its devices in power.
+
+.. list-table:: Bias block in the jitter estimate, 09cf125 against 602260d
+   :header-rows: 1
+   :widths: 20 9 9 10 10 10 10 11 11
+
+   * - Corner
+     - Total, 09cf125
+     - Total, 602260d
+     - Bias block, 09cf125
+     - Bias block, 602260d
+     - Core, 602260d
+     - Bandgap, 602260d
+     - xmirror_diode, 09cf125
+     - xmirror_diode, 602260d
+   * - tt_025C_1v80
+     - 4.22
+     - 4.22
+     - 0.26
+     - 0.42
+     - 0.28
+     - 0.32
+     - 0.014
+     - 0.147
+   * - ss_125C_1v71
+     - 5.27
+     - 5.29
+     - 0.30
+     - 0.52
+     - 0.35
+     - 0.38
+     - 0.046
+     - 0.198
+   * - ff_n40C_1v89
+     - 3.55
+     - 3.55
+     - 0.23
+     - 0.37
+     - 0.24
+     - 0.28
+     - 0.011
+     - 0.116
+   * - ss_n40C_1v71
+     - 4.54
+     - 4.53
+     - 0.28
+     - 0.39
+     - 0.30
+     - 0.26
+     - 0.028
+     - 0.132
+   * - ff_125C_1v71
+     - 4.38
+     - 4.36
+     - 0.26
+     - 0.53
+     - 0.30
+     - 0.43
+     - 0.008
+     - 0.163
+   * - ss_125C_1v71_rclow
+     - 4.06
+     - 4.10
+     - 0.25
+     - 0.51
+     - 0.28
+     - 0.42
+     - 0.008
+     - 0.153
+   * - ff_n40C_1v89_rchigh
+     - 4.62
+     - 4.61
+     - 0.27
+     - 0.40
+     - 0.30
+     - 0.26
+     - 0.026
+     - 0.143
+
+The cancellation was lost in the core's own devices. The mirror diode (xmirror_diode), the
+Vgs device (xvgs), the reference string (xrref1 to xrref6) and the core's mirror
+(xmirror_core) gave up to 0.05 ps each at 09cf125 and give 0.01 to 0.20 ps at 602260d, with
+xmirror_diode the largest. The nbias line's diode (xdiode_ring, 0.17 to 0.22 ps) and the
+pbias line's devices never cancelled and did not move. The old vmid's own copy device
+(xmirror_mid, 0.10 to 0.13 ps) is gone. The bandgap adds 0.26 to 0.43 ps, most of it from the
+mirror of its PTAT branch (xbg_mirror_b, 0.16 to 0.22 ps), the amplifier's input pair
+(xota_in_a and xota_in_b, up to 0.18 ps each) and R2 (xbg_r2, 0.10 to 0.17 ps). Its share is
+largest at the hot corners with low RC (ff_125C_1v71 and ss_125C_1v71_rclow).
+
+Together the bias block rises from 0.23 to 0.30 ps to 0.37 to 0.53 ps. That is under 2.7 %
+of the power of the ring source and bias line (2.7 to 4.1 ps), so the total moves by −0.03 to
++0.04 ps between the two commits at every corner, and the estimate stays under 6 ps.
+
+The phase noise plot by source at tt (datasheet, Characteristics, Phase noise) is now drawn by
+``doc/plot_noise.py`` from the model bench at 602260d (``signoff sim signoff/numira.toml model
+--corner tt_025C_1v80 --samples 0``, 4.22 ps at N = 20, band 4).
 
 Mapping check
 -------------

@@ -71,10 +71,10 @@ Results
 -------
 
 Every figure below comes from the run named by its bench and corner in this table, on the
-schematic of the ring and bias. Each run held one core. Commits ``b476f42`` and ``0a8c771``
-carry the circuits of the ring branch's ``b77247d``, whose devices are those of its later
-``1f60900``, which changes comments only. The cold start ran at ``7659cc0``, on the
-bias with its current-limited start-up kick.
+schematic of the ring and bias with vmid from the bandgap inside numira_bias. Each run held one
+core and was made by ``python3 dev/ring_checks/run.py`` with ``--only`` and ``--corner``.
+The cold start ran at ``7659cc0``, on the old bias with its current-limited start-up kick, and
+has not yet been run on the bandgap, so its figures do not describe vmid as built.
 
 .. list-table::
    :header-rows: 1
@@ -94,52 +94,52 @@ bias with its current-limited start-up kick.
      - 913
    * - bypass_step
      - tt_025C_1v80
-     - b476f42
-     - 94
+     - 602260d
+     - 141
    * - bypass_step
      - ss_125C_1v71
-     - b476f42
-     - 78
+     - 602260d
+     - 125
    * - bypass_step
      - ff_n40C_1v89
-     - b476f42
-     - 129
+     - 602260d
+     - 215
    * - supply_pushing
      - tt_025C_1v80
-     - b476f42
-     - 148
+     - 602260d
+     - 226
    * - supply_pushing
      - ss_125C_1v71
-     - b476f42
-     - 113
+     - 602260d
+     - 181
    * - supply_pushing
      - ff_n40C_1v89
-     - b476f42
-     - 194
+     - 602260d
+     - 282
    * - locked_step
      - tt_025C_1v80
-     - b476f42
-     - 739
+     - 602260d
+     - 1280
    * - locked_step
      - ss_125C_1v71
-     - 0a8c771
-     - 682
+     - 602260d
+     - 1172
    * - locked_step
      - ff_n40C_1v89
-     - b476f42
-     - 776
+     - 602260d
+     - 1318
    * - vctrl_gain
      - tt_025C_1v80
-     - 0a8c771
-     - 81
+     - 602260d
+     - 133
    * - vctrl_gain
      - ss_125C_1v71
-     - 0a8c771
-     - 62
+     - 602260d
+     - 109
    * - vctrl_gain
      - ff_n40C_1v89
-     - 0a8c771
-     - 108
+     - 602260d
+     - 176
 
 Cold start
 ~~~~~~~~~~
@@ -280,42 +280,41 @@ return of the filtered nodes after the opening does not dilute it.
      - ff_n40C_1v89
      - Limit
    * - ring frequency before (MHz)
-     - 654.502
-     - 508.984
-     - 892.595
+     - 655.131
+     - 505.948
+     - 898.694
      - 
    * - ring frequency after (MHz)
-     - 654.512
-     - 508.989
-     - 892.604
+     - 655.141
+     - 505.951
+     - 898.705
      - 
    * - step at the opening (ppm)
-     - 15.3
-     - 4.5
-     - 9.0
+     - 15.9
+     - 9.3
+     - 12.4
      - within ±100
    * - step of the 200 ns window means (ppm)
-     - 14.3
-     - 8.7
-     - 10.4
+     - 15.2
+     - 5.5
+     - 11.9
      - 
    * - drift over the 200 ns before (ppm)
-     - −0.4
-     - 4.3
-     - 0.2
+     - −1.1
+     - 1.4
+     - −0.1
      - 
    * - within 100 ppm from (µs after run)
      - 0.02
-     - 0.04
+     - 0.12
      - 0.00
      - 
 
-These figures are from the filter branch at b5c6f4c (88, 68 and 118 s of CPU at tt, ss and
-ff), after the bias filters were resized for their own noise (noise guide, Noise split). The
-larger pbias and vmid capacitors take up the switches' charge, so the step fell from 37.1,
-19.6 and 21.2 ppm on the circuits of b476f42. Opening the bypass moves the ring by well under
-100 ppm at every corner. With the bypass closed, the ring is within 100 ppm of its settled
-frequency within 40 ns after ``run`` rises.
+These figures are from 602260d, with vmid from the bandgap (141, 125 and 215 s of CPU at tt,
+ss and ff). On the filter branch at b5c6f4c, with vmid a copy of the core's current, the step
+read 15.3, 4.5 and 9.0 ppm, and the ring frequencies were within 0.7 % of these. Opening the
+bypass moves the ring by well under 100 ppm at every corner. With the bypass closed, the ring
+is within 100 ppm of its settled frequency within 0.12 µs after ``run`` rises.
 
 Supply pushing
 ~~~~~~~~~~~~~~
@@ -339,65 +338,76 @@ source current.
      - ff_n40C_1v89
      - Limit
    * - ring frequency (MHz)
-     - 654.5
-     - 509.0
-     - 892.6
+     - 655.1
+     - 506.0
+     - 898.7
      - 
    * - pushing from the 20 mV step (MHz/V)
-     - 34.3
-     - 18.3
-     - 62.6
+     - 63.6
+     - 46.9
+     - 94.7
      - 
    * - pushing from the 20 mV step (%/V)
-     - 5.21
-     - 3.56
-     - 6.98
+     - 9.65
+     - 9.20
+     - 10.50
+     - 
+   * - drift over the 100 ns before the step (ppm)
+     - −18.8
+     - 7.7
+     - 5.4
      - 
    * - drift over the last 100 ns after the step (ppm)
-     - −1.1
-     - −4.2
-     - −0.0
+     - 8.4
+     - −1.7
+     - 8.4
      - 
    * - AC estimate at 1 kHz (MHz/V)
-     - 58.0
-     - 78.7
-     - 61.4
+     - 88.5
+     - 107.0
+     - 93.6
      - 
    * - AC estimate at 1 kHz (%/V)
-     - 8.86
-     - 15.46
-     - 6.88
+     - 13.50
+     - 21.15
+     - 10.41
      - 
    * - AC estimate at 1 MHz, magnitude (MHz/V)
-     - 33.2
-     - 57.8
-     - 27.5
+     - 39.1
+     - 60.1
+     - 36.3
      - 
    * - held source current from vdd (µA/V)
-     - 84.8
-     - 127.6
-     - 80.2
+     - 128.8
+     - 174.1
+     - 123.1
      - 
    * - held sink current from vdd (µA/V)
-     - 129.3
-     - 138.6
-     - 145.2
+     - 155.8
+     - 168.0
+     - 170.4
      - 
    * - ringtop sensitivity (MHz/µA)
-     - 0.681
+     - 0.683
      - 0.614
-     - 0.759
+     - 0.755
      - 
    * - ringbot sensitivity (MHz/µA)
-     - −0.0025
-     - −0.0027
-     - −0.0039
+     - −0.0034
+     - −0.0008
+     - −0.0038
      - 
 
-The step and the AC estimate agree within 2 % at ff, but the AC estimate reads 1.7 times the
-step at tt and 4.3 times at ss, so the step is the pushing to use. The cause of the difference
-was not found. Above the filter corners the AC estimate falls, to between 0.45 and 0.75 of its
-1 kHz value at 1 MHz.
+These figures are from 602260d (226, 181 and 282 s of CPU). The pushing below the filter
+corners is about 1.5 to 2.2 times that of b5f1872, where the step gave 35.4, 21.4 and
+63.2 MHz/V and the AC estimate at 1 kHz 57.7, 78.4 and 61.2 MHz/V. The old vmid rose with the
+supply by 0.089, 0.130 and 0.067 V/V at tt, ss and ff, which through the pair took 40 to
+50 µA/V off the source current from vdd. The bandgap's vmid moves by 0.006, 0.013 and
+0.003 V/V, so that cancellation is gone (AC of this bench's held deck with the bias of each
+commit, 1 kHz). Above the vmid filter's corner the filtered node no longer follows vmid, so the
+AC estimate at 1 MHz is unchanged (38.8, 61.6 and 35.8 MHz/V at b5f1872). The step now reads
+0.72, 0.44 and 1.01 times the AC estimate at 1 kHz, against 0.61, 0.27 and 1.03 before, and
+the cause of that difference was not found. No row limits the pushing.
 
 Supply step while locked
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -424,71 +434,60 @@ because the deck starts with the bias enabled at its operating point.
      - 1.80
      - 
    * - first phase error after closing (ps)
-     - 2689
-     - 2989
-     - 1559
+     - 2275
+     - 2549
+     - 2244
      - 
    * - mean error over 16 cycles before the step (ps)
-     - −34.2
-     - −83.4
-     - −16.7
+     - −28.5
+     - −74.9
+     - −10.0
      - 
    * - excursion from that mean (ps)
-     - −138.6
-     - −151.3
-     - +191.0
+     - −158.1
+     - −175.5
+     - +215.2
      - 
    * - largest error after the step (ps)
-     - 172.8
-     - 234.7
-     - 174.3
+     - 186.6
+     - 250.4
+     - 205.3
      - 
    * - error under 100 ps from (ns after the step)
-     - 185
-     - 305
-     - 205
+     - 225
+     - 365
+     - 225
      - 
    * - largest error over the last 16 cycles (ps)
-     - 31.7
-     - 63.2
-     - 9.0
+     - 30.4
+     - 66.7
+     - 6.0
      - < 100
    * - vctrl change over the run after the step (mV)
-     - −5.01
-     - −5.86
-     - +7.44
+     - −5.69
+     - −6.52
+     - +7.97
      - 
 
-At tt and ss the step moves the phase error by 139 to 151 ps, and the error is back under
-100 ps within 0.31 µs, so lock holds. The first run at ff gave no figure, because its
-operating point did not converge (gmin and source stepping both failed) and ngspice's
-transient operating point, which it fell back on, dropped the ``.ic`` on vctrl. The loop
-deck now guides the operating point with the fitted bias lines (see the design notes), and
-the rerun at ff (``make ring_checks RING_CHECKS="--only locked_step --corner ff_n40C_1v89"``
-at 6027347, 777 s of CPU) steps the supply down to 1.80 V, moves the error by 191 ps and is
-back under 100 ps 205 ns after the step, so lock holds at every corner.
+These figures are from 602260d (1280, 1172 and 1318 s of CPU), with the band and preset of
+each corner's own fit. The step moves the error by 158 to 215 ps, the error is back under 100 ps within 0.37 µs, and lock holds at every corner. On b5f1872, with the bias filters resized and the old vmid,
+the step moved the error by −179.6 ps at ss and +226.1 ps at ff, and the last 16 cycles read
+62.6 and 16.5 ps. The tt run before that (b476f42, before the resize) moved it by −138.6 ps.
+The 10 ns step is fast against the vmid filter's corner, so the excursion follows the pushing
+at 1 MHz, which the bandgap did not change.
 
-With the bias filters resized for their own noise (pbias 1.2 Mohm with about 22 pF, nbias
-270 kohm, vmid 3.5 Mohm with 2.9 pF; Noise, filter resistors), the supply checks and the cold
-start at ff were run again on commit b5f1872 (``python3 dev/ring_checks/run.py --only
-supply_pushing``, ``--only locked_step --corner ss_125C_1v71,ff_n40C_1v89`` and ``--only
-cold_start --corner ff_n40C_1v89``). The locked 90 mV step moves the error by −179.6 ps at ss
-and +226.1 ps at ff, against −151.3 and +191.0 ps before. It is back under 100 ps after 345
-and 225 ns, lock holds, and the last 16 cycles read 62.6 and 16.5 ps. The 20 mV step pushes
-the ring by 35.4, 21.4 and 63.2 MHz/V at tt, ss and ff, and the AC estimate at 1 MHz rises to
-38.8, 61.6 and 35.8 MHz/V, about 7 to 30 % above the table. Its cause was not analysed, and
-no row limits it. At 1 kHz it is unchanged (57.7, 78.4 and
-61.2 MHz/V). The cold start at ff settles the ring current within 0.0012 % by the first
-count, and the filtered lines are within 0.09, 0.10 and 0.89 mV of their DC values as the
-loop closes.
+The first run at ff on the release circuits gave no figure, because its operating point did
+not converge (gmin and source stepping both failed) and ngspice's transient operating point,
+which it fell back on, dropped the ``.ic`` on vctrl. The loop deck now guides the operating
+point with the fitted bias lines (see the design notes).
 
 Control gain
 ~~~~~~~~~~~~
 
 The held ring's cycle means come from the free-running ring 2 µs after its start with the
 bypass closed, as in supply_pushing. The gain is that of the source current, which sets the
-ring's frequency. It falls by 0.12 to 0.13 dB between 10 and 250 kHz, around the filter corners, and
-stays within 0.01 dB of that level from 250 kHz to 4 MHz.
+ring's frequency. It rises by 0.07 to 0.08 dB between 1 and 100 kHz, around the filter
+corners, and stays within 0.01 dB of that level from 100 kHz to 2.2 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -500,37 +499,42 @@ stays within 0.01 dB of that level from 250 kHz to 4 MHz.
      - ff_n40C_1v89
      - Limit
    * - ring frequency (MHz)
-     - 654.5
-     - 509.0
-     - 892.6
+     - 655.1
+     - 506.0
+     - 898.7
      - 
    * - held source current (µA)
-     - 745.6
-     - 609.2
-     - 888.0
+     - 746.5
+     - 605.1
+     - 895.9
      - 
    * - source current from vctrl at 1 kHz (µA/V)
      - 558.9
-     - 448.8
-     - 687.8
+     - 449.1
+     - 687.7
      - 
    * - sink current from vctrl at 1 kHz (µA/V)
-     - 336.5
-     - 279.0
-     - 401.1
+     - 336.6
+     - 278.4
+     - 402.9
      - 
    * - largest change of the source's gain up to 2.2 MHz (dB)
-     - −0.124
-     - −0.130
-     - −0.130
+     - +0.076
+     - +0.066
+     - +0.082
      - 
    * - largest change of the source's gain up to 22 MHz (dB)
-     - −0.166
-     - −0.181
-     - −0.168
+     - +0.076
+     - +0.066
+     - +0.082
      - 
    * - phase of the source's gain at 2.2 MHz (°)
-     - −0.70
-     - −0.82
-     - −0.64
+     - −0.76
+     - −0.92
+     - −0.68
      - 
+
+These figures are from 602260d (133, 109 and 176 s of CPU). On 0a8c771, before the bias
+filters were resized, the gain fell by 0.12 to 0.13 dB over the same span instead. The
+bandgap is not the cause, since the same AC deck at tt with the bias of 09cf125 gives the same
+rise (+0.076 dB).
