@@ -74,7 +74,8 @@ Every figure below comes from the run named by its bench and corner in this tabl
 schematic of the ring and bias with vmid from the bandgap inside numira_bias. Each run held one
 core and was made by ``python3 dev/ring_checks/run.py`` with ``--only`` and ``--corner``.
 The cold start ran at ``7659cc0``, on the old bias with its current-limited start-up kick, and
-has not yet been run on the bandgap, so its figures do not describe vmid as built.
+again at ss on ``37f972e``, a merge that carries the bandgap's later fixes and the bias core
+finder that the bandgap's extra resistor strings need. Every other run is on ``602260d``.
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +89,10 @@ has not yet been run on the bandgap, so its figures do not describe vmid as buil
      - ss_125C_1v71
      - 7659cc0
      - 784
+   * - cold_start
+     - ss_125C_1v71
+     - 37f972e
+     - 1206
    * - cold_start
      - ff_n40C_1v89
      - 7659cc0
@@ -157,99 +162,122 @@ closed, ring at its DC balance).
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 16 16 16
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - ss_125C_1v71
-     - ff_n40C_1v89
+     - ss_125C_1v71, 37f972e
+     - ss_125C_1v71, 7659cc0
+     - ff_n40C_1v89, 7659cc0
      - Limit
    * - ring current at the end of the run (µA)
+     - 643.1
      - 635.5
      - 896.3
      - 
    * - largest ring current error over the first count (%)
+     - 0.047
      - 0.041
      - 0.001
      - ≤ 0.1
    * - ring current within 0.1 % from (µs after enable)
+     - 3.03
      - 3.02
      - 2.56
      - before 3.17
    * - filtered pbias, error over the first count (mV)
+     - 0.15
      - 0.14
      - 0.09
      - 
    * - filtered nbias, error over the first count (mV)
+     - 0.05
      - 0.04
      - 0.10
      - 
    * - filtered vmid, error over the first count (mV)
+     - 0.05
      - 1.01
      - 0.89
      - 
    * - filtered pbias, error as the loop closes (mV)
+     - −0.109
      - −0.103
      - 0.088
      - within ±1
    * - filtered nbias, error as the loop closes (mV)
+     - 0.039
      - 0.030
      - −0.102
      - within ±1
    * - filtered vmid, error as the loop closes (mV)
+     - −0.020
      - 0.926
      - −0.892
      - within ±1
    * - filtered pbias within 1 mV from (µs after enable)
+     - 2.60
      - 2.56
      - 2.30
      - before 10.50
    * - filtered nbias within 1 mV from (µs after enable)
+     - 2.47
      - 2.48
      - 2.24
      - before 10.50
    * - filtered vmid within 1 mV from (µs after enable)
+     - 2.53
      - 3.18
      - 2.30
      - before 10.50
    * - core resistor voltage, peak over final (%)
+     - 0.0002
      - 0.0005
      - 0.0003
      - ≤ 0.1
    * - bias lines before run rises, largest peak past final (%)
+     - not read
      - 0.035
      - 0.001
      - ≤ 0.1
    * - mirror current on vmid, peak over final (%)
+     - 1.64
      - 1.76
      - 2.21
      - 
    * - nbias_cp, peak over final (mV)
+     - 9.45
      - 7.83
      - 6.65
      - 
    * - nbias_ring, peak over final (mV)
+     - 4.99
      - 5.13
      - 5.21
      - 
    * - pbias_ring, peak below final (mV)
+     - 4.03
      - 4.31
      - 4.51
      - 
    * - vmid, peak over final (mV)
+     - 16.65
      - 17.69
      - 22.73
      - 
    * - bias supply current, peak over final (%)
+     - 6.34
      - 2.04
      - 15.80
      - 
    * - vmid at the end of the run less its operating point (mV)
+     - −0.020
      - 0.924
      - −0.892
      - 
 
-The core resistor voltage reads the core's own current, and vmid, the mirror's copy into a
-resistor, reads the mirror outputs' current in per cent. The line peaks before run rises are
+The core resistor voltage reads the core's own current. On 7659cc0 vmid was the mirror's copy
+into a resistor and read the mirror outputs' current in per cent, and on 37f972e the same
+figure reads the bandgap's output. The line peaks before run rises are
 read from the run's saved waveforms (``cold.npz``) between enable and 2.04 µs, over
 nbias_cp, nbias_ring, pbias_ring, vmid and the three filtered nodes. A peak within 0.1 % of
 the final value counts as none, and neither the core nor any line overshoots at enable. The
@@ -258,10 +286,18 @@ whole run comes 0 to 0.25 µs after run and preset rise at 2.04 µs, when the ri
 the pump's preset loads vmid, and the core resistor voltage moves by under 0.01 mV then. These
 are load steps on the bias lines, which the start-up can't remove.
 
-The ring current and every filtered node meet their limits at both corners. The filtered vmid
-node follows vmid within 0.01 mV, but vmid in the running circuit settles about 0.9 mV from
-its operating point, above it at ss and below it at ff, so the vmid node meets the 1 mV rule
-at the loop's closing with about 0.1 mV to spare. The cause of that offset was not found.
+The ring current and every filtered node meet their limits at both corners. On 7659cc0 the
+filtered vmid node followed vmid within 0.01 mV, but vmid in the running circuit settled about
+0.9 mV from its operating point, above it at ss and below it at ff, so the vmid node met the
+1 mV rule at the loop's closing with about 0.1 mV to spare. The cause of that offset was not
+found.
+
+On 37f972e, whose circuits are those of the bandgap as amended up to 0708ecd, the cold start
+at ss (1206 s of CPU) puts the filtered vmid node 0.020 mV from its operating point as the
+loop closes and within 1 mV from 2.53 µs, so the 0.9 mV offset is gone. vmid peaks 16.7 mV
+over its final value after preset rises, against 17.7 mV, and the bias supply current peaks
+6.3 % over its final value, against 2.0 %. The line peaks before run rises were not read from
+this run's waveforms. The cold start at ff was not run on the bandgap.
 
 Frequency step when the bypass opens
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
