@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import budget, fit  # noqa: E402
 from numira import measure, window  # noqa: E402
+from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -28,6 +29,9 @@ M = 12
 N = 2 * M
 F_TARGET = N * F_REF
 STEP_MAX = 1 / F_TARGET / 50
+STEP_STOPPED = T_REF / 4
+CEILING_LEAD = T_REF
+RUN_TAIL = 1e-9
 LOCK_CYCLES = 16
 AFTER_STEP = 1.2e-6
 SETTLE_MIN = 300e-9
@@ -57,6 +61,11 @@ class BenchError(Exception):
 
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
 
 
@@ -311,6 +320,9 @@ def loop_instance():
     ]
 
 
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
+
+
 def loop_deck(env, code, vlock, timing):
     vdd = env["vdd"]
     first, release, enable, stop = timing
@@ -333,19 +345,57 @@ def loop_deck(env, code, vlock, timing):
         "* failed at ff, and the transient op that ngspice falls back on dropped the .ic on vctrl.",
         f".nodeset {guide} v(xpll.vmid)={params['vmid']:.5f}",
         ".option method=trap",
-        f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",
-        ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "run",
-        "wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
-        ".endc",
+        "* coarse step ceiling, which the run lowers shortly before the ring starts",
+        f".tran 20p {stop + RUN_TAIL:.6e} 0 {STEP_STOPPED:.4g}",
+        ".save " + " ".join(LOOP_VECTORS),
         ".end",
         "",
     ])
+
+
+def startup_commands():
+    """Lines of signoff's ngspice start-up file, which the batch program reads and the library does not."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return []
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"SPICE_USERINIT_DIR names {folder}, which holds no .spiceinit")
+    return [line.strip() for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def run_loop(deck, log, data_file, vectors, fine_from, stop):
+    """Run the loop deck in ngspice's library with the fine step ceiling only from fine_from."""
+    try:
+        spice = SharedNgspice(log, step_limit=lambda time: STEP_MAX if time >= fine_from else None)
+    except SharedNgspiceError as error:
+        raise BenchError(str(error)) from None
+    try:
+        for line in startup_commands():
+            spice.command(line)
+        spice.command("set num_threads=1")
+        spice.command(f"source {deck}")
+
+        # Land on the ceiling's change and stop exactly at the end
+        # With a step hook ngspice 45 cannot take the last step to the .tran stop, so the deck
+        # runs RUN_TAIL longer and the run ends on a stop condition, which sets a breakpoint.
+        spice.breakpoint(fine_from)
+        spice.command("delete all")
+        spice.command(f"stop when time >= {stop:.6e}")
+        spice.command("run")
+        spice.command("delete all")
+        spice.check()
+
+        spice.command("set wr_singlescale")
+        spice.command("set wr_vecnames")
+        spice.command("set numdgt=15")
+        spice.command(f"wrdata {data_file} {' '.join(vectors)}")
+        spice.check()
+    except SharedNgspiceError as error:
+        raise BenchError(f"the loop run failed: {error}, see {log}") from None
+    finally:
+        spice.close()
 
 
 def mid_band(params):
@@ -448,14 +498,21 @@ def loop_mode(env):
           f"{ring_start(timing) * 1e9:.0f} ns, pump closes at {timing[2] * 1e9:.0f} ns", flush=True)
 
     # Transistor run
-    print(f"running the transistor loop to {timing[3] * 1e6:.2f} us", flush=True)
+    # Hold the fine ceiling only from shortly before the ring starts
+    # Until then the ring is stopped and the logic static, and at ss that wait is three
+    # quarters of the run.
+    fine_from = ring_start(timing) - CEILING_LEAD
+    print(f"running the transistor loop to {timing[3] * 1e6:.2f} us, step ceiling {STEP_MAX * 1e12:.2f} ps "
+          f"from {fine_from * 1e9:.0f} ns", flush=True)
     deck = env["dir"] / "loop.sp"
     deck.write_text(loop_deck(env, code, vlock, timing))
-    start = child_cpu()
-    fit.run_ngspice(deck, env["dir"] / "loop.log")
-    names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
-    time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
-    print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+    start = own_cpu()
+    run_loop(deck, env["dir"] / "loop.log", env["dir"] / "loop.dat", LOOP_VECTORS, fine_from, timing[3])
+    time, data = measure.read_wrdata(env["dir"] / "loop.dat", LOOP_VECTORS)
+    print(f"loop run: {own_cpu() - start:.0f} s of CPU, {len(time)} time points, "
+          f"{int(np.sum(time < fine_from))} of them before the fine ceiling", flush=True)
+    if time[-1] < timing[3] - STEP_MAX:
+        raise BenchError(f"the loop run ended at {time[-1] * 1e9:.1f} ns, before {timing[3] * 1e9:.1f} ns")
 
     # Check that the run started from the preset vctrl
     start_offset = float(data["v(vctrl)"][0]) - vlock
