@@ -365,10 +365,12 @@ def startup_commands():
             if line.strip() and not line.lstrip().startswith("*")]
 
 
-def run_loop(deck, log, data_file, vectors, fine_from, stop):
-    """Run the loop deck in ngspice's library with the fine step ceiling only from fine_from."""
+def run_loop(deck, log, data_file, vectors, coarse, stop):
+    """Run the loop deck in ngspice's library, with the fine step ceiling outside the span coarse."""
+    # Round the ceiling as the .tran line did, so the fine steps fall where they did there
+    ceiling = float(f"{STEP_MAX:.4g}")
     try:
-        spice = SharedNgspice(log, step_limit=lambda time: STEP_MAX if time >= fine_from else None)
+        spice = SharedNgspice(log, step_limit=lambda time: None if coarse[0] <= time < coarse[1] else ceiling)
     except SharedNgspiceError as error:
         raise BenchError(str(error)) from None
     try:
@@ -377,10 +379,11 @@ def run_loop(deck, log, data_file, vectors, fine_from, stop):
         spice.command("set num_threads=1")
         spice.command(f"source {deck}")
 
-        # Land on the ceiling's change and stop exactly at the end
+        # Land on the ceiling's changes and stop exactly at the end
         # With a step hook ngspice 45 cannot take the last step to the .tran stop, so the deck
         # runs RUN_TAIL longer and the run ends on a stop condition, which sets a breakpoint.
-        spice.breakpoint(fine_from)
+        for time in coarse:
+            spice.breakpoint(time)
         spice.command("delete all")
         spice.command(f"stop when time >= {stop:.6e}")
         spice.command("run")
@@ -498,19 +501,22 @@ def loop_mode(env):
           f"{ring_start(timing) * 1e9:.0f} ns, pump closes at {timing[2] * 1e9:.0f} ns", flush=True)
 
     # Transistor run
-    # Hold the fine ceiling only from shortly before the ring starts
-    # Until then the ring is stopped and the logic static, and at ss that wait is three
-    # quarters of the run.
-    fine_from = ring_start(timing) - CEILING_LEAD
+    # Lift the fine ceiling from the first reference edge until shortly before the ring starts
+    # The ring is stopped and the logic static over that span, which is three quarters of the run
+    # at ss. Note that the divide-by-2 starts from its balanced operating point and falls either
+    # way on rounding noise within 2 ns, so the first steps must match the fine run's to keep
+    # its state, and with it the phase step.
+    coarse = (timing[0], ring_start(timing) - CEILING_LEAD)
     print(f"running the transistor loop to {timing[3] * 1e6:.2f} us, step ceiling {STEP_MAX * 1e12:.2f} ps "
-          f"from {fine_from * 1e9:.0f} ns", flush=True)
+          f"except from {coarse[0] * 1e9:.0f} to {coarse[1] * 1e9:.0f} ns", flush=True)
     deck = env["dir"] / "loop.sp"
     deck.write_text(loop_deck(env, code, vlock, timing))
     start = own_cpu()
-    run_loop(deck, env["dir"] / "loop.log", env["dir"] / "loop.dat", LOOP_VECTORS, fine_from, timing[3])
+    run_loop(deck, env["dir"] / "loop.log", env["dir"] / "loop.dat", LOOP_VECTORS, coarse, timing[3])
     time, data = measure.read_wrdata(env["dir"] / "loop.dat", LOOP_VECTORS)
-    print(f"loop run: {own_cpu() - start:.0f} s of CPU, {len(time)} time points, "
-          f"{int(np.sum(time < fine_from))} of them before the fine ceiling", flush=True)
+    waited = int(np.sum((time > coarse[0]) & (time < coarse[1])))
+    print(f"loop run: {own_cpu() - start:.0f} s of CPU, {len(time)} time points, {waited} of them "
+          "under the coarse ceiling", flush=True)
     if time[-1] < timing[3] - STEP_MAX:
         raise BenchError(f"the loop run ended at {time[-1] * 1e9:.1f} ns, before {timing[3] * 1e9:.1f} ns")
 

@@ -50,8 +50,8 @@ def test_start_up_folder_without_its_file_fails(tmp_path, monkeypatch):
 
 # Step ceiling of the run
 
-def test_fine_ceiling_holds_only_from_its_start_and_the_run_ends_at_the_stop(tmp_path):
-    fine_from, stop = 150e-9, 250e-9
+def test_fine_ceiling_holds_outside_the_coarse_span_and_the_run_ends_at_the_stop(tmp_path):
+    coarse, stop = (40e-9, 150e-9), 250e-9
     deck = tmp_path / "rc.sp"
     deck.write_text("\n".join([
         "* step ceiling test",
@@ -65,14 +65,15 @@ def test_fine_ceiling_holds_only_from_its_start_and_the_run_ends_at_the_stop(tmp
         "",
     ]))
     data_file = tmp_path / "rc.dat"
-    loop.run_loop(deck, tmp_path / "rc.log", data_file, ["v(ref)", "v(out)"], fine_from, stop)
+    loop.run_loop(deck, tmp_path / "rc.log", data_file, ["v(ref)", "v(out)"], coarse, stop)
     time, data = measure.read_wrdata(data_file, ["v(ref)", "v(out)"])
     steps = np.diff(time)
-    before = steps[time[1:] <= fine_from]
-    after = steps[time[:-1] >= fine_from]
-    print(f"{before.size} steps before, longest {before.max() * 1e9:.2f} ns; {after.size} after")
+    inside = (time[:-1] >= coarse[0]) & (time[1:] <= coarse[1])
+    print(f"{inside.sum()} steps in the coarse span, longest {steps[inside].max() * 1e9:.2f} ns; "
+          f"{(~inside).sum()} outside")
     assert time[-1] == pytest.approx(stop, abs=1e-15)
-    assert np.min(np.abs(time - fine_from)) < 1e-15
-    assert before.max() > 20 * loop.STEP_MAX
-    assert after.max() <= loop.STEP_MAX * (1 + 1e-6)
+    for edge in coarse:
+        assert np.min(np.abs(time - edge)) < 1e-15
+    assert steps[inside].max() > 20 * loop.STEP_MAX
+    assert steps[~inside].max() <= float(f"{loop.STEP_MAX:.4g}") * (1 + 1e-9)
     assert data["v(out)"][-1] == pytest.approx(VDD, abs=1e-3)
