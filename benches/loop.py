@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import budget, fit  # noqa: E402
 from numira import measure, window  # noqa: E402
+from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -28,6 +29,9 @@ M = 12
 N = 2 * M
 F_TARGET = N * F_REF
 STEP_MAX = 1 / F_TARGET / 50
+STEP_STOPPED = T_REF / 4
+CEILING_LEAD = T_REF
+RUN_TAIL = 1e-9
 LOCK_CYCLES = 16
 AFTER_STEP = 1.2e-6
 SETTLE_MIN = 300e-9
@@ -57,6 +61,11 @@ class BenchError(Exception):
 
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
 
 
@@ -311,6 +320,9 @@ def loop_instance():
     ]
 
 
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
+
+
 def loop_deck(env, code, vlock, timing):
     vdd = env["vdd"]
     first, release, enable, stop = timing
@@ -333,19 +345,60 @@ def loop_deck(env, code, vlock, timing):
         "* failed at ff, and the transient op that ngspice falls back on dropped the .ic on vctrl.",
         f".nodeset {guide} v(xpll.vmid)={params['vmid']:.5f}",
         ".option method=trap",
-        f".tran 20p {stop:.6e} 0 {STEP_MAX:.4g}",
-        ".save v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "run",
-        "wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) i(vsupply) v(xpll.xcp.replica)",
-        ".endc",
+        "* coarse step ceiling, which the run lowers shortly before the ring starts",
+        f".tran 20p {stop + RUN_TAIL:.6e} 0 {STEP_STOPPED:.4g}",
+        ".save " + " ".join(LOOP_VECTORS),
         ".end",
         "",
     ])
+
+
+def startup_commands():
+    """Lines of signoff's ngspice start-up file, which the batch program reads and the library does not."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return []
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"SPICE_USERINIT_DIR names {folder}, which holds no .spiceinit")
+    return [line.strip() for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def run_loop(deck, log, data_file, vectors, coarse, stop):
+    """Run the loop deck in ngspice's library, with the fine step ceiling outside the span coarse."""
+    # Round the ceiling as the .tran line did, so the fine steps fall where they did there
+    ceiling = float(f"{STEP_MAX:.4g}")
+    try:
+        spice = SharedNgspice(log, step_limit=lambda time: None if coarse[0] <= time < coarse[1] else ceiling)
+    except SharedNgspiceError as error:
+        raise BenchError(str(error)) from None
+    try:
+        for line in startup_commands():
+            spice.command(line)
+        spice.command("set num_threads=1")
+        spice.command(f"source {deck}")
+
+        # Land on the ceiling's changes and stop exactly at the end
+        # With a step hook ngspice 45 cannot take the last step to the .tran stop, so the deck
+        # runs RUN_TAIL longer and the run ends on a stop condition, which sets a breakpoint.
+        for time in coarse:
+            spice.breakpoint(time)
+        spice.command("delete all")
+        spice.command(f"stop when time >= {stop:.6e}")
+        spice.command("run")
+        spice.command("delete all")
+        spice.check()
+
+        spice.command("set wr_singlescale")
+        spice.command("set wr_vecnames")
+        spice.command("set numdgt=15")
+        spice.command(f"wrdata {data_file} {' '.join(vectors)}")
+        spice.check()
+    except SharedNgspiceError as error:
+        raise BenchError(f"the loop run failed: {error}, see {log}") from None
+    finally:
+        spice.close()
 
 
 def mid_band(params):
@@ -448,14 +501,24 @@ def loop_mode(env):
           f"{ring_start(timing) * 1e9:.0f} ns, pump closes at {timing[2] * 1e9:.0f} ns", flush=True)
 
     # Transistor run
-    print(f"running the transistor loop to {timing[3] * 1e6:.2f} us", flush=True)
+    # Lift the fine ceiling from the first reference edge until shortly before the ring starts
+    # The ring is stopped and the logic static over that span, which is three quarters of the run
+    # at ss. Note that the divide-by-2 starts from its balanced operating point and falls either
+    # way on rounding noise within 2 ns, so the first steps must match the fine run's to keep
+    # its state, and with it the phase step.
+    coarse = (timing[0], ring_start(timing) - CEILING_LEAD)
+    print(f"running the transistor loop to {timing[3] * 1e6:.2f} us, step ceiling {STEP_MAX * 1e12:.2f} ps "
+          f"except from {coarse[0] * 1e9:.0f} to {coarse[1] * 1e9:.0f} ns", flush=True)
     deck = env["dir"] / "loop.sp"
     deck.write_text(loop_deck(env, code, vlock, timing))
-    start = child_cpu()
-    fit.run_ngspice(deck, env["dir"] / "loop.log")
-    names = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vsupply)", "v(xpll.xcp.replica)"]
-    time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
-    print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+    start = own_cpu()
+    run_loop(deck, env["dir"] / "loop.log", env["dir"] / "loop.dat", LOOP_VECTORS, coarse, timing[3])
+    time, data = measure.read_wrdata(env["dir"] / "loop.dat", LOOP_VECTORS)
+    waited = int(np.sum((time > coarse[0]) & (time < coarse[1])))
+    print(f"loop run: {own_cpu() - start:.0f} s of CPU, {len(time)} time points, {waited} of them "
+          "under the coarse ceiling", flush=True)
+    if time[-1] < timing[3] - STEP_MAX:
+        raise BenchError(f"the loop run ended at {time[-1] * 1e9:.1f} ns, before {timing[3] * 1e9:.1f} ns")
 
     # Check that the run started from the preset vctrl
     start_offset = float(data["v(vctrl)"][0]) - vlock
