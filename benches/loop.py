@@ -345,7 +345,7 @@ def loop_deck(env, code, vlock, timing):
         "* failed at ff, and the transient op that ngspice falls back on dropped the .ic on vctrl.",
         f".nodeset {guide} v(xpll.vmid)={params['vmid']:.5f}",
         ".option method=trap",
-        "* coarse step ceiling, which the run lowers shortly before the ring starts",
+        "* coarse step ceiling, which the run lowers outside the stopped ring's wait",
         f".tran 20p {stop + RUN_TAIL:.6e} 0 {STEP_STOPPED:.4g}",
         ".save " + " ".join(LOOP_VECTORS),
         ".end",

@@ -395,8 +395,35 @@ Resized filters lengthened the loop bench
    settle at ss doubled, and the loop bench, which starts the ring after twice that settle at
    the fine step ceiling, started it at 4690 ns instead of 2530 ns. Its transistor run at ss
    took 1747 s of CPU and 375,116 time points against 983 s (clean-clone CI of 9cb01aa), and
-   the whole CI run grew from about 32 to 41 minutes. Not mended: a coarse step before the ring
-   starts, or a wait set from the filtered lines rather than twice the settle, is the fix.
+   the whole CI run grew from about 32 to 41 minutes.
+
+Loop run at the fine step ceiling while the ring was stopped
+   The loop deck held its 16.67 ps step ceiling from t = 0, although the ring stays stopped and
+   the logic static until the ring starts. At ss that wait took 283,000 of the run's 375,116
+   time points. The run now goes through ngspice's shared library with a 5 ns ceiling in the
+   deck, and a step hook holds the fine ceiling only up to the first reference edge and again
+   from 20 ns before the ring starts. At ss the transistor run took 669 and 937 s of CPU in two
+   runs for 101,865 time points, against 1905 and 2006 s for 375,116, and every figure that the
+   bench prints at tt, ss and ff came out unchanged to its last digit (loop bench, PFD and pump
+   extracted, the rest on schematics, 285d7a3 against 09cf125).
+
+   The divide-by-2 starts from its balanced operating point (both states at 0.87 V at tt) and
+   falls either way within 2 ns on rounding noise. The other state starts the ring one VCO
+   cycle away and moves the phase step by 830 ps. A first version, coarse from t = 0, took the
+   other state at tt and ss and moved the lock error at ss from 65.25 to 51.74 ps, and so did
+   the old deck at tt with a 0 V source added on a spare node (16.89 against 10.39 ps on
+   schematics). The lock error, spur and step mismatch therefore hold this ambiguity at every
+   corner. The fine ceiling is rounded to 1.667e-11 s as the .tran line gave it, and the
+   library then takes the batch run's first steps to the last digit, so the divide-by-2 falls
+   as before. The library does not read signoff's start-up file (SPICE_USERINIT_DIR), so the
+   bench gives its lines, ngbehavior=hsa among them, as commands before the deck. The standby
+   bench runs in the same library without them.
+
+   On schematics the figures also agree at tt. At ff, where the loop locks to about 2 ps, the
+   spur reads -82.86 against -73.53 dBc. With a 0 V source on a spare node it read -74.82 to
+   -80.35 dBc on the new bench and -74.22 to -75.10 dBc on the old deck, so it follows rounding
+   noise there. At ss the old run stopped with "timestep too small" on xpll.xcp.enable_b 0.1 ns
+   after the ring's start, and the new one runs through (50.25 ps, -64.33 dBc).
 
 cal_fail window that no fixed window can give
    A window of 58 to 70 was proposed from the band reach at 17 points, but a review ran the
