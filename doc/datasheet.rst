@@ -567,9 +567,11 @@ transistors.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 9cb01aa on 2026-12-23 (CI
-9cb01aa), which ran ``signoff run signoff/numira.toml`` and ``signoff run
-signoff/numira_pfdcp.toml``. The Run column names that run and the bench that printed the
+Every figure below comes from the clean-clone CI run of commit b505d3c on 2026-12-23 (CI
+b505d3c), which ran ``signoff run signoff/numira.toml`` and ``signoff run
+signoff/numira_pfdcp.toml``. That run passed 39 of 39 rows of its spec check and failed only
+on the planted filter bypass fault, whose patch no longer applied over a changed comment in
+numira_vco. The commits after it carry the patch over and change no circuit or bench. The Run column names that run and the bench that printed the
 figure, and it names numira_pfdcp where the figure comes from the second configuration. An
 empty cell is a corner at which the row is not judged. The flow rows have no corner of the
 PLL, so their figure stands in the tt column. The limits are the specification's.
@@ -588,54 +590,54 @@ bench that instantiates the PFD or the pump simulates their extracted layouts.
    :header: "Row", "Limit", "tt", "ss", "ff", "Margin", "Source", "Run"
    :widths: 24, 9, 8, 8, 8, 10, 10, 23
 
-"Lowest ring frequency (osc_low)", "≤ 600 MHz", "381.2", "294.8", "529.4", "70.6 MHz (ff)", "schematic", "CI 9cb01aa, vco"
-   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1626.4", "1301.0", "2115.9", "101 MHz (ss)", "schematic", "CI 9cb01aa, vco"
-   "Least band overlap (osc_overlap)", "≥ 10 %", "52.1", "41.2", "59.0", "31.2 points (ss)", "schematic", "CI 9cb01aa, vco"
-   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1304.7", "", "105 MHz (ss)", "schematic", "CI 9cb01aa, vco"
-   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "545.5", "54.5 MHz (ff)", "schematic", "CI 9cb01aa, vco"
-   "Band reach after drift (band_drift, own)", "≥ 0 %", "2.96", "1.92", "6.21", "1.92 points (ss)", "schematic", "CI 9cb01aa, drift"
-   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.365", "2.058", "2.497", "0.858 MHz (ss)", "model of layout", "CI 9cb01aa, model"
-   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.083", "2.680", "3.318", "0.682 MHz (ff)", "model of layout", "CI 9cb01aa, model"
-   "Phase margin, least (loop_pm)", "≥ 50°", "55.7", "54.6", "56.4", "4.59° (ss)", "model of layout", "CI 9cb01aa, model"
-   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "44.4", "51.6", "36.0", "8.39 ps (ss)", "layout", "CI 9cb01aa, pfdcp, 30 samples"
-   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+10.5", "+10.4", "+10.4", "49.5 ps (tt)", "layout", "CI 9cb01aa, pfdcp"
-   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "6.3", "6.4", "8.7", "1.3 points (ff)", "layout", "CI 9cb01aa, pfdcp, 30 samples"
-   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 points (ss)", "schematic", "CI 9cb01aa, duty, 30 samples"
-   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.8 points (ff)", "schematic", "CI 9cb01aa, duty"
-   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0", "0", "0", "met", "schematic", "CI 9cb01aa, divn"
-   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "160", "206", "135", "294 ns (ss)", "layout", "CI 9cb01aa, preset"
-   "Reference spur (ref_spur)", "≤ −32 dBc", "−75.3", "−64.3", "−76.2", "32.3 dBc (ss)", "layout", "CI 9cb01aa, loop"
-   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "6.32", "", "", "7.68 mW (tt)", "layout", "CI 9cb01aa, loop"
-   "Lock error, last 16 cycles (lock_typical, lock_corners)", "≤ 100 ps", "19.1", "65.2", "9.7", "34.8 ps (ss)", "layout", "CI 9cb01aa, loop"
-   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "7.6", "6.0", "4.2", "12.4 points (tt)", "model and layout", "CI 9cb01aa, loop"
-   "Integrated jitter, 10 kHz to 25 MHz (jitter)", "≤ 12 ps", "4.22", "5.27", "3.55", "6.73 ps (ss)", "model of layout, estimate", "CI 9cb01aa, model"
-   "Integrated jitter, stretch (jitter_stretch)", "≤ 9 ps", "4.22", "5.27", "3.55", "3.73 ps (ss)", "model of layout, estimate", "CI 9cb01aa, model"
-   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.65", "1.63", "1.65", "2.35 µs (tt)", "model of layout", "CI 9cb01aa, model"
-   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.97", "11.93", "11.93", "13 µs (tt)", "model of layout", "CI 9cb01aa, model"
-   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.61", "", "", "2.39 µs (tt)", "layout and RTL", "CI 9cb01aa, standby"
-   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI 9cb01aa, standby"
-   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.010", "", "", "4.99 mV (tt)", "layout and RTL", "CI 9cb01aa, standby"
-   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI 9cb01aa, model"
-   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI 9cb01aa, logic"
-   "Logic bench cases (logic_cases)", "≥ 7", "21", "", "", "14 7 (tt)", "model of layout and RTL", "CI 9cb01aa, logic"
-   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI 9cb01aa, logic"
-   "Setup slack, slow library, 5 % derate (flow_setup_slow)", "≥ 0 ns", "2.156", "", "", "2.16 ns (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Hold slack, slow library, 5 % derate (flow_hold_slow)", "≥ 0 ns", "0.309", "", "", "0.309 ns (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Setup slack, fast library, 5 % derate (flow_setup_fast)", "≥ 0 ns", "3.642", "", "", "3.64 ns (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Hold slack, fast library, 5 % derate (flow_hold_fast)", "≥ 0 ns", "0.122", "", "", "0.122 ns (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Derate, early and late (flow_derate)", "≥ 5 %", "5.00", "", "", "0 points (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Detailed route violations (flow_route)", "0", "0", "", "", "met", "routed logic", "CI 9cb01aa, flow"
-   "Lock window, fast library, short end (lock_window_fast, own)", "≥ 0.433 ns", "0.4346", "", "", "0.0016 ns (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Lock window, slow library, long end (lock_window_slow, own)", "≤ 2 ns", "1.6117", "", "", "0.388 ns (tt)", "routed logic", "CI 9cb01aa, flow"
-   "Static phase error of the drawn blocks (numira_pfdcp static_phase)", "≤ 60 ps", "44.4", "51.6", "36.0", "8.39 ps (ss)", "layout", "CI 9cb01aa, numira_pfdcp, pfdcp, 30 samples"
+   "Lowest ring frequency (osc_low)", "≤ 600 MHz", "385.3", "295.9", "539.8", "60.2 MHz (ff)", "schematic", "CI b505d3c, vco"
+   "Highest ring frequency (osc_high)", "≥ 1200 MHz", "1639.2", "1304.8", "2145.2", "105 MHz (ss)", "schematic", "CI b505d3c, vco"
+   "Least band overlap (osc_overlap)", "≥ 10 %", "51.5", "41.0", "58.1", "31 points (ss)", "schematic", "CI b505d3c, vco"
+   "Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own)", "≥ 1200 MHz", "", "1318.4", "", "118 MHz (ss)", "schematic", "CI b505d3c, vco"
+   "Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own)", "≤ 600 MHz", "", "", "551.3", "48.7 MHz (ff)", "schematic", "CI b505d3c, vco"
+   "Band reach after drift (band_drift, own)", "≥ 0 %", "3.29", "2.21", "4.68", "2.21 points (ss)", "schematic", "CI b505d3c, drift"
+   "Loop bandwidth, least (loop_bw_low)", "≥ 1.2 MHz", "2.341", "2.087", "2.472", "0.887 MHz (ss)", "model of layout", "CI b505d3c, model"
+   "Loop bandwidth, greatest (loop_bw_high)", "≤ 4 MHz", "3.092", "2.712", "3.293", "0.707 MHz (ff)", "model of layout", "CI b505d3c, model"
+   "Phase margin, least (loop_pm)", "≥ 50°", "55.7", "54.4", "56.5", "4.42° (ss)", "model of layout", "CI b505d3c, model"
+   "Static phase error, \|mean\| + 3σ (static_phase)", "±60 ps", "44.3", "50.1", "37.8", "9.9 ps (ss)", "layout", "CI b505d3c, pfdcp, 30 samples"
+   "Static phase error before mismatch (static_phase_nominal, own)", "±60 ps", "+10.4", "+10.3", "+10.3", "49.6 ps (tt)", "layout", "CI b505d3c, pfdcp"
+   "Dead zone, worst sample (dead_zone, own)", "≤ 10 %", "6.1", "7.8", "8.5", "1.5 points (ff)", "layout", "CI b505d3c, pfdcp, 30 samples"
+   "Duty cycle, mean ± 3σ (duty)", "47 to 53 %", "48.76 to 51.01", "48.18 to 51.73", "49.07 to 50.53", "1.18 points (ss)", "schematic", "CI b505d3c, duty, 30 samples"
+   "Duty cycle before mismatch (duty_nominal, own)", "47 to 53 %", "49.90", "49.98", "49.80", "2.8 points (ff)", "schematic", "CI b505d3c, duty"
+   "Divider periods in error, M = 6 to 12 (divn_errors, own)", "0", "0", "0", "0", "met", "schematic", "CI b505d3c, divn"
+   "Preset settle from 0 V (preset_settle, own)", "≤ 500 ns", "156", "200", "132", "300 ns (ss)", "layout", "CI b505d3c, preset"
+   "Reference spur (ref_spur)", "≤ −32 dBc", "−68.1", "−64.3", "−77.6", "32.3 dBc (ss)", "layout", "CI b505d3c, loop"
+   "Power at 1.2 GHz into 1 pF (power)", "≤ 14 mW", "6.41", "", "", "7.59 mW (tt)", "layout", "CI b505d3c, loop"
+   "Lock error, last 16 cycles (lock_typical, lock_corners)", "≤ 100 ps", "29.3", "64.0", "8.8", "36 ps (ss)", "layout", "CI b505d3c, loop"
+   "Model against transistors on the phase step (model_agreement)", "≤ 20 %", "4.8", "5.7", "4.4", "14.3 points (ss)", "model and layout", "CI b505d3c, loop"
+   "Integrated jitter, 10 kHz to 25 MHz (jitter)", "≤ 12 ps", "4.21", "5.26", "3.50", "6.74 ps (ss)", "model of layout, estimate", "CI b505d3c, model"
+   "Integrated jitter, stretch (jitter_stretch)", "≤ 9 ps", "4.21", "5.26", "3.50", "3.74 ps (ss)", "model of layout, estimate", "CI b505d3c, model"
+   "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.65", "1.63", "1.63", "2.35 µs (tt)", "model of layout", "CI b505d3c, model"
+   "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.97", "11.93", "11.93", "13 µs (tt)", "model of layout", "CI b505d3c, model"
+   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.61", "", "", "2.39 µs (tt)", "layout and RTL", "CI b505d3c, standby"
+   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI b505d3c, standby"
+   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.008", "", "", "4.99 mV (tt)", "layout and RTL", "CI b505d3c, standby"
+   "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI b505d3c, model"
+   "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI b505d3c, logic"
+   "Logic bench cases (logic_cases)", "≥ 7", "21", "", "", "14 7 (tt)", "model of layout and RTL", "CI b505d3c, logic"
+   "Unknown output bits after reset (logic_reset)", "0", "0", "", "", "met", "RTL", "CI b505d3c, logic"
+   "Setup slack, slow library, 5 % derate (flow_setup_slow)", "≥ 0 ns", "2.156", "", "", "2.16 ns (tt)", "routed logic", "CI b505d3c, flow"
+   "Hold slack, slow library, 5 % derate (flow_hold_slow)", "≥ 0 ns", "0.309", "", "", "0.309 ns (tt)", "routed logic", "CI b505d3c, flow"
+   "Setup slack, fast library, 5 % derate (flow_setup_fast)", "≥ 0 ns", "3.642", "", "", "3.64 ns (tt)", "routed logic", "CI b505d3c, flow"
+   "Hold slack, fast library, 5 % derate (flow_hold_fast)", "≥ 0 ns", "0.122", "", "", "0.122 ns (tt)", "routed logic", "CI b505d3c, flow"
+   "Derate, early and late (flow_derate)", "≥ 5 %", "5.00", "", "", "0 points (tt)", "routed logic", "CI b505d3c, flow"
+   "Detailed route violations (flow_route)", "0", "0", "", "", "met", "routed logic", "CI b505d3c, flow"
+   "Lock window, fast library, short end (lock_window_fast, own)", "≥ 0.433 ns", "0.4346", "", "", "0.0016 ns (tt)", "routed logic", "CI b505d3c, flow"
+   "Lock window, slow library, long end (lock_window_slow, own)", "≤ 2 ns", "1.6117", "", "", "0.388 ns (tt)", "routed logic", "CI b505d3c, flow"
+   "Static phase error of the drawn blocks (numira_pfdcp static_phase)", "≤ 60 ps", "44.3", "50.1", "37.8", "9.9 ps (ss)", "layout", "CI b505d3c, numira_pfdcp, pfdcp, 30 samples"
 
 Figures in bold miss their limit and stand in the pending list. Stretch rows are printed and
 gate nothing. The jitter figures are estimates from simulated sensitivities and device noise:
 the ring's impulse sensitivity from charge kicks and the ``.noise`` of the ring, bias, pump and
 R1 at their bias points, taken through the loop's transfer functions with the reference taken
 as noiseless. They are not the jitter of a noiseless run. At ss the estimate splits into
-2.7 ps from the ring stages, 4.1 ps from the ring's source and bias devices, 1.2 ps from the
-bias filters' resistors, 1.2 ps from the pump and 1.1 ps from R1 (CI 9cb01aa, model). The filtered bias took the
+2.7 ps from the ring stages, 4.1 ps from the ring's source and bias devices, 1.1 ps from the
+bias filters' resistors, 1.2 ps from the pump and 1.0 ps from R1 (CI b505d3c, model). The filtered bias took the
 estimate from 46.6, 54.0 and 41.8 ps (CI bd145da) to the figures above.
 
 The static phase row reads 44.4, 51.6 and 36.0 ps at tt, ss and ff on the redrawn PFD and

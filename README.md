@@ -35,9 +35,11 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 9cb01aa (2026-12-23, `signoff run
-signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI 9cb01aa). The commits after it change
-only documents and the pending list. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
+The figures come from the clean-clone run of `.ci/run` on b505d3c (2026-12-23, `signoff run
+signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI b505d3c), whose spec check passed 39 of
+39 rows. That run failed only on the planted filter bypass fault, whose patch no longer applied
+over a changed comment in numira_vco. The commits after it carry the patch over the comment and
+change a comment line of the loop deck and the documents, so no circuit or bench differs. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
 ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
@@ -52,33 +54,33 @@ the tt column.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (osc_low) | ≤ 600 MHz | 381.2 | 294.8 | 529.4 | vco | schematic |
-| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1626.4 | 1301.0 | 2115.9 | vco | schematic |
-| Least band overlap (osc_overlap) | ≥ 10 % | 52.1 | 41.2 | 59.0 | vco | schematic |
-| Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own) | ≥ 1200 MHz |  | 1304.7 |  | vco | schematic |
-| Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz |  |  | 545.5 | vco | schematic |
-| Band reach after drift (band_drift, own) | ≥ 0 % | 2.96 | 1.92 | 6.21 | drift | schematic |
-| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.365 | 2.058 | 2.497 | model | model of layout |
-| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.083 | 2.680 | 3.318 | model | model of layout |
-| Phase margin, least (loop_pm) | ≥ 50° | 55.7 | 54.6 | 56.4 | model | model of layout |
-| Static phase error, \|mean\| + 3σ (static_phase) | ±60 ps | 44.4 | 51.6 | 36.0 | pfdcp, 30 samples | layout |
-| Static phase error before mismatch (static_phase_nominal, own) | ±60 ps | +10.5 | +10.4 | +10.4 | pfdcp | layout |
-| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 6.3 | 6.4 | 8.7 | pfdcp, 30 samples | layout |
+| Lowest ring frequency (osc_low) | ≤ 600 MHz | 385.3 | 295.9 | 539.8 | vco | schematic |
+| Highest ring frequency (osc_high) | ≥ 1200 MHz | 1639.2 | 1304.8 | 2145.2 | vco | schematic |
+| Least band overlap (osc_overlap) | ≥ 10 % | 51.5 | 41.0 | 58.1 | vco | schematic |
+| Highest frequency at ss, −40 °C, 1.71 V (osc_high_cold, own) | ≥ 1200 MHz |  | 1318.4 |  | vco | schematic |
+| Lowest frequency at ff, 125 °C, 1.71 V (osc_low_hot, own) | ≤ 600 MHz |  |  | 551.3 | vco | schematic |
+| Band reach after drift (band_drift, own) | ≥ 0 % | 3.29 | 2.21 | 4.68 | drift | schematic |
+| Loop bandwidth, least (loop_bw_low) | ≥ 1.2 MHz | 2.341 | 2.087 | 2.472 | model | model of layout |
+| Loop bandwidth, greatest (loop_bw_high) | ≤ 4 MHz | 3.092 | 2.712 | 3.293 | model | model of layout |
+| Phase margin, least (loop_pm) | ≥ 50° | 55.7 | 54.4 | 56.5 | model | model of layout |
+| Static phase error, \|mean\| + 3σ (static_phase) | ±60 ps | 44.3 | 50.1 | 37.8 | pfdcp, 30 samples | layout |
+| Static phase error before mismatch (static_phase_nominal, own) | ±60 ps | +10.4 | +10.3 | +10.3 | pfdcp | layout |
+| Dead zone, worst sample (dead_zone, own) | ≤ 10 % | 6.1 | 7.8 | 8.5 | pfdcp, 30 samples | layout |
 | Duty cycle, mean ± 3σ (duty) | 47 to 53 % | 48.76 to 51.01 | 48.18 to 51.73 | 49.07 to 50.53 | duty, 30 samples | schematic |
 | Duty cycle before mismatch (duty_nominal, own) | 47 to 53 % | 49.90 | 49.98 | 49.80 | duty | schematic |
 | Divider periods in error, M = 6 to 12 (divn_errors, own) | 0 | 0 | 0 | 0 | divn | schematic |
-| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 160 | 206 | 135 | preset | layout |
-| Reference spur (ref_spur) | ≤ −32 dBc | −75.3 | −64.3 | −76.2 | loop | layout |
-| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 6.32 |  |  | loop | layout |
-| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 19.1 | 65.2 | 9.7 | loop | layout |
-| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 7.6 | 6.0 | 4.2 | loop | model and layout |
-| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | 4.22 | 5.27 | 3.55 | model | model of layout, estimate |
-| Integrated jitter, stretch (jitter_stretch) | ≤ 9 ps | 4.22 | 5.27 | 3.55 | model | model of layout, estimate |
-| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.63 | 1.65 | model | model of layout |
+| Preset settle from 0 V (preset_settle, own) | ≤ 500 ns | 156 | 200 | 132 | preset | layout |
+| Reference spur (ref_spur) | ≤ −32 dBc | −68.1 | −64.3 | −77.6 | loop | layout |
+| Power at 1.2 GHz into 1 pF (power) | ≤ 14 mW | 6.41 |  |  | loop | layout |
+| Lock error, last 16 cycles (lock_typical, lock_corners) | ≤ 100 ps | 29.3 | 64.0 | 8.8 | loop | layout |
+| Model against transistors on the phase step (model_agreement) | ≤ 20 % | 4.8 | 5.7 | 4.4 | loop | model and layout |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | ≤ 12 ps | 4.21 | 5.26 | 3.50 | model | model of layout, estimate |
+| Integrated jitter, stretch (jitter_stretch) | ≤ 9 ps | 4.21 | 5.26 | 3.50 | model | model of layout, estimate |
+| Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.63 | 1.63 | model | model of layout |
 | Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 11.93 | 11.93 | model | model of layout |
 | Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 |  |  | standby | layout and RTL |
 | Band pins changed across standby (standby_band_kept, own) | 0 | 0 |  |  | standby | layout and RTL |
-| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.010 |  |  | standby | layout and RTL |
+| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.008 |  |  | standby | layout and RTL |
 | Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model of layout |
 | Logic bench failures (logic_bench) | 0 | 0 |  |  | logic | model of layout and RTL |
 | Logic bench cases (logic_cases) | ≥ 7 | 21 |  |  | logic | model of layout and RTL |
@@ -91,13 +93,13 @@ the tt column.
 | Detailed route violations (flow_route) | 0 | 0 |  |  | flow | routed logic |
 | Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 |  |  | flow | routed logic |
 | Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 |  |  | flow | routed logic |
-| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ≤ 60 ps | 44.4 | 51.6 | 36.0 | pfdcp, 30 samples | layout |
+| Static phase error of the drawn blocks (numira_pfdcp static_phase) | ≤ 60 ps | 44.3 | 50.1 | 37.8 | pfdcp, 30 samples | layout |
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
 the jitter of a noiseless run. By source at ss it reads 2.7 ps from the ring stages, 4.1 ps
-from the ring's source and bias devices, 1.2 ps from the bias filters' resistors, 1.2 ps from
-the pump and 1.1 ps from R1 (model bench, CI 9cb01aa), against 54.0 ps before the ring's bias
+from the ring's source and bias devices, 1.1 ps from the bias filters' resistors, 1.2 ps from
+the pump and 1.0 ps from R1 (model bench, CI b505d3c), against 54.0 ps before the ring's bias
 was filtered. The relock figures are from the model bench run at 125 °C at each corner's
 process and supply. The standby rows run the transistor loop with the control logic in
 ngspice's d_cosim (see `doc/logic.rst`). The lock window must lie between the longest PFD
@@ -126,7 +128,7 @@ lock window's margin, the crossings of every block and the release follow next.
 |---|---|---|
 | review-vmid-mismatch (own) | vmid sigma 13.6 to 19.6 mV | vmid from the bandgap holds 1.01 to 1.03 V at every corner and crossing, but mismatch of its branch mirrors spreads it past 0.99 to 1.04 V at three sigma. The mend is a trim of Rmid or a larger mirror |
 | review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
-| ci-wall (own) | 40 min 45 s of wall time | `.ci/run` on a clean clone (CI 9cb01aa), against the 30-minute aim. The loop bench at ss is the longest item |
+| ci-wall (own) | 38 min 13 s of wall time | `.ci/run` on a clean clone (CI b505d3c), against the 30-minute aim. The loop bench now waits at a coarse step, and the spec check's longest items are the standby bench and the loop bench |
 
 ## Getting started
 
@@ -345,7 +347,17 @@ were drawn and before the ring's bias was filtered, and were not measured again.
 | divn | 201 s | 220 s | 198 s | one a corner |
 | preset | 2 s | 2 s | 2 s | one a corner |
 
-The clean-clone `.ci/run` on 9cb01aa, with an empty HOME, took 40 min 45 s of wall time and
+The clean-clone `.ci/run` on b505d3c, with an empty HOME, took 38 min 13 s of wall time and
+169.8 min of CPU (10054 s user and 132 s system), with a niced `make` on a second clean clone
+(exit 0) and two niced loop bench trials of another worker sharing the machine. Its spec check
+passed 39 of 39 rows in 33.6 minutes, and `signoff/numira_pfdcp.toml` ended in SIGNOFF PASS,
+but `signoff/numira.toml` ended in SIGNOFF FAIL because the patch of the filter bypass fault no
+longer applied over a changed comment in numira_vco. The patch was carried over (ef82242) and a
+second clean-clone run started on 4439481. The loop bench now runs through ngspice's shared
+library with a coarse step ceiling while the ring is stopped, which halves its CPU at ss
+(937 s against 1905 s in its transistor run, with every figure unchanged).
+
+The earlier clean-clone `.ci/run` on 9cb01aa, with an empty HOME, took 40 min 45 s of wall time and
 189.6 min of CPU (11251 s user and 127 s system) on an 8-core machine of the chip kind, with a
 `make` on a second clean clone (niced, 37 min 28 s) sharing the machine. Both configurations
 ended in SIGNOFF PASS, with all five planted faults caught. The spec check of
