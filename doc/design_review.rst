@@ -600,8 +600,9 @@ The review's findings:
      - serious
      - The window stays 58 to 71, because no window closes this end. vmid must be held at
        about 0.99 to 1.04 V at every corner, crossing and extreme.
-     - ``review-calfail-window`` in the pending list. The cal_fail window bench at every
-       extreme of each corner once vmid changes.
+     - The cal_fail window bench at every extreme of each corner, rerun on the bandgap's vmid
+       (Review of the bandgap for vmid), where the window 58 to 71 closes both ends without
+       mismatch. ``review-vmid-mismatch`` in the pending list for vmid's spread with mismatch.
    * - W2
      - No test pinned either end of the window. The logic bench's readings lay at 46 to 68,
        so REACH_HIGH could be anything from 69 up and REACH_LOW anything from 48 to 63.
@@ -761,7 +762,10 @@ release, and stand in the pending list until then.
        the loop closes. The drawn blocks' configuration runs beside the loop's.
      - The standby bench now takes about 15 min at tt (KLU, a coarser step before the first
        lock). The clean-clone ``.ci/run`` of 9cb01aa took 40 min 45 s, led by the loop bench at
-       ss, and the 30-minute aim stands in the pending list.
+       ss. The loop bench now holds its fine step ceiling only while the ring runs (its run at
+       ss took 937 s of CPU against 1905 s, every figure unchanged), and the clean-clone run of
+       b505d3c took 38 min 13 s and 169.8 min of CPU with other work sharing the machine. The
+       30-minute aim still stands in the pending list.
    * - V12
      - A bypassed filter still carries its capacitor, which a 10 uA line charges too slowly
        for the first band count.
