@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -138,11 +137,6 @@ def standby_deck(env, image, stop, vstart, solver):
     ])
 
 
-def cpu_time():
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    return used.ru_utime + used.ru_stime
-
-
 def ramp(time):
     return min(max(time / PIN_EDGE, 0.0), 1.0)
 
@@ -170,7 +164,7 @@ class Schedule:
         self.started = False
         self.points = 0
         self.report_at = PROGRESS_EVERY
-        self.cpu_start = cpu_time()
+        self.cpu_start = loop.own_cpu()
 
     def next_falling_edge(self, time):
         cycles = math.ceil((time - REF_FIRST - T_REF / 2) / T_REF)
@@ -191,7 +185,7 @@ class Schedule:
         self.points += 1
         if time >= self.report_at:
             self.report_at += PROGRESS_EVERY
-            print(f"at {time * 1e6:.1f} us: {self.points} time points, {cpu_time() - self.cpu_start:.0f} s of CPU, "
+            print(f"at {time * 1e6:.1f} us: {self.points} time points, {loop.own_cpu() - self.cpu_start:.0f} s of CPU, "
                   f"phase {self.phase}", flush=True)
         self.locked = locked
         if rising:
@@ -280,11 +274,11 @@ def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, solver):
     try:
         spice.command(f"source {deck}")
         spice.command("stop when v(done) > 0.5")
-        schedule.cpu_start = cpu_time()
+        schedule.cpu_start = loop.own_cpu()
         wall = clock.monotonic()
         print(f"running the transistor loop with the logic in d_cosim, at most {stop * 1e6:.1f} us", flush=True)
         spice.command("run")
-        cpu_s = cpu_time() - schedule.cpu_start
+        cpu_s = loop.own_cpu() - schedule.cpu_start
         spice.command("rusage all")
     finally:
         os.chdir(home)

@@ -803,3 +803,10 @@ A redraw changes every sample's draw
    The mismatch draws follow the device order of the extracted netlist, so a layout change that
    only cut wiring moved static_phase at ss from 58.3 to 62.7 ps on a new draw. Compare layouts
    by their statistics, or rerun with only widths changed so that the draws stay paired.
+
+Planted fault's patch broke on a comment
+   A comment on vmid in numira_vco was reworded for the bandgap, and the filter bypass fault's
+   patch carried the old comment as context. The clean-clone CI of b505d3c passed every row but
+   ended in SIGNOFF FAIL, because the patch no longer applied and a fault that can't be planted
+   fails. The patch's context lines now carry the new comment (ef82242), and what the patch
+   changes is the same. Edit a circuit's lines near a planted fault's hunk only with its patch.
