@@ -128,7 +128,7 @@ lock window's margin, the crossings of every block and the release follow next.
 |---|---|---|
 | review-vmid-mismatch (own) | vmid sigma 13.6 to 19.6 mV | vmid from the bandgap holds 1.01 to 1.03 V at every corner and crossing, but mismatch of its branch mirrors spreads it past 0.99 to 1.04 V at three sigma. The mend is a trim of Rmid or a larger mirror |
 | review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
-| ci-wall (own) | 38 min 13 s of wall time | `.ci/run` on a clean clone (CI b505d3c), against the 30-minute aim. The loop bench now waits at a coarse step, and the spec check's longest items are the standby bench and the loop bench |
+| ci-wall (own) | 34 min 25 s of wall time | `.ci/run` on a clean clone (CI 903d7b4), against the 30-minute aim. The loop bench now waits at a coarse step, and the spec check's longest items are the standby bench and the loop bench |
 
 ## Getting started
 
@@ -356,6 +356,12 @@ longer applied over a changed comment in numira_vco. The patch was carried over 
 second clean-clone run started on 4439481. The loop bench now runs through ngspice's shared
 library with a coarse step ceiling while the ring is stopped, which halves its CPU at ss
 (937 s against 1905 s in its transistor run, with every figure unchanged).
+
+A third clean-clone `.ci/run`, of 903d7b4 (which moves only a CPU helper of the standby bench
+and documents after 4439481), took 34 min 25 s of wall time and 166.6 min of CPU (9860 s user
+and 133 s system) with a niced `make` beside it, and exited 0 with SIGNOFF PASS on both
+configurations and the same figures. The `make` on its own clean clone exited 0 in 24 min 42 s
+and ended with the loop rows at tt. On a 2-core machine that CPU time needs about 85 minutes.
 
 The earlier clean-clone `.ci/run` on 9cb01aa, with an empty HOME, took 40 min 45 s of wall time and
 189.6 min of CPU (11251 s user and 127 s system) on an 8-core machine of the chip kind, with a
