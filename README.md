@@ -353,7 +353,8 @@ The clean-clone `.ci/run` on b505d3c, with an empty HOME, took 38 min 13 s of wa
 passed 39 of 39 rows in 33.6 minutes, and `signoff/numira_pfdcp.toml` ended in SIGNOFF PASS,
 but `signoff/numira.toml` ended in SIGNOFF FAIL because the patch of the filter bypass fault no
 longer applied over a changed comment in numira_vco. The patch was carried over (ef82242) and a
-second clean-clone run started on 4439481. The loop bench now runs through ngspice's shared
+second clean-clone run, of 4439481, exited 0 in 35 min 4 s and 173.0 min of CPU with SIGNOFF PASS
+on both configurations. The loop bench now runs through ngspice's shared
 library with a coarse step ceiling while the ring is stopped, which halves its CPU at ss
 (937 s against 1905 s in its transistor run, with every figure unchanged).
 
