@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ FILTER_FREQUENCIES = (1e3, 1e5, 1e6, 1e7, 1e9)
 PRESET_TOLERANCE = 5e-3
 PRESET_STEP = 10e-9
 SETTLE_SHARE = 0.01
+FIT_WORKERS = 4
 
 # Ring timing, per band
 RING_START = 12e-9
@@ -573,11 +575,17 @@ def fit(env, out_dir):
         "divider": divider_deck(env, cells, out_dir / "fit_divider.sp"),
     })
 
-    # Run the decks one after another, so the fit holds one core
-    texts = {}
-    for name, deck in decks.items():
-        texts[name] = run_ngspice(deck, out_dir / f"fit_{name}.log")
+    # Run the decks side by side
+    # The fit opens every loop, standby and logic bench and every planted fault's model run,
+    # and its decks share nothing, so running them together takes about a minute off each.
+    def run(name):
+        text = run_ngspice(decks[name], out_dir / f"fit_{name}.log")
         print(f"fit: {name} bench done", flush=True)
+        return text
+
+    with ThreadPoolExecutor(min(FIT_WORKERS, os.cpu_count() or 1)) as pool:
+        running = {name: pool.submit(run, name) for name in decks}
+    texts = {name: job.result() for name, job in running.items()}
 
     params = {"vdd": vdd}
 
