@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 T_REF_NS = T_REF * 1e9
 N_VALUES = range(12, 25, 2)
+MODEL_WORKERS = 4
 VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
 
 # Transistor loop
@@ -256,9 +258,16 @@ def model_mode(env):
     # Cold lock at every N, then relock
     start = child_cpu()
     image = compile_model(env, "numira_model_tb")
+    cases = [(f"cold_{n}", ["+case=cold", f"+n={n}"]) for n in N_VALUES]
+    cases += [(f"relock_{n}", ["+case=relock", f"+n={n}", f"+standby_us={STANDBY_US}"])
+              for n in (min(N_VALUES), max(N_VALUES))]
+    with ThreadPoolExecutor(min(MODEL_WORKERS, os.cpu_count() or 1)) as pool:
+        running = {name: pool.submit(run_model, env, image, name, plusargs) for name, plusargs in cases}
+    outcomes = {name: job.result() for name, job in running.items()}
+
     cold = {}
     for n in N_VALUES:
-        found, failures = run_model(env, image, f"cold_{n}", ["+case=cold", f"+n={n}"])
+        found, failures = outcomes[f"cold_{n}"]
         report(f"cold start at N = {n}", found, failures)
         cold[n] = (found, failures)
     broken = [n for n, (found, failures) in cold.items() if "cold_lock_us" not in found or failures]
@@ -266,8 +275,7 @@ def model_mode(env):
         figures["cold_lock_us"] = max(found["cold_lock_us"] for found, _ in cold.values())
     relock = []
     for n in (min(N_VALUES), max(N_VALUES)):
-        found, failures = run_model(env, image, f"relock_{n}", ["+case=relock", f"+n={n}",
-                                                                f"+standby_us={STANDBY_US}"])
+        found, failures = outcomes[f"relock_{n}"]
         report(f"standby and relock at N = {n}", found, failures)
         relock.append(found.get("relock_us") if not failures else None)
     if None not in relock:
