@@ -54,9 +54,10 @@ curves.
 Fit
 ---
 
-``python3 model/fit.py --out DIR`` runs the benches below one after another at the corner in
-``$SIGNOFF_HEADER`` and writes ``DIR/numira_params.txt``, one ``name value`` line each in SI
-units. ``fit(env, out_dir)`` does the same from Python and returns the values.
+``python3 model/fit.py --out DIR`` runs the benches below at the corner in
+``$SIGNOFF_HEADER``, up to four ngspice runs side by side, and writes
+``DIR/numira_params.txt``, one ``name value`` line each in SI units. The decks share nothing,
+so the parameters do not depend on the order in which the runs end. ``fit(env, out_dir)`` does the same from Python and returns the values.
 
 .. list-table::
    :header-rows: 1
