@@ -32,6 +32,7 @@ PIN_DELAY = 50e-12
 LOGIC_DELAY = 300e-12
 STEP_RUNNING = loop.STEP_MAX
 ACQUIRE_CEILING = 3
+ACQUIRE_UNTIL = "close"
 ACQUIRE_TIME = 0.6e-6
 STEP_STOPPED = T_REF / 4
 RUN_LEVEL = 0.1
@@ -144,11 +145,12 @@ def ramp(time):
 class Schedule:
     """Standby pin, step limit and end of the run, decided from the logic's lock flag."""
 
-    def __init__(self, vdd, hold, ceiling, acquire=1):
+    def __init__(self, vdd, hold, ceiling, acquire=1, acquire_until=ACQUIRE_UNTIL):
         self.vdd = vdd
         self.hold = hold
         self.ceiling = ceiling
         self.acquire = acquire
+        self.acquire_until = acquire_until
         self.closed = None
         self.spice = None
         self.phase = "start"
@@ -222,12 +224,19 @@ class Schedule:
         elif self.phase == "tail" and time >= self.tail_end:
             self.finish(time)
 
+    def acquiring(self, time):
+        if self.phase != "start":
+            return False
+        if self.acquire_until == "lock":
+            return self.locked_since is None
+        return self.closed is None or time < self.closed + ACQUIRE_TIME
+
     def step_limit(self, time):
         if self.ceiling == "always":
             return STEP_RUNNING
         if not self.running:
             return None
-        if self.phase == "start" and (self.closed is None or time < self.closed + ACQUIRE_TIME):
+        if self.acquiring(time):
             return STEP_RUNNING * self.acquire
         return STEP_RUNNING
 
@@ -239,7 +248,7 @@ class Schedule:
         raise BenchError(f"no value for the external source {name}")
 
 
-def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, solver):
+def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, acquire_until, solver):
     """Run the deck in ngspice's shared library and return the saved vectors and the CPU time."""
     vdd = env["vdd"]
     stop = RESET_RELEASE + LOCK_TIMEOUT + LOCK_HOLD + hold + RELOCK_TIMEOUT + 1e-6
@@ -254,8 +263,10 @@ def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, solver):
     # Nothing is measured from the ring's start until the loop has acquired, so the ceiling is
     # raised by the acquire factor until ACQUIRE_TIME after the first loop close. The loop then
     # settles at the fine ceiling for about 0.8 us, which leaves vctrl at standby entry within
-    # 0.1 mV of a run at the fine ceiling throughout.
-    schedule = Schedule(vdd, hold, ceiling, acquire)
+    # 0.1 mV of a run at the fine ceiling throughout. Keeping the raised ceiling until the first
+    # rise of lock (--acquire-until lock) leaves vctrl 2.2 mV higher when the pump is tristated
+    # and moves the droop figure, so it is not the default.
+    schedule = Schedule(vdd, hold, ceiling, acquire, acquire_until)
     spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable", "cp_enable"],
                           watch=schedule.watch,
                           step_limit=schedule.step_limit, external=schedule.external)
@@ -435,8 +446,10 @@ def main():
     parser.add_argument("--trtol", type=float, default=TRTOL,
                         help="ngspice's truncation tolerance with the logic's code models in the circuit")
     parser.add_argument("--acquire-ceiling", type=float, default=ACQUIRE_CEILING,
-                        help="factor on the step ceiling from the ring's start until ACQUIRE_TIME after the "
-                             "first loop close")
+                        help="factor on the step ceiling from the ring's start until the acquisition ends")
+    parser.add_argument("--acquire-until", choices=["lock", "close"], default=ACQUIRE_UNTIL,
+                        help="end the acquisition at the first rise of lock, or ACQUIRE_TIME after the first "
+                             "loop close")
     parser.add_argument("--solver", choices=["klu", "sparse"], default="klu",
                         help="ngspice's direct linear solver")
     args = parser.parse_args()
@@ -465,10 +478,12 @@ def main():
         print(f"filter at {vstart:.4f} V (vmid), preset step of {cycles} cycles", flush=True)
 
         # Run the transistor loop
+        acquisition = ("until the first lock" if args.acquire_until == "lock"
+                       else f"until {ACQUIRE_TIME * 1e6:g} us after the first close")
         print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}, trtol {args.trtol:g}, "
-              f"{args.acquire_ceiling:g} times the ceiling in acquisition, {args.solver} solver", flush=True)
+              f"{args.acquire_ceiling:g} times the ceiling {acquisition}, {args.solver} solver", flush=True)
         time, data, cpu_s = run_transistors(env, image, hold, args.ceiling, vstart, args.trtol,
-                                            args.acquire_ceiling, args.solver)
+                                            args.acquire_ceiling, args.acquire_until, args.solver)
         write_csv(env["dir"] / "standby.csv", time, data, vdd)
         write_lines(env["dir"] / "standby_lines.csv", time, data)
         figures = standby_figures(time, data, vdd)

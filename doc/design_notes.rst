@@ -649,6 +649,14 @@ Coarser steps that saved nothing
    held until 1.0 us after the first close left vctrl 0.33 mV off at standby entry, so it now
    ends 0.6 us after the close, where entry lies within 0.06 mV of a fine-step run.
 
+Raised ceiling held until the first lock
+   Keeping the threefold ceiling from the ring's start until the first rise of lock cut the
+   standby run from 213,057 to 186,229 time points, but the pump was tristated with vctrl at
+   0.92317 V against 0.92100 V, and the droop read 0.009 mV against 0.008 mV (schematic loop
+   with the extracted PFD and pump, tt). The loop is still settling when lock first rises, so
+   the ceiling still drops 0.6 us after the first close, and the lock setting is left as the
+   bench's ``--acquire-until lock``.
+
 Bench targets without their layouts
    The bench targets did not depend on the drawn blocks' GDS, so make on a clean clone stopped
    on a missing numira_pfd.gds, while CI's make check built the layouts first. Every bench

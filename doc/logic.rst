@@ -590,6 +590,22 @@ default sparse solver to the printed digits in 825 s of CPU against 954 s
 (``standby_sparse``). The first lock cannot come sooner, because the lock detector's count
 restarts when the pump closes.
 
+You can keep the raised ceiling until the first rise of lock instead, with
+``--acquire-until lock``. The fine ceiling then holds only for the reference cycle that lock
+must stay high before standby, and from there on. It saves about 27,000 time points (13 %)
+and 54 to 97 s of CPU, but the loop has not settled when lock first rises: vctrl comes out
+2.2 mV higher when the pump is tristated and the droop moves by one printed digit, so the
+default stays at 0.6 µs after the close (``--acquire-until close``). The table below gives
+both runs.
+
+With the ring stopped, the hold costs about 1840 time points a microsecond, which is 37 a
+reference cycle, and they all follow the reference edges. ngspice cuts the step to a tenth after
+each of the source's four breakpoints a cycle, follows the driver's edges in steps of 25 to
+70 ps, and then at most doubles the step at each point, which takes about seven points to get
+back to 4 ns before the next edge. The logic's outputs do not move in the hold, so d_cosim's
+events add no time points, and the step never reaches the 5 ns ceiling. Neither a higher
+ceiling nor fewer logic events would shorten the hold.
+
 ``dev/standby_steps.toml`` keeps the comparisons of the step control outside sign-off. Its
 first two benches ran with the bench's earlier start (an empty filter, the whole preset step
 and trtol 1), with 2 µs of standby, once with the ceiling above and once with the ceiling held
@@ -604,6 +620,63 @@ the trtol of 1 that ngspice would pick (``signoff sim dev/standby_steps.toml sta
 the run below to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 against
 0.97870 V when the pump was tristated), in 293,915 time points and 1901 s of CPU against
 256,307 and 1716 s.
+
+Its last two benches, ``standby_acquire_close`` and ``standby_acquire_lock``, end the raised
+ceiling 0.6 µs after the first close and at the first rise of lock. Both are runs of the
+schematic loop with the extracted PFD and pump at tt, with 20 µs of standby (``signoff sim
+dev/standby_steps.toml standby_acquire_lock --corner tt_025C_1v80``, and the same for
+``standby_acquire_close``), and they ran side by side on a loaded machine. Each setting was
+also run as the bench's default, with ``signoff sim signoff/numira.toml standby --corner
+tt_025C_1v80``: the 0.6 µs setting before the option was added, and the lock setting with its
+default changed for that run only. Each setting printed the same figures in both of its runs,
+and only the CPU and wall times follow the machine's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Until 0.6 µs after the close
+     - Until the first lock
+   * - relock_us
+     - 1.610
+     - 1.610
+   * - band_changes
+     - 0
+     - 0
+   * - vctrl_droop_mv
+     - 0.008
+     - 0.009
+   * - lock_us
+     - 3.895
+     - 3.896
+   * - vctrl at the pump's tristate (4.101 µs)
+     - 0.92100 V
+     - 0.92317 V
+   * - vctrl at the pump's closing (24.301 µs)
+     - 0.92100 V
+     - 0.92318 V
+   * - filtered lines at standby entry, pbias, nbias, vmid
+     - -0.145, -0.290, -1.214 mV
+     - -0.143, -0.287, -1.211 mV
+   * - vctrl over a cycle at standby entry
+     - 0.92080 V
+     - 0.92068 V
+   * - filtered lines at the end of the run, pbias, nbias, vmid
+     - +0.002, -0.001, -0.027 mV
+     - +0.002, -0.011, -0.053 mV
+   * - vctrl at the end less vctrl at entry, cycle means
+     - +0.138 mV
+     - +0.314 mV
+   * - time points
+     - 213,057
+     - 186,229
+   * - CPU and wall time of the transistor run, dev benches side by side
+     - 1026 s, 1043 s
+     - 929 s, 941 s
+   * - CPU and wall time of the transistor run, as the default
+     - 935 s, 954 s
+     - 881 s, 884 s
 
 .. list-table::
    :header-rows: 1

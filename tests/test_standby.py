@@ -103,8 +103,8 @@ def test_step_ceiling_holds_only_while_the_ring_runs():
     assert plan.step_limit(3e-6) == standby.STEP_RUNNING
 
 
-def test_step_ceiling_is_raised_only_until_the_acquisition_ends():
-    plan = standby.Schedule(VDD, HOLD, "running", acquire=3)
+def test_step_ceiling_is_raised_only_until_the_acquisition_time_after_the_close():
+    plan = standby.Schedule(VDD, HOLD, "running", acquire=3, acquire_until="close")
     plan.spice = Breakpoints()
     plan.watch(2.2e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
     assert plan.step_limit(2.2e-6) == pytest.approx(3 * standby.STEP_RUNNING)
@@ -117,6 +117,21 @@ def test_step_ceiling_is_raised_only_until_the_acquisition_ends():
     plan.phase = "relock"
     plan.watch(25e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
     assert plan.step_limit(25e-6) == standby.STEP_RUNNING
+
+
+def test_step_ceiling_is_raised_only_until_the_first_lock():
+    plan = standby.Schedule(VDD, HOLD, "running", acquire=3, acquire_until="lock")
+    plan.spice = Breakpoints()
+    plan.watch(2.2e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
+    assert plan.step_limit(2.2e-6) == pytest.approx(3 * standby.STEP_RUNNING)
+    plan.watch(2.7e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": VDD})
+    assert plan.step_limit(2.7e-6 + 2 * standby.ACQUIRE_TIME) == pytest.approx(3 * standby.STEP_RUNNING)
+
+    # Hold the fine ceiling from the first rise of lock, even if lock falls again
+    plan.watch(4.0e-6, {"run": VDD, "lock": VDD, "enable": VDD, "cp_enable": VDD})
+    assert plan.step_limit(4.0e-6) == standby.STEP_RUNNING
+    plan.watch(4.01e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": VDD})
+    assert plan.step_limit(4.01e-6) == standby.STEP_RUNNING
 
 
 def test_fixed_step_ceiling_holds_through_the_whole_run():
