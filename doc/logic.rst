@@ -591,12 +591,9 @@ default sparse solver to the printed digits in 825 s of CPU against 954 s
 restarts when the pump closes.
 
 You can keep the raised ceiling until the first rise of lock instead, with
-``--acquire-until lock``. The fine ceiling then holds only for the reference cycle that lock
-must stay high before standby, and from there on. It saves about 27,000 time points (13 %)
-and 54 to 97 s of CPU, but the loop has not settled when lock first rises: vctrl comes out
-2.2 mV higher when the pump is tristated and the droop moves by one printed digit, so the
-default stays at 0.6 µs after the close (``--acquire-until close``). The table below gives
-both runs.
+``--acquire-until lock``. The loop has not settled when lock first rises, so that setting moves
+vctrl at the pump's tristate and the droop figure, and the default stays at 0.6 µs after the
+close (design note "Raised ceiling held until the first lock").
 
 With the ring stopped, the hold costs about 1840 time points a microsecond, which is 37 a
 reference cycle, and they all follow the reference edges. ngspice cuts the step to a tenth after
@@ -622,104 +619,9 @@ the run below to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 a
 256,307 and 1716 s.
 
 Its last two benches, ``standby_acquire_close`` and ``standby_acquire_lock``, end the raised
-ceiling 0.6 µs after the first close and at the first rise of lock. Both are runs of the
-schematic loop with the extracted PFD and pump at tt, with 20 µs of standby (``signoff sim
+ceiling 0.6 µs after the first close and at the first rise of lock (``signoff sim
 dev/standby_steps.toml standby_acquire_lock --corner tt_025C_1v80``, and the same for
-``standby_acquire_close``), and they ran side by side on a loaded machine. Each setting was
-also run as the bench's default, with ``signoff sim signoff/numira.toml standby --corner
-tt_025C_1v80``: the 0.6 µs setting before the option was added, and the lock setting with its
-default changed for that run only. Each setting printed the same figures in both of its runs,
-and only the CPU and wall times follow the machine's load.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - Until 0.6 µs after the close
-     - Until the first lock
-   * - relock_us
-     - 1.610
-     - 1.610
-   * - band_changes
-     - 0
-     - 0
-   * - vctrl_droop_mv
-     - 0.008
-     - 0.009
-   * - lock_us
-     - 3.895
-     - 3.896
-   * - vctrl at the pump's tristate (4.101 µs)
-     - 0.92100 V
-     - 0.92317 V
-   * - vctrl at the pump's closing (24.301 µs)
-     - 0.92100 V
-     - 0.92318 V
-   * - filtered lines at standby entry, pbias, nbias, vmid
-     - -0.145, -0.290, -1.214 mV
-     - -0.143, -0.287, -1.211 mV
-   * - vctrl over a cycle at standby entry
-     - 0.92080 V
-     - 0.92068 V
-   * - filtered lines at the end of the run, pbias, nbias, vmid
-     - +0.002, -0.001, -0.027 mV
-     - +0.002, -0.011, -0.053 mV
-   * - vctrl at the end less vctrl at entry, cycle means
-     - +0.138 mV
-     - +0.314 mV
-   * - time points
-     - 213,057
-     - 186,229
-   * - CPU and wall time of the transistor run, dev benches side by side
-     - 1026 s, 1043 s
-     - 929 s, 941 s
-   * - CPU and wall time of the transistor run, as the default
-     - 935 s, 954 s
-     - 881 s, 884 s
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 52 24
-
-   * - Figure
-     - Meaning
-     - Row
-   * - relock_us
-     - standby pin release to the rise of lock
-     - standby_exit
-   * - band_changes
-     - edges on the band pins from standby entry to the end of the run
-     - standby_band_kept (own)
-   * - vctrl_droop_mv
-     - change of vctrl from 200 ns after the pump is tristated to just before it closes,
-       as a magnitude
-     - standby_droop (own)
-   * - lock_us
-     - reset release to the first rise of lock
-     -
-   * - band_before, band_after
-     - band code at the PLL's pins before entry and at the end
-     -
-   * - ring_running_us
-     - time with the run pin high, which sets most of the CPU time
-     -
-   * - model_relock_us
-     - the model's relock case at N = 24 after 20 µs of standby, fitted at the same corner
-     -
-   * - ngspice_cpu_s, time_points
-     - CPU time and accepted time points of the transistor run
-     -
-
-The bench also writes ``standby.csv`` (time, vctrl and the standby, lock, run and cp_enable
-levels, 4000 rows) for plots, and ``standby_lines.csv``, the reference-cycle means of the
-ring's three bias lines on both sides of their filters. It prints the lines at each switch of
-the filters.
-
-The figures below were printed by ``signoff sim signoff/numira.toml standby --corner
-tt_025C_1v80 --samples 0`` (or ``make standby``) at 38d4057, on the transistor loop with the
-extracted PFD and pump and the other blocks from their schematics. The bench and its rows run
-at the typical corner only, and the model bench's relock row covers the corners.
+``standby_acquire_close``).
 
 .. list-table::
    :header-rows: 1
