@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from model import budget, fit  # noqa: E402
-from numira import measure, window  # noqa: E402
+from numira import cores, measure, window  # noqa: E402
 from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
 F_REF = 50e6
@@ -261,9 +260,8 @@ def model_mode(env):
     cases = [(f"cold_{n}", ["+case=cold", f"+n={n}"]) for n in N_VALUES]
     cases += [(f"relock_{n}", ["+case=relock", f"+n={n}", f"+standby_us={STANDBY_US}"])
               for n in (min(N_VALUES), max(N_VALUES))]
-    with ThreadPoolExecutor(min(MODEL_WORKERS, os.cpu_count() or 1)) as pool:
-        running = {name: pool.submit(run_model, env, image, name, plusargs) for name, plusargs in cases}
-    outcomes = {name: job.result() for name, job in running.items()}
+    found = cores.run_on_idle_cores(lambda case: run_model(env, image, *case), cases, MODEL_WORKERS)
+    outcomes = dict(zip((name for name, _ in cases), found))
 
     cold = {}
     for n in N_VALUES:

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from numira import measure  # noqa: E402
+from numira import cores, measure  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -575,17 +574,13 @@ def fit(env, out_dir):
         "divider": divider_deck(env, cells, out_dir / "fit_divider.sp"),
     })
 
-    # Run the decks side by side
-    # The fit opens every loop, standby and logic bench and every planted fault's model run,
-    # and its decks share nothing, so running them together takes about a minute off each.
+    # Run the decks side by side on idle cores
     def run(name):
         text = run_ngspice(decks[name], out_dir / f"fit_{name}.log")
         print(f"fit: {name} bench done", flush=True)
         return text
 
-    with ThreadPoolExecutor(min(FIT_WORKERS, os.cpu_count() or 1)) as pool:
-        running = {name: pool.submit(run, name) for name in decks}
-    texts = {name: job.result() for name, job in running.items()}
+    texts = dict(zip(decks, cores.run_on_idle_cores(run, list(decks), FIT_WORKERS)))
 
     params = {"vdd": vdd}
 
