@@ -48,14 +48,14 @@ test:
 	python3 -m pytest -v tests
 
 # Run the short configurations in the background beside the loop's, and print their logs after it
-# They run niced on two cores, because every extra run on a full machine slows the standby and
-# loop benches, which set the wall time.
+# They run niced on three cores, because every extra run on a full machine slows the standby
+# and loop benches, which set the wall time.
 signoff:
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(filter-out signoff/numira.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config, in the background into build/logs/signoff-$$name.log"; \
-	  nice -n 10 signoff run $$config -j 2 > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  nice -n 10 signoff run $$config -j 3 > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	echo "signoff run signoff/numira.toml"; \
 	signoff run signoff/numira.toml || status=1; \

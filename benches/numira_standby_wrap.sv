@@ -5,6 +5,7 @@
 // vectors are declared [0:N-1] and the deck lists the nodes in index order.
 module numira_standby_wrap #(
   parameter int BAND          = 0,
+  parameter int N             = 24,
   parameter int PRESET_CYCLES = 50
 ) (
   input  wire [0:5]  pins_in,
@@ -12,6 +13,7 @@ module numira_standby_wrap #(
 );
 
   localparam [3:0] ADDR_CONTROL  = 4'h0;
+  localparam [3:0] ADDR_DIVIDE   = 4'h1;
   localparam [3:0] ADDR_OVERRIDE = 4'h2;
 
   // enable, band override on
@@ -67,7 +69,7 @@ module numira_standby_wrap #(
   assign pins_out = {enable, run, cp_enable, preset, divider_rstb, band[0], band[1], band[2], band[3],
                      m[0], m[1], m[2], m[3], lock};
 
-  // Write the band override during the bias step
+  // Write N and the band override during the bias step
   // A search on transistors would take five 64-cycle counts, so the bench loads the band
   // that the fitted tuning curves give and the sequencer counts that as a finished search.
   logic [3:0] cycle;
@@ -83,6 +85,11 @@ module numira_standby_wrap #(
         cycle <= cycle + 1'b1;
       we <= 1'b0;
       case (cycle)
+        4'd2: begin
+          addr  <= ADDR_DIVIDE;
+          wdata <= 8'(N);
+          we    <= 1'b1;
+        end
         4'd4: begin
           addr  <= ADDR_OVERRIDE;
           wdata <= 8'(BAND);

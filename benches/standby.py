@@ -30,7 +30,13 @@ RELOCK_TIMEOUT = 8e-6
 PIN_EDGE = 100e-12
 PIN_DELAY = 50e-12
 LOGIC_DELAY = 300e-12
-STEP_RUNNING = loop.STEP_MAX
+# Run at N = 12, where the ring runs at 600 MHz
+# The fine ceiling keeps the loop bench's 50 points a ring cycle, which at 600 MHz is twice the
+# loop bench's step and took about 30 % less CPU than N = 24. The model bench covers relock at
+# N = 12 and 24, and --n 24 runs this bench as the loop bench does.
+N = 12
+POINTS_PER_CYCLE = 50
+STEP_RUNNING = 1 / (N * loop.F_REF) / POINTS_PER_CYCLE
 ACQUIRE_CEILING = 3
 ACQUIRE_UNTIL = "close"
 ACQUIRE_TIME = 0.6e-6
@@ -46,8 +52,8 @@ LOGIC_TOP = "numira_standby_wrap"
 LOGIC_INPUTS = ["ref", "fb", "up_sense", "dn_sense", "rst_n", "standby"]
 LOGIC_OUTPUTS = ["enable", "run", "cp_enable", "preset", "rstb", "band0", "band1", "band2", "band3",
                  "m0", "m1", "m2", "m3", "lock"]
-SAVED = ["vctrl", "standby", "lock", "run", "cp_enable", "preset", "rstb", "enable", "band0", "band1", "band2",
-         "band3", "rst_n", "ref", "fb", "done", "xpll.xcp.replica"]
+SAVED = ["vctrl", "standby", "lock", "run", "cp_enable", "preset", "rstb", "enable", "m0", "m1", "m2", "m3",
+         "band0", "band1", "band2", "band3", "rst_n", "ref", "fb", "done", "xpll.xcp.replica"]
 
 # Ring bias lines, each as it leaves the bias and behind its filter in the ring
 LINES = {"pbias": ("xpll.pbias_ring", "xpll.xvco.pfilt"), "nbias": ("xpll.nbias_ring", "xpll.xvco.nfilt"),
@@ -57,6 +63,10 @@ SAVED += [node for pair in LINES.values() for node in pair]
 
 class BenchError(Exception):
     pass
+
+
+def running_step(n):
+    return 1 / (n * loop.F_REF) / POINTS_PER_CYCLE
 
 
 def search_outcomes(params, n):
@@ -94,14 +104,15 @@ def preset_cycles(params):
     return math.ceil(max(loop.SETTLE_MIN, 2 * params["preset_settle"]) / T_REF - 1e-9)
 
 
-def compile_logic(env, code, preset_length):
-    """Compile the control RTL and the bench's wrapper, with the band, preset step and lock window fixed at build."""
+def compile_logic(env, code, preset_length, n):
+    """Compile the control RTL and the bench's wrapper, with N, the band, preset step and lock window fixed at build."""
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("numira_*.sv"))
     if not rtl:
         raise BenchError("no control logic in rtl/")
     image = env["dir"] / f"{LOGIC_TOP}.vvp"
     loop.run_tool(["iverilog", "-g2012", "-o", str(image), "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={code}",
-                   f"-P{LOGIC_TOP}.PRESET_CYCLES={preset_length}", f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
+                   f"-P{LOGIC_TOP}.N={n}", f"-P{LOGIC_TOP}.PRESET_CYCLES={preset_length}",
+                   f"-DSKY130_WINDOW_NS={env['window_ns']:.4f}"]
                   + rtl + ["tb/sky130_delay_cells.sv", f"benches/{LOGIC_TOP}.sv"], env["dir"] / "logic_build.log")
     return image
 
@@ -145,8 +156,9 @@ def ramp(time):
 class Schedule:
     """Standby pin, step limit and end of the run, decided from the logic's lock flag."""
 
-    def __init__(self, vdd, hold, ceiling, acquire=1, acquire_until=ACQUIRE_UNTIL):
+    def __init__(self, vdd, hold, ceiling, acquire=1, acquire_until=ACQUIRE_UNTIL, step=STEP_RUNNING):
         self.vdd = vdd
+        self.step = step
         self.hold = hold
         self.ceiling = ceiling
         self.acquire = acquire
@@ -233,12 +245,12 @@ class Schedule:
 
     def step_limit(self, time):
         if self.ceiling == "always":
-            return STEP_RUNNING
+            return self.step
         if not self.running:
             return None
         if self.acquiring(time):
-            return STEP_RUNNING * self.acquire
-        return STEP_RUNNING
+            return self.step * self.acquire
+        return self.step
 
     def external(self, name, time):
         if "standby" in name:
@@ -248,7 +260,7 @@ class Schedule:
         raise BenchError(f"no value for the external source {name}")
 
 
-def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, acquire_until, solver):
+def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, acquire_until, solver, step):
     """Run the deck in ngspice's shared library and return the saved vectors and the CPU time."""
     vdd = env["vdd"]
     stop = RESET_RELEASE + LOCK_TIMEOUT + LOCK_HOLD + hold + RELOCK_TIMEOUT + 1e-6
@@ -261,12 +273,12 @@ def run_transistors(env, image, hold, ceiling, vstart, trtol, acquire, acquire_u
     # from the run pin at the last accepted point.
     # Raise the ceiling before the first lock
     # Nothing is measured from the ring's start until the loop has acquired, so the ceiling is
-    # raised by the acquire factor until ACQUIRE_TIME after the first loop close. The loop then
-    # settles at the fine ceiling for about 0.8 us, which leaves vctrl at standby entry within
-    # 0.1 mV of a run at the fine ceiling throughout. Keeping the raised ceiling until the first
-    # rise of lock (--acquire-until lock) leaves vctrl 2.2 mV higher when the pump is tristated
-    # and moves the droop figure, so it is not the default.
-    schedule = Schedule(vdd, hold, ceiling, acquire, acquire_until)
+    # raised by the acquire factor until ACQUIRE_TIME after the first loop close. At N = 24 the
+    # loop then settled at the fine ceiling for about 0.8 us, which left vctrl at standby entry
+    # within 0.1 mV of a run at the fine ceiling throughout. Keeping the raised ceiling until the
+    # first rise of lock (--acquire-until lock) left vctrl 2.2 mV higher when the pump was
+    # tristated and moved the droop figure, so it is not the default.
+    schedule = Schedule(vdd, hold, ceiling, acquire, acquire_until, step)
     spice = SharedNgspice(env["dir"] / "standby.log", watched=["run", "lock", "enable", "cp_enable"],
                           watch=schedule.watch,
                           step_limit=schedule.step_limit, external=schedule.external)
@@ -315,8 +327,12 @@ def first_after(edges, time, what):
     return float(later[0])
 
 
+def pin_code(time, data, when, vdd, pin):
+    return sum(int(np.interp(when, time, data[f"{pin}{bit}"]) > vdd / 2) << bit for bit in range(4))
+
+
 def band_code(time, data, when, vdd):
-    return sum(int(np.interp(when, time, data[f"band{bit}"]) > vdd / 2) << bit for bit in range(4))
+    return pin_code(time, data, when, vdd, "band")
 
 
 def standby_figures(time, data, vdd):
@@ -340,6 +356,9 @@ def standby_figures(time, data, vdd):
           flush=True)
     if abs(offset) > loop.REPLICA_LIMIT:
         raise BenchError(f"the pump's replica node is {offset * 1e3:+.1f} mV from vctrl before the loop closes")
+
+    # Read M at the pll's pins as the loop first closes
+    divider_m = pin_code(time, data, before, vdd, "m")
 
     # Read the band at the pll's pins before entry and at the end, and count every change
     band_before = band_code(time, data, entered - 1e-9, vdd)
@@ -366,6 +385,7 @@ def standby_figures(time, data, vdd):
     return {
         "lock_us": (first_lock - reset) * 1e6,
         "relock_us": (relock - released) * 1e6,
+        "divider_m": divider_m,
         "band_before": band_before,
         "band_after": band_after,
         "band_changes": changes,
@@ -427,11 +447,11 @@ def write_csv(path, time, data, vdd):
                         f"{bits['run'][row]},{bits['cp_enable'][row]}\n")
 
 
-def model_relock(env, hold):
+def model_relock(env, hold, n):
     image = loop.compile_model(env, "numira_model_tb")
-    figures, failures = loop.run_model(env, image, f"relock_{loop.N}", [
-        "+case=relock", f"+n={loop.N}", f"+standby_us={hold * 1e6:g}"])
-    loop.report(f"standby and relock at N = {loop.N}", figures, failures)
+    figures, failures = loop.run_model(env, image, f"relock_{n}", [
+        "+case=relock", f"+n={n}", f"+standby_us={hold * 1e6:g}"])
+    loop.report(f"standby and relock at N = {n}", figures, failures)
     if failures or "relock_us" not in figures:
         raise BenchError("the model's relock case failed")
     return figures["relock_us"]
@@ -452,9 +472,14 @@ def main():
                              "loop close")
     parser.add_argument("--solver", choices=["klu", "sparse"], default="klu",
                         help="ngspice's direct linear solver")
+    parser.add_argument("--n", type=int, default=N, help="feedback division, even, 12 to 24")
     args = parser.parse_args()
     hold = args.standby_us * 1e-6
+    n = args.n
     try:
+        if n % 2 or not min(loop.N_VALUES) <= n <= max(loop.N_VALUES):
+            raise BenchError(f"N = {n} is not an even division from 12 to 24")
+
         env = fit.environment()
         env["dir"].mkdir(parents=True, exist_ok=True)
         print(f"standby bench at {env['corner']}", flush=True)
@@ -464,9 +489,9 @@ def main():
         loop.lock_window(env)
         params = loop.fitted(env)
         env["params_file"] = env["dir"] / "fit" / "numira_params.txt"
-        code, vlock = searched_band(params, loop.N)
-        print(f"band override {code}, whose lock point at N = {loop.N} is {vlock:.4f} V", flush=True)
-        model_relock_us = model_relock(env, hold)
+        code, vlock = searched_band(params, n)
+        print(f"band override {code}, whose lock point at N = {n} is {vlock:.4f} V", flush=True)
+        model_relock_us = model_relock(env, hold, n)
 
         # Start the filter at vmid and shorten the preset step
         # A whole preset step would only drive the filter to vmid, so the run starts there and the
@@ -474,20 +499,24 @@ def main():
         # the preset follower's own start kicks vctrl by several hundred millivolts, even from vmid.
         vstart = params["vmid"]
         cycles = preset_cycles(params)
-        image = compile_logic(env, code, cycles)
+        image = compile_logic(env, code, cycles, n)
         print(f"filter at {vstart:.4f} V (vmid), preset step of {cycles} cycles", flush=True)
 
         # Run the transistor loop
         acquisition = ("until the first lock" if args.acquire_until == "lock"
                        else f"until {ACQUIRE_TIME * 1e6:g} us after the first close")
-        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling}, trtol {args.trtol:g}, "
-              f"{args.acquire_ceiling:g} times the ceiling {acquisition}, {args.solver} solver", flush=True)
+        step = running_step(n)
+        print(f"{args.standby_us:g} us of standby, step ceiling {args.ceiling} at {step * 1e12:.1f} ps, "
+              f"trtol {args.trtol:g}, {args.acquire_ceiling:g} times the ceiling {acquisition}, "
+              f"{args.solver} solver", flush=True)
         time, data, cpu_s = run_transistors(env, image, hold, args.ceiling, vstart, args.trtol,
-                                            args.acquire_ceiling, args.acquire_until, args.solver)
+                                            args.acquire_ceiling, args.acquire_until, args.solver, step)
         write_csv(env["dir"] / "standby.csv", time, data, vdd)
         write_lines(env["dir"] / "standby_lines.csv", time, data)
         figures = standby_figures(time, data, vdd)
         line_report(time, data, vdd)
+        if figures["divider_m"] != n // 2:
+            raise BenchError(f"M = {figures['divider_m']} at the pins when the loop first closed, N = {n} was written")
         if figures["band_before"] != code:
             raise BenchError(f"band {figures['band_before']} at the pins before standby, {code} was written")
     except (BenchError, loop.BenchError, fit.FitError, budget.BudgetError, measure.MeasurementError,

@@ -818,3 +818,22 @@ Planted fault's patch broke on a comment
    ended in SIGNOFF FAIL, because the patch no longer applied and a fault that can't be planted
    fails. The patch's context lines now carry the new comment (ef82242), and what the patch
    changes is the same. Edit a circuit's lines near a planted fault's hunk only with its patch.
+
+Sign-off time
+-------------
+
+Side-by-side runs on a full machine
+   Running the fit's seven decks four at a time in every bench, with the drawn blocks'
+   configuration niced on all eight cores beside the loop's, made the clean-clone ``.ci/run``
+   of 27fc7a4 slower, not faster: 33 min 34 s of wall time and 192 min of CPU. With more runs
+   than cores the transistor runs needed 30 to 40 % more CPU for the same time points
+   (standby 1220 s against 935 s, loop at ff 889 s against 638 s). Extra fit and model runs now
+   start only while a core is idle, and the drawn blocks' configuration runs on two cores.
+
+Standby bench at N = 24
+   At N = 24 the ring runs at 1.2 GHz, and the standby bench's 16.7 ps ceiling gave the
+   longest single item of sign-off. The bench now runs at N = 12, with 50 points a 600 MHz
+   ring cycle, which took 134,486 time points and 865 s of CPU against 213,057 and 1266 s at
+   N = 24 in runs one after the other on the same machine. The relock is set by the restart
+   and one 64-cycle count window, so it read 1.611 µs against 1.610 µs, and the droop 0.009
+   against 0.008 mV (standby bench at tt, schematic loop with the extracted PFD and pump).

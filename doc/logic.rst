@@ -559,10 +559,12 @@ the first loop close:
   further.
 
 The bias step keeps its 100 cycles, and standby entry, the hold, the exit and the relock run
-the RTL as it is. A band search on transistors would take five 64-cycle counts, so the
-wrapper writes the band override (address 2, then the override bit in CONTROL) during the
+the RTL as it is. The bench runs at N = 12, where the ring runs at 600 MHz. The wrapper writes
+N to DIVIDE at the second reference cycle of the bias step, as the programming sequence does
+before the loop starts. A band search on transistors would take five 64-cycle counts, so the
+wrapper then writes the band override (address 2, then the override bit in CONTROL) during the
 bias step. The band is the one that the search's own rule keeps on the feedback counts at
-vmid that the fitted tuning curves give at N = 24: the successive approximation on whole
+vmid that the fitted tuning curves give at N = 12: the successive approximation on whole
 counts, then the choice between c and c + 1, with a tie kept on c. A count that lies between
 two whole numbers is followed both ways, and if that leads to two bands, the one whose lock
 point lies nearer vmid is taken. The bench fails if any reading would raise cal_fail.
@@ -573,8 +575,9 @@ bench raises the standby pin on the next falling reference edge, holds it for 20
 it and ends the run one reference cycle after lock returns. It fails if lock does not come within 8 µs of reset release
 or does not return within 8 µs of the release.
 
-The step is held at the loop bench's ceiling (1/50 of a 1.2 GHz cycle) only while the run pin
-is high. A ``.tran`` ceiling would hold for the whole run, so ngspice is driven as a shared
+The step is held at 50 points a ring cycle (33.3 ps at 600 MHz) only while the run pin is
+high. That is the loop bench's rule, which at N = 24 gives 16.7 ps and took about a third
+more CPU for the same run (design note "Standby bench at N = 24"). A ``.tran`` ceiling would hold for the whole run, so ngspice is driven as a shared
 library (``numira/shared_ngspice.py``) whose synchronisation callback lowers each next step
 while the ring runs. With the ring stopped the ceiling is 5 ns, and the reference edges are
 breakpoints. The standby pin and the end of the run are voltage sources whose values the
@@ -603,7 +606,8 @@ back to 4 ns before the next edge. The logic's outputs do not move in the hold, 
 events add no time points, and the step never reaches the 5 ns ceiling. Neither a higher
 ceiling nor fewer logic events would shorten the hold.
 
-``dev/standby_steps.toml`` keeps the comparisons of the step control outside sign-off. Its
+``dev/standby_steps.toml`` keeps the comparisons of the step control outside sign-off. They
+ran at N = 24, before the bench moved to N = 12, and a rerun now runs them at N = 12. Its
 first two benches ran with the bench's earlier start (an empty filter, the whole preset step
 and trtol 1), with 2 µs of standby, once with the ceiling above and once with the ceiling held
 through the whole run, as ``.tran``'s tmax would hold it (``signoff sim dev/standby_steps.toml
@@ -618,10 +622,13 @@ the run below to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 a
 0.97870 V when the pump was tristated), in 293,915 time points and 1901 s of CPU against
 256,307 and 1716 s.
 
-Its last two benches, ``standby_acquire_close`` and ``standby_acquire_lock``, end the raised
+Two more benches, ``standby_acquire_close`` and ``standby_acquire_lock``, end the raised
 ceiling 0.6 µs after the first close and at the first rise of lock (``signoff sim
 dev/standby_steps.toml standby_acquire_lock --corner tt_025C_1v80``, and the same for
-``standby_acquire_close``).
+``standby_acquire_close``). Its last bench, ``standby_n24``, runs the bench at N = 24 with the
+ring at 1.2 GHz, as the loop bench does. Run it before a release, because at tt the band of
+N = 24 lies farthest from vmid, so its first lock disturbs the filtered lines most before
+standby (design review, R2).
 
 .. list-table::
    :header-rows: 1
@@ -631,16 +638,16 @@ dev/standby_steps.toml standby_acquire_lock --corner tt_025C_1v80``, and the sam
      - tt_025C_1v80
      - Limit
    * - relock_us
-     - 1.610
+     - 1.611
      - at most 4 (standby_exit)
    * - band_before, band_after, band_changes
-     - 1, 1, 0
+     - 9, 9, 0
      - no change (standby_band_kept)
    * - vctrl_droop_mv
-     - 0.008
+     - 0.009
      - at most 5 (standby_droop)
    * - lock_us
-     - 3.895
+     - 3.896
      -
    * - ring_running_us
      - 3.480
@@ -649,23 +656,21 @@ dev/standby_steps.toml standby_acquire_lock --corner tt_025C_1v80``, and the sam
      - 1.630
      -
    * - ngspice_cpu_s, time_points
-     - 847, 210,960
+     - 865, 134,486
      -
 
-The preset step was 20 cycles, and the replica node lay 2.3 mV below vctrl 1 ns before the
-loop first closed. Lock first rose 3.895 µs after reset release: 2 µs of bias, 0.4 µs of
-preset, the override and alignment steps, then one full count window. vctrl was parked at
-0.93544 V, moved by 8 µV over the 20 µs of standby, and lock returned 1.610 µs after the pin
-was released, 20 ns ahead of the model's relock at the same corner. That is the 10-cycle
-restart plus one count window, with the two cycles of the pin's synchroniser. vctrl then
-settles at 0.9371 V, 1.4 mV above its value at entry. The difference is the first lock's own
-error: its swing of vctrl couples into vmid's filter, which decays with about 4.4 µs, and
-standby came 1.44 µs after the first close. The lines sit within 0.003 mV of their DC values
-when the bypass opens after the restart, so the restart itself adds no step (Design notes,
-Ring bias for noise).
+These figures come from ``signoff sim signoff/numira.toml standby --corner tt_025C_1v80`` on
+the schematic loop with the extracted PFD and pump, at N = 12 in band 9. The preset step was
+20 cycles, and the replica node lay 2.6 mV below vctrl 1 ns before the loop first closed.
+Lock first rose 3.896 µs after reset release: 2 µs of bias, 0.4 µs of preset, the override and
+alignment steps, then one full count window. vctrl was parked at 0.97180 V, moved by 9 µV over
+the 20 µs of standby, and lock returned 1.611 µs after the pin was released, 19 ns ahead of the
+model's relock at the same corner. That is the 10-cycle restart plus one count window, with the
+two cycles of the pin's synchroniser. The first lock's swing of vctrl couples into vmid's
+filter, which decays with about 4.4 µs, so vctrl settles about 1 mV away from its value at
+entry after the relock. The lines sit within 0.003 mV of their DC values when the bypass opens
+after the restart, so the restart itself adds no step (Design notes, Ring bias for noise).
 
 The ring runs for about 2.0 µs up to standby and 1.5 µs after it, and the two count windows
 that lock needs, 64 cycles each, set the shortest run that still shows entry from lock and
-relock to the flag. On two otherwise idle cores of the 8-core machine the whole bench took
-15 min 23 s of wall time, of which 847 s were the transistor run's CPU and about 70 s the
-fit and the model's relock. The bench of 5be2a08 took 19 min 10 s and 1080 s there.
+relock to the flag.

@@ -1,7 +1,9 @@
 # Side-by-side runs on idle cores
 
+import math
 import os
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 LOADAVG = "/proc/loadavg"
@@ -34,6 +36,7 @@ class IdleGate:
         self.cores = cores or machine_cores()
         self.busy = busy
         self.active = 0
+        self.started = -math.inf
         self.changed = threading.Condition()
 
     def idle(self):
@@ -42,13 +45,14 @@ class IdleGate:
         return running is not None and running <= self.cores
 
     def __enter__(self):
-        # Wait a poll first, so that the runs just started show in the load
+        # Start at most one run a poll, so that the run just started shows in the load
         with self.changed:
             while self.active:
                 self.changed.wait(POLL_S)
-                if self.idle():
+                if time.monotonic() - self.started >= POLL_S and self.idle():
                     break
             self.active += 1
+            self.started = time.monotonic()
         return self
 
     def __exit__(self, *failure):

@@ -76,3 +76,20 @@ def test_first_error_raised_after_all_end():
     with pytest.raises(ValueError, match="item 1"):
         cores.run_on_idle_cores(work, [0, 1, 2, 3], 4)
     assert sorted(ended) == [0, 1, 2, 3]
+
+
+def test_one_start_a_poll(monkeypatch):
+    # Let every waiter see an idle machine at once, as a load line that lags the starts would
+    monkeypatch.setattr(cores, "POLL_S", 0.05)
+    gate = cores.IdleGate(cores=8, busy=lambda: 1)
+    starts = []
+
+    def work(_):
+        with gate:
+            starts.append(time.monotonic())
+            time.sleep(0.3)
+
+    with ThreadPoolExecutor(4) as pool:
+        list(pool.map(work, range(4)))
+    starts.sort()
+    assert all(later - earlier >= 0.045 for earlier, later in zip(starts, starts[1:]))

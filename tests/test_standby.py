@@ -236,6 +236,7 @@ def test_figures_of_a_known_standby_cycle():
     assert figures["lock_us"] == pytest.approx(3.6 - 0.105, abs=1e-4)
     assert figures["relock_us"] == pytest.approx(25.31 - 23.71, abs=1e-4)
     assert figures["band_before"] == figures["band_after"] == 1
+    assert figures["divider_m"] == 6
     assert figures["band_changes"] == 0
     assert figures["vctrl_droop_mv"] == pytest.approx(0.05, abs=1e-4)
     assert figures["ring_running_us"] == pytest.approx((3.77 - 2.125) + (25.36 - 23.77), abs=1e-3)
@@ -283,6 +284,7 @@ def test_logic_closes_the_loop_after_the_shortened_preset(tmp_path):
     short = wrapper_start(tmp_path, cycles)
     whole = wrapper_start(tmp_path, 50)
     assert short["band"] == whole["band"] == 3
+    assert short["m"] == whole["m"] == 6
     assert whole["preset_cycles"] - short["preset_cycles"] == 50 - cycles
     assert short["running_cycles"] == short["preset_cycles"]
     assert whole["close_ns"] - short["close_ns"] == pytest.approx((50 - cycles) * 20, abs=0.1)

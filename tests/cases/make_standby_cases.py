@@ -8,9 +8,9 @@ VDD = 1.8
 EDGE = 100e-12
 US = 1e-6
 COLUMNS = ["time", "vctrl", "xpll.xcp.replica", "rst_n", "run", "cp_enable", "standby", "lock",
-           "band0", "band1", "band2", "band3"]
+           "band0", "band1", "band2", "band3", "m0", "m1", "m2", "m3"]
 
-# Pin edges of one standby cycle, in microseconds
+# Pin edges of one standby cycle at band 1 and M = 6, in microseconds
 RESET = 0.105
 RUN = [(2.125, 3.77), (23.77, 25.36)]
 CP_ENABLE = [(2.305, 3.77), (23.97, 25.36)]
@@ -57,7 +57,8 @@ def write(name, replica_offset=0.002, relock=True):
     for time in grid():
         control = vctrl(time)
         values = [time, control, control + replica_offset, level([(RESET, END)], time), level(RUN, time),
-                  level(CP_ENABLE, time), level(STANDBY, time), level(lock, time), VDD, 0.0, 0.0, 0.0]
+                  level(CP_ENABLE, time), level(STANDBY, time), level(lock, time), VDD, 0.0, 0.0, 0.0,
+                  0.0, VDD, VDD, 0.0]
         rows.append(",".join(f"{value:.10g}" for value in values))
     (HERE / name).write_text("\n".join(rows) + "\n", encoding="ascii")
     print(f"wrote {name}")

@@ -12,6 +12,7 @@ module standby_wrap_tb #(
 
   numira_standby_wrap #(
     .BAND         (3),
+    .N            (12),
     .PRESET_CYCLES(PRESET_CYCLES)
   ) dut (
     .pins_in ({ref_clk, fb_clk, 1'b0, 1'b0, rst_n, 1'b0}),
@@ -22,6 +23,7 @@ module standby_wrap_tb #(
   wire       cp_enable = pins_out[2];
   wire       preset    = pins_out[3];
   wire [3:0] band      = {pins_out[8], pins_out[7], pins_out[6], pins_out[5]};
+  wire [3:0] m         = {pins_out[12], pins_out[11], pins_out[10], pins_out[9]};
 
   always #10 ref_clk = !ref_clk;
   always #0.8333 fb_clk = !fb_clk;
@@ -44,6 +46,7 @@ module standby_wrap_tb #(
     $display("preset_cycles = %0d", preset_cycles);
     $display("running_cycles = %0d", running_cycles);
     $display("band = %0d", band);
+    $display("m = %0d", m);
     $display("close_ns = %0.1f", $realtime);
     $finish;
   end
