@@ -614,9 +614,9 @@ bench that instantiates the PFD or the pump simulates their extracted layouts.
    "Integrated jitter, stretch (jitter_stretch)", "≤ 9 ps", "4.21", "5.26", "3.50", "3.74 ps (ss)", "model of layout, estimate", "CI b505d3c, model"
    "Relock after 20 µs of standby at 125 °C (relock)", "≤ 4 µs", "1.65", "1.63", "1.63", "2.35 µs (tt)", "model of layout", "CI b505d3c, model"
    "Cold lock, worst N (cold_lock)", "≤ 25 µs", "11.97", "11.93", "11.93", "13 µs (tt)", "model of layout", "CI b505d3c, model"
-   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.61", "", "", "2.39 µs (tt)", "layout and RTL", "CI b505d3c, standby"
-   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI b505d3c, standby"
-   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.008", "", "", "4.99 mV (tt)", "layout and RTL", "CI b505d3c, standby"
+   "Standby exit on transistors (standby_exit)", "≤ 4 µs", "1.611", "", "", "2.39 µs (tt)", "layout and RTL", "CI aad1faa, standby"
+   "Band pins changed across standby (standby_band_kept, own)", "0", "0", "", "", "met", "layout and RTL", "CI aad1faa, standby"
+   "vctrl droop over 20 µs of standby (standby_droop, own)", "≤ 5 mV", "0.009", "", "", "4.99 mV (tt)", "layout and RTL", "CI aad1faa, standby"
    "Band search cases (search_cases, own)", "0", "0", "0", "0", "met", "model of layout", "CI b505d3c, model"
    "Logic bench failures (logic_bench)", "0", "0", "", "", "met", "model of layout and RTL", "CI b505d3c, logic"
    "Logic bench cases (logic_cases)", "≥ 7", "21", "", "", "14 7 (tt)", "model of layout and RTL", "CI b505d3c, logic"
@@ -741,17 +741,17 @@ locked moves the phase error by 180 ps at ss and 226 ps at ff, and the error is 
 Standby exit
 ~~~~~~~~~~~~
 
-The standby bench runs the whole transistor loop, with the extracted PFD and pump, and the
-control RTL in ngspice's d_cosim under Icarus. To reach lock quickly, the filter starts at
-vmid and the logic is built with a preset step of twice the fitted preset settle, while the
-bias step, entry, hold, exit and relock run the RTL as it is. The logic locks at 3.90 µs,
-and the standby pin is raised shortly after. After 20 µs with the ring stopped and the bias
-filters bypassed, the pin is released, and lock returns 1.61 µs later (the model gives 1.63 µs
-at the same corner). Band 1 is kept, and vctrl moves by 8 µV over the hold. After exit vctrl
-settles 1.4 mV above its value at entry. That is the first lock's own error, whose swing of
-vctrl couples into vmid's filter and decays over microseconds. Standby came 1.44 µs after the
-first close, and the restart itself adds no step (standby bench at tt with the filtered lines
-probed, 38d4057, and ``doc/logic.rst``).
+The standby bench runs the whole transistor loop at N = 12, with the extracted PFD and pump,
+and the control RTL in ngspice's d_cosim under Icarus. To reach lock quickly, the filter
+starts at vmid and the logic is built with a preset step of twice the fitted preset settle,
+while the bias step, entry, hold, exit and relock run the RTL as it is. The logic locks about
+3.9 µs after reset release, and the standby pin is raised one reference cycle later. After
+20 µs with the ring stopped and the bias filters bypassed, the pin is released, and lock
+returns after the time in the standby_exit row, about 20 ns ahead of the model's relock at the
+same corner. Band 9 is kept. After exit vctrl settles about 1 mV away from its value at
+entry. That is the first lock's own error, whose swing of vctrl couples into vmid's filter
+and decays over microseconds, and the restart itself adds no step (standby bench at tt in the
+clean-clone CI of aad1faa, and ``doc/logic.rst``).
 
 .. figure:: img/standby_tt.png
 

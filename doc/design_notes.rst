@@ -828,7 +828,7 @@ Side-by-side runs on a full machine
    of 27fc7a4 slower, not faster: 33 min 34 s of wall time and 192 min of CPU. With more runs
    than cores the transistor runs needed 30 to 40 % more CPU for the same time points
    (standby 1220 s against 935 s, loop at ff 889 s against 638 s). Extra fit and model runs now
-   start only while a core is idle, and the drawn blocks' configuration runs on two cores.
+   start only while a core is idle, and the drawn blocks' configuration runs on three cores.
 
 Standby bench at N = 24
    At N = 24 the ring runs at 1.2 GHz, and the standby bench's 16.7 ps ceiling gave the

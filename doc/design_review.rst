@@ -758,14 +758,13 @@ release, and stand in the pending list until then.
      - The standby bench was one 33-minute run, and ``.ci/run`` took 48 minutes on 8 cores.
      - minor
      - The standby bench starts its filter at vmid from its own fit, with a preset step of
-       twice the fitted settle, and lists first. The loop bench starts its ring 300 ns before
-       the loop closes. The drawn blocks' configuration runs beside the loop's.
-     - The standby bench now takes about 15 min at tt (KLU, a coarser step before the first
-       lock). The clean-clone ``.ci/run`` of 9cb01aa took 40 min 45 s, led by the loop bench at
-       ss. The loop bench now holds its fine step ceiling only while the ring runs (its run at
-       ss took 937 s of CPU against 1905 s, every figure unchanged), and the clean-clone run of
-       b505d3c took 38 min 13 s and 169.8 min of CPU with other work sharing the machine. The
-       30-minute aim still stands in the pending list.
+       twice the fitted settle, and runs at N = 12 with 50 points a ring cycle (review R1 to
+       R9 below). The loop bench holds its fine step only while the ring runs. The fit's and
+       model's extra runs start on idle cores, and the drawn blocks' configuration runs niced
+       on three cores beside the loop's.
+     - The clean-clone ``.ci/run`` of aad1faa: 27 min 41 s of wall time and 193.5 min of CPU
+       on 8 cores, SIGNOFF PASS on both configurations with every row kept (README, Sign-off
+       time).
    * - V12
      - A bypassed filter still carries its capacitor, which a 10 uA line charges too slowly
        for the first band count.
@@ -1120,3 +1119,86 @@ ff_n40C_1v89_rchigh. The logic keeps its window and its four edge cases.
      - 1.0105 V
      - 1.0121 V
      - 59 to 69
+
+Review of the standby bench at N = 12
+-------------------------------------
+
+To bring sign-off under 30 minutes, the standby bench moved from N = 24 to N = 12 with 50
+points a ring cycle, the fit's and model's extra runs start on idle cores, and the drawn
+blocks' configuration runs niced beside the loop's. A fresh reviewer read the change before it
+was committed, ran the standby bench at N = 12 with the 16.7 ps ceiling and at N = 24 on two
+cores, a testbench of the wrapper and the RTL, the gate on the real load line, and the drawn
+blocks' configuration against two busy processes. Its findings keep their own numbers (R1 to
+R9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bench's comment said N = 12 halves the run. The transistor run took 865 s of CPU
+       against 1231 s at N = 24, and N = 12 with the 16.7 ps ceiling took 1142 s, so the
+       saving comes from the coarser step.
+     - minor
+     - The comment gives about 30 %. The pending row ci-wall was removed only once a
+       clean-clone run showed the wall time.
+     - Design note "Standby bench at N = 24"; the clean-clone run in the V11 row.
+   * - R2
+     - At tt the band of N = 24 lies 97 mV below vmid and that of N = 12 47 mV, so the first
+       lock at N = 24 disturbs the filtered lines about twice as much before standby (vmid
+       −1.21 against −0.58 mV at entry). Band bit 3 is set at N = 12. Both pass, and
+       standby_exit can't tell them apart, because 1.61 µs is the restart and one count window.
+     - minor
+     - ``--n 24`` runs the bench as before, and ``standby_n24`` in ``dev/standby_steps.toml``
+       runs it outside CI. Run it before a release. The own rows' descriptions name N = 12.
+     - The reviewer's run at N = 24 on 19d47ee: relock 1.610 µs, droop 0.008 mV,
+       band 1 kept.
+   * - R3
+     - At N = 12 the 33.3 ps ceiling gave relock 1.611 against 1.610 µs and droop 0.009 mV at
+       both ceilings, but vctrl at standby entry 0.97180 against 0.97084 V, ten times the
+       0.1 mV that the bench's comment gave for the acquisition ceiling at N = 24.
+     - minor
+     - The comment names N = 24 as the run behind the 0.1 mV.
+     - The reviewer's run at N = 12 and 16.7 ps.
+   * - R4
+     - The README still gave the 16.7 ps ceiling and the old standby CPU.
+     - minor
+     - The README gives the N = 12 bench and the clean-clone run's times.
+     - README, Sign-off time.
+   * - R5
+     - Nothing checked that the divider got N. A write of 13 is ignored, and a write at the
+       first cycle after reset is lost, so a wrong N would show only as no lock after 8 µs.
+     - minor
+     - The bench saves m0 to m3, fails unless M = N/2 at the first loop close, and refuses an
+       N outside the even values 12 to 24.
+     - ``test_figures_of_a_known_standby_cycle`` and
+       ``test_logic_closes_the_loop_after_the_shortened_preset`` (M = 6 at the pins).
+   * - R6
+     - The N write lands as the sequencer leaves OFF, before PRESET, so it starts no search,
+       search_pending stays set until the override finishes, and lol stays low.
+     - note
+     - None.
+     - The reviewer's wrapper testbench at three phases of reset release.
+   * - R7
+     - With a load line that lags the starts, every waiting run could start at once on one
+       idle core.
+     - note
+     - The gate starts at most one extra run a poll.
+     - ``test_one_start_a_poll``.
+   * - R8
+     - At ``-j 2`` the drawn blocks' configuration took 11 min 18 s on two idle cores, and
+       niced it gets little CPU until the loop's configuration frees cores.
+     - minor
+     - It runs at ``-j 3``.
+     - The clean-clone run in the V11 row.
+   * - R9
+     - A niced PFD and pump run on a 2-core machine with two busy processes took 3 min 46 s for
+       22 s of CPU, inside the 30-minute limit of a run.
+     - note
+     - None.
+     - The reviewer's run.

@@ -618,7 +618,7 @@ ring's phase had drifted apart between the two runs. The fixed ceiling took 533,
 points against 290,516. Its third bench, ``standby_trtol_1``, runs the present bench with
 the trtol of 1 that ngspice would pick (``signoff sim dev/standby_steps.toml standby_trtol_1
 --corner tt_025C_1v80`` at a13985a). It gave the same relock, lock, band and droop figures as
-the run below to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 against
+the bench's own setting at a13985a to the printed digits, with vctrl 0.2 mV higher in lock (0.97891 against
 0.97870 V when the pump was tristated), in 293,915 time points and 1901 s of CPU against
 256,307 and 1716 s.
 
@@ -629,6 +629,52 @@ dev/standby_steps.toml standby_acquire_lock --corner tt_025C_1v80``, and the sam
 ring at 1.2 GHz, as the loop bench does. Run it before a release, because at tt the band of
 N = 24 lies farthest from vmid, so its first lock disturbs the filtered lines most before
 standby (design review, R2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Figure
+     - Meaning
+     - Row
+   * - relock_us
+     - standby pin release to the rise of lock
+     - standby_exit
+   * - band_changes
+     - edges on the band pins from standby entry to the end of the run
+     - standby_band_kept (own)
+   * - vctrl_droop_mv
+     - change of vctrl from 200 ns after the pump is tristated to just before it closes,
+       as a magnitude
+     - standby_droop (own)
+   * - lock_us
+     - reset release to the first rise of lock
+     -
+   * - divider_m
+     - M at the PLL's pins 1 ns before the loop first closes; the bench fails unless it is N / 2
+     -
+   * - band_before, band_after
+     - band code at the PLL's pins before entry and at the end
+     -
+   * - ring_running_us
+     - time with the run pin high, which sets most of the CPU time
+     -
+   * - model_relock_us
+     - the model's relock case at the bench's N after 20 µs of standby, fitted at the same corner
+     -
+   * - ngspice_cpu_s, time_points
+     - CPU time and accepted time points of the transistor run
+     -
+
+The bench also writes ``standby.csv`` (time, vctrl and the standby, lock, run and cp_enable
+levels, 4000 rows) for plots, and ``standby_lines.csv``, the reference-cycle means of the
+ring's three bias lines on both sides of their filters. It prints the lines at each switch of
+the filters.
+
+The figures below come from the standby bench in the clean-clone CI of aad1faa, on the
+transistor loop with the extracted PFD and pump and the other blocks from their schematics, at
+N = 12 in band 9. ``make standby`` runs the same bench once. The bench and its rows run at the
+typical corner only, and the model bench's relock row covers the corners.
 
 .. list-table::
    :header-rows: 1
@@ -655,17 +701,18 @@ standby (design review, R2).
    * - model_relock_us
      - 1.630
      -
+   * - divider_m
+     - 6
+     - N / 2
    * - ngspice_cpu_s, time_points
-     - 865, 134,486
+     - 955, 134,486
      -
 
-These figures come from ``signoff sim signoff/numira.toml standby --corner tt_025C_1v80`` on
-the schematic loop with the extracted PFD and pump, at N = 12 in band 9. The preset step was
-20 cycles, and the replica node lay 2.6 mV below vctrl 1 ns before the loop first closed.
-Lock first rose 3.896 µs after reset release: 2 µs of bias, 0.4 µs of preset, the override and
-alignment steps, then one full count window. vctrl was parked at 0.97180 V, moved by 9 µV over
-the 20 µs of standby, and lock returned 1.611 µs after the pin was released, 19 ns ahead of the
-model's relock at the same corner. That is the 10-cycle restart plus one count window, with the
+The preset step was 20 cycles, and the replica node lay 2.6 mV below vctrl 1 ns before the
+loop first closed. Lock first rose 3.896 µs after reset release: 2 µs of bias, 0.4 µs of
+preset, the override and alignment steps, then one full count window. vctrl was parked at
+0.97180 V, moved by 9 µV over the 20 µs of standby, and lock returned 1.611 µs after the pin
+was released, 19 ns ahead of the model's relock at the same corner. That is the 10-cycle restart plus one count window, with the
 two cycles of the pin's synchroniser. The first lock's swing of vctrl couples into vmid's
 filter, which decays with about 4.4 µs, so vctrl settles about 1 mV away from its value at
 entry after the relock. The lines sit within 0.003 mV of their DC values when the bypass opens

@@ -35,12 +35,12 @@ bias: pump current, ring current, vmid
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on b505d3c (2026-12-23, `signoff run
-signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI b505d3c), whose spec check passed 39 of
-39 rows. That run failed only on the planted filter bypass fault, whose patch no longer applied
-over a changed comment in numira_vco. The commits after it carry the patch over the comment and
-change a comment line of the loop deck and the documents, so no circuit or bench differs. Corners are tt_025C_1v80 (tt), ss_125C_1v71 (ss) and
-ff_n40C_1v89 (ff). The Source column says where each
+The figures come from the clean-clone run of `.ci/run` on aad1faa (2026-12-24, `signoff run
+signoff/numira.toml` and `signoff/numira_pfdcp.toml`, CI aad1faa), whose spec check passed 39
+of 39 rows, with every planted fault caught and SIGNOFF PASS on both configurations. The
+standby rows come from the standby bench at N = 12, and every other figure equals that of the
+run on b505d3c, which the other documents cite. Corners are tt_025C_1v80 (tt), ss_125C_1v71
+(ss) and ff_n40C_1v89 (ff). The Source column says where each
 figure comes from. "Layout" means the extracted PFD and pump (capacitance only) with the other
 blocks as schematics, "schematic" means transistors with junction areas, and "model" means the
 model fitted at the corner to blocks simulated in the same way. `signoff` prints "on the
@@ -78,9 +78,9 @@ the tt column.
 | Integrated jitter, stretch (jitter_stretch) | ≤ 9 ps | 4.21 | 5.26 | 3.50 | model | model of layout, estimate |
 | Relock after 20 µs of standby at 125 °C (relock) | ≤ 4 µs | 1.65 | 1.63 | 1.63 | model | model of layout |
 | Cold lock, worst N (cold_lock) | ≤ 25 µs | 11.97 | 11.93 | 11.93 | model | model of layout |
-| Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.61 |  |  | standby | layout and RTL |
+| Standby exit on transistors (standby_exit) | ≤ 4 µs | 1.611 |  |  | standby | layout and RTL |
 | Band pins changed across standby (standby_band_kept, own) | 0 | 0 |  |  | standby | layout and RTL |
-| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.008 |  |  | standby | layout and RTL |
+| vctrl droop over 20 µs of standby (standby_droop, own) | ≤ 5 mV | 0.009 |  |  | standby | layout and RTL |
 | Band search cases (search_cases, own) | 0 | 0 | 0 | 0 | model | model of layout |
 | Logic bench failures (logic_bench) | 0 | 0 |  |  | logic | model of layout and RTL |
 | Logic bench cases (logic_cases) | ≥ 7 | 21 |  |  | logic | model of layout and RTL |
@@ -128,7 +128,6 @@ lock window's margin, the crossings of every block and the release follow next.
 |---|---|---|
 | review-vmid-mismatch (own) | vmid sigma 13.6 to 19.6 mV | vmid from the bandgap holds 1.01 to 1.03 V at every corner and crossing, but mismatch of its branch mirrors spreads it past 0.99 to 1.04 V at three sigma. The mend is a trim of Rmid or a larger mirror |
 | review-lock-window-margin, review-standby-last-count (own) | see `signoff/pending` | Review findings that the next piece of work answers |
-| ci-wall (own) | 34 min 25 s of wall time | `.ci/run` on a clean clone (CI 903d7b4), against the 30-minute aim. The loop bench now waits at a coarse step, and the spec check's longest items are the standby bench and the loop bench |
 
 ## Getting started
 
@@ -259,13 +258,14 @@ the derate, a thin margin that a placement change can take away. On one die puls
 share a process, and there the margin is about 180 ps at ff (pulse 208 ps of reset plus up to
 43 ps at ff).
 
-Standby exit is shown on transistors by the standby bench. It runs the whole loop, with the
-extracted PFD and pump, and the control RTL in ngspice's d_cosim under Icarus. The logic runs
-its own start-up with the band override written during the bias step, from a filter that
-starts at vmid and a preset step cut to twice its fitted settle, locks, enters standby on the
-pin, holds 20 µs with the ring stopped, and relocks. The step is held at 16.7 ps while the
-ring runs and opened to 5 ns while it is stopped, which gave the same relock time as a fixed
-ceiling in a shorter comparison (`doc/logic.rst`).
+Standby exit is shown on transistors by the standby bench. It runs the whole loop at N = 12,
+with the extracted PFD and pump, and the control RTL in ngspice's d_cosim under Icarus. The
+logic runs its own start-up with N and the band override written during the bias step, from a
+filter that starts at vmid and a preset step cut to twice its fitted settle, locks, enters
+standby on the pin, holds 20 µs with the ring stopped, and relocks. The step is held at 50
+points a ring cycle (33.3 ps) while the ring runs and opened to 5 ns while it is stopped
+(`doc/logic.rst`). `signoff sim dev/standby_steps.toml standby_n24` runs the same at N = 24,
+as the loop bench does.
 
 The loop model (`model/`) is a set of real-number SystemVerilog block models around that
 logic, run in Icarus. `model/fit.py` takes every parameter from block simulations at the
@@ -328,53 +328,36 @@ project's CI machine, an earlier run took 1802 to 1922 s for the same transistor
 ### Sign-off time
 
 Each bench runs one single-threaded ngspice or Icarus process a corner (or a sample). The
-model, loop, standby, drift, logic and flow rows come from the clean-clone run of `.ci/run` on
-6027347 (CI 6027347), where the command benches print their own CPU time. The deck rows (vco,
-pfdcp, duty, divn, preset) come from the clean-clone run on c9deeb4, before the PFD and pump
-were drawn and before the ring's bias was filtered, and were not measured again.
+fit's seven decks and the model's cold-start and relock cases start side by side, up to four
+at once, but each extra run only while a core is idle, so on a full machine they run one after
+another. The figures below come from the clean-clone run of `.ci/run` on aad1faa (CI aad1faa).
+The command benches print their own CPU time. The deck rows give the sum of each run's wall
+time, from its run folder.
 
 | Bench | tt | ss | ff | Runs in one sign-off |
 |---|---|---|---|---|
-| vco | 44 s | 51 s | 55 s | one a corner, and two crossing runs (41 and 48 s) |
-| drift | 51 s | 46 s | 55 s | one a corner |
-| model (fit, model runs, noise) | 70, 18, 15 s | 70, 18, 15 s | 83, 19, 16 s | one a corner, again at 125 °C for relock, again for each of the two ring faults |
-| loop (fit, transistor run) | 61, 863 s | 61, 947 s | 73, 818 s | one a corner |
-| standby (fit, transistor run) | 61, 1120 s | | | one, at tt |
-| flow (three threads) | 275 s of CPU, 236 s of wall time | | | one, with no corner |
-| logic (fit, bench) | 62, 18 s | | | one, again for the band search fault |
-| pfdcp, 30 samples and the nominal run | 275 s | 262 s | 300 s | 93 runs in each configuration, and 3 for the replica fault |
-| duty, 30 samples and the nominal run | 137 s | 121 s | 120 s | 93 runs |
-| divn | 201 s | 220 s | 198 s | one a corner |
-| preset | 2 s | 2 s | 2 s | one a corner |
+| vco | 53 s | 89 s with its crossing | 102 s with its crossing | one a corner, and the two crossings |
+| drift | 90 s | 84 s | 98 s | one a corner |
+| model (fit, model runs, noise) | 110, 27, 24 s | 107, 28, 24 s | 132, 35, 25 s | one a corner, again at 125 °C for relock, again for each of the two ring faults |
+| loop (fit, transistor run) | 116, 898 s | 103, 909 s | 128, 958 s | one a corner |
+| standby (fit, transistor run) | 111, 955 s | | | one, at tt and N = 12 |
+| flow (three threads) | 348 s of CPU, 242 s of wall time | | | one, with no corner |
+| logic (fit, bench) | 112, 33 s | | | one, again for the band search fault |
+| pfdcp, 30 samples and the nominal run | 493 s | 502 s | 505 s | 93 runs, 90 more in the drawn blocks' configuration, and 3 for the replica fault |
+| duty, 30 samples and the nominal run | 182 s | 145 s | 156 s | 93 runs |
+| divn | 278 s | 300 s | 248 s | one a corner |
+| preset | 5 s | 4 s | 5 s | one a corner |
 
-The clean-clone `.ci/run` on b505d3c, with an empty HOME, took 38 min 13 s of wall time and
-169.8 min of CPU (10054 s user and 132 s system), with a niced `make` on a second clean clone
-(exit 0) and two niced loop bench trials of another worker sharing the machine. Its spec check
-passed 39 of 39 rows in 33.6 minutes, and `signoff/numira_pfdcp.toml` ended in SIGNOFF PASS,
-but `signoff/numira.toml` ended in SIGNOFF FAIL because the patch of the filter bypass fault no
-longer applied over a changed comment in numira_vco. The patch was carried over (ef82242) and a
-second clean-clone run, of 4439481, exited 0 in 35 min 4 s and 173.0 min of CPU with SIGNOFF PASS
-on both configurations. The loop bench now runs through ngspice's shared
-library with a coarse step ceiling while the ring is stopped, which halves its CPU at ss
-(937 s against 1905 s in its transistor run, with every figure unchanged).
-
-A third clean-clone `.ci/run`, of 903d7b4 (which moves only a CPU helper of the standby bench
-and documents after 4439481), took 34 min 25 s of wall time and 166.6 min of CPU (9860 s user
-and 133 s system) with a niced `make` beside it, and exited 0 with SIGNOFF PASS on both
-configurations and the same figures. The `make` on its own clean clone exited 0 in 24 min 42 s
-and ended with the loop rows at tt. On a 2-core machine that CPU time needs about 85 minutes.
-
-The earlier clean-clone `.ci/run` on 9cb01aa, with an empty HOME, took 40 min 45 s of wall time and
-189.6 min of CPU (11251 s user and 127 s system) on an 8-core machine of the chip kind, with a
-`make` on a second clean clone (niced, 37 min 28 s) sharing the machine. Both configurations
-ended in SIGNOFF PASS, with all five planted faults caught. The spec check of
-`signoff/numira.toml` took 36.9 minutes. Its longest item is now the loop bench at ss (1747 s
-of CPU in its transistor run, 375,116 time points), which waits twice the fit's bias settle at
-the fine step ceiling before the ring starts, and the resized bias filters doubled that wait
-at ss. The run is over the 30-minute aim and inside the two-hour limit and the 200-minute CPU
-budget. On a 2-core machine the same CPU time needs about 95 minutes. A second clean-clone run, of
-2343642 (documents only after 9cb01aa), took 37 min 18 s and 179.5 min of CPU (10647 s user and
-125 s system), with SIGNOFF PASS on both configurations, and `make` beside it exited 0 in 32 min 17 s.
+That run, with an empty HOME and nothing else on the 8-core machine, took 27 min 41 s of wall
+time and 193.5 min of CPU (11,462 s user and 150 s system), and exited 0 with SIGNOFF PASS on
+both configurations. Its spec check took 24.4 minutes, led by the standby and loop benches
+together, and the planted faults 3.2 minutes. On a 2-core machine that CPU time needs about 97
+minutes. The machine's speed varied by about a third over the day of that run: the PFD and
+pump deck alone took 13 to 21 s of CPU, and the standby bench's transistor run 865 s with two
+other runs beside it and 955 s in that run. Two earlier
+runs of the same day, before the standby bench moved to N = 12, took 33 min 34 s and
+33 min 35 s, the first with the fit's extra runs started on a full machine (design note
+"Side-by-side runs on a full machine").
 
 ## Plots
 
@@ -382,7 +365,7 @@ budget. On a 2-core machine the same CPU time needs about 95 minutes. A second c
 `--standby`, the standby exit from a sign-off results folder. `doc/plot_noise.py` draws the
 phase noise by source from the model bench, and `doc/plot_layout.py` draws the layouts from
 the GDS that `make layout` builds. The images below were drawn from the clean-clone run on
-6027347, and they are committed as generated files. The datasheet shows the rest.
+6027347, and the standby exit from that on aad1faa. They are committed as generated files. The datasheet shows the rest.
 
 ![Ring tuning by band at typical](doc/img/tuning_tt.png)
 
