@@ -103,13 +103,19 @@ def test_step_ceiling_holds_only_while_the_ring_runs():
     assert plan.step_limit(3e-6) == standby.STEP_RUNNING
 
 
-def test_step_ceiling_is_raised_only_until_the_acquisition_time_after_the_close():
-    plan = standby.Schedule(VDD, HOLD, "running", acquire=3, acquire_until="close")
+def closed_with_raised_ceiling(until):
+    """A schedule whose ring starts at 2.2 us with the raised ceiling and whose loop closes at 2.7 us."""
+    plan = standby.Schedule(VDD, HOLD, "running", acquire=3, acquire_until=until)
     plan.spice = Breakpoints()
     plan.watch(2.2e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
     assert plan.step_limit(2.2e-6) == pytest.approx(3 * standby.STEP_RUNNING)
     plan.watch(2.7e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": VDD})
     assert plan.closed == 2.7e-6
+    return plan
+
+
+def test_step_ceiling_is_raised_only_until_the_acquisition_time_after_the_close():
+    plan = closed_with_raised_ceiling("close")
     assert plan.step_limit(2.7e-6 + standby.ACQUIRE_TIME / 2) == pytest.approx(3 * standby.STEP_RUNNING)
     assert plan.step_limit(2.7e-6 + standby.ACQUIRE_TIME) == standby.STEP_RUNNING
 
@@ -120,11 +126,7 @@ def test_step_ceiling_is_raised_only_until_the_acquisition_time_after_the_close(
 
 
 def test_step_ceiling_is_raised_only_until_the_first_lock():
-    plan = standby.Schedule(VDD, HOLD, "running", acquire=3, acquire_until="lock")
-    plan.spice = Breakpoints()
-    plan.watch(2.2e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": 0.0})
-    assert plan.step_limit(2.2e-6) == pytest.approx(3 * standby.STEP_RUNNING)
-    plan.watch(2.7e-6, {"run": VDD, "lock": 0.0, "enable": VDD, "cp_enable": VDD})
+    plan = closed_with_raised_ceiling("lock")
     assert plan.step_limit(2.7e-6 + 2 * standby.ACQUIRE_TIME) == pytest.approx(3 * standby.STEP_RUNNING)
 
     # Hold the fine ceiling from the first rise of lock, even if lock falls again
@@ -330,3 +332,9 @@ def test_line_report_reads_the_lines_where_the_filters_switch(capsys):
     assert "lines at standby entry, filtered (0.999 us)" in text
     assert "lines at restart close, bypassed (1.599 us)" in text
     assert re.search(r"vctrl at the end less vctrl at standby entry: [+-]0\.000 mV", text)
+
+
+def test_fine_step_keeps_fifty_points_a_ring_cycle():
+    assert standby.STEP_RUNNING == pytest.approx(standby.running_step(standby.N))
+    assert standby.running_step(24) == pytest.approx(standby.loop.STEP_MAX)
+    assert standby.running_step(12) == pytest.approx(2 * standby.loop.STEP_MAX)
