@@ -763,8 +763,8 @@ release, and stand in the pending list until then.
        model's extra runs start on idle cores, and the drawn blocks' configuration runs niced
        on three cores beside the loop's.
      - The clean-clone ``.ci/run`` of aad1faa: 27 min 41 s of wall time and 193.5 min of CPU
-       on 8 cores, SIGNOFF PASS on both configurations with every row kept (README, Sign-off
-       time).
+       on 8 cores, and of 782bbc7: 25 min 23 s and 174.3 min, each with SIGNOFF PASS on both
+       configurations and every row kept (README, Sign-off time).
    * - V12
      - A bypassed filter still carries its capacitor, which a 10 uA line charges too slowly
        for the first band count.

@@ -352,7 +352,10 @@ That run, with an empty HOME and nothing else on the 8-core machine, took 27 min
 time and 193.5 min of CPU (11,462 s user and 150 s system), and exited 0 with SIGNOFF PASS on
 both configurations. Its spec check took 24.4 minutes, led by the standby and loop benches
 together, and the planted faults 3.2 minutes. On a 2-core machine that CPU time needs about 97
-minutes. The machine's speed varied by about a third over the day of that run: the PFD and
+minutes. A second clean-clone run, of 782bbc7 (tests and documents after aad1faa), took
+25 min 23 s of wall time and 174.3 min of CPU (10,312 s user and 146 s system) with the same
+figures and SIGNOFF PASS on both configurations. The machine's speed varied by about a third
+over the day of those runs: the PFD and
 pump deck alone took 13 to 21 s of CPU, and the standby bench's transistor run 865 s with two
 other runs beside it and 955 s in that run. Two earlier
 runs of the same day, before the standby bench moved to N = 12, took 33 min 34 s and
