@@ -22,7 +22,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 T_REF_NS = T_REF * 1e9
 N_VALUES = range(12, 25, 2)
-MODEL_WORKERS = 4
 VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
 
 # Transistor loop
@@ -260,8 +259,8 @@ def model_mode(env):
     cases = [(f"cold_{n}", ["+case=cold", f"+n={n}"]) for n in N_VALUES]
     cases += [(f"relock_{n}", ["+case=relock", f"+n={n}", f"+standby_us={STANDBY_US}"])
               for n in (min(N_VALUES), max(N_VALUES))]
-    found = cores.run_on_idle_cores(lambda case: run_model(env, image, *case), cases, MODEL_WORKERS)
-    outcomes = dict(zip((name for name, _ in cases), found))
+    results = cores.run_on_idle_cores(lambda case: run_model(env, image, *case), cases)
+    outcomes = dict(zip((name for name, _ in cases), results))
 
     cold = {}
     for n in N_VALUES:

@@ -35,8 +35,7 @@ LOGIC_DELAY = 300e-12
 # loop bench's step and took about 30 % less CPU than N = 24. The model bench covers relock at
 # N = 12 and 24, and --n 24 runs this bench as the loop bench does.
 N = 12
-POINTS_PER_CYCLE = 50
-STEP_RUNNING = 1 / (N * loop.F_REF) / POINTS_PER_CYCLE
+STEP_RUNNING = loop.STEP_MAX * loop.N / N
 ACQUIRE_CEILING = 3
 ACQUIRE_UNTIL = "close"
 ACQUIRE_TIME = 0.6e-6
@@ -66,7 +65,8 @@ class BenchError(Exception):
 
 
 def running_step(n):
-    return 1 / (n * loop.F_REF) / POINTS_PER_CYCLE
+    """The loop bench's fine step, scaled to the ring frequency at N = n."""
+    return loop.STEP_MAX * loop.N / n
 
 
 def search_outcomes(params, n):

@@ -24,7 +24,6 @@ FILTER_FREQUENCIES = (1e3, 1e5, 1e6, 1e7, 1e9)
 PRESET_TOLERANCE = 5e-3
 PRESET_STEP = 10e-9
 SETTLE_SHARE = 0.01
-FIT_WORKERS = 4
 
 # Ring timing, per band
 RING_START = 12e-9
@@ -580,7 +579,7 @@ def fit(env, out_dir):
         print(f"fit: {name} bench done", flush=True)
         return text
 
-    texts = dict(zip(decks, cores.run_on_idle_cores(run, list(decks), FIT_WORKERS)))
+    texts = dict(zip(decks, cores.run_on_idle_cores(run, list(decks))))
 
     params = {"vdd": vdd}
 

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 LOADAVG = "/proc/loadavg"
 POLL_S = 0.5
+MOST_AT_ONCE = 4
 
 
 def busy_cores(loadavg=LOADAVG):
@@ -62,7 +63,7 @@ class IdleGate:
         return False
 
 
-def run_on_idle_cores(function, items, limit):
+def run_on_idle_cores(function, items, limit=MOST_AT_ONCE):
     """function(item) for every item, up to limit at once while cores are idle; results in order.
 
     Raises the first item's error, in the order given, once every run has ended.
