@@ -12,6 +12,16 @@ NOISE_CORNERS := tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89,$(CROSSINGS)
 
 all: loop
 
+# Install the Python packages, and again whenever their list changes
+# make plots alone also installs requirements-plots.txt (matplotlib).
+build/%.stamp: %.txt
+	mkdir -p build
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r $<
+	touch $@
+
+$(BENCHES) logic test signoff crossings noise_split noise_check ring_checks: build/requirements.stamp
+plots: build/requirements.stamp build/requirements-plots.stamp
+
 $(BENCHES):
 	signoff sim signoff/numira.toml $@ --corner $(CORNER) --samples 0 --out build/sim/$@-$(CORNER)
 

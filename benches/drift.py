@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 # Numira band drift bench
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from numira import search as search_rule  # noqa: E402
+from numira import batch  # noqa: E402
 
 F_REF = 50e6
 WINDOW = search_rule.WINDOW
@@ -26,18 +24,6 @@ START = 9e-9
 
 class BenchError(Exception):
     pass
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set")
 
 
 def extreme_name(extreme):
@@ -171,20 +157,9 @@ class Ring:
         deck.write_text(ring_deck(self.env, walks))
         count = sum(len(bands) for _, _, bands in walks)
         print(f"{name}: {count} ring frequencies in {len(walks)} transients", flush=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                    stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        text, cpu = batch.run_ngspice(deck, log, BenchError)
+        self.cpu += cpu
         self.points += count
-        text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-        for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-                raise BenchError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
         found = {}
         for line in text.splitlines():
             words = line.split()
@@ -209,7 +184,7 @@ def search(ring, extreme, target):
 
 
 def main():
-    env = environment()
+    env = batch.environment(BenchError)
     env["dir"].mkdir(parents=True, exist_ok=True)
     count_low, count_high = search_rule.reach_window()
     print(f"drift bench at {env['corner']}: N = {RATIOS[0]} to {RATIOS[-1]}, "

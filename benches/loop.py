@@ -15,12 +15,11 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from model import budget, fit  # noqa: E402
-from numira import cores, measure, window  # noqa: E402
+from numira import batch, cores, measure, window  # noqa: E402
 from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-T_REF_NS = T_REF * 1e9
 N_VALUES = range(12, 25, 2)
 VCTRL_LOW, VCTRL_HIGH = 0.80, 1.25
 
@@ -41,10 +40,7 @@ REPLICA_LIMIT = 20e-3
 PRESET_HOLD = 1e-3
 
 # Model runs
-COLD_TIMEOUT_US = 40.0
-RELOCK_TIMEOUT_US = 10.0
 STANDBY_US = 20.0
-HOLD_US = 5.0
 DRIFT_START_US = 30.0
 DRIFT_US = 20.0
 SEARCH_MARGIN = 0.005
@@ -587,7 +583,7 @@ def main():
     parser.add_argument("mode", choices=["model", "loop"])
     args = parser.parse_args()
     try:
-        env = fit.environment()
+        env = batch.environment(BenchError)
         env["dir"].mkdir(parents=True, exist_ok=True)
         print(f"{args.mode} bench at {env['corner']}", flush=True)
         if args.mode == "model":

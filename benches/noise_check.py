@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import noise  # noqa: E402
+from numira import batch  # noqa: E402
 from numira.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 # White current into ringtop, one-sided. At 20 pA/rtHz and 50 ps samples it is 2 uA rms, under 1 % of
@@ -138,7 +139,7 @@ def say(message):
 
 def run(deck):
     say(f"running {deck.name}")
-    noise.run_ngspice(deck, deck.with_suffix(".log"))
+    batch.run_ngspice(deck, deck.with_suffix(".log"), noise.NoiseError)
     say(f"{deck.name} done")
 
 
@@ -148,7 +149,7 @@ def child_cpu():
 
 
 def main(band, vctrl, seeds, length):
-    env = noise.environment()
+    env = batch.environment(CheckError)
     out_dir = env["dir"]
     out_dir.mkdir(parents=True, exist_ok=True)
     if not NOISE_START + 4 * LAGS[-1] < length <= LONGEST:

@@ -10,6 +10,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import budget, fit, noise  # noqa: E402
+from numira import batch  # noqa: E402
 from numira.measure import MeasurementError  # noqa: E402
 
 
@@ -24,7 +25,7 @@ def table(rows, key, unit, scale, title, top):
 
 
 def main(top):
-    env = fit.environment()
+    env = batch.environment(fit.FitError)
     env["dir"].mkdir(parents=True, exist_ok=True)
     print(f"noise split at {env['corner']}", flush=True)
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from model import budget, fit  # noqa: E402
-from numira import measure  # noqa: E402
+from numira import batch, measure  # noqa: E402
 from numira import search as search_rule  # noqa: E402
 from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
@@ -43,7 +43,6 @@ STEP_STOPPED = T_REF / 4
 RUN_LEVEL = 0.1
 DROOP_SETTLE = 200e-9
 TRTOL = 7
-WINDOW = search_rule.WINDOW
 CSV_ROWS = 4000
 PROGRESS_EVERY = 1e-6
 
@@ -480,7 +479,7 @@ def main():
         if n % 2 or not min(loop.N_VALUES) <= n <= max(loop.N_VALUES):
             raise BenchError(f"N = {n} is not an even division from 12 to 24")
 
-        env = fit.environment()
+        env = batch.environment(BenchError)
         env["dir"].mkdir(parents=True, exist_ok=True)
         print(f"standby bench at {env['corner']}", flush=True)
         vdd = env["vdd"]

@@ -8,9 +8,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import drift  # noqa: E402
+from numira import search as search_rule  # noqa: E402
+from numira import batch  # noqa: E402
 
 F_REF = 50e6
 WINDOW = 64
@@ -136,14 +139,14 @@ def main():
     parser.add_argument("--curves", type=Path,
                         help="judge the curves of an earlier run's curves.json instead of measuring")
     args = parser.parse_args()
-    windows = args.window or [(drift.COUNT_LOW, drift.COUNT_HIGH)]
+    windows = args.window or [search_rule.reach_window()]
 
     # Judge stored curves without a netlist
     if args.curves:
         env = {"dir": Path(os.environ.get("SIGNOFF_DIR", "build/calfail_rejudge")),
                "corner": os.environ.get("SIGNOFF_CORNER", args.curves.parent.name)}
     else:
-        env = drift.environment()
+        env = batch.environment(drift.BenchError)
     env["dir"].mkdir(parents=True, exist_ok=True)
     ring = drift.Ring(env)
     if args.curves:
@@ -306,6 +309,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (drift.BenchError, OSError, KeyError) as error:
+    except (drift.BenchError, search_rule.SearchError, OSError, KeyError) as error:
         print(f"cal_fail window bench failed: {error}", file=sys.stderr)
         sys.exit(1)

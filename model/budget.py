@@ -28,15 +28,6 @@ def _check(loop):
             raise BudgetError(f"loop {key} = {value!r} must be a positive number")
 
 
-def continuous_gain(freq_hz, loop):
-    """Open-loop phase gain Icp Z(s) Kvco / (N s) of the averaged loop."""
-    _check(loop)
-    s = 2j * math.pi * np.asarray(freq_hz, dtype=float)
-    r1, c1, c2 = loop["r1_ohm"], loop["c1_f"], loop["c2_f"]
-    impedance = (1 + s * r1 * c1) / (s * (c1 + c2 + s * r1 * c1 * c2))
-    return loop["icp_a"] * impedance * loop["kvco_hz_per_v"] / (loop["n"] * s)
-
-
 def open_loop_gain(freq_hz, loop):
     """Open-loop phase gain of the sampled loop at freq_hz (scalar or array).
 
@@ -58,12 +49,6 @@ def open_loop_gain(freq_hz, loop):
     ramp = period * z_inverse / (1 - z_inverse) ** 2
     step = 1 / (1 - z_inverse) - 1 / (1 - decay * z_inverse)
     return period * gain * (ramp + (tau_zero - tau_pole) * step)
-
-
-def reference_transfer(freq_hz, loop):
-    """Output phase per reference phase, N L / (1 + L)."""
-    gain = open_loop_gain(freq_hz, loop)
-    return loop["n"] * gain / (1 + gain)
 
 
 def ring_transfer(freq_hz, loop):

@@ -2,9 +2,7 @@
 # Numira model fit
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from numira import cores, measure  # noqa: E402
+from numira import batch, cores, measure  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -50,38 +48,6 @@ STARTUP_NODES = ("v(vmid_start)", "v(nbias_cp_start)", "v(nbias_ring_start)", "v
 
 class FitError(Exception):
     pass
-
-
-def environment():
-    """Corner settings from signoff's environment variables."""
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    except KeyError as missing:
-        raise FitError(f"environment variable {missing} is not set") from None
-    except ValueError as error:
-        raise FitError(f"bad corner setting: {error}") from None
-
-
-def run_ngspice(deck, log):
-    """Run one deck in batch mode and return its log, failing on any error line."""
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise FitError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-            raise FitError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
-    return text
 
 
 def bit_levels(value, vdd):
@@ -244,7 +210,7 @@ def ring_drift(env, params, bands, temp, vdd, out_dir):
     level = len(RING_LEVELS) // 2
     deck = ring_deck({**env, "vdd": vdd}, Cells(env["netlist"]), out_dir / "drift.sp", RING_LEVELS[level],
                      bands, temp=temp)
-    run_ngspice(deck, out_dir / "drift.log")
+    batch.run_ngspice(deck, out_dir / "drift.log", FitError)
     speeds = ring_speeds(out_dir / "drift.sp", vdd, bands)
     return [speed / params[f"ring_freq_{band}_{level}"] for band, speed in zip(bands, speeds)]
 
@@ -575,7 +541,7 @@ def fit(env, out_dir):
 
     # Run the decks side by side on idle cores
     def run(name):
-        text = run_ngspice(decks[name], out_dir / f"fit_{name}.log")
+        text, _ = batch.run_ngspice(decks[name], out_dir / f"fit_{name}.log", FitError)
         print(f"fit: {name} bench done", flush=True)
         return text
 
@@ -681,7 +647,7 @@ def main():
     parser.add_argument("--out", required=True, help="folder for the decks and numira_params.txt")
     args = parser.parse_args()
     try:
-        params = fit(environment(), args.out)
+        params = fit(batch.environment(FitError), args.out)
     except (FitError, measure.MeasurementError, OSError) as error:
         print(f"fit failed: {error}", file=sys.stderr)
         return 1

@@ -2,9 +2,7 @@
 # Numira jitter estimate
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import budget  # noqa: E402
+from model import budget, fit  # noqa: E402
+from numira import batch  # noqa: E402
 from numira.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -64,36 +63,6 @@ LEFT_OUT = "reference, PFD, dividers, output buffer, supply and substrate noise"
 
 class NoiseError(Exception):
     pass
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        raise NoiseError(f"environment variable {missing} is not set")
-
-
-def run_ngspice(deck, log):
-    started = os.times()
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT)
-    finished = os.times()
-    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise NoiseError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-            raise NoiseError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
-    return text, cpu
 
 
 def subckt_ports(netlist_text, name):
@@ -223,7 +192,7 @@ def ring_transient(env, band, vctrl, period, out_dir):
     deck = out_dir / "kicks.sp"
     deck.write_text("\n".join(lines))
     print(f"noise: ring transient, {len(schedule)} kicks and two current steps over {stop * 1e9:.0f} ns", flush=True)
-    _, cpu = run_ngspice(deck, out_dir / "kicks.log")
+    _, cpu = batch.run_ngspice(deck, out_dir / "kicks.log", NoiseError)
     t, waves = read_wrdata(out_dir / "kicks.dat", probes)
     return {"schedule": schedule, "steps": steps, "t": t, "waves": waves, "cpu": cpu}
 
@@ -333,7 +302,7 @@ def stage_noise(env, band, vctrl, points, out_dir):
     deck = out_dir / "stage_noise.sp"
     deck.write_text("\n".join(lines + [".option sparse"] + control(body)))
     print(f"noise: ring stage noise at {len(points)} bias points", flush=True)
-    _, cpu = run_ngspice(deck, out_dir / "stage_noise.log")
+    _, cpu = batch.run_ngspice(deck, out_dir / "stage_noise.log", NoiseError)
     spectra = []
     for number in range(len(points)):
         frequency, density = read_spectrum(out_dir / f"stage{number}.dat")
@@ -421,7 +390,7 @@ def source_noise(env, band, vctrl, means, out_dir):
     deck = out_dir / "source_noise.sp"
     deck.write_text("\n".join(lines + [".option sparse"] + control(body)))
     print("noise: ring source and sink noise by device", flush=True)
-    _, cpu = run_ngspice(deck, out_dir / "source_noise.log")
+    _, cpu = batch.run_ngspice(deck, out_dir / "source_noise.log", NoiseError)
 
     # Pair the three runs device by device
     runs = {}
@@ -455,16 +424,6 @@ def source_groups(devices, filters):
 
 # Pump noise and reset width
 
-DRIVER = """\
-.subckt noise_driver vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends noise_driver
-"""
-
-
 def pump_lines(env, levels, vctrl):
     text = Path(env["netlist"]).read_text()
     nets = {"vdd": "vdd", "vss": "0", "enable": "enable", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
@@ -491,10 +450,10 @@ def reset_width(env, vctrl, out_dir):
     text = Path(env["netlist"]).read_text()
     nets = {"vdd": "vdd", "vss": "0", "enable": "enable", "ref": "ref", "fb": "fb", "up": "up", "upb": "upb",
             "dn": "dn", "dnb": "dnb", "up_sense": "up_sense", "dn_sense": "dn_sense"}
-    lines = ["* Numira reset width", DRIVER, *pump_lines(env, [], vctrl),
+    lines = ["* Numira reset width", fit.REF_DRIVER, *pump_lines(env, [], vctrl),
              f"vsource source 0 pulse(0 {vdd} 0.3n 100p 100p 0.9n 2n)",
-             "xref vdd 0 source ref noise_driver",
-             "xfb vdd 0 source fb noise_driver",
+             "xref vdd 0 source ref numira_refdriver",
+             "xfb vdd 0 source fb numira_refdriver",
              instance("xpfd", "numira_pfd", subckt_ports(text, "numira_pfd"), nets),
              "* logic input pins and route on the sense outputs",
              "csenseup up_sense 0 5f",
@@ -503,7 +462,7 @@ def reset_width(env, vctrl, out_dir):
     deck = out_dir / "reset.sp"
     deck.write_text("\n".join(lines))
     print("noise: reset width", flush=True)
-    _, cpu = run_ngspice(deck, out_dir / "reset.log")
+    _, cpu = batch.run_ngspice(deck, out_dir / "reset.log", NoiseError)
     t, waves = read_wrdata(out_dir / "reset.dat", ["v(up)", "v(dn)"])
     widths = []
     for name in ("v(up)", "v(dn)"):
@@ -527,7 +486,7 @@ def pump_noise(env, vctrl, out_dir):
     deck = out_dir / "pump_noise.sp"
     deck.write_text("\n".join(lines))
     print("noise: pump noise", flush=True)
-    _, cpu = run_ngspice(deck, out_dir / "pump_noise.log")
+    _, cpu = batch.run_ngspice(deck, out_dir / "pump_noise.log", NoiseError)
     frequency, density = read_spectrum(out_dir / "pump.dat")
     return frequency, density, cpu
 
@@ -817,7 +776,7 @@ def main():
     parser.add_argument("--out", help="output folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args()
     try:
-        env = environment()
+        env = batch.environment(NoiseError)
         params = budget.read_params(args.params)
         rows = budget.sweep(params)
         if "pfd_reset" in params:

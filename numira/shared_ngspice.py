@@ -1,6 +1,5 @@
 # ngspice as a shared library
 import ctypes
-from pathlib import Path
 
 import numpy as np
 

@@ -74,9 +74,8 @@ def test_a_bad_loop_value_fails(value):
         budget.crossover(with_changes(icp_a=value))
 
 
-def test_closed_loop_transfers_split_at_the_crossover():
+def test_ring_transfer_splits_at_the_crossover():
     low = 1e3
-    assert abs(budget.reference_transfer(low, LOOP)) == pytest.approx(LOOP["n"], rel=0.01)
     assert abs(budget.ring_transfer(low, LOOP)) < 0.01
     assert abs(budget.ring_transfer(20e6, LOOP)) == pytest.approx(1, abs=0.1)
 

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 # Bias start-up transients
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-OUT = Path(os.environ["SIGNOFF_DIR"])
-VDD = float(os.environ["SIGNOFF_VDD"])
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+
+from numira import batch  # noqa: E402
+
 CORE = ["xbias.reference", "xbias.drive", "xbias.mirror"]
 LINES = ["nbias_cp", "nbias_ring", "pbias_ring", "vmid"]
 FALLING = {"xbias.mirror", "pbias_ring"}
@@ -18,19 +16,21 @@ KICK = "@m.xbias.xkick.msky130_fd_pr__nfet_01v8[id]"
 NODE_TOLERANCE = 1e-3
 PEAK_TOLERANCE = 1e-3
 
-# Supply, enable, stop time and start of the measured window
-CASES = {
-    "enable": (f"vsupply vdd 0 {VDD}", f"venable enable 0 PWL(0 0 40n 0 40.1n {VDD})", 3e-6, 40e-9),
-    "ramp": (f"vsupply vdd 0 PWL(0 0 10u {VDD})", "venable enable vdd 0", 16e-6, 0.0),
-    "fast_ramp": (f"vsupply vdd 0 PWL(0 0 100n {VDD})", "venable enable vdd 0", 4e-6, 0.0),
-}
+
+def cases(vdd):
+    """Supply, enable, stop time and start of the measured window of each case."""
+    return {
+        "enable": (f"vsupply vdd 0 {vdd}", f"venable enable 0 PWL(0 0 40n 0 40.1n {vdd})", 3e-6, 40e-9),
+        "ramp": (f"vsupply vdd 0 PWL(0 0 10u {vdd})", "venable enable vdd 0", 16e-6, 0.0),
+        "fast_ramp": (f"vsupply vdd 0 PWL(0 0 100n {vdd})", "venable enable vdd 0", 4e-6, 0.0),
+    }
 
 
-def deck(name, supply, enable, stop):
+def deck(env, name, supply, enable, stop):
     """Bias with the pump's nbias_cp and vmid loads and the vco's lines with the bypass closed."""
     probes = " ".join(f"v({node})" for node in CORE + LINES) + f" v(vdd) {KICK}"
     return "\n".join([
-        f"* Numira bias start-up, {name}", f".include {HEADER}", f".include {NETLIST}", supply, enable,
+        f"* Numira bias start-up, {name}", f".include {env['header']}", f".include {env['netlist']}", supply, enable,
         "vbias vddbias vdd 0",
         "xbias vddbias 0 enable nbias_cp nbias_ring pbias_ring vmid numira_bias",
         "xcp vdd 0 enable 0 vdd 0 vdd nbias_cp 0 vmid vctrl numira_cp",
@@ -43,17 +43,17 @@ def deck(name, supply, enable, stop):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
+    env = batch.environment()
+    out = env["dir"]
+    out.mkdir(parents=True, exist_ok=True)
     finals, failures = {}, 0
-    for name, (supply, enable, stop, start) in CASES.items():
+    for name, (supply, enable, stop, start) in cases(env["vdd"]).items():
         # Run the case
-        (OUT / f"{name}.sp").write_text(deck(name, supply, enable, stop))
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=OUT, capture_output=True, text=True)
-        (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not (OUT / f"{name}.dat").is_file():
-            print(f"{name}: ngspice failed, see {OUT / name}.log", file=sys.stderr)
-            return 1
-        data = np.loadtxt(OUT / f"{name}.dat", skiprows=1)
+        (out / f"{name}.sp").write_text(deck(env, name, supply, enable, stop))
+        batch.run_ngspice(out / f"{name}.sp", out / f"{name}.log")
+        if not (out / f"{name}.dat").is_file():
+            raise batch.BatchError(f"{name}: ngspice wrote no waveforms, see {out / name}.log")
+        data = np.loadtxt(out / f"{name}.dat", skiprows=1)
         time = data[:, 0]
         window = time >= start
         print(f"{name}: {len(time)} time points", flush=True)
@@ -90,4 +90,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (batch.BatchError, OSError) as error:
+        print(f"bias start failed: {error}", file=sys.stderr)
+        sys.exit(1)

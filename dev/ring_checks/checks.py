@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
 import loop  # noqa: E402
 from model import fit, noise  # noqa: E402
-from numira import measure  # noqa: E402
+from numira import batch, measure  # noqa: E402
 from numira.shared_ngspice import SharedNgspice, SharedNgspiceError  # noqa: E402
 
 T_REF = 1 / 50e6
@@ -143,8 +143,8 @@ def run_batch(env, name, lines):
     deck.write_text("\n".join(lines))
     start = child_cpu()
     try:
-        text = fit.run_ngspice(deck, env["dir"] / f"{name}.log")
-    except fit.FitError as error:
+        text, _ = batch.run_ngspice(deck, env["dir"] / f"{name}.log")
+    except batch.BatchError as error:
         raise CheckError(str(error)) from None
     cpu = child_cpu() - start
     env["cpu"] += cpu
@@ -568,8 +568,8 @@ def locked_step(env, settle_us, after_us, ring_settle_us):
     deck.write_text(text)
     start = child_cpu()
     try:
-        fit.run_ngspice(deck, env["dir"] / "loop.log")
-    except fit.FitError as error:
+        batch.run_ngspice(deck, env["dir"] / "loop.log")
+    except batch.BatchError as error:
         raise CheckError(str(error)) from None
     env["cpu"] += child_cpu() - start
     names = ["v(ref)", "v(fb)", "v(vctrl)"]
@@ -643,7 +643,7 @@ def main():
                         help="locked_step: ring running at the preset vctrl before the pump closes")
     args = parser.parse_args()
     try:
-        env = fit.environment()
+        env = batch.environment(CheckError)
         env["dir"].mkdir(parents=True, exist_ok=True)
         env["cpu"] = 0.0
         print(f"{args.check} at {env['corner']}", flush=True)
