@@ -364,9 +364,9 @@ keeps the switches' common node from jumping at each change. The reset pulse is 
 parameter PFD reset.
 
 The pump's sources and sinks are sized for matching, and the replica amplifier holds the
-replica node at out, which keeps the up and down currents equal across the control range. The pump
-runs whenever the PLL is enabled, and cp_enable closes the loop only through the PFD, whose
-reset steers both currents to the dump node. A pump enabled only on closing the loop left its
+replica node at out, which keeps the up and down currents equal across the control range. The
+pump runs whenever the PLL is enabled, and cp_enable closes the loop only through the PFD,
+whose reset steers both currents to the dump node. A pump enabled only on closing the loop left its
 replica loop settling into the first pulses. The pump current at each corner is among the
 fitted block parameters.
 

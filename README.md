@@ -51,7 +51,7 @@ no open item.
 |---|---|
 | `review-vmid-mismatch` | Mismatch of the bandgap's branch mirrors spreads vmid past the range that the cal_fail window needs. The mend is a trim of Rmid or a far larger mirror. |
 | `review-lock-window-margin` | The lock window's short end clears the longest PFD pulse in lock by a thin margin and is timed rise to rise. |
-| `review-standby-last-count` | Standby raised just before the search's last count ends after a write of N clears the search-pending bit and changes the band pins after parking. |
+| `review-standby-last-count` | After a write of N, standby raised just before the search's last count ends clears the search-pending bit and changes the band pins after parking. |
 
 Latest clean-clone CI (`.ci/run` with an empty HOME on an 8-core machine): the run of 782bbc7
 took 25 min 23 s of wall time and 174.3 min of CPU, with SIGNOFF PASS on both configurations.
@@ -65,7 +65,7 @@ The project needs the tools of this machine's chip image:
 - the SKY130 PDK under `$PDK_ROOT`
 - Magic and Netgen
 - Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME`
-- KLayout, with its Python module in `$PYTHON_EXE` for `make plots`
+- KLayout, for the kit's DRC deck, with its Python module in `$PYTHON_EXE` for `make plots`
 - `signoff`, the project's sign-off command (`signoff help`)
 - Python 3 with numpy 2.0 or later and pytest (`requirements.txt`), and matplotlib for
   `make plots`
