@@ -68,7 +68,7 @@ The project needs the tools of this machine's chip image:
 - KLayout, for the kit's DRC deck, with its Python module in `$PYTHON_EXE` for `make plots`
 - `signoff`, the project's sign-off command (`signoff help`)
 - Python 3 with numpy 2.0 or later and pytest (`requirements.txt`), and matplotlib for
-  `make plots`
+  `make plots` (`requirements-plots.txt`)
 
 `.ci/run` installs make, python3, pip, patch and Icarus Verilog with apt when they are missing,
 stops if any other tool above is missing, prints the pending list and runs `make check`.
@@ -98,11 +98,11 @@ failed. A check that can't run fails.
 | `make test` | runs the pytest tests |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/`, the drawn blocks' configuration niced beside the main one |
 | `make characteristics` | writes `doc/characteristics.rst` and the README's results table from `build/signoff` (`RUN=DIR` for another run) |
-| `make crossings` | runs every block's bench at the four crossings of `dev/crossings.toml` and writes `doc/crossings.rst` |
+| `make crossings` | runs every block's bench at the four crossings of `dev/crossings.toml` and writes `doc/crossings.rst`, from a tree with nothing uncommitted |
 | `make noise_split` | splits the ring source's noise by device at the corners and crossings, outside CI |
 | `make noise_check` | checks the jitter estimate's mapping with injected noise in a free-running ring, outside CI |
 | `make ring_checks` | runs the ring bias checks on transistors (`RING_CHECKS` passes options such as `-j 2`), outside CI |
-| `make plots` | redraws `doc/img/` from the last sign-off run (`RESULTS=DIR` for another) and the layouts |
+| `make plots` | installs matplotlib and redraws `doc/img/` from the last sign-off run (`RESULTS=DIR` for another) and the layouts |
 | `signoff sim dev/standby_steps.toml standby_n24 --corner tt_025C_1v80` | runs the standby bench at N = 24, and the other benches of that file compare its step control |
 | `signoff sim dev/calfail_window.toml calfail --corner C` | scores cal_fail windows against every band's count around vmid (`calfail_own` at ff_n40C_1v89_rchigh) |
 | `signoff sim dev/bias_start/bias_start.toml start --corner C` | starts the bias from enable low and from a supply ramp |
