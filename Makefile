@@ -6,6 +6,7 @@ PYTHON_EXE ?= python3
 BENCHES := loop model standby vco drift pfdcp preset duty divn
 CROSSING_BENCHES ?= vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
+CROSSING_SIM = signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS)
 NOISE_CORNERS := tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89,$(CROSSINGS)
 
 .PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings noise_split noise_check ring_checks plots clean
@@ -68,10 +69,25 @@ signoff:
 
 check: test layout signoff
 
+# signoff sim records no input hashes, so the run starts only from a committed tree and
+# build/crossings/run.txt records the commit once the tree is found unchanged at the end.
 crossings:
-	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
-	done
+	@if [ -n "$$(git status --porcelain)" ]; then \
+	  echo "crossings: the tree has uncommitted changes; commit them first, because the table names the run's commit" >&2; \
+	  git status --short >&2; exit 1; \
+	fi
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@commit=$$(git rev-parse --short HEAD); \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "$(CROSSING_SIM) --out build/crossings/$$bench"; \
+	  $(CROSSING_SIM) --out build/crossings/$$bench || exit 1; \
+	done; \
+	if [ -n "$$(git status --porcelain)" ] || [ "$$(git rev-parse --short HEAD)" != "$$commit" ]; then \
+	  echo "crossings: the tree changed during the run, so no commit can be named for it" >&2; exit 1; \
+	fi; \
+	printf 'commit = %s\ncommand = %s\n' "$$commit" '$(subst $$bench,BENCH,$(CROSSING_SIM))' > build/crossings/run.txt
+	python3 doc/characteristics.py crossings build/crossings
 
 # Split the ring source's noise by device at the corners and crossings, outside CI
 noise_split:
