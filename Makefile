@@ -7,9 +7,10 @@ BENCHES := loop model standby vco drift pfdcp preset duty divn
 CROSSING_BENCHES ?= vco drift pfdcp preset duty divn
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 CROSSING_SIM = signoff sim dev/crossings.toml $$bench -j 2 --corner $(CROSSINGS)
+RUN ?= build/signoff
 NOISE_CORNERS := tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89,$(CROSSINGS)
 
-.PHONY: all $(BENCHES) logic synth flow layout test signoff check crossings noise_split noise_check ring_checks plots clean
+.PHONY: all $(BENCHES) logic synth flow layout test signoff check characteristics crossings noise_split noise_check ring_checks plots clean
 
 all: loop
 
@@ -67,7 +68,15 @@ signoff:
 	done; \
 	exit $$status
 
+# Regenerate the tables from this run and print how they differ from the committed ones.
+# The difference is shown, not judged, and a run that can't be read fails the step.
 check: test layout signoff
+	python3 doc/characteristics.py signoff build/signoff --out build/characteristics
+	python3 doc/characteristics.py diff build/characteristics
+
+# Write doc/characteristics.rst and the README's results table from the sign-off run in RUN
+characteristics:
+	python3 doc/characteristics.py signoff $(RUN)
 
 # signoff sim records no input hashes, so the run starts only from a committed tree and
 # build/crossings/run.txt records the commit once the tree is found unchanged at the end.

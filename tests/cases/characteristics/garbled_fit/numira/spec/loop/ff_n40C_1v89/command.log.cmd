@@ -1,0 +1,1 @@
+cd @ROOT@ && bash -e -o pipefail -c 'python3 benches/loop.py loop'

@@ -1,0 +1,1 @@
+cd @ROOT@/build/signoff/numira_pfdcp/spec/pfdcp/ss_125C_1v71 && stdbuf -oL ngspice -b @ROOT@/build/signoff/numira_pfdcp/spec/pfdcp/ss_125C_1v71/run.sp

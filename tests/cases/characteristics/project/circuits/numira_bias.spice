@@ -1,0 +1,2 @@
+.subckt numira_bias vdd vss enable nbias_cp nbias_ring pbias_ring vmid
+.ends

@@ -1,0 +1,2 @@
+.subckt numira_filter vctrl vss
+.ends

@@ -52,6 +52,7 @@ the OpenROAD flow, with its extracted parasitics, at the library corners ss_100C
 and ff_n40C_1v95 (fast). The flow rows have no corner of the PLL, so their figure stands in
 the tt column.
 
+<!-- characteristics: begin -->
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | Lowest ring frequency (osc_low) | ≤ 600 MHz | 385.3 | 295.9 | 539.8 | vco | schematic |
@@ -94,6 +95,7 @@ the tt column.
 | Lock window, fast library, short end (lock_window_fast, own) | ≥ 0.433 ns | 0.4346 |  |  | flow | routed logic |
 | Lock window, slow library, long end (lock_window_slow, own) | ≤ 2 ns | 1.6117 |  |  | flow | routed logic |
 | Static phase error of the drawn blocks (numira_pfdcp static_phase) | ≤ 60 ps | 44.3 | 50.1 | 37.8 | pfdcp, 30 samples | layout |
+<!-- characteristics: end -->
 
 Figures in bold miss their limit and stand in the pending list. The jitter is an estimate from
 simulated sensitivities and device noise with the reference taken as noiseless, and it is not
