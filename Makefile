@@ -21,7 +21,7 @@ build/%.stamp: %.txt
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r $<
 	touch $@
 
-$(BENCHES) logic test signoff crossings noise_split noise_check ring_checks: build/requirements.stamp
+$(BENCHES) logic test signoff characteristics crossings noise_split noise_check ring_checks: build/requirements.stamp
 plots: build/requirements.stamp build/requirements-plots.stamp
 
 $(BENCHES):

@@ -312,8 +312,11 @@ def bench_source(root, config, name, read):
 GIT_ENV = {**os.environ, "GIT_OPTIONAL_LOCKS": "0"}
 
 
+# Read the clone even when another user owns it, as in a CI container, because git refuses such
+# a repository by default and the tables only read it.
 def git(folder, *words):
-    result = subprocess.run(["git", "-C", str(folder), *words], capture_output=True, env=GIT_ENV)
+    result = subprocess.run(["git", "-c", "safe.directory=*", "-C", str(folder), *words], capture_output=True,
+                            env=GIT_ENV)
     if result.returncode != 0:
         raise Refused(f"git {' '.join(words)} failed in {folder}: {result.stderr.decode(errors='replace').strip()}")
     return result.stdout

@@ -435,14 +435,22 @@ These items stand in the pending list (``signoff/pending``), which CI prints.
   the search's last count ends, the search-pending bit clears, the band pins change after
   parking, and the search reruns on exit without its preset step.
 
-These limits stand outside the pending list:
+* ``review-supply-rejection``. The jitter rows hold on a quiet supply only. The ring's pbias
+  chain is uncascoded, the estimate has no supply line, and no row limits the ring's supply
+  pushing.
+* ``review-lost-reference``. Everything that sets lock or lol is clocked by the reference. If
+  the reference stops while the loop is locked, lock stays high. Keep the reference running
+  whenever the PLL is enabled.
+* ``review-sense-pulse``. The lock window's short limit comes from the up and dn overlap, not
+  from the longest pulse that reaches the lock detector.
+* ``review-lock-error-tail``, ``review-pfdcp-tolerance`` and ``review-noise-mapping`` stand
+  for bench methods still to be mended: the lock error is judged inside the settling tail, the
+  pfdcp bench's cross-check is loose, and the noise mapping check ran on earlier circuits.
+* ``stretch-static-phase``. The static phase stretch row (static_phase_stretch) is not met.
 
-* The jitter rows hold on a quiet supply only. The estimate has no supply line, and no row
-  limits the ring's supply pushing.
-* Everything that sets lock or lol is clocked by the reference. If the reference stops while
-  the loop is locked, lock stays high. Keep the reference running whenever the PLL is enabled.
+These limits are not pending items:
+
 * Only the PFD and pump are drawn. The ring, bias, filter, dividers and buffer are schematics
   with estimated wire loads.
 * The standby rows are judged at tt and N = 12 only. The model bench's relock row covers the
   corners.
-* The static phase stretch row (static_phase_stretch) is not met.

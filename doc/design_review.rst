@@ -192,9 +192,9 @@ after the flow, standby bench and datasheet landed.
    the three corners.", "dead_zone and static_phase at every corner."
    "V4", "A pending row called signoff's label ""on the schematic"" a tool fault.", "serious", "Row
    deleted. The README says what the label means.", "The pending list."
-   "V5", "Static phase at ss, −40 °C, 1.71 V read −66.2 ps on the drawn blocks.", "serious", "More
-   area for the sources and sinks, slower up edges, redraw.", "static_phase_cold at the
-   crossings (Attempts, Static phase of the drawn PFD and pump)."
+   "V5", "Static phase at ss, −40 °C, 1.71 V read −66.2 ps on the drawn blocks.", "serious", "Open.
+   More area for the up sources and sinks, then the shortest reset that clears the dead zone, and
+   both blocks redrawn.", "static_phase_cold in the generated Crossings document."
    "V6", "The crossings were not closed. The divider bench never ran there.", "serious", "Every
    block's bench at the four crossings.", "``make crossings`` (see X6)."
    "V7", "The lock window's short end barely clears the longest PFD pulse in lock, and it is
@@ -330,15 +330,25 @@ Review of the documents, crossings, set-up and shared code
 ----------------------------------------------------------
 
 A clean-clone CI was rerun after three landings on the filtered ring bias, and the ring, the
-PFD and pump, the logic and the truth of the documents were read side by side. Only the
-findings on the documents, the crossings, the set-up and the shared code are listed here. The
-review's other findings (X1 to X4 and X8 to X10) concern the circuits, benches and logic and
-are not answered in this table.
+PFD and pump, the logic and the truth of the documents were read side by side. X5, X6, X7 and
+X11 are answered. The others stand open, each under its own row of the pending list.
 
 .. csv-table::
    :header: "Finding", "Failing case", "Severity", "Fix", "Covered by"
    :widths: 7, 35, 8, 27, 23
 
+   "X1", "vmid's mismatch spread breaks the cal_fail window, and a band searched at one
+   temperature extreme can lose lock at the other with no way out of RUN.", "serious", "Open.
+   Lock timeout with a band retry, and pfet_01v8 bandgap mirrors of four times the area.", "Open:
+   ``review-vmid-mismatch``."
+   "X2", "The jitter rows hold only on a quiet supply, because the ring's pbias chain is
+   uncascoded.", "serious", "Open. Cascode the pbias chain and give the estimate a supply
+   line.", "Open: ``review-supply-rejection``."
+   "X3", "The lock window's short end is set from the up and dn overlap, not from the longest
+   sense pulse that reaches the lock detector.", "serious", "Open. The pfdcp bench prints the
+   longest sense pulses, and the window is set from them.", "Open: ``review-sense-pulse``."
+   "X4", "A lost reference leaves lock high while the pump drives vctrl to the floor.", "serious", "Open.
+   A feedback-clocked watchdog that clears lock and raises lol.", "Open: ``review-lost-reference``."
    "X5", "The documents' figures were stale and contradicted CI and each other, because one
    figure sat in four or five files.", "serious", "``doc/characteristics.py`` writes one
    characteristics table from one run, which the README and datasheet include. Hand-copied
@@ -351,6 +361,13 @@ are not answered in this table.
    README never named the install.", "minor", "numpy 2.0 or later. ``make`` and ``make check``
    install the requirements through a stamp.", "The requirements stamp in a clean clone with an
    empty HOME."
+   "X8", "The lock error's 16 cycles are judged inside the settling tail.", "minor", "Open. Judge
+   the cycles after a settling criterion.", "Open: ``review-lock-error-tail``."
+   "X9", "The pfdcp bench keeps its operating-point offset within 100 ps of pump charge of the
+   enable run.", "minor", "Open. A tolerance near 5 ps.", "Open: ``review-pfdcp-tolerance``."
+   "X10", "The noise mapping check ran on earlier circuits, at one node and with four
+   seeds.", "minor", "Open. Rerun on the present circuits with a stage injection and more
+   seeds.", "Open: ``review-noise-mapping``."
    "X11", "``environment()`` and ``run_ngspice()`` were copied in three files, and dead code and
    abandoned dev/ files remained.", "minor", "One module under ``numira/``, dead code and unused
    dev/ files removed.", "The tests, and the model and drift benches at tt before and after."

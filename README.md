@@ -52,6 +52,11 @@ no open item.
 | `review-vmid-mismatch` | Mismatch of the bandgap's branch mirrors spreads vmid past the range that the cal_fail window needs. The mend is a trim of Rmid or a far larger mirror. |
 | `review-lock-window-margin` | The lock window's short end clears the longest PFD pulse in lock by a thin margin and is timed rise to rise. |
 | `review-standby-last-count` | After a write of N, standby raised just before the search's last count ends clears the search-pending bit and changes the band pins after parking. |
+| `review-supply-rejection` | The jitter rows hold only on a quiet supply, because the ring's pbias chain is uncascoded. |
+| `review-lost-reference` | A reference that stops while locked leaves lock high. |
+| `review-sense-pulse` | The lock window's short limit comes from the up and dn overlap, not from the sense pulse that the lock detector sees. |
+| `review-lock-error-tail`, `review-pfdcp-tolerance`, `review-noise-mapping` | Bench methods still to be mended: the lock error's judged cycles, the pfdcp cross-check's tolerance, and a stale noise mapping check. |
+| `stretch-static-phase` | The static phase stretch goal is not met. It gates nothing. |
 
 Latest clean-clone CI (`.ci/run` with an empty HOME on an 8-core machine): the run of 782bbc7
 took 25 min 23 s of wall time and 174.3 min of CPU, with SIGNOFF PASS on both configurations.
@@ -70,7 +75,7 @@ The project needs the tools of this machine's chip image:
 - Python 3 with numpy 2.0 or later and pytest (`requirements.txt`), and matplotlib for
   `make plots` (`requirements-plots.txt`)
 
-`.ci/run` installs make, python3, pip, patch and Icarus Verilog with apt when they are missing,
+`.ci/run` installs make, python3, pip, patch, git and Icarus Verilog with apt when they are missing,
 stops if any other tool above is missing, prints the pending list and runs `make check`.
 
 Two commands do the rest. Each installs the Python requirements first through a stamp in
