@@ -58,7 +58,7 @@ Operating conditions
    route"
    "vctrl in lock", "0.80 V", "", "1.25 V", "the control range"
 
-Every row is judged at the three corners below, where resistors and capacitors follow the
+The rows are judged at the three corners below, where resistors and capacitors follow the
 transistors. The crossings of temperature, supply and RC that the corners do not reach are
 run outside sign-off by ``make crossings``, and their tables are in the generated Crossings
 document.

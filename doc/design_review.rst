@@ -1,10 +1,9 @@
 Design review
 =============
 
-Every review of Numira is kept here as one table. Each finding gives the case that fails, its
-severity, the fix and the test or run that covers it, and its number is cited in the design
-notes, the pending list and the benches. A finding that is still open names its row in
-``signoff/pending``. Figures in the tables are those seen when the finding was made, and the
+Every review of Numira is kept here, each as one table. Each finding gives the case that fails,
+its severity, the fix and the test or run that covers it, and its number is cited in the design
+notes. A finding that is still open names its row in ``signoff/pending``. Figures in the tables are those seen when the finding was made, and the
 present figure of a row is in the characteristics table of the datasheet.
 
 First review
@@ -243,8 +242,8 @@ decks on the schematic. No logic rule changed.
    fails on vmid.", "serious", "lvt transmission gates on pbias and vmid.", "Ring bias checks,
    cold_start at ss and ff."
    "31", "While run is low the I0 units leave saturation and their channel charge steps the line
-   at restart.", "serious", "A park switch steers I0 into a dummy load while the ring is stopped
-   and bypassed.", "Ring bias checks. standby_exit."
+   at restart.", "serious", "A park switch carries the source current while the ring is
+   stopped and bypassed.", "Ring bias checks. standby_exit."
    "32", "A bypass switch large enough to settle the line moves I0 when it opens.", "serious", "Switches
    sized at ss, −40 °C, with half-size dummies.", "Ring bias checks, bypass_step."
    "33", "A fault that holds the bypass closed still leaves a corner, so the jitter may stay

@@ -104,7 +104,7 @@ no open item.
 | `review-lock-error-tail`, `review-pfdcp-tolerance`, `review-noise-mapping` | Bench methods still to be mended: the lock error's judged cycles, the pfdcp cross-check's tolerance, and a stale noise mapping check. |
 | `stretch-static-phase` | The static phase stretch goal is not met. It gates nothing. |
 
-Latest clean-clone CI (`.ci/run` with an empty HOME on an 8-core machine): the run of 782bbc7
+Clean-clone CI timing (`.ci/run` with an empty HOME on an 8-core machine): the run of 782bbc7
 took 25 min 23 s of wall time and 174.3 min of CPU, with SIGNOFF PASS on both configurations.
 
 ## Getting started
@@ -122,7 +122,8 @@ The project needs the tools of this machine's chip image:
   `make plots` (`requirements-plots.txt`)
 
 `.ci/run` installs make, python3, pip, patch, git and Icarus Verilog with apt when they are missing,
-stops if any other tool above is missing, prints the pending list and runs `make check`.
+stops if another program above, ngspice's `ivlng.so` or `$FLOW_HOME` is missing, prints the
+pending list and runs `make check`.
 
 Two commands do the rest. Each installs the Python requirements first through a stamp in
 `build/`, so a fresh clone needs nothing more.
@@ -172,7 +173,7 @@ in seconds.
 | [Control logic](doc/logic.rst) | the logic's states, band search, lock detector, timing constraints and exceptions, logic bench cases, the standby bench |
 | [Loop model](doc/model.rst) | the block models, the fit, the loop equations and the jitter estimate |
 | [Design notes](doc/design_notes.rst) | the reasons behind each block and every design failure with its cause and fix, the noise checks and the ring bias checks |
-| [Design review](doc/design_review.rst) | every review finding with its fix and the test that covers it |
+| [Design review](doc/design_review.rst) | every review finding with its fix or pending row, and the test that covers it |
 | [Crossings](doc/crossings.rst) | every block's bench at the four crossings, generated |
 | [Attempts](doc/attempts/) | the attempts at the dead zone, jitter and static phase rows |
 
