@@ -353,14 +353,16 @@ X11 are answered. The others stand open, each under its own row of the pending l
    figure sat in four or five files.", "serious", "``doc/characteristics.py`` writes one
    characteristics table from one run, which the README and datasheet include. Hand-copied
    tables and history are gone from the datasheet.", "``tests/test_characteristics.py``. ``make
-   check`` regenerates the tables from CI's run and prints the difference."
+   check`` regenerates the tables from CI's run and prints the difference (none in the
+   clean-clone run of aadcd9c)."
    "X6", "The crossings were not rerun after the bandgap, while the README said every figure was
    met there.", "minor", "``make crossings`` reruns every block's bench and writes the crossings
-   tables.", "``make crossings`` and the generated Crossings document."
+   tables.", "The generated Crossings document, from the ``make crossings`` run of 823b448, with every
+   block's bench including the divider."
    "X7", "``requirements.txt`` allowed numpy 1.24, but ``np.trapezoid`` needs 2.0, and the
    README never named the install.", "minor", "numpy 2.0 or later. ``make`` and ``make check``
-   install the requirements through a stamp.", "The requirements stamp in a clean clone with an
-   empty HOME."
+   install the requirements through a stamp.", "``make`` and ``.ci/run`` on clean clones of 4624291 and aadcd9c
+   with an empty HOME."
    "X8", "The lock error's 16 cycles are judged inside the settling tail.", "minor", "Open. Judge
    the cycles after a settling criterion.", "Open: ``review-lock-error-tail``."
    "X9", "The pfdcp bench keeps its operating-point offset within 100 ps of pump charge of the
@@ -370,4 +372,5 @@ X11 are answered. The others stand open, each under its own row of the pending l
    seeds.", "Open: ``review-noise-mapping``."
    "X11", "``environment()`` and ``run_ngspice()`` were copied in three files, and dead code and
    abandoned dev/ files remained.", "minor", "One module under ``numira/``, dead code and unused
-   dev/ files removed.", "The tests, and the model and drift benches at tt before and after."
+   dev/ files removed.", "``tests/test_batch.py``, and the model, drift, loop and standby
+   benches at tt before and after, with the same figures."
