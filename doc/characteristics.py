@@ -84,6 +84,8 @@ CROSSING_BLOCKS = {
 }
 
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+TABLE_CELL = re.compile(r"(?<!\\)\|")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CMD_LINE = re.compile(r"cd (.+?) && ")
 
 
@@ -146,10 +148,6 @@ def limit_text(row):
     if "min" in row:
         return f"at least {limit_number(row['min'])}{unit}"
     return "none"
-
-
-def outside(row, value):
-    return ("min" in row and value < Decimal(str(row["min"]))) or ("max" in row and value > Decimal(str(row["max"])))
 
 
 def judged(row, values):
@@ -870,27 +868,43 @@ def limit_rows(rows, bench, name, judged_by):
     return [row for row in rows if row.get("figure") == f"{bench}.{name}" and not row.get("stretch") and judged_by(row)]
 
 
-def limits_text(rows):
-    limits = {}
+def limits_text(rows, verdicts):
+    return "; ".join(f"{limit_text(row)} ({row['name']}): {verdicts[row['name']]['status']}" for row in rows) or "none"
+
+
+def crossing_verdicts(folder, bench, rows):
+    """signoff's verdict on each row of a bench, from the table that signoff sim writes beside its runs."""
+    path = folder / "spec" / "table.md"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise Refused(f"the crossings run has no table {path} of bench {bench}")
+    if not lines or [cell.strip() for cell in TABLE_CELL.split(lines[0])[1:-1]] != TABLE_HEADER:
+        raise Refused(f"{path} does not open with signoff's row table")
+    found = {}
+    for index, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip().replace("\\|", "|") for cell in TABLE_CELL.split(line)[1:-1]]
+        if len(cells) != len(TABLE_HEADER):
+            raise Refused(f"{path} line {index}: can't read '{line}'")
+        status = re.sub(r" on the schematic$", "", cells[7])
+        if status not in ("met", "missed"):
+            raise Refused(f"{path} line {index}: can't read the status '{cells[7]}'")
+        found[cells[0]] = {"status": status, "worst": f"{cells[2]}{unit_suffix(cells[3])} at {cells[4]}"}
+    verdicts = {}
     for row in rows:
-        names = limits.setdefault(limit_text(row), [])
-        if row["name"] not in names:
-            names.append(row["name"])
-    return "; ".join(f"{limit} ({', '.join(names)})" for limit, names in limits.items()) or "none"
-
-
-def marked(text, missed):
-    return f"**{text}**" if missed else text
+        key = row.get("about", row["name"])
+        if key not in found:
+            raise Refused(f"{path} gives no verdict on row {row['name']}")
+        verdicts[row["name"]] = found[key]
+    return verdicts
 
 
 def crossings(root, folder):
     read = []
     config = load_config(root, CROSSINGS_CONFIG, read)
-    spec = load_config(root, "signoff/numira.toml", read)
     stamp = read_stamp(folder)
     say(f"reading the crossings run of {stamp['commit']} in {shown_path(folder)}")
     corners = config["corners"]
-    every_row = config["rows"] + spec["rows"]
     sections, misses = [], []
     for bench, settings in config["benches"].items():
         if bench not in CROSSING_BLOCKS:
@@ -917,6 +931,9 @@ def crossings(root, folder):
         wanted = {name for name, _, _ in figures}
         figures_at = {run: log_figures([base / run / log for log in logs], run, wanted) for run in runs}
         statistics = read_statistics(Path(folder) / bench, own, corners) if samples else {}
+        verdicts = crossing_verdicts(Path(folder) / bench, bench, own)
+        misses += [f"row {row['name']} ({bench}): {verdicts[row['name']]['worst']}" for row in own
+                   if verdicts[row["name"]]["status"] == "missed"]
 
         body = []
         for name, description, unit in figures:
@@ -927,42 +944,26 @@ def crossings(root, folder):
 
             # Nominal run against the rows that judge one run
             if nominal:
-                single = limit_rows(every_row, bench, name, lambda row: not row.get("statistic"))
-                cells = []
-                for corner in corners:
-                    value = figures_at[corner][name]
-                    missed = any(outside(row, value) for row in single)
-                    cells.append(marked(shown(value), missed))
-                    if missed:
-                        misses.append(f"{bench}, {description}, at {corner}: {shown(value)}{unit_suffix(unit)}")
-                body.append([label + (", without mismatch" if samples else ""), *cells, limits_text(single)])
+                single = limit_rows(own, bench, name, lambda row: not row.get("samples"))
+                cells = [shown(figures_at[corner][name]) for corner in corners]
+                body.append([label + (", without mismatch" if samples else ""), *cells, limits_text(single, verdicts)])
             if not samples:
                 continue
 
             # Mean and sigma over the samples
             for row in [row for row in own if row["figure"] == f"{bench}.{name}" and row.get("statistic")]:
-                cells = []
-                for corner in corners:
-                    low, high = statistics[row["name"]][corner]
-                    text = judged(row, [low, high])
-                    missed = outside(row, low) or outside(row, high)
-                    cells.append(marked(text, missed))
-                    if missed:
-                        misses.append(f"{bench}, {description}, mean ± 3 sigma, at {corner}: {text}{unit_suffix(unit)}")
-                body.append([f"{label}, mean ± 3 sigma of {row['samples']} samples", *cells, limits_text([row])])
+                cells = [judged(row, list(statistics[row["name"]][corner])) for corner in corners]
+                body.append([f"{label}, mean ± 3 sigma of {row['samples']} samples", *cells,
+                             limits_text([row], verdicts)])
 
             # Worst sample against the rows that judge every sample, or the spread where none does
-            worst = limit_rows(every_row, bench, name, lambda row: row.get("samples") and not row.get("statistic"))
+            worst = limit_rows(own, bench, name, lambda row: row.get("samples") and not row.get("statistic"))
             cells = []
             for corner in corners:
                 found = [figures_at[f"{corner}_sample_{sample}"][name] for sample in range(1, samples + 1)]
-                text = judged(worst[0], found) if worst else f"{shown(min(found))} to {shown(max(found))}"
-                missed = any(outside(row, value) for row in worst for value in found)
-                cells.append(marked(text, missed))
-                if missed:
-                    misses.append(f"{bench}, {description}, worst sample, at {corner}: {text}{unit_suffix(unit)}")
+                cells.append(judged(worst[0], found) if worst else f"{shown(min(found))} to {shown(max(found))}")
             body.append([f"{label}, {'worst' if worst else 'least to greatest'} of {samples} samples", *cells,
-                         limits_text(worst)])
+                         limits_text(worst, verdicts)])
         sections.append((bench, title, bench_source(root, config, bench, read), body))
     return crossings_text(config, stamp, sections, misses)
 
@@ -1006,18 +1007,17 @@ def crossings_text(config, stamp, sections, misses):
     lines += [
         f"These figures come from the crossings {RUN_WORDS} {stamp['commit']}.",
         f"Each bench ran as ``{stamp['command']}``, with BENCH the bench's name.",
-        "Runs are without mismatch unless a line names its samples. The limit column names the rows",
-        f"whose limits apply: the own row static_phase_cold of ``{CROSSINGS_CONFIG}`` for the static phase",
-        "over mismatch, and for every other figure the rows of the sign-off configuration on the same",
-        "figure, which hold it at the corners only. A figure in bold is outside that limit. Figures keep",
-        "the digits that the run printed, cut to four significant digits.",
+        "Runs are without mismatch unless a line names its samples. The limit column names the rows of",
+        f"``{CROSSINGS_CONFIG}`` that judge each figure at every crossing, with the specification's limits",
+        "(static_phase_cold for the static phase over mismatch), and the verdict that signoff gave each",
+        "of them in that run. Figures keep the digits that the run printed, cut to four significant digits.",
         "",
     ]
     if misses:
-        lines += ["Outside their limits at the crossings:", ""]
+        lines += ["These rows were missed at the crossings in that run (worst figure and where):", ""]
         lines += [f"* {miss}" for miss in misses] + [""]
     else:
-        lines += ["Every figure with a limit is inside it at every crossing.", ""]
+        lines += ["Every row was met at every crossing in that run.", ""]
     for bench, title, source, body in sections:
         heading = f"{title} ({bench})"
         lines += [heading, "-" * len(heading), "", f"The {bench} bench simulates the {source}.", ""]

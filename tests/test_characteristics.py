@@ -189,6 +189,7 @@ def test_crossings_page(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("crossings_no_corner", "spec/vco lacks the runs ff_125C_1v71"),
     ("crossings_unfinished", "run.txt is missing, so the crossings run did not finish under make crossings"),
+    ("crossings_no_verdict", "table.md gives no verdict on row osc_high"),
 ])
 def test_incomplete_crossings_are_refused(tmp_path, case, message):
     root = make_project(tmp_path)

@@ -43,6 +43,22 @@ res = "low"
 cap = "low"
 """
 
+# Library of the main and crossings configurations, with the PFD and pump drawn
+DRAWN_LIBRARY = f"""[library]
+cells = {json.dumps(CELLS)}
+schematic = "circuits/{{cell}}.spice"
+
+[[cell]]
+name = "numira_pfd"
+layout = "build/layout/numira_pfd.gds"
+parasitics = "c"
+
+[[cell]]
+name = "numira_cp"
+layout = "build/layout/numira_cp.gds"
+parasitics = "c"
+"""
+
 PROJECT = {
     "signoff/numira.limits.toml": f"""kind = "models"
 kit = "sky130"
@@ -106,20 +122,7 @@ about = "Relock after standby at 125 C (model)"
 """,
     "signoff/numira.toml": f"""include = "signoff/numira.limits.toml"
 
-[library]
-cells = {json.dumps(CELLS)}
-schematic = "circuits/{{cell}}.spice"
-
-[[cell]]
-name = "numira_pfd"
-layout = "build/layout/numira_pfd.gds"
-parasitics = "c"
-
-[[cell]]
-name = "numira_cp"
-layout = "build/layout/numira_cp.gds"
-parasitics = "c"
-
+{DRAWN_LIBRARY}
 [[bench]]
 name = "vco"
 deck = "benches/vco.sp"
@@ -230,20 +233,7 @@ temp = 125
 res = "low"
 cap = "low"
 
-[library]
-cells = {json.dumps(CELLS)}
-schematic = "circuits/{{cell}}.spice"
-
-[[cell]]
-name = "numira_pfd"
-layout = "build/layout/numira_pfd.gds"
-parasitics = "c"
-
-[[cell]]
-name = "numira_cp"
-layout = "build/layout/numira_cp.gds"
-parasitics = "c"
-
+{DRAWN_LIBRARY}
 [[bench]]
 name = "vco"
 deck = "benches/vco.sp"
@@ -262,6 +252,26 @@ statistic = "3sigma"
 corners = ["ss_n40C_1v71"]
 reason = "the offset before mismatch is largest at the slow, cold crossing"
 unit = "ps"
+
+[[spec]]
+name = "osc_low"
+figure = "vco.fmin_mhz"
+max = 600
+unit = "MHz"
+
+[[spec]]
+name = "osc_high"
+figure = "vco.fmax_mhz"
+min = 1200
+unit = "MHz"
+
+[[spec]]
+name = "dead_zone"
+figure = "pfdcp.dead_zone_pct"
+max = 10
+samples = {SAMPLES}
+unit = "%"
+about = "Dead zone | worst sample"
 """,
     "benches/vco.sp": """* ring oscillator test deck
 vsup vdd 0 {vdd}
@@ -461,7 +471,23 @@ def crossings_run():
         for bound in (low, high):
             writer.writerow(["static_phase_cold", f"{corner}, 3sigma of {SAMPLES} samples", bound, "ps", "schematic"])
     files["pfdcp/spec/values.csv"] = out.getvalue()
+    files["vco/spec/table.md"] = row_table([
+        ("osc_low", "at most 600", "610.2", "MHz", "ff_125C_1v71", "279.39", "610.2", "missed on the schematic"),
+        ("osc_high", "at least 1200", "1318.4", "MHz", "ss_n40C_1v71", "1318.4", "2030.3", "met on the schematic"),
+    ])
+    files["pfdcp/spec/table.md"] = row_table([
+        ("static_phase_cold", "at least -60, at most 60", "63.4", "ps", f"ff_125C_1v71, 3sigma of {SAMPLES} samples",
+         "-44.61", "63.4", "missed on the schematic"),
+        ("Dead zone \\| worst sample", "at most 10", "8", "%", f"ff_125C_1v71 sample {SAMPLES}", "3.3", "8",
+         "met on the schematic"),
+    ])
     return files
+
+
+def row_table(rows):
+    """The row table that signoff sim writes beside its runs."""
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    return "\n".join(lines + ["| " + " | ".join(cells) + " |" for cells in rows]) + "\n"
 
 
 def write_tree(name, files):
@@ -494,6 +520,8 @@ def main():
     write_tree("crossings_no_corner", {path: text for path, text in crossings.items()
                                        if not path.startswith("vco/spec/vco/ff_125C_1v71/")})
     write_tree("crossings_unfinished", {path: text for path, text in crossings.items() if path != "run.txt"})
+    write_tree("crossings_no_verdict", {**crossings, "vco/spec/table.md":
+                                        "".join(crossings["vco/spec/table.md"].splitlines(True)[:3])})
 
 
 if __name__ == "__main__":

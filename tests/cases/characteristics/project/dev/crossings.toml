@@ -52,3 +52,23 @@ statistic = "3sigma"
 corners = ["ss_n40C_1v71"]
 reason = "the offset before mismatch is largest at the slow, cold crossing"
 unit = "ps"
+
+[[spec]]
+name = "osc_low"
+figure = "vco.fmin_mhz"
+max = 600
+unit = "MHz"
+
+[[spec]]
+name = "osc_high"
+figure = "vco.fmax_mhz"
+min = 1200
+unit = "MHz"
+
+[[spec]]
+name = "dead_zone"
+figure = "pfdcp.dead_zone_pct"
+max = 10
+samples = 3
+unit = "%"
+about = "Dead zone | worst sample"
