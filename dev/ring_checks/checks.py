@@ -71,11 +71,6 @@ class CheckError(Exception):
     pass
 
 
-def child_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def own_cpu():
     times = os.times()
     return times.user + times.system
@@ -141,12 +136,7 @@ def batch_control(lines):
 def run_batch(env, name, lines):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    start = child_cpu()
-    try:
-        text, _ = batch.run_ngspice(deck, env["dir"] / f"{name}.log")
-    except batch.BatchError as error:
-        raise CheckError(str(error)) from None
-    cpu = child_cpu() - start
+    text, cpu = batch.run_ngspice(deck, env["dir"] / f"{name}.log", CheckError)
     env["cpu"] += cpu
     print(f"{name}: {cpu:.0f} s of CPU", flush=True)
     return text
@@ -566,15 +556,11 @@ def locked_step(env, settle_us, after_us, ring_settle_us):
                                        f"{step_at + SUPPLY_EDGE:.6e} {target:.4f})\n")
     deck = env["dir"] / "loop.sp"
     deck.write_text(text)
-    start = child_cpu()
-    try:
-        batch.run_ngspice(deck, env["dir"] / "loop.log")
-    except batch.BatchError as error:
-        raise CheckError(str(error)) from None
-    env["cpu"] += child_cpu() - start
+    _, cpu = batch.run_ngspice(deck, env["dir"] / "loop.log", CheckError)
+    env["cpu"] += cpu
     names = ["v(ref)", "v(fb)", "v(vctrl)"]
     time, data = measure.read_wrdata(env["dir"] / "loop.dat", names)
-    print(f"loop run: {child_cpu() - start:.0f} s of CPU, {len(time)} time points", flush=True)
+    print(f"loop run: {cpu:.0f} s of CPU, {len(time)} time points", flush=True)
 
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
