@@ -357,7 +357,7 @@ X11 are answered. The others stand open, each under its own row of the pending l
    clean-clone run of aadcd9c)."
    "X6", "The crossings were not rerun after the bandgap, while the README said every figure was
    met there.", "minor", "``make crossings`` reruns every block's bench and writes the crossings
-   tables.", "The generated Crossings document, from the ``make crossings`` run of 823b448, with every
+   tables.", "The generated Crossings document, from the ``make crossings`` run of b5b59cb, with every
    block's bench including the divider."
    "X7", "``requirements.txt`` allowed numpy 1.24, but ``np.trapezoid`` needs 2.0, and the
    README never named the install.", "minor", "numpy 2.0 or later. ``make`` and ``make check``
